@@ -1,0 +1,88 @@
+namespace eval ::selvo::cell {
+    variable description
+}
+
+# a cell description is a Tcl script of a few commands, read in a namespace of its own
+proc ::selvo::cell::load {name} {
+    variable description
+    set short [::selvo::kit::cell $name]
+    set path [file join $::selvo::root cells $short.tcl]
+    if {![file readable $path]} {
+        ::selvo::fail "$short: no cell description $path"
+    }
+    set description [dict create short $short name [::selvo::kit::fullname $short] \
+        pins {} arcs {} storage {} footprint {} source $path]
+    set interpreter [interp create -safe]
+    foreach command {storage footprint pin arc} {
+        $interpreter alias $command ::selvo::cell::$command
+    }
+    try {
+        $interpreter eval [::selvo::readfile $path]
+    } on error message {
+        ::selvo::fail "$short: bad cell description $path: $message"
+    } finally {
+        interp delete $interpreter
+    }
+    foreach {pin attributes} [dict get $description pins] {
+        if {[dict get $attributes direction] eq "output" && ![dict exists $attributes function]} {
+            ::selvo::fail "$short: output pin $pin has no function"
+        }
+    }
+    foreach arc [dict get $description arcs] {
+        foreach end {from to} {
+            if {![dict exists $description pins [dict get $arc $end]]} {
+                ::selvo::fail "$short: arc names unknown pin [dict get $arc $end]"
+            }
+        }
+    }
+    return $description
+}
+
+proc ::selvo::cell::storage {kind names args} {
+    variable description
+    if {$kind ni {ff latch}} {
+        error "storage kind must be ff or latch, not $kind"
+    }
+    if {[llength $names] != 2 || [llength $args] % 2} {
+        error "storage wants two state names and attribute pairs"
+    }
+    dict set description storage [dict create kind $kind names $names {*}$args]
+}
+
+proc ::selvo::cell::footprint {name} {
+    variable description
+    dict set description footprint $name
+}
+
+proc ::selvo::cell::pin {name direction args} {
+    variable description
+    if {$direction ni {input output}} {
+        error "pin $name: direction must be input or output"
+    }
+    set attributes [dict create direction $direction]
+    while {[llength $args]} {
+        set args [lassign $args word]
+        switch -- $word {
+            clock    {dict set attributes clock true}
+            function {set args [lassign $args value]; dict set attributes function $value}
+            default  {error "pin $name: unknown attribute $word"}
+        }
+    }
+    dict set description pins $name $attributes
+}
+
+proc ::selvo::cell::arc {from to type sense} {
+    variable description
+    dict lappend description arcs [dict create from $from to $to type $type sense $sense]
+}
+
+# pins of one direction, in the order the description gives them
+proc ::selvo::cell::pins {description direction} {
+    set names {}
+    dict for {pin attributes} [dict get $description pins] {
+        if {[dict get $attributes direction] eq $direction} {
+            lappend names $pin
+        }
+    }
+    return $names
+}

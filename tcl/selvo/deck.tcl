@@ -1,0 +1,266 @@
+namespace eval ::selvo::deck {
+    variable version {}
+    # ngspice prints these for runs that must not count; it exits 0 all the same
+    variable failures {
+        {timestep too small}
+        {singular matrix}
+        {no convergence}
+        {gmin stepping failed}
+        {source stepping failed}
+        {failed!}
+        {out of interval}
+        {is not available}
+        {no such vector}
+        {error}
+    }
+}
+
+proc ::selvo::deck::template {name} {
+    set path [file join $::selvo::root benches $name.sp]
+    if {![file readable $path]} {
+        ::selvo::fail "no deck template $path"
+    }
+    return [::selvo::readfile $path]
+}
+
+# every @NAME@ of the template must be given, and nothing may be left over
+proc ::selvo::deck::expand {name values} {
+    set text [template $name]
+    set map {}
+    dict for {key value} $values {
+        lappend map @$key@ $value
+    }
+    set text [string map $map $text]
+    if {[regexp {@[A-Za-z0-9_]+@} $text left]} {
+        ::selvo::fail "deck $name: placeholder $left has no value"
+    }
+    return $text
+}
+
+proc ::selvo::deck::includes {text} {
+    set files {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.(?:lib|include|inc)\s+"?([^"\s]+)"?} $line -> path]} {
+            lappend files $path
+        }
+    }
+    return $files
+}
+
+proc ::selvo::deck::simulator {} {
+    variable version
+    if {$version eq ""} {
+        unset -nocomplain ::auto_execs(ngspice)
+        if {[auto_execok ngspice] eq ""} {
+            ::selvo::fail "ngspice is not on PATH"
+        }
+        catch {exec ngspice -v 2>@1} output
+        if {![regexp {ngspice-[0-9][^\s]*} $output version]} {
+            ::selvo::fail "cannot read the ngspice version from: [string range $output 0 200]"
+        }
+    }
+    return $version
+}
+
+# the key covers the deck, the simulator and the state of every file the deck reads
+proc ::selvo::deck::key {text} {
+    set material [list $text [simulator]]
+    foreach path [includes $text] {
+        if {![file readable $path]} {
+            ::selvo::fail "deck includes a missing file $path"
+        }
+        lappend material $path [file size $path] [file mtime $path]
+    }
+    return [::sha2::sha256 -hex [encoding convertto utf-8 [join $material \n]]]
+}
+
+proc ::selvo::deck::entry {key} {
+    ::selvo::build cache [string range $key 0 1] $key.json
+}
+
+# name = value lines; a name printed twice or a value that is no number is an error
+proc ::selvo::deck::results {log expected} {
+    set values [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s+=\s+(\S+)\s*$} $line -> name value]} {
+            if {$name ni $expected} {
+                continue
+            }
+            if {[dict exists $values $name]} {
+                return -code error "result $name printed twice"
+            }
+            if {![finite $value]} {
+                return -code error "result $name is not a finite number: $value"
+            }
+            dict set values $name $value
+        }
+    }
+    foreach name $expected {
+        if {![dict exists $values $name]} {
+            return -code error "result $name missing"
+        }
+    }
+    return $values
+}
+
+# ngspice prints inf and nan, which Tcl would take as numbers
+proc ::selvo::deck::finite {value} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
+}
+
+proc ::selvo::deck::check {log status expected} {
+    variable failures
+    if {$status != 0} {
+        return -code error "ngspice exited with status $status"
+    }
+    foreach line [split $log \n] {
+        foreach pattern $failures {
+            if {[string match -nocase *$pattern* $line]} {
+                return -code error "ngspice said: [string trim $line]"
+            }
+        }
+    }
+    results $log $expected
+}
+
+proc ::selvo::deck::cached {key expected} {
+    set path [entry $key]
+    if {![file exists $path]} {
+        return {}
+    }
+    if {[catch {::selvo::readjson $path} data]
+        || ![dict exists $data results] || ![dict exists $data status]
+        || [dict get $data status] != 0} {
+        ::selvo::fail "corrupt cache entry $path; remove it to run the deck again"
+    }
+    foreach name $expected {
+        if {![dict exists $data results $name] || ![finite [dict get $data results $name]]} {
+            ::selvo::fail "corrupt cache entry $path: result $name missing or not a number"
+        }
+    }
+    return [dict get $data results]
+}
+
+proc ::selvo::deck::store {key text status values} {
+    set fields {}
+    dict for {name value} $values {
+        lappend fields $name $value
+    }
+    set json [::json::write object \
+        key [::json::write string $key] \
+        simulator [::json::write string [simulator]] \
+        status $status \
+        results [::json::write object {*}$fields] \
+        deck [::json::write string $text]]
+    ::selvo::writefile [entry $key] $json
+}
+
+proc ::selvo::deck::jobs {} {
+    if {[info exists ::env(SELVO_JOBS)]} {
+        set count $::env(SELVO_JOBS)
+        if {![string is integer -strict $count] || $count < 1} {
+            ::selvo::fail "SELVO_JOBS must be a whole number of at least 1, not $count"
+        }
+        return $count
+    }
+    if {[catch {exec nproc} count] || ![string is integer -strict $count]} {
+        return 1
+    }
+    return $count
+}
+
+# Runs decks, each a dict of label, text and expected result names, and returns their
+# results in the same order. Cached results are taken as they are; the rest run in a pool.
+proc ::selvo::deck::run {pool decks} {
+    set results [lrepeat [llength $decks] {}]
+    set queue {}
+    set index 0
+    foreach job $decks {
+        set key [key [dict get $job text]]
+        set values [cached $key [dict get $job expected]]
+        if {[llength $values]} {
+            lset results $index $values
+        } else {
+            lappend queue [dict replace $job key $key index $index]
+        }
+        incr index
+    }
+    if {[llength $queue]} {
+        set done [pool $pool $queue]
+        dict for {index values} $done {
+            lset results $index $values
+        }
+    }
+    return $results
+}
+
+proc ::selvo::deck::pool {name queue} {
+    variable state
+    simulator
+    set launch [expr {[info exists ::env(SELVO_LAUNCH)] ? $::env(SELVO_LAUNCH) : ""}]
+    set workers [expr {min([jobs], [llength $queue])}]
+    array unset state
+    set state(queue) $queue
+    set state(running) 0
+    set state(done) {}
+    set state(errors) {}
+    set state(launch) $launch
+    set state(runs) 0
+    for {set worker 1} {$worker <= $workers} {incr worker} {
+        set folder [::selvo::build run $name w$worker]
+        file mkdir $folder
+        start $worker $folder
+    }
+    while {$state(running) > 0} {
+        vwait ::selvo::deck::state(running)
+    }
+    if {[llength $state(errors)]} {
+        ::selvo::fail [join $state(errors) \n]
+    }
+    return $state(done)
+}
+
+proc ::selvo::deck::start {worker folder} {
+    variable state
+    if {![llength $state(queue)]} {
+        return
+    }
+    set state(queue) [lassign $state(queue) job]
+    set deck [file join $folder deck.sp]
+    ::selvo::writefile $deck [dict get $job text]
+    file delete [file join $folder run.log]
+    set command [list sh -c {cd "$1" || exit 97; shift; OMP_NUM_THREADS=1 exec "$@" >run.log 2>&1} \
+        sh $folder {*}$state(launch) ngspice -b deck.sp]
+    set channel [open |$command r]
+    fconfigure $channel -blocking 0
+    incr state(running)
+    incr state(runs)
+    fileevent $channel readable [list ::selvo::deck::finish $channel $worker $folder $job]
+}
+
+proc ::selvo::deck::finish {channel worker folder job} {
+    variable state
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status 0
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
+    }
+    set logpath [file join $folder run.log]
+    set log [expr {[file exists $logpath] ? [::selvo::readfile $logpath] : ""}]
+    if {[catch {check $log $status [dict get $job expected]} values]} {
+        lappend state(errors) "[dict get $job label]: $values (deck and log in $folder)"
+    } else {
+        store [dict get $job key] [dict get $job text] $status $values
+        dict set state(done) [dict get $job index] $values
+    }
+    # after a failure no worker takes another deck, so the failed folder stays as it was
+    if {![llength $state(errors)]} {
+        start $worker $folder
+    }
+    incr state(running) -1
+}

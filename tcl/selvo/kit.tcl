@@ -1,0 +1,54 @@
+namespace eval ::selvo::kit {
+    variable library sky130_fd_sc_hd
+    variable cells {dfxtp_1 dfrtp_4 dfsbp_1 sdfxtp_1 edfxtp_1 dlxtp_1 inv_2 buf_2}
+    variable corner tt_025C_1v80
+}
+
+proc ::selvo::kit::name {} {
+    expr {[info exists ::env(SELVO_KIT)] ? $::env(SELVO_KIT) : "sky130A"}
+}
+
+proc ::selvo::kit::root {} {
+    set pdkroot [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set root [::file join $pdkroot [name]]
+    if {![::file isdirectory $root]} {
+        ::selvo::fail "kit [name] not found: no folder $root"
+    }
+    return $root
+}
+
+proc ::selvo::kit::file {what} {
+    variable library
+    variable corner
+    set ref [::file join [root] libs.ref $library]
+    switch -- $what {
+        gds      {set path [::file join $ref gds $library.gds]}
+        spice    {set path [::file join $ref spice $library.spice]}
+        lef      {set path [::file join $ref lef $library.lef]}
+        liberty  {set path [::file join $ref lib ${library}__$corner.lib]}
+        verilog  {set path [::file join $ref verilog $library.v]}
+        models   {set path [::file join [root] libs.tech combined sky130.lib.spice]}
+        magicrc  {set path [::file join [root] libs.tech magic [name].magicrc]}
+        default  {::selvo::fail "unknown kit file kind $what"}
+    }
+    if {![::file readable $path]} {
+        ::selvo::fail "kit file $what missing or unreadable: $path"
+    }
+    return $path
+}
+
+# short (dfxtp_1) and full (sky130_fd_sc_hd__dfxtp_1) names are both accepted
+proc ::selvo::kit::cell {name} {
+    variable library
+    variable cells
+    set short [regsub "^${library}__" $name ""]
+    if {$short ni $cells} {
+        ::selvo::fail "unknown cell $name; selvo knows [join $cells {, }]"
+    }
+    return $short
+}
+
+proc ::selvo::kit::fullname {name} {
+    variable library
+    return ${library}__[cell $name]
+}

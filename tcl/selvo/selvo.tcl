@@ -1,0 +1,76 @@
+package require Tcl 8.6
+package require json
+package require json::write
+package require sha256
+
+namespace eval ::selvo {
+    variable dir [file dirname [file normalize [info script]]]
+    variable root [file dirname [file dirname $dir]]
+    variable version 0.1
+}
+
+# errors name the cell, the point and the cause; the command line prints them
+proc ::selvo::fail {args} {
+    return -code error -errorcode SELVO [join $args " "]
+}
+
+proc ::selvo::build {args} {
+    variable root
+    # decks run inside worker folders, so the build folder is always absolute
+    set base [file normalize [expr {[info exists ::env(SELVO_BUILD)] ? $::env(SELVO_BUILD) : [file join $root build]}]]
+    return [file join $base {*}$args]
+}
+
+proc ::selvo::readfile {path} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set f [open $path r]
+    fconfigure $f -encoding utf-8
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# written to a temporary name and renamed, so a reader never sees half a file
+proc ::selvo::writefile {path text} {
+    file mkdir [file dirname $path]
+    set temporary $path.[pid].tmp
+    set f [open $temporary w]
+    fconfigure $f -encoding utf-8
+    puts -nonewline $f $text
+    close $f
+    file rename -force $temporary $path
+}
+
+proc ::selvo::readjson {path} {
+    set text [readfile $path]
+    if {[catch {::json::json2dict $text} data]} {
+        fail "garbled JSON in $path"
+    }
+    return $data
+}
+
+# the sources that make a cell's tables: entry, package, benches and its description
+proc ::selvo::source_hash {cell} {
+    variable root
+    set short [::selvo::kit::cell $cell]
+    set files [lsort [concat [list [file join $root bin selvo]] \
+        [glob -nocomplain -directory [file join $root tcl selvo] *.tcl] \
+        [glob -nocomplain -directory [file join $root benches] *.sp] \
+        [list [file join $root cells $short.tcl]]]]
+    set material {}
+    foreach path $files {
+        lappend material [string range $path [string length $root/] end] [readfile $path]
+    }
+    return [::sha2::sha256 -hex [encoding convertto utf-8 [join $material \n]]]
+}
+
+foreach part {kit cell extract deck measure sample fit liberty predict} {
+    set file [file join $::selvo::dir $part.tcl]
+    if {[file exists $file]} {
+        source $file
+    }
+}
+unset part file
+package provide selvo $::selvo::version

@@ -1,0 +1,360 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require selvo
+
+set cases [file join $root tests cases deck]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] selvo-deck-test-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+set savedenv [array get env SELVO_*]
+set env(SELVO_BUILD) [file join $scratch build]
+unset -nocomplain env(SELVO_JOBS) env(SELVO_LAUNCH)
+
+proc failure {script} {
+    if {[catch {uplevel 1 $script} message options]} {
+        if {[dict get $options -errorcode] ne "SELVO"} {
+            return "not a selvo error: $message"
+        }
+        return $message
+    }
+    return "no error"
+}
+
+proc write {name text} {
+    set path [file join $::scratch $name]
+    ::selvo::writefile $path $text
+    return $path
+}
+
+proc near {a b {relative 1e-9}} {
+    expr {abs($a - $b) <= $relative * max(abs($a), abs($b), 1e-30)}
+}
+
+# An RC step deck of the given resistance. A level above 1 V is never reached.
+proc rc {resistance {level 0.5}} {
+    set text [string map [list @RESISTANCE@ $resistance @LEVEL@ $level] \
+        [::selvo::readfile [file join $::cases rc.sp]]]
+    dict create label "rc $resistance ohm" text $text expected delay
+}
+
+# the step is half-way at 5 ps, and the output follows RC ln 2 later, within 2%
+proc matches {resistances results} {
+    lmap resistance $resistances values $results {
+        near [dict get $values delay] [expr {5e-12 + $resistance * 1e-12 * log(2.0)}] 0.02
+    }
+}
+
+# a stand-in ngspice that logs each call and exits with the given status
+proc standin {name status {version ""}} {
+    set folder [file join $::scratch $name]
+    set script "#!/bin/sh\necho \"\$*\" >> [file join $folder calls]\n"
+    if {$version ne ""} {
+        append script "echo '$version'\n"
+    }
+    append script "exit $status\n"
+    set path [write [file join $name ngspice] $script]
+    file attributes $path -permissions 0755
+    return $folder
+}
+
+proc calls {folder} {
+    set path [file join $folder calls]
+    expr {[file exists $path] ? [llength [split [string trim [::selvo::readfile $path]] \n]] : 0}
+}
+
+proc placeholders {name} {
+    lsort -unique [regexp -all -inline {@[A-Z_]+@} [::selvo::deck::template $name]]
+}
+
+proc values {names} {
+    set values {}
+    foreach name $names {
+        dict set values [string trim $name @] [string tolower [string trim $name @]]_value
+    }
+    return $values
+}
+
+# template expansion
+
+test deck-expand-complete {every placeholder given leaves none behind} -body {
+    set text [::selvo::deck::expand clock_to_q [values [placeholders clock_to_q]]]
+    list [regexp {@[A-Z_]+@} $text] [string match *clockpin_value* $text]
+} -result {0 1}
+
+test deck-expand-missing {one placeholder without a value fails and is named} -body {
+    set values [values [placeholders clock_to_q]]
+    dict unset values LOADFF
+    failure {::selvo::deck::expand clock_to_q $values}
+} -result {deck clock_to_q: placeholder @LOADFF@ has no value}
+
+test deck-expand-every {a value replaces every occurrence of its placeholder} -body {
+    set template [::selvo::deck::template clock_to_q]
+    set text [::selvo::deck::expand clock_to_q [values [placeholders clock_to_q]]]
+    set wanted [llength [regexp -all -inline {@CLOCKPIN@} $template]]
+    list [expr {$wanted > 1}] [expr {[llength [regexp -all -inline {clockpin_value} $text]] == $wanted}]
+} -result {1 1}
+
+test deck-expand-no-template {a template that does not exist fails} -body {
+    failure {::selvo::deck::expand nosuchbench {}}
+} -match glob -result {no deck template */benches/nosuchbench.sp}
+
+# includes and key
+
+set first [write first.sp "* first part\n"]
+set second [write second.sp "* second part\n"]
+set third [write third.lib "* third part\n"]
+set including [string map [list @FIRST@ $first @SECOND@ $second @THIRD@ $third] \
+    [::selvo::readfile [file join $cases include.sp]]]
+
+test deck-includes {.include, .inc and .lib paths are read, quoted or not} -body {
+    expr {[::selvo::deck::includes $including] eq [list $first $second $third]}
+} -result 1
+
+test deck-key-stable {the same deck and files give the same key} -body {
+    expr {[::selvo::deck::key $including] eq [::selvo::deck::key $including]}
+} -result 1
+
+test deck-key-text {a change of the deck text changes the key} -body {
+    expr {[::selvo::deck::key $including] eq [::selvo::deck::key "$including* one more line\n"]}
+} -result 0
+
+test deck-key-size {a change of an included file's size changes the key} -setup {
+    set before [::selvo::deck::key $including]
+    set mtime [file mtime $second]
+} -body {
+    write second.sp "* second part, longer\n"
+    file mtime $second $mtime
+    expr {$before eq [::selvo::deck::key $including]}
+} -cleanup {
+    write second.sp "* second part\n"
+    file mtime $second $mtime
+} -result 0
+
+test deck-key-mtime {a change of an included file's mtime alone changes the key} -setup {
+    set before [::selvo::deck::key $including]
+    set mtime [file mtime $third]
+} -body {
+    file mtime $third [expr {$mtime - 10}]
+    set moved [::selvo::deck::key $including]
+    file mtime $third $mtime
+    list [expr {$before eq $moved}] [expr {$before eq [::selvo::deck::key $including]}]
+} -result {0 1}
+
+test deck-key-missing-include {a deck including a missing file fails} -body {
+    failure {::selvo::deck::key [string map [list $second [file join $scratch absent.sp]] $including]}
+} -result "deck includes a missing file [file join $scratch absent.sp]"
+
+# results
+
+test deck-results-clean {expected results are read and other name = value lines ignored} -body {
+    ::selvo::deck::results "settle              =  6.98e-10\ndelay = 1.25e-10\nwidth = 3\nNo. of Data Rows : 5011\n" {delay width}
+} -result {delay 1.25e-10 width 3}
+
+test deck-results-missing {a missing expected result fails} -body {
+    ::selvo::deck::results "delay = 1.25e-10\n" {delay width}
+} -returnCodes error -result {result width missing}
+
+test deck-results-empty-log {an empty log fails} -body {
+    ::selvo::deck::results "" delay
+} -returnCodes error -result {result delay missing}
+
+test deck-results-garbled {a value that is no number fails} -body {
+    ::selvo::deck::results "delay = 0.000000e+00,1.000000e+00\n" delay
+} -returnCodes error -result {result delay is not a finite number: 0.000000e+00,1.000000e+00}
+
+test deck-results-not-finite {an infinite or undefined value fails} -body {
+    lmap value {-inf inf nan} {
+        catch {::selvo::deck::results "delay = $value\n" delay}
+    }
+} -result {1 1 1}
+
+test deck-results-twice {a result printed twice fails} -body {
+    ::selvo::deck::results "delay = 1.25e-10\ndelay = 1.25e-10\n" delay
+} -returnCodes error -result {result delay printed twice}
+
+# log check
+
+test deck-check-clean {a clean log with status 0 gives its results} -body {
+    ::selvo::deck::check "Circuit: * rc\nNo. of Data Rows : 5011\ndelay = 1.25e-10\nngspice-45 done\n" 0 delay
+} -result {delay 1.25e-10}
+
+test deck-check-status {a non-zero exit status fails, even with every result} -body {
+    ::selvo::deck::check "delay = 1.25e-10\n" 1 delay
+} -returnCodes error -result {ngspice exited with status 1}
+
+test deck-check-messages {each known message in the log fails} -body {
+    lmap line {
+        {doAnalyses: TRAN:  Timestep too small; time = 2.5e-09, timestep = 1.25e-23: trouble with node "xdut.a_27_47#"}
+        {Warning: singular matrix:  check node xdut.a_1059_315#}
+        {Note: no convergence in the operating point}
+        { meas tran never when v(out)=2 rise=1 failed!}
+        {Error: measure  never  when(WHEN) : out of interval}
+    } {
+        catch {::selvo::deck::check "$line\ndelay = 1.25e-10\n" 0 delay} message
+        set message
+    }
+} -result [list \
+    {ngspice said: doAnalyses: TRAN:  Timestep too small; time = 2.5e-09, timestep = 1.25e-23: trouble with node "xdut.a_27_47#"} \
+    {ngspice said: Warning: singular matrix:  check node xdut.a_1059_315#} \
+    {ngspice said: Note: no convergence in the operating point} \
+    {ngspice said: meas tran never when v(out)=2 rise=1 failed!} \
+    {ngspice said: Error: measure  never  when(WHEN) : out of interval}]
+
+# pool and cache
+
+test deck-pool-order {four decks on two workers give their results in order} -setup {
+    set env(SELVO_JOBS) 2
+} -body {
+    set results [::selvo::deck::run pool [lmap r {1000 2500 1500 2000} {rc $r}]]
+    list [llength $results] $::selvo::deck::state(runs) [matches {1000 2500 1500 2000} $results] \
+        [lsort [glob -tails -directory [::selvo::build run pool] *]]
+} -cleanup {
+    unset env(SELVO_JOBS)
+} -result {4 4 {1 1 1 1} {w1 w2}}
+
+test deck-pool-one-job {SELVO_JOBS=1 runs every deck on one worker} -setup {
+    set env(SELVO_JOBS) 1
+} -body {
+    matches {1100 1200} [::selvo::deck::run pool [list [rc 1100] [rc 1200]]]
+} -cleanup {
+    unset env(SELVO_JOBS)
+} -result {1 1}
+
+test deck-pool-jobs-zero {SELVO_JOBS=0 fails} -setup {
+    set env(SELVO_JOBS) 0
+} -body {
+    failure {::selvo::deck::run pool [list [rc 1300]]}
+} -cleanup {
+    unset env(SELVO_JOBS)
+} -result {SELVO_JOBS must be a whole number of at least 1, not 0}
+
+test deck-pool-jobs-garbled {SELVO_JOBS=x fails} -setup {
+    set env(SELVO_JOBS) x
+} -body {
+    failure {::selvo::deck::run pool [list [rc 1300]]}
+} -cleanup {
+    unset env(SELVO_JOBS)
+} -result {SELVO_JOBS must be a whole number of at least 1, not x}
+
+test deck-pool-launch {a launch prefix of env still runs} -setup {
+    set env(SELVO_LAUNCH) env
+} -body {
+    matches 1400 [::selvo::deck::run pool [list [rc 1400]]]
+} -cleanup {
+    unset env(SELVO_LAUNCH)
+} -result 1
+
+test deck-pool-failed-deck {a deck whose meas finds no crossing fails with its label; the other is cached} -setup {
+    set env(SELVO_JOBS) 2
+} -body {
+    set good [rc 1600]
+    set message [failure {::selvo::deck::run pool [list $good [rc 1700 2.0]]}]
+    list [string match "rc 1700 ohm: ngspice said: *(deck and log in *)" $message] \
+        [string match "*rc 1600*" $message] \
+        [file exists [::selvo::deck::entry [::selvo::deck::key [dict get $good text]]]]
+} -cleanup {
+    unset env(SELVO_JOBS)
+} -result {1 0 1}
+
+test deck-pool-exit-status {a simulator that exits non-zero fails the deck with the status} -setup {
+    set savedpath $env(PATH)
+    set folder [standin exits 3]
+    set env(PATH) $folder:$env(PATH)
+} -body {
+    list [failure {::selvo::deck::run pool [list [rc 1800]]}] [calls $folder]
+} -cleanup {
+    set env(PATH) $savedpath
+} -match glob -result {{rc 1800 ohm: ngspice exited with status 3 (deck and log in *)} 1}
+
+test deck-cache-second-run {the second run takes the result from the cache without ngspice} -setup {
+    set savedpath $env(PATH)
+} -body {
+    set first [::selvo::deck::run pool [list [rc 1900]]]
+    set folder [standin refuses 1]
+    set env(PATH) $folder:$env(PATH)
+    set second [::selvo::deck::run pool [list [rc 1900]]]
+    list [expr {$first eq $second}] [calls $folder] [matches 1900 $second]
+} -cleanup {
+    set env(PATH) $savedpath
+} -result {1 0 1}
+
+test deck-cache-entry {a cache entry holds the deck, the status and the results} -body {
+    set deck [rc 1900]
+    set key [::selvo::deck::key [dict get $deck text]]
+    set data [::selvo::readjson [::selvo::deck::entry $key]]
+    list [expr {[dict get $data deck] eq [dict get $deck text]}] [dict get $data status] \
+        [expr {[dict get $data key] eq $key}] [expr {[dict get $data simulator] eq [::selvo::deck::simulator]}] \
+        [dict keys [dict get $data results]]
+} -result {1 0 1 1 delay}
+
+proc corrupt {resistance json} {
+    set deck [rc $resistance]
+    ::selvo::deck::run pool [list $deck]
+    set path [::selvo::deck::entry [::selvo::deck::key [dict get $deck text]]]
+    ::selvo::writefile $path $json
+    list [failure {::selvo::deck::run pool [list $deck]}] $path
+}
+
+test deck-cache-garbled {a cache entry of garbled JSON fails naming the entry} -body {
+    lassign [corrupt 2100 {{"status": 0, "results": {"delay": }}}] message path
+    expr {$message eq "corrupt cache entry $path; remove it to run the deck again"}
+} -result 1
+
+test deck-cache-missing-result {a cache entry without the expected result fails naming the entry} -body {
+    lassign [corrupt 2200 {{"status": 0, "results": {"width": 3}}}] message path
+    expr {$message eq "corrupt cache entry $path: result delay missing or not a number"}
+} -result 1
+
+test deck-cache-status {a cache entry with a non-zero status fails naming the entry} -body {
+    lassign [corrupt 2300 {{"status": 1, "results": {"delay": 1.6e-09}}}] message path
+    expr {$message eq "corrupt cache entry $path; remove it to run the deck again"}
+} -result 1
+
+test deck-cache-no-status {a cache entry without a status fails naming the entry} -body {
+    lassign [corrupt 2400 {{"results": {"delay": 1.6e-09}}}] message path
+    expr {$message eq "corrupt cache entry $path; remove it to run the deck again"}
+} -result 1
+
+# simulator
+
+test deck-simulator-version {the version is read from ngspice -v} -body {
+    set ::selvo::deck::version {}
+    ::selvo::deck::simulator
+} -match regexp -result {^ngspice-[0-9]+}
+
+test deck-simulator-missing {ngspice missing from PATH fails} -setup {
+    set savedpath $env(PATH)
+    set savedversion $::selvo::deck::version
+    file mkdir [file join $scratch empty]
+    set env(PATH) [file join $scratch empty]
+    set ::selvo::deck::version {}
+    unset -nocomplain ::auto_execs(ngspice)
+} -body {
+    failure {::selvo::deck::run pool [list [rc 2500]]}
+} -cleanup {
+    set env(PATH) $savedpath
+    set ::selvo::deck::version $savedversion
+    unset -nocomplain ::auto_execs(ngspice)
+} -result {ngspice is not on PATH}
+
+test deck-simulator-garbled {an ngspice whose version cannot be read fails} -setup {
+    set savedpath $env(PATH)
+    set savedversion $::selvo::deck::version
+    set env(PATH) [standin garbled 0 "simulator of some kind"]:$env(PATH)
+    set ::selvo::deck::version {}
+    unset -nocomplain ::auto_execs(ngspice)
+} -body {
+    failure {::selvo::deck::simulator}
+} -cleanup {
+    set env(PATH) $savedpath
+    set ::selvo::deck::version $savedversion
+    unset -nocomplain ::auto_execs(ngspice)
+} -result {cannot read the ngspice version from: simulator of some kind}
+
+file delete -force $scratch
+unset -nocomplain env(SELVO_BUILD) env(SELVO_JOBS) env(SELVO_LAUNCH)
+array set env $savedenv
+cleanupTests

@@ -1,0 +1,122 @@
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require selvo
+
+set scratch [file join /tmp selvo-predict-test-[pid]]
+set ::env(SELVO_BUILD) [file join $scratch build]
+set slews {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5}
+set loads {0.0005 0.00131045 0.00343455 0.00900162 0.0235923 0.0618331 0.162058}
+
+proc surrogate {terms coefficients} {
+    dict create family delay basis test terms $terms coefficients $coefficients refused ""
+}
+
+# a delay that grows with the square root of the load bends too sharply for the kit's
+# load index, and a plane needs no point at all
+set bent [dict create cell_rise [surrogate {1 sqrt(c)} {0.05 3.0}]]
+set plane [dict create cell_rise [surrogate {1 s c} {0.3 0.2 6.0}]]
+
+test predict-refine-plane {a plane keeps the template grid} -body {
+    set grid [::selvo::predict::refine $plane $slews $loads]
+    list [expr {[dict get $grid index_1] eq $slews}] [expr {[dict get $grid index_2] eq $loads}] \
+        [expr {[dict get $grid worst] < 1e-9}]
+} -result {1 1 1}
+
+test predict-refine-bent {points are inserted along the load axis until interpolation meets its share} -body {
+    set grid [::selvo::predict::refine $bent $slews $loads]
+    set kept [expr {[llength [lmap load $loads {expr {$load in [dict get $grid index_2] ? 1 : [continue]}}]] == 7}]
+    list [expr {[dict get $grid index_1] eq $slews}] $kept \
+        [expr {[llength [dict get $grid index_2]] > 7 && [llength [dict get $grid index_2]] <= 13}] \
+        [expr {[dict get $grid worst] <= [::selvo::fit::share interpolation]}]
+} -result {1 1 1 1}
+
+test predict-refine-midway {an inserted point lies midway in log coordinates} -body {
+    ::selvo::predict::insert {0.01 0.04 0.16} {1 0.9} 13
+} -result {0.01 0.04 0.08 0.16}
+
+test predict-refine-worst-first {with room for one point the worse interval gets it, in both orders} -body {
+    list [::selvo::predict::insert {0.01 0.04 0.16} {0 0.5 1 0.9} 4] \
+        [::selvo::predict::insert {0.01 0.04 0.16} {0 0.9 1 0.5} 4]
+} -result {{0.01 0.04 0.08 0.16} {0.01 0.02 0.04 0.16}}
+
+test predict-refine-cap {at 13 points an axis no more are inserted, and the miss is reported} -setup {
+    set saved $::selvo::predict::most
+    set ::selvo::predict::most 8
+} -body {
+    set grid [::selvo::predict::refine $bent $slews $loads]
+    list [llength [dict get $grid index_2]] [expr {[dict get $grid worst] > [::selvo::fit::share interpolation]}]
+} -cleanup {
+    set ::selvo::predict::most $saved
+} -result {8 1}
+
+# the error of one grid cell at its probes, against a hand calculation: along the load
+# edge of a square-root delay the linear mean at the midpoint misses by 3 (sqrt(c0) +
+# sqrt(c1)) / 2 - 3 sqrt((c0 + c1) / 2) ns
+test predict-cellerror {the interpolation error of one cell agrees with a hand calculation} -body {
+    lassign [::selvo::predict::cellerror $bent 0.01 0.0230506 0.0005 0.00131045] alongslew alongload inside
+    set c0 0.0005
+    set c1 0.00131045
+    set middle [expr {0.05 + 3.0 * sqrt(($c0 + $c1) / 2)}]
+    set miss [expr {abs(0.05 + 3.0 * (sqrt($c0) + sqrt($c1)) / 2 - $middle)}]
+    list [expr {$alongslew < 1e-12}] [expr {$alongload >= $miss / [::selvo::fit::bound delay $middle] - 1e-9}]
+} -result {1 1}
+
+proc fitfile {cell source refused} {
+    ::selvo::writefile [::selvo::build fit $cell.json] [::json::write object \
+        cell [::json::write string $cell] source [::json::write string $source] \
+        budget 12 runs 12 seed 1 \
+        delay [::json::write object index_1 {[0.01, 1.5]} index_2 {[0.0005, 0.162058]} tables {{}}] \
+        capacitance {{}} \
+        refused [::json::write array {*}[lmap reason $refused {::json::write string $reason}]]]
+}
+
+test predict-refused {a refused fit is not predicted} -body {
+    fitfile sky130_fd_sc_hd__dfxtp_1 [::selvo::source_hash dfxtp_1] {{cell_rise: condition number 2e8}}
+    ::selvo::predict::run dfxtp_1 [file join $scratch lib]
+} -returnCodes error -match glob -result {*refused fit, nothing is predicted: cell_rise: condition number 2e8}
+
+test predict-stale {a fit made from other sources is not predicted} -body {
+    fitfile sky130_fd_sc_hd__dfxtp_1 [string repeat 0 64] {}
+    ::selvo::predict::run dfxtp_1 [file join $scratch lib]
+} -returnCodes error -match glob -result {*made from other sources*}
+
+test predict-missing {a cell without a fit fails} -body {
+    ::selvo::predict::load buf_2
+} -returnCodes error -match glob -result {*no fit*run selvo fit first}
+
+test predict-garbled {a garbled fit file fails} -body {
+    ::selvo::writefile [::selvo::build fit sky130_fd_sc_hd__inv_2.json] "\{\"cell\": "
+    ::selvo::predict::load inv_2
+} -returnCodes error -match glob -result {garbled JSON in *}
+
+# finding R10: the merge takes only cells with a file and an accepted fit
+proc onecell {cell} {
+    set table [dict create family delay index_1 {0.01 1.5} index_2 {0.0005 0.162058} values {{0.3 1.3} {0.5 1.5}}]
+    set description [dict create name $cell area 1.0 pins [dict create \
+        A {direction input capacitance 0.002} \
+        Y [dict create direction output function A timing [list [dict create related_pin A \
+            timing_type combinational timing_sense positive_unate tables [dict create cell_rise $table]]]]]]
+    ::selvo::writefile [file join $::scratch lib $cell.lib] [::selvo::liberty::library \
+        [::selvo::liberty::libraryname $cell] [::selvo::liberty::header] [list $description]]
+}
+
+test predict-merge {a passing cell is merged and a missing or refused one is left out} -body {
+    onecell sky130_fd_sc_hd__buf_2
+    fitfile sky130_fd_sc_hd__buf_2 0 {}
+    onecell sky130_fd_sc_hd__inv_2
+    fitfile sky130_fd_sc_hd__inv_2 0 {{cell_rise: refused}}
+    set output [file join $scratch merged.lib]
+    ::selvo::predict::merge $output [file join $scratch lib] {buf_2 inv_2 dlxtp_1}
+    set text [::selvo::readfile $output]
+    list [regexp {cell \("sky130_fd_sc_hd__buf_2"\)} $text] [regexp {inv_2|dlxtp_1} $text]
+} -result {1 0} -errorOutput {selvo merge: left out sky130_fd_sc_hd__inv_2 (fit refused or missing), sky130_fd_sc_hd__dlxtp_1 (no */sky130_fd_sc_hd__dlxtp_1.lib)
+} -match glob
+
+test predict-merge-none {a merge with no cell to write fails} -body {
+    ::selvo::predict::merge [file join $scratch none.lib] [file join $scratch lib] {dlxtp_1}
+} -returnCodes error -result {merge: no cell to write} -errorOutput * -match glob
+
+file delete -force $scratch
+cleanupTests

@@ -1,0 +1,169 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require selvo
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] selvo-sample-test-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+set savedenv [array get env SELVO_*]
+set env(SELVO_BUILD) [file join $scratch build]
+unset -nocomplain env(SELVO_KIT)
+
+proc failure {script} {
+    if {[catch {uplevel 1 $script} message options]} {
+        if {[dict get $options -errorcode] ne "SELVO"} {
+            return "not a selvo error: $message"
+        }
+        return $message
+    }
+    return "no error"
+}
+
+# dfxtp_1 CLK-to-Q index vectors of the kit's tt header
+set indices {
+    index_1 {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5}
+    index_2 {0.0005 0.00131045 0.00343455 0.00900162 0.0235923 0.0618331 0.162058}
+}
+set corners {{0.01 0.0005} {0.01 0.162058} {1.5 0.0005} {1.5 0.162058}}
+
+# spread
+
+test sample-spread-corners {the four corners come first} -body {
+    lrange [::selvo::sample::spread $indices 12 1] 0 3
+} -result $corners
+
+test sample-spread-centre {the fifth point is the centre of the grid} -body {
+    lindex [::selvo::sample::spread $indices 5 1] 4
+} -result {0.122474 0.00900162}
+
+test sample-spread-count {the count is honoured, below, at and above the four corners} -body {
+    lmap count {1 2 3 4 5 8 12 48 49} {llength [::selvo::sample::spread $indices $count 1]}
+} -result {1 2 3 4 5 8 12 48 49}
+
+test sample-spread-few {fewer points than corners are corners} -body {
+    ::selvo::sample::spread $indices 2 1
+} -result [lrange $corners 0 1]
+
+test sample-spread-seed {the same seed gives the same points, and the points are distinct} -body {
+    set a [::selvo::sample::spread $indices 12 1]
+    set b [::selvo::sample::spread $indices 12 1]
+    list [expr {$a eq $b}] [llength [lsort -unique $a]]
+} -result {1 12}
+
+test sample-spread-grid {every point lies on the grid} -body {
+    set grid [::selvo::sample::candidates $indices]
+    llength [lmap point [::selvo::sample::spread $indices 20 1] {if {$point in $grid} continue else {set point}}]
+} -result 0
+
+test sample-spread-one-slew {a grid of one slew gives its points along the load} -body {
+    set single {index_1 0.01 index_2 {0.0005 0.00131045 0.00343455 0.00900162 0.0235923 0.0618331 0.162058}}
+    set points [::selvo::sample::spread $single 7 1]
+    list [lrange $points 0 1] [llength [lsort -unique $points]]
+} -result {{{0.01 0.0005} {0.01 0.162058}} 7}
+
+test sample-spread-beyond-grid {a count above the number of grid points fails} -body {
+    set single {index_1 0.01 index_2 {0.0005 0.00131045 0.00343455 0.00900162 0.0235923 0.0618331 0.162058}}
+    catch {::selvo::sample::spread $single 8 1}
+} -result 1
+
+# initial share
+
+test sample-initial {two thirds rounded up, at least terms plus one, at most the budget} -body {
+    lmap {budget terms} {12 7  8 7  13 7  9 7  7 7  30 7  3 1  4 1} {
+        ::selvo::sample::initial $budget $terms
+    }
+} -result {8 8 9 8 7 20 2 3}
+
+# adaptive pick
+
+test sample-largest {the candidate with the largest spread over the lists is picked} -body {
+    ::selvo::sample::largest {a b c} {{0.1 0.5 0.2} {0.3 0.1 0.4}}
+} -result b
+
+test sample-largest-orders {unequal spreads in both orders of the lists and of the candidates} -body {
+    list [::selvo::sample::largest {a b c} {{0.3 0.1 0.4} {0.1 0.5 0.2}}] \
+        [::selvo::sample::largest {c b a} {{0.2 0.5 0.1} {0.4 0.1 0.3}}] \
+        [::selvo::sample::largest {a b c} {{0.6 0.5 0.2} {0.3 0.1 0.4}}] \
+        [::selvo::sample::largest {a b c} {{0.3 0.1 0.4} {0.6 0.5 0.2}}] \
+        [::selvo::sample::largest {a b c} {{0.1 0.5 0.2} {0.3 0.1 0.7}}]
+} -result {b b a a c}
+
+test sample-largest-no-lists {no spread lists fail} -body {
+    catch {::selvo::sample::largest {a b c} {}}
+} -result 1
+
+test sample-largest-length {a spread list longer than the candidates fails} -body {
+    catch {::selvo::sample::largest {a b} {{0.1 0.2 0.9}}}
+} -result 1
+
+test sample-largest-short {a spread list shorter than the candidates fails} -body {
+    catch {::selvo::sample::largest {a b c} {{0.1 0.2}}}
+} -result 1
+
+# side states
+
+test sample-states {every combination of the other pins' levels} -body {
+    list [::selvo::sample::states {}] [::selvo::sample::states D] [::selvo::sample::states {D SCE SCD}]
+} -result {{{}} {{D 0} {D 1}} {{D 0 SCE 0 SCD 0} {D 0 SCE 0 SCD 1} {D 0 SCE 1 SCD 0} {D 0 SCE 1 SCD 1} {D 1 SCE 0 SCD 0} {D 1 SCE 0 SCD 1} {D 1 SCE 1 SCD 0} {D 1 SCE 1 SCD 1}}}
+
+# run
+
+# A stand-in ngspice that leaves a mark if called. The temporary build has no extracted
+# netlist, so a budget that passes its check fails next on the missing netlist.
+set standin [file join $scratch standin]
+file mkdir $standin
+::selvo::writefile [file join $standin ngspice] "#!/bin/sh\ntouch [file join $scratch called]\nexit 1\n"
+file attributes [file join $standin ngspice] -permissions 0755
+
+proc isolated {script} {
+    set savedpath $::env(PATH)
+    set savedversion $::selvo::deck::version
+    set ::env(PATH) $::standin:$::env(PATH)
+    set ::selvo::deck::version {}
+    unset -nocomplain ::auto_execs(ngspice)
+    try {
+        uplevel 1 [list failure $script]
+    } finally {
+        set ::env(PATH) $savedpath
+        set ::selvo::deck::version $savedversion
+        unset -nocomplain ::auto_execs(ngspice)
+    }
+}
+
+test sample-run-basis {the chosen delay basis is root_load of 7 terms} -body {
+    set basis [::selvo::fit::chosen delay]
+    list $basis [llength [::selvo::fit::terms $basis]]
+} -result {root_load 7}
+
+test sample-run-budget-low {a budget below the terms plus one fails before any ngspice run} -body {
+    list [isolated {::selvo::sample::run dfxtp_1 7}] [file exists [file join $scratch called]]
+} -result {{sky130_fd_sc_hd__dfxtp_1: budget 7 is below the 7 terms of basis root_load plus one} 0}
+
+test sample-run-budget-least {a budget of the terms plus one passes the check} -body {
+    list [isolated {::selvo::sample::run dfxtp_1 8}] [file exists [file join $scratch called]]
+} -match glob -result {{sky130_fd_sc_hd__dfxtp_1: no extracted netlist *; run selvo extract first} 0}
+
+test sample-run-budget-high {a budget above the 49 grid points fails, and 49 passes the check} -body {
+    list [isolated {::selvo::sample::run dfxtp_1 50}] [isolated {::selvo::sample::run dfxtp_1 49}] \
+        [file exists [file join $scratch called]]
+} -match glob -result {{sky130_fd_sc_hd__dfxtp_1: budget 50 is more than the 49 grid points} {sky130_fd_sc_hd__dfxtp_1: no extracted netlist *} 0}
+
+test sample-run-unknown-cell {an unknown cell fails} -body {
+    isolated {::selvo::sample::run dfxtp_9 12}
+} -match glob -result {unknown cell dfxtp_9; selvo knows dfxtp_1, *}
+
+test sample-run-no-kit {a kit that is not installed fails} -setup {
+    set env(SELVO_KIT) nokit
+} -body {
+    isolated {::selvo::sample::run dfxtp_1 12}
+} -cleanup {
+    unset env(SELVO_KIT)
+} -match glob -result {kit nokit not found*}
+
+file delete -force $scratch
+unset -nocomplain env(SELVO_BUILD) env(SELVO_KIT)
+array set env $savedenv
+cleanupTests

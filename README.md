@@ -1,0 +1,59 @@
+# selvo
+
+selvo is a Tcl 8.6 tool that predicts the Liberty tables of the flip-flops and latches of sky130_fd_sc_hd from a small number of ngspice runs. It re-extracts each cell from the kit's layout with Magic, capacitance only, simulates a chosen subset of the table grid on that netlist, fits a low-order surrogate to the results and writes every table from the surrogate. The first cell built is sky130_fd_sc_hd__dfxtp_1, with its CLK-to-Q delay and slew tables and its pin capacitance.
+
+## Requirements
+
+| tool | used for |
+|---|---|
+| ngspice | every bench |
+| Magic | extraction from the kit GDS |
+| OpenSTA (`sta`) and Yosys | reading the written Liberty in the tests |
+| tcllib | json, json::write, sha256 and math::linearalgebra |
+| GNU make and GNU time (`/usr/bin/time`) | the build, with the CPU time of each step |
+| `signoff` | the project's sign-off |
+
+The kit is read from `$PDK_ROOT/sky130A` (PDK_ROOT defaults to `/opt/pdk`). `signoff` judges the library that selvo writes, and the last line of its output alone says whether the library is signed off. Only SIGNOFF PASS is.
+
+## Set-up
+
+    make lib
+    make test
+
+`make lib` builds the library on the default tt corner, `build/lib/tt/selvo_sky130_fd_sc_hd__tt_025C_1v80.lib`. It runs extract, sample (budget 12), fit, predict and merge for each cell where they are out of date, and prints the CPU time of each step. `make test` brings the library up to date, runs `signoff run signoff/selvo.toml` on what was built and then the tests, and ends on the line `N passed, N failed`.
+
+## Commands
+
+| command | does |
+|---|---|
+| `selvo extract CELL` | extracts the cell from the kit GDS into `build/extracted/` |
+| `selvo sample CELL -budget N` | simulates N points of the delay grid and the pin capacitance |
+| `selvo sample CELL -direct` | simulates every point of the delay grid, for the basis study |
+| `selvo fit CELL` | fits each table and records residuals, leave-one-out errors and refusals |
+| `selvo predict CELL -o FOLDER` | writes the per-cell Liberty file |
+| `selvo merge -o FILE CELL...` | merges per-cell files into one library |
+| `selvo study CELL -o FILE` | runs the basis study on the direct characterisation |
+| `selvo hash CELL` | prints the hash of the sources that make the cell's tables |
+| `make study` | writes the basis study to `doc/basis-delay.md` |
+
+Cells may be named short (`dfxtp_1`) or in full (`sky130_fd_sc_hd__dfxtp_1`).
+
+## Where things are written
+
+| path | contents |
+|---|---|
+| `build/extracted/CELL.spice` | extracted netlist in the port order of the kit's schematic |
+| `build/samples/CELL.json` | simulated points and pin capacitance |
+| `build/fit/CELL.json` | coefficients, residuals, leave-one-out errors, refusals |
+| `lib/CELL.lib` | per-cell Liberty |
+| `build/lib/tt/` | the merged library |
+| `build/cache/` | one entry per ngspice deck, keyed by SHA-256 |
+| `build/run/` | decks and logs of the last runs, one folder per worker |
+| `build/signoff/` | signoff's reports |
+| `models/CELL.lib` | committed per-cell Liberty with the source hash that made it |
+
+## Continuous integration
+
+`.ci/run` installs what it uses, runs `make test` and prints `signoff/pending`. That file lists the items not met yet, a row each with its reason, and no release is made while it holds a row.
+
+The reference manual is [doc/selvo.md](doc/selvo.md). The answers to the design review are in [doc/design_review.rst](doc/design_review.rst).

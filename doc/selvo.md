@@ -1,0 +1,261 @@
+# selvo reference manual
+
+selvo writes Liberty timing tables for the sequential cells of sky130_fd_sc_hd from a few ngspice runs on netlists that it extracts from the kit's layout. This manual describes the tool as the code in `bin/selvo`, `tcl/selvo/`, `benches/` and `cells/` stands. Where it differs from the plan in `architecture.md`, the manual follows the code.
+
+## Design
+
+A cell is extracted once. A chosen subset of its delay grid is simulated, a least-squares surrogate is fitted to each table, and the surrogate fills every table of a per-cell Liberty file. The per-cell files are then merged into one library under one header, which `signoff` judges.
+
+| step | command | reads | writes |
+|---|---|---|---|
+| extract | `selvo extract CELL` | kit GDS, kit schematic netlist | `build/extracted/CELL.spice` |
+| sample | `selvo sample CELL -budget N` | extracted netlist, cell description, shipped tt Liberty (header and index vectors) | `build/samples/CELL.json`, cache entries |
+| fit | `selvo fit CELL` | samples | `build/fit/CELL.json` |
+| predict | `selvo predict CELL -o lib` | fit, shipped tt header, kit LEF | `lib/CELL.lib` |
+| merge | `selvo merge -o FILE CELL...` | per-cell files, fit records | `build/lib/tt/selvo_sky130_fd_sc_hd__tt_025C_1v80.lib` |
+
+`make lib` runs these steps for every cell in the Makefile's `CELLS` list where they are out of date. At present that list holds dfxtp_1 alone, and the tables built are its CLK-to-Q `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` with the capacitance of CLK and D.
+
+### Extraction
+
+Magic reads the whole kit GDS read-only, loads the cell, extracts it and writes a flat netlist with `ext2spice lvs` and `ext2spice cthresh 0`, so every capacitor is kept and no resistor is extracted. Magic runs with the kit's magicrc, no display and no console, from a script written into `build/run/extract/CELL/` beside its log. While it runs, PDK_ROOT is set to the root that holds that magicrc, so that the technology file is found with PDK_ROOT unset.
+
+Magic writes the ports in its own order. selvo rewrites the `.subckt` line in the port order of the kit's schematic netlist, and fails if the two port sets differ. It then compares the devices of the layout with those of the schematic, grouped by model, width and length (and m or nf where either is not 1), with sizes equal to a relative 1e-6. A difference in any group stops the command with the counts of the first differing group. Capacitor lines are read so that a garbled value fails, but are not compared, and any other kind of line fails.
+
+### Benches
+
+Each measurement is a deck template in `benches/` with named placeholders. selvo fills every placeholder and fails if one is left without a value. A deck loads the kit's combined models at section tt, includes the extracted netlist, sets `num_threads=1`, runs one transient and prints each result as `name = value`. The benches are described in [Benches](#benches-1).
+
+### Sampling
+
+The delay grid is the 7×7 pair of index vectors (input slew, output load) of the cell's CLK-to-Q table in the shipped tt Liberty. `-budget N` is the number of grid points simulated. Two thirds of the budget, rounded up and never fewer than the basis's terms plus one, is placed first. The four corners come first, then farthest-point selection in log coordinates scaled to the unit square, where a point's distance is its distance to the nearest chosen point plus its least distance along each axis. The axis terms keep the first points from lining up on a few slews and loads, on which a basis with higher powers of slew is singular. Ties are settled by Tcl's generator with the fixed seed 1, so the same grid always gives the same points.
+
+The remaining points are placed one at a time. For each grid point not yet simulated, selvo fits every table with each training point left out in turn and takes the largest disagreement between those fits and the full fit, divided by the bound at that point. The point with the largest such spread over the four tables is simulated next. Each adaptive point is a pool of one deck, since it depends on the fit before it.
+
+Pin capacitance is measured at every input pin in each side state (see [Pin capacitance](#pin-capacitance)). `-direct` simulates all 49 grid points instead, and writes `build/samples/CELL.direct.json` for the basis study.
+
+At budget 12, sample on dfxtp_1 made FIGURE(sample_runs_budget12) ngspice runs in FIGURE(sample_cpu_budget12) of CPU time, against FIGURE(direct_runs) runs in FIGURE(direct_cpu) for the direct 7×7 characterisation.
+
+### Fit
+
+Each delay and slew table is fitted by weighted least squares in x = ln(slew) and the load c, with the basis the basis study picked. The weights, the bound, the refusals and the study are described in [Fit](#fit-1).
+
+### Prediction
+
+`selvo predict` evaluates the fits on the written grid. The written grid starts from the shipped 7×7 index vectors. Inside every grid cell, linear interpolation between its four corners is compared with the surrogate at a quarter, half and three quarters of each side and at the nine inner points formed by them, spaced linearly as OpenSTA interpolates. Where an interval misses the surrogate by more than 30% of the bound, a point is inserted midway in log coordinates (the geometric mean of its ends), the worst intervals first, up to 13 points an axis. The check is repeated until every interval holds, and predict fails naming the remaining error if the axes are full first. The tables of a cell all share one written grid, so a point inserted for one table is written in all four.
+
+predict refuses a fit record whose source hash differs from the hash of the current sources, and a fit record that holds a refusal.
+
+### Merge
+
+`selvo merge` takes the per-cell files from the `lib/` folder and leaves out each cell whose file is missing or whose fit record is missing or refused, naming them on standard error. The headers of the files must agree in every unit, threshold and operating condition and in their text, a template named in two files must be the same in both, and a cell may appear in one file only. The merged library carries one header, the union of the templates and every cell group with the comment before it. A cell left out of the merge fails signoff's `present` item for it unless `signoff/pending` lists it.
+
+## Commands
+
+Every command takes short (`dfxtp_1`) or full (`sky130_fd_sc_hd__dfxtp_1`) cell names, and several cells where it says `CELL...`. An unknown name fails with the list of cells selvo knows. A command prints the path it wrote on standard output.
+
+| command | options | writes |
+|---|---|---|
+| `selvo extract CELL...` | none | `build/extracted/CELL.spice`; Magic's script, log and raw netlist in `build/run/extract/CELL/` |
+| `selvo sample CELL... ?-budget N? ?-direct?` | `-budget N`: grid points simulated, default 12; `-direct`: every grid point | `build/samples/CELL.json` or `build/samples/CELL.direct.json`, cache entries |
+| `selvo fit CELL...` | none | `build/fit/CELL.json` |
+| `selvo predict CELL... ?-o FOLDER?` | `-o`: folder of the per-cell file, default `lib` | `FOLDER/CELL.lib` |
+| `selvo merge ?-o FILE? ?-lib FOLDER? CELL...` | `-o`: merged file, default `build/lib/tt/selvo_sky130_fd_sc_hd__tt_025C_1v80.lib`; `-lib`: folder of per-cell files, default `lib` | the merged library |
+| `selvo study CELL ?-o FILE?` | `-o`: report file; without it the report is only printed | the report, printed and written |
+| `selvo hash CELL...` | none | nothing; prints the source hash |
+
+The budget must be a whole number of at least the basis's terms plus one and at most the 49 grid points. `-budget` is ignored with `-direct`.
+
+### Files written
+
+| file | contents |
+|---|---|
+| `build/samples/CELL.json` | cell, budget, seed, source hash, the delay index vectors, every simulated point (slew, load, `tpcq_rise`, `tccq_rise`, `transition_rise`, `tpcq_fall`, `tccq_fall`, `transition_fall` in ns) and each pin's `capacitance`, `rise_capacitance` and `fall_capacitance` in pF |
+| `build/fit/CELL.json` | cell, source hash, budget, number of simulated points, seed, index vectors, and for each table the basis, terms, coefficients, condition number, training points, residuals, leave-one-out errors, the worst of each with its share of the bound, and the refusal if any; the pin capacitances; the list of refusals |
+| `lib/CELL.lib` | a complete one-cell library (see [The written Liberty](#the-written-liberty)) |
+
+### Make targets
+
+| target | runs |
+|---|---|
+| `make lib` | extract, sample at `BUDGET` (12), fit, predict and merge for each cell of `CELLS`, where out of date |
+| `make signoff` | `make lib`, then `signoff run signoff/selvo.toml` |
+| `make test` | `make signoff`, then `tclsh tests/all.tcl`, ending on `N passed, N failed` |
+| `make study` | `selvo sample dfxtp_1 -direct` where out of date, then `selvo study dfxtp_1 -o doc/basis-delay.md` |
+| `make test-crossing` | the crossing test alone, for the planted fault of that name |
+| `make clean` | removes `build/` and `lib/` |
+
+Each step of `make lib` and `make study` runs under GNU time and prints its user and system CPU time and its wall time. ngspice and Magic are counted, since selvo waits for them. A step is out of date when its input or any of `bin/selvo`, `tcl/selvo/*.tcl` and `benches/*.sp` is newer, and sample also when the cell's description is. Extraction is redone only when `tcl/selvo/extract.tcl` or `tcl/selvo/kit.tcl` changes.
+
+## Benches
+
+### Thresholds and ramps
+
+Every threshold comes from the header of the shipped `sky130_fd_sc_hd__tt_025C_1v80.lib`: the supply from `nom_voltage`, the temperature from the default operating conditions, delays at `input_threshold_pct` and `output_threshold_pct` (50%), slews between `slew_lower_threshold_pct` and `slew_upper_threshold_pct` (20% and 80%), and `slew_derate_from_library` (1.0). The benches take rise and fall thresholds to be equal and fail if the header's differ. An input edge is a straight ramp whose full swing lasts slew × derate / (0.8 − 0.2), and a measured 20–80% time is divided by the derate. No table value of the shipped file is read. Times are written in ns and capacitances in pF, as the header's units are.
+
+### Clock to Q
+
+`benches/clock_to_q.sp` holds one transient with three rising clock edges at the grid point's clock slew, with the grid point's load on Q:
+
+1. A priming edge, which sets Q from its arbitrary power-up state to the 0 that D holds. It is not measured.
+2. D rises, then the second edge captures 1 and Q rises.
+3. D falls, then the third edge captures 0 and Q falls.
+
+D moves only in the clock's low phase, with a 50 ps slew. It settles at least 1.5 ns plus the clock ramp before the capturing edge begins, and changes again 1 ns after the clock's falling ramp ends. The delay measured is therefore that of the constant region, where the flop's delay is its clock-to-Q delay as long as the data meets its setup ("Lecture 6: Clocked Elements", slide 13, "Flop Timing"), far to the left of the variable and failure regions of the D-to-Q curve (slides 16 and 17). Each capturing edge has a window that starts with its clock ramp and lasts the ramp plus five times an upper estimate of the delay, 0.35 ns + 0.3 × slew + 10 ns/pF × load. Edge starts are placed on a 1 ps grid, since ngspice-45 stopped with "timestep too small" at some unaligned breakpoints. The time step is a fiftieth of the faster of the clock ramp and 20 ps plus 10 ns/pF × load, kept between 1 ps and 10 ps.
+
+| result | definition |
+|---|---|
+| `level_rise`, `level_fall` | Q at the end of each window |
+| `tpcq_rise`, `tpcq_fall` | clock at 50% to the last crossing of Q through 50% inside the window |
+| `tccq_rise`, `tccq_fall` | clock at 50% to the first crossing of Q through 50% inside the window |
+| `transition_rise`, `transition_fall` | 20% to 80% of the last Q transition in the window, divided by the derate |
+
+tpcq and tccq are the flop's clock-to-Q propagation and contamination delays of "Digital IC Design, Lecture 67: Time Borrowing", slide "Timing Notation". The propagation delay is the latest change of the output and the contamination delay the earliest, so tpcq is read at the last crossing and tccq at the first. An ordinary bench gives one crossing and the two agree. tpcq is written as `cell_rise` and `cell_fall`. tccq is kept in the samples for the early view, which is not built yet.
+
+Q is judged by its level at the end of its window before any delay is taken from the run. If Q is not within 10% of the supply of its new rail there, the point fails with "Q did not rise" or "Q did not fall" and the level found. The point also fails if a time is not positive, if the first crossing lies after the last, or if the window is shorter than the clock ramp plus five measured tpcq.
+
+A window in which Q does not cross 50% at all leaves ngspice's `meas` without a crossing. ngspice then prints "out of interval" and the run fails its log check (see [Checks on a run](#checks-on-a-run)) before the level is read, naming the cell, the grid point and ngspice's line. In a clock-to-Q bench both ways fail the point. A bench in which Q may rightly stay where it was, as in a failed setup probe or a passing latch hold probe, needs its level judged without such a `meas`.
+
+### Pin capacitance
+
+`benches/capacitance.sp` ramps one input pin up and down twice with a 10 ps slew and holds each other input at a fixed level. Every output is loaded with 0.5 fF. The first pair of edges lets the cell settle into the state that the side pins set, and the second pair is measured. For each edge the current of the pin's source is integrated from the start of its ramp until 2 ns after its end, and the charge divided by the supply swing is the edge's capacitance. The step is 1 ps.
+
+Each input pin is measured in every combination of levels on the other inputs, which for dfxtp_1 means CLK with D at 0 and at 1, and D with CLK at 0 and at 1. `rise_capacitance` is the largest rising value over those side states and `fall_capacitance` the largest falling value, and `capacitance` is the mean of the two. A value that is not positive fails the pin.
+
+| pin | capacitance (pF) | rise_capacitance (pF) | fall_capacitance (pF) |
+|---|---|---|---|
+| CLK | FIGURE(dfxtp_1_clk_capacitance) | FIGURE(dfxtp_1_clk_rise_capacitance) | FIGURE(dfxtp_1_clk_fall_capacitance) |
+| D | FIGURE(dfxtp_1_d_capacitance) | FIGURE(dfxtp_1_d_rise_capacitance) | FIGURE(dfxtp_1_d_fall_capacitance) |
+
+## Runs, cache and pool
+
+### Checks on a run
+
+A run counts only if ngspice exits with status 0, its log holds none of the messages below, and every expected result is printed once as a number. A failed run fails its point, and no value is put in its place.
+
+| log message (any case) | meaning |
+|---|---|
+| `timestep too small`, `singular matrix`, `no convergence`, `gmin stepping failed`, `source stepping failed`, `failed!` | the solution did not converge |
+| `out of interval`, `no such vector`, `is not available` | a measurement found no crossing or no vector |
+| `error` | any other error ngspice reports |
+
+### Cache
+
+Each deck's results are kept in `build/cache/KK/KEY.json`, where KEY is the SHA-256 of the deck text, the ngspice version string, and the path, size and modification time of every file the deck includes (the kit's models and the extracted netlist), and KK its first two digits. An entry holds the key, the ngspice version, the exit status, the parsed results and the deck. It is written to a temporary name and renamed when complete. A deck whose entry exists is not run again. An entry that cannot be parsed, that records a non-zero status, or whose expected results are missing or not numbers stops the command with its path. Removing the entry lets the deck run again. A fresh extraction rewrites the netlist, which changes the key of every deck that includes it.
+
+### Pool
+
+Decks that are not cached run in a pool of workers. Each worker has its own folder, `build/run/SHORT/wN/`, holding the deck and `run.log` of its last run, and runs one ngspice process at a time with one thread (`set num_threads=1` in the deck and `OMP_NUM_THREADS=1` in its environment). After the first failed run no worker takes another deck. The runs under way finish and are cached, the failed worker's folder keeps its deck and log, and the command then fails listing every failed deck with its folder.
+
+| variable | effect | default |
+|---|---|---|
+| `SELVO_JOBS` | the largest number of ngspice processes at once; it must be a whole number of at least 1 | the number of cores (`nproc`), or 1 if that cannot be read |
+| `SELVO_LAUNCH` | words placed before `ngspice -b deck.sp`, for a batch scheduler's launcher; the deck runs in the worker's folder, which must then lie on a file system the other hosts share | none |
+| `SELVO_BUILD` | the folder that takes the place of `build/` for everything selvo writes there | `build/` in the repository |
+| `SELVO_KIT` | the kit folder under PDK_ROOT | `sky130A` |
+| `PDK_ROOT` | the folder holding the kit | `/opt/pdk` |
+
+The Makefile names its targets under `build/`, so `SELVO_BUILD` serves commands run directly, such as the tests. `lib/` is the default of `predict -o` and `merge -lib` and is relative to the working folder.
+
+## Fit
+
+### Weights and bound
+
+The bound at a point is 5% of the value or 2 ps, whichever is larger. Delay and slew tables are fitted with weight 1/max(|y|, 40 ps), 40 ps being where 5% of the value equals 2 ps, so the weighted error is relative above 40 ps and absolute below, as the bound is. The constraint family, which is defined in `tcl/selvo/fit.tcl` but not sampled yet, is fitted unweighted in ps against a bound of 2 ps, because constraint tables cross zero.
+
+The bound is shared out.
+
+| share | part of the bound | where it is enforced |
+|---|---|---|
+| fit | 60% | a residual at a training point over 60% of its bound refuses the fit |
+| interpolation | 30% | predict inserts grid points until linear interpolation is within 30% of the bound |
+| rest | 10% | left for the simulator's time step and search resolution |
+
+### Refusals
+
+The columns of the weighted matrix are scaled to unit length, and the system is solved through a singular value decomposition from tcllib's `math::linearalgebra`. A fit is refused when it has fewer points than its terms plus one, when the condition number of the scaled matrix exceeds 1e8, when a residual at a training point exceeds 60% of its bound, or when a fit with one point left out has a condition number over 1e8. The refusal and its reason are written into `build/fit/CELL.json`, and `selvo fit` then fails naming the table. predict and merge read the refusal and write nothing for that cell.
+
+### Leave-one-out
+
+For each training point the table is fitted again without it, and the difference between the point's value and that fit is its leave-one-out error. Every residual and every leave-one-out error is recorded with the worst of each and its share of the bound. The leave-one-out fits also steer the adaptive points. The leave-one-out error is recorded, but it does not refuse a fit.
+
+| table | worst training residual (share of bound) | worst leave-one-out error (share of bound) |
+|---|---|---|
+| cell_rise | FIGURE(dfxtp_1_cell_rise_worst_residual) | FIGURE(dfxtp_1_cell_rise_worst_loo) |
+| cell_fall | FIGURE(dfxtp_1_cell_fall_worst_residual) | FIGURE(dfxtp_1_cell_fall_worst_loo) |
+| rise_transition | FIGURE(dfxtp_1_rise_transition_worst_residual) | FIGURE(dfxtp_1_rise_transition_worst_loo) |
+| fall_transition | FIGURE(dfxtp_1_fall_transition_worst_residual) | FIGURE(dfxtp_1_fall_transition_worst_loo) |
+
+### Basis study
+
+The delay family has these candidate bases, in x = ln(slew), s = slew (ns) and c = load (pF).
+
+| basis | terms |
+|---|---|
+| quadratic | 1, x, x², c, x·c, c² |
+| cubic_slew | 1, x, x², x³, c, x·c, c² |
+| cubic_cross | 1, x, x², x³, c, x·c, x²·c, c² |
+| mixed_slew | 1, x, s, c, x·c, s·c, c² |
+| mixed_quadratic | 1, x, x², s, c, x·c, s·c, c² |
+| root_load | 1, x, x², c, √c, x·c, c² |
+| root_cubic | 1, x, x², x³, c, √c, x·c, c² |
+| root_cross | 1, x, x², c, √c, x·c, x·√c, c² |
+
+`selvo study dfxtp_1` reads the direct characterisation of all 49 grid points. For each basis and each budget of 8, 12 and 16, it chooses points by the sampler's own rule, with the direct results standing in for ngspice, fits the four tables, and records the worst leave-one-out error and the worst error at the grid points the fit did not see, both as shares of the bound. A basis whose selection or fit is refused at a budget is recorded as refused there. The pick is the basis with the smallest worst leave-one-out error over the four tables at budget 12, among those refused at none of them. Worst errors that differ by less than 1e-6 of the bound are a tie, settled by fewer terms and then by name. The report, `doc/basis-delay.md`, gives the whole table, names the direct run and its source hash, and closes with the pick.
+
+The basis kept is the one the study picks. It is named in `::selvo::fit::chosen` in `tcl/selvo/fit.tcl`, which at present holds root_load for the delay family, and the sampler and the fit both read it from there.
+
+## The written Liberty
+
+Each per-cell file is a complete library named `selvo_sky130_fd_sc_hd__CELL`. Its header is read from the shipped tt file up to the first cell group, and its facts are checked before use: every unit, threshold and operating condition present, thresholds between 0 and 100 with the lower slew threshold below the upper, and a derate in (0, 1]. A garbled or missing fact stops the command naming it.
+
+| part | written |
+|---|---|
+| header | the shipped tt header: units, thresholds, slew derate, operating conditions, voltage_map and default attributes |
+| templates | selvo's own `lu_table_template` groups, `selvo_delay_NxM` over `input_net_transition` and `total_output_net_capacitance`, one per written grid size |
+| comment | the number of simulated points, budget, seed, extraction, source hash and the interpolation share |
+| cell | `area` from the kit LEF, `cell_footprint`, the `ff` group with `clocked_on` and `next_state`, and the pg_pin groups VGND, VNB, VPB and VPWR with their voltage names, types and bias pins |
+| input pins | direction, `clock` where it applies, `capacitance`, `rise_capacitance`, `fall_capacitance`, `max_transition` (the largest slew index), related power and ground pins |
+| output pin | direction, `function`, `max_capacitance` (the largest load index), `max_transition`, related power and ground pins, and a timing group with `related_pin`, `timing_type rising_edge`, `timing_sense non_unate`, `cell_rise`, `rise_transition`, `cell_fall` and `fall_transition` |
+
+The header leaves out the shipped templates, the wire-load groups and their defaults, and the driver waveform with every attribute naming it, since the benches drive straight ramps and a library without a driver waveform declares that.
+
+The following are not written yet: leakage power, internal power, setup and hold constraints, minimum pulse width, and the early view of tccq. The writer accepts latch and `test_cell` groups, but no cell description uses them yet.
+
+## Committed models
+
+`models/` holds the per-cell Liberty files committed after `make lib`, copied from `lib/`. Each carries in its cell comment the source hash and the number of points and budget of the run that made it. The source hash is the SHA-256 of `bin/selvo`, `tcl/selvo/*.tcl`, `benches/*.sp` and the cell's description in `cells/`, and `selvo hash CELL` prints the current one. A change of any of these files changes the hash, the committed file is then stale, and the tests fail until `make lib` is run and the new file committed. signoff's `[[rebuilt]]` entry compares `models/sky130_fd_sc_hd__dfxtp_1.lib` with the file just built in `lib/`, within 1% or 0.5 ps.
+
+## Sign-off
+
+`signoff/selvo.limits.toml` is the locked part of the configuration, kept equal to the shared copy with `signoff lock`. `signoff/selvo.toml` includes it, sets `parasitics = "c"` so that signoff simulates the kit's layout extracted with capacitance only, and adds the `[[rebuilt]]` and `[[fault]]` entries. signoff re-simulates each delay and slew table at grid points, between them and at sharp bends, and measures the median error of delays and slews against the kit's tables. For dfxtp_1 it was FIGURE(kit_median_error_tt_extracted_pct). Items not met yet are rows of `signoff/pending`, each with its reason.
+
+The planted faults are patches in `tests/faults/`, each opening with the words that it is a deliberate test bug.
+
+| fault | patch | expected catch |
+|---|---|---|
+| swapped_rise_fall | the training set takes falling results for rising tables and rising for falling | signoff's arcs check after `make lib` |
+| earliest_crossing | tpcq read at the first crossing of Q instead of the last | the crossing test (`make test-crossing`), on a bench whose Q crosses 50% more than once |
+
+## Errors
+
+A failing command prints `selvo: ` and the cause on standard error and exits with status 1. The message names the cell and, where there is one, the grid point. An error that selvo did not raise itself is printed as an internal error with its stack. A wrong command or a command without arguments prints the usage and exits with status 2. Nothing is written in place of a failed result, and completed cache entries are kept.
+
+| cause | message names |
+|---|---|
+| unknown cell | the name and every cell selvo knows |
+| kit not installed (for example SELVO_KIT=nokit) | the missing kit folder |
+| kit file missing or unreadable | its kind and path |
+| Magic or ngspice not on PATH | the tool |
+| Magic failing or writing no netlist | its status and log |
+| layout and schematic ports or devices differing | the ports, or the first differing device group with both counts |
+| unknown or incomplete option, or a budget that is not a whole number | the option or value |
+| budget below the basis's terms plus one, or above the grid | the budget, the basis and its terms, or the grid size |
+| garbled Liberty header, or a header lacking a fact | the file, line and fact |
+| run failing its checks | the cell and grid point, the cause, and the folder with the deck and log |
+| corrupt cache entry | its path |
+| Q not reaching its new rail, a time not positive, a window too short | the cell and grid point and the values |
+| refused fit | the table and the reason |
+| fit made from other sources | the cell |
+| interpolation not within its share with 13 points an axis | the remaining error and the grid size |
+| merge with no cell to write, or headers, templates or cells clashing | the file and the difference |
