@@ -37,8 +37,9 @@ study: build/samples/$(KIT)__dfxtp_1.direct.json
 signoff: lib
 	signoff run signoff/selvo.toml
 
-test: signoff
-	tclsh tests/all.tcl
+# the tests run even after a failed sign-off, and either failure fails the target
+test: lib
+	status=0; signoff run signoff/selvo.toml || status=1; tclsh tests/all.tcl || status=1; exit $$status
 
 test-crossing:
 	tclsh tests/all.tcl crossing

@@ -5,9 +5,9 @@ This table answers the findings R1 to R10 of the design review of the plan in
 ``architecture.md``. Each row gives the failing case the review found, its
 severity, the fix, and the test or run that covers it. Where the part is not
 built yet, the row names the issue that will build it and says which part of it
-exists now. Issue 2 builds dfxtp_1 from extraction to a signed-off CLK-to-Q
-library and answers R4, R6, R7 and R8. Setup and hold follow in the issue after
-it, and the latch, the holdout and the path check in later ones.
+exists now. Issue 2 builds dfxtp_1 from extraction to a CLK-to-Q library judged
+by signoff, and answers R4, R6, R7 and R8. Setup and hold follow in issue 3,
+the latch in issue 4 and holdout in issue 5, as ``signoff/pending`` lists them.
 
 Findings of the design review
 -----------------------------
@@ -29,9 +29,9 @@ Findings of the design review
      - The latch's setup criterion is the pushout of its D-to-Q delay, measured
        from the D edge against its value with D well inside the transparent
        phase, and capture is judged after GATE falls.
-     - Not built. The latch comes with a later issue, and will be covered by
-       dlxtp_1 setup at one point from selvo and from an independent sweep
-       deck, and by signoff's setup items for dlxtp_1.
+     - Not built. Issue 4 builds the latch, covered then by dlxtp_1 setup at
+       one point from selvo and from an independent sweep deck, and by
+       signoff's setup items for dlxtp_1.
    * - R2
      - A pushout probe that does not capture leaves Q unswitched, its ``meas``
        finds no crossing, and the log check rejects the whole deck. Latch hold
@@ -42,14 +42,15 @@ Findings of the design review
        pushout is read only where Q switched. Latch hold and removal pass when
        Q keeps its level within 10% of the swing. A window lasts at least five
        flat delays plus the input ramp.
-     - Part built. The clock-to-Q bench prints Q's level at the end of each
-       window and fails the point when Q is not within 10% of its new rail
-       (``tests/measure.test``, the judge just inside and just past the limit),
-       and the window is checked against the ramp plus five measured tpcq.
-       A window in which Q does not cross 50% still fails at the log check
-       ("out of interval") before the level is read, which is right for
-       clock-to-Q but not for a constraint probe. The constraint benches, with
-       the three-probe test and the search tests, come with setup and hold.
+     - Part built. The clock-to-Q bench prints Q's level at the start and the
+       end of each window, and reads crossings only where Q went from its old
+       rail to its new one, so a window without a capture is a judged
+       failure and not a failed run. The judge fails the point when Q is not
+       within 10% of either rail (``tests/measure.test``, just inside and just
+       past each limit), and ``tests/crossing.test`` (crossing-3) runs the
+       bench on a cell whose Q never switches. The window is checked against
+       the ramp plus five measured tpcq. The constraint benches, with the
+       three-probe test and the search tests, come with issue 3.
    * - R3
      - Side states in which the pin cannot change next_state (edfxtp_1 D with
        DE=0, sdfxtp_1 D with SCE=1 and others) never move Q, so no bracket is
@@ -62,7 +63,8 @@ Findings of the design review
        capacitance is measured in every combination of the other inputs and
        the largest is taken for each edge (``tests/measure.test``, unequal
        values in both orders). The enumeration of sensitising states from the
-       cell's function comes with setup and hold.
+       cell's function comes with issue 3, and sdfxtp_1 and edfxtp_1 stand on
+       the pending list until then.
    * - R4
      - Constraint tables cross zero, so a weight of 1/y lets a node near zero
        dominate and gives a zero node an infinite weight, and a quadratic in
@@ -74,11 +76,11 @@ Findings of the design review
        leave-one-out error on a direct 7×7 characterisation of dfxtp_1.
      - ``tests/fit.test``: weights on both sides of 40 ps and at an exact zero,
        the bound at its crossover, a zero-crossing constraint table with an
-       exact zero, residuals just under and just over the share, and the basis
-       pick in both orders. The study is ``make study``, reported in
-       ``doc/basis-delay.md``. No study has picked the constraint basis yet,
-       and ``tcl/selvo/fit.tcl`` names quadratic for it, the basis this
-       finding found short. The constraint study comes with setup and hold.
+       exact zero, residuals just under and just over the share, and a tie
+       between bases in both orders. The study is ``make study``, reported in
+       ``doc/basis-delay.md``. No study has picked the constraint basis yet, so
+       ``tcl/selvo/fit.tcl`` names none for that family. The constraint study
+       comes with issue 3.
    * - R5
      - With the 3×3 constraint grid and budget 12 every grid point is
        trained, so holdout of setup and hold has no point to test.
@@ -86,24 +88,25 @@ Findings of the design review
      - Constraint holdout points are the log mid-points of grid cells and
        edges, delay holdout points lie at least half a log step from every
        training point, and the constraint candidate grid is 5×5.
-     - Not built. Holdout and the constraint grid come with later issues, and
-       will be covered by a holdout run on dfxtp_1 listing its points and
-       their distances to the training set.
+     - Not built. Issue 5 builds holdout, covered then by a holdout run on
+       dfxtp_1 listing its points and their distances to the training set.
+       The 5×5 constraint grid comes with issue 3.
    * - R6
      - The planned constraint bisections take about 103 CPU-minutes, about 51
        minutes on 2 cores, before delays, holdout, path, signoff and the
        fault copies.
      - high
      - CPU time is measured and printed for every step. Runs go to a pool of
-       ``SELVO_JOBS`` single-threaded ngspice processes with a cache. CI
+       ``SELVO_JOBS`` single-threaded ngspice processes behind a cache. CI
        rebuilds a fixed sample, and the other cells come from committed files
        in ``models/`` whose source hash fails CI when stale. The shared
        reference, neighbour brackets and secant search belong to the
        constraint searches.
-     - ``make`` prints the CPU and wall time of every step, and the CI log
-       gives the whole time. The stale-hash check of ``models/`` runs in the
-       tests. ``tests/deck.test`` covers the pool and the cache. The
-       constraint searches come with setup and hold.
+     - ``make`` prints the CPU and wall time of every step, and ``.ci/run``
+       prints the whole wall time. ``tests/models.test`` compares the source
+       hash recorded in each file of ``models/`` with the current one.
+       ``tests/deck.test`` covers the pool and the cache. The constraint
+       searches come with issue 3.
    * - R7
      - A slew fitted to 1.7 ps plus up to 1 ps of interpolation between
        written points gives 2.7 ps between grid points, over the 2 ps bound,
@@ -114,10 +117,11 @@ Findings of the design review
        interpolation holds its share. Two thirds of the budget is placed by
        space filling and the rest where the leave-one-out fits disagree most.
      - ``tests/fit.test`` (the shares, the residual refusal, the spread that
-       steers the adaptive points), ``tests/sample.test`` (the point
-       selection), and the interpolation refinement in ``selvo predict``,
-       which fails when it cannot hold the share. Holdout, which would measure
-       the total, comes with a later issue.
+       steers the adaptive points), ``tests/sample.test`` (corners, spread,
+       the two-thirds rule, the pick of the largest spread in both orders) and
+       ``tests/predict.test`` (points inserted midway in log coordinates, the
+       worse interval first, the cap of 13 an axis and the miss reported).
+       Holdout, which measures the whole error, comes with issue 5.
    * - R8
      - The kit median may not be met: the extracted rise transition of dfxtp_1
        lies 9 to 15.5% from the kit, and setup differs by +40% or -19%
@@ -129,8 +133,8 @@ Findings of the design review
        constraint definition cannot be reproduced from its header.
      - signoff's reference check on every CI run, through ``make test``
        (kit_median_error_tt_extracted_pct, FIGURE(kit_median_error_tt_extracted_pct)
-       for dfxtp_1). The constraint median is recorded once constraints are
-       written.
+       for dfxtp_1). The constraint median stands on the pending list as not
+       measured until issue 3 writes constraints.
    * - R9
      - The path check would compare OpenSTA on a pushout setup with an ngspice
        failing period found under pass-fail, a gap of 6.8 to 8.8% of the
@@ -138,8 +142,8 @@ Findings of the design review
      - medium
      - Both sides use the library's criterion, and the path check runs for a
        pushout and a pass-fail library.
-     - Not built. The path check comes with a later issue, covered then by
-       ``selvo path`` for both criteria in CI.
+     - Not built. ``selvo path`` stands on the pending list, covered when
+       built by its run for both criteria in CI.
    * - R10
      - ``make lib`` would merge every file in ``lib/``, so a cell that missed
        its holdout is still written.
@@ -148,9 +152,11 @@ Findings of the design review
        no refused fit. signoff then fails the missing cell's ``present`` item
        unless ``signoff/pending`` lists it.
      - Part built. ``selvo merge`` leaves out a cell whose per-cell file is
-       missing or whose fit record is missing or refused, and names it.
-       The holdout status comes with holdout, and the merge test with one
-       passing and one missing cell with it.
+       missing or was made from other sources, or whose fit record is missing
+       or refused, and names it
+       (``tests/predict.test``, predict-merge, with one passing, one missing
+       and one refused cell). The holdout status and its gate come with
+       issue 5.
 
 Cases of the second review
 --------------------------
@@ -158,7 +164,7 @@ Cases of the second review
 Issue 7 lists four cases found by reading the plan and its specification.
 Read against the plan, each of them holds. None was simulated here, since none
 of the parts they concern is built yet, and none touches the CLK-to-Q tables of
-dfxtp_1. Each is taken up by the issue that builds its part.
+dfxtp_1. Each stands on the pending list until the issue that builds its part.
 
 .. list-table::
    :header-rows: 1
@@ -176,28 +182,33 @@ dfxtp_1. Each is taken up by the issue that builds its part.
        constraints could not be measured.
      - not built yet
      - No constraint is measured yet. The constraint benches are to judge
-       such a probe by Q keeping its stored level, under both criteria.
+       such a probe by Q keeping its stored level, under both criteria. The
+       pending row of edfxtp_1 names the case.
    * - 2
      - A holdout status that passed before a change of bench or fit lets
        ``make lib`` merge and commit new tables that no holdout has seen, and
        on a clean clone no status exists and every cell is left out.
      - not built yet
-     - Holdout and its status file do not exist yet. The merge now leaves out
-       only cells with a missing or refused fit, and ``selvo predict`` refuses
-       a fit made from other sources than the current ones.
+     - Holdout and its status file do not exist yet, and stand on the pending
+       list with the merge gate, whose row ``own:holdout`` asks for the hash
+       of the judged tables in the status. The merge now leaves out cells
+       with a missing or refused fit and per-cell files made from other
+       sources, and ``selvo predict`` refuses a fit made from other sources
+       than the current ones.
    * - 3
      - Pushout and pass-fail builds share one path per cell for samples, fit,
        per-cell and merged Liberty, so the pass-fail build for the path check
        can be merged and committed as the default library.
      - not built yet
      - There is no ``-criterion`` yet, and every path is named by the cell
-       alone. The criterion is to be part of those paths and of the library,
-       and only the default criterion merged into ``build/lib/tt``.
+       alone. The pending row ``own:criterion_paths`` holds the case until the
+       criterion is part of those paths and of the library, and only the
+       default criterion is merged into ``build/lib/tt``.
    * - 4
      - Only dfxtp_1 and dlxtp_1 get a clock minimum pulse width, so a short
        clock pulse on the other flops goes unreported by OpenSTA. The pulse
        width's phase, pass criterion and second simulation are not defined.
      - not built yet
-     - No min_pulse_width is written for any cell. Its bench, with both clock
-       phases on every flop, its pass criterion and its second simulation,
-       comes with the constraints.
+     - No min_pulse_width is written for any cell. The pending row
+       ``own:pulse_width`` holds the case until a bench measures CLK high and
+       low on every flop, with a pass criterion and a second simulation.

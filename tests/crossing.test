@@ -18,7 +18,7 @@ proc standin {} {
     set facts [::selvo::measure::thresholds]
     set deck [::selvo::measure::clock_to_q_deck $description 0.01 0.0618331 $facts]
     set results [lindex [::selvo::deck::run crossing [list [dict create label "three crossings" \
-        text [dict get $deck text] expected [dict get $deck expected]]]] 0]
+        text [dict get $deck text] expected [dict get $deck expected] optional [dict get $deck optional]]]] 0]
     ::selvo::measure::clock_to_q $results [dict get $deck times] $facts "three crossings"
 }
 
@@ -32,6 +32,18 @@ test crossing-1 {tpcq takes the last of three crossings of Q} -body {
 test crossing-2 {tccq takes the first crossing, before the glitch} -body {
     list [expr {[dict get $measured tccq_rise] < 0.3}] [expr {[dict get $measured tccq_fall] < 0.3}]
 } -result {1 1}
+
+# a cell whose Q never leaves ground: ngspice runs clean and the judge reads the level
+test crossing-3 {a window in which Q never switched fails on its level, not on a missing crossing} -body {
+    ::selvo::writefile [::selvo::build extracted stuck_output.spice] \
+        [::selvo::readfile [file join $root tests cases stuck_output.spice]]
+    set description [dict replace [::selvo::cell::load dfxtp_1] name stuck_output]
+    set facts [::selvo::measure::thresholds]
+    set deck [::selvo::measure::clock_to_q_deck $description 0.01 0.0005 $facts]
+    set results [lindex [::selvo::deck::run stuck [list [dict create label stuck \
+        text [dict get $deck text] expected [dict get $deck expected] optional [dict get $deck optional]]]] 0]
+    list [lsort [dict keys $results]] [catch {::selvo::measure::clock_to_q $results [dict get $deck times] $facts stuck} message] $message
+} -result {{level_fall level_rise start_fall start_rise} 1 {stuck: Q did not rise: 0.000 V at the end of the window}}
 
 file delete -force $scratch
 cleanupTests

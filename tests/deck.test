@@ -305,8 +305,19 @@ test deck-cache-garbled {a cache entry of garbled JSON fails naming the entry} -
 
 test deck-cache-missing-result {a cache entry without the expected result fails naming the entry} -body {
     lassign [corrupt 2200 {{"status": 0, "results": {"width": 3}}}] message path
-    expr {$message eq "corrupt cache entry $path: result delay missing or not a number"}
+    expr {$message eq "corrupt cache entry $path: result delay missing"}
 } -result 1
+
+test deck-cache-not-number {a cache entry holding a result that is no number fails naming the entry} -body {
+    lassign [corrupt 2250 {{"status": 0, "results": {"delay": "inf"}}}] message path
+    expr {$message eq "corrupt cache entry $path: result delay is not a number"}
+} -result 1
+
+test deck-results-optional {an optional result may be absent, an expected one may not} -body {
+    list [::selvo::deck::results "level = 1.8\n" level {delay}] \
+        [::selvo::deck::results "level = 1.8\ndelay = 2e-10\n" level {delay}] \
+        [catch {::selvo::deck::results "delay = 2e-10\n" level {delay}} message] $message
+} -result {{level 1.8} {level 1.8 delay 2e-10} 1 {result level missing}}
 
 test deck-cache-status {a cache entry with a non-zero status fails naming the entry} -body {
     lassign [corrupt 2300 {{"status": 1, "results": {"delay": 1.6e-09}}}] message path

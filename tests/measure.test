@@ -129,7 +129,7 @@ test measure-timeline-sequence {the priming edge, a capture of 1 and a capture o
 
 # clock-to-Q judge
 
-set clean {level_rise 1.8 level_fall 0.0 tpcq_rise 2.7e-10 tccq_rise 2.6e-10 transition_rise 2.5e-11
+set clean {start_rise 0.0 level_rise 1.8 start_fall 1.8 level_fall 0.0 tpcq_rise 2.7e-10 tccq_rise 2.6e-10 transition_rise 2.5e-11
            tpcq_fall 2.9e-10 tccq_fall 2.8e-10 transition_fall 1.8e-11}
 set times {ramp 0.016667 window 2.0}
 
@@ -151,6 +151,19 @@ test measure-judge-clean {a clean set passes, in ns} -body {
 test measure-judge-rise-level {Q 10% of the swing below the rail, just inside and just outside} -body {
     list [dict exists [judge level_rise 1.6201] tpcq_rise] [failure {judge level_rise 1.6199}]
 } -result {1 {point: Q did not rise: 1.620 V at the end of the window}}
+
+test measure-judge-rise-start {Q must start a rise within 10% of ground, just inside and just outside} -body {
+    list [dict exists [judge start_rise 0.1799] tpcq_rise] [failure {judge start_rise 0.1801}]
+} -result {1 {point: Q did not rise: 0.180 V at the start of the window}}
+
+test measure-judge-fall-start {Q must start a fall within 10% of the supply, just inside and just outside} -body {
+    list [dict exists [judge start_fall 1.6201] tpcq_fall] [failure {judge start_fall 1.6199}]
+} -result {1 {point: Q did not fall: 1.620 V at the start of the window}}
+
+test measure-judge-missing {a level or delay missing from the results fails} -body {
+    list [failure {::selvo::measure::clock_to_q [dict remove $::clean level_fall] $::times [facts] point}] \
+        [failure {::selvo::measure::clock_to_q [dict remove $::clean tccq_rise] $::times [facts] point}]
+} -result {{point: result level_fall missing or not a number} {point: result tccq_rise missing or not a number}}
 
 test measure-judge-fall-level {Q 10% of the swing above ground, just inside and just outside} -body {
     list [dict exists [judge level_fall 0.1799] tpcq_fall] [failure {judge level_fall 0.1801}]
@@ -243,7 +256,7 @@ test measure-clock-to-q-run {one clock-to-Q run of dfxtp_1 at 10 ps and 0.5 fF p
     set deck [::selvo::measure::clock_to_q_deck $description 0.01 0.0005 $kitfacts]
     set label [::selvo::sample::label dfxtp_1 0.01 0.0005]
     set results [::selvo::deck::run dfxtp_1 [list [dict create label $label \
-        text [dict get $deck text] expected [dict get $deck expected]]]]
+        text [dict get $deck text] expected [dict get $deck expected] optional [dict get $deck optional]]]]
     set out [::selvo::measure::clock_to_q [lindex $results 0] [dict get $deck times] $kitfacts $label]
     lmap {name low high} {tpcq_rise 0.27 0.29 tpcq_fall 0.27 0.29
                           transition_rise 0.018 0.026 transition_fall 0.018 0.026} {

@@ -1,5 +1,6 @@
 namespace eval ::selvo::deck {
     variable version {}
+    variable tally {ran 0 cached 0}
     # ngspice prints these for runs that must not count; it exits 0 all the same
     variable failures {
         {timestep too small}
@@ -78,12 +79,13 @@ proc ::selvo::deck::entry {key} {
     ::selvo::build cache [string range $key 0 1] $key.json
 }
 
-# name = value lines; a name printed twice or a value that is no number is an error
-proc ::selvo::deck::results {log expected} {
+# Name = value lines; a name printed twice or a value that is no number is an error.
+# Optional results are those a bench prints only under a condition of its own.
+proc ::selvo::deck::results {log expected {optional {}}} {
     set values [dict create]
     foreach line [split $log \n] {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s+=\s+(\S+)\s*$} $line -> name value]} {
-            if {$name ni $expected} {
+            if {$name ni $expected && $name ni $optional} {
                 continue
             }
             if {[dict exists $values $name]} {
@@ -108,7 +110,7 @@ proc ::selvo::deck::finite {value} {
     regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
 }
 
-proc ::selvo::deck::check {log status expected} {
+proc ::selvo::deck::check {log status expected {optional {}}} {
     variable failures
     if {$status != 0} {
         return -code error "ngspice exited with status $status"
@@ -120,7 +122,7 @@ proc ::selvo::deck::check {log status expected} {
             }
         }
     }
-    results $log $expected
+    results $log $expected $optional
 }
 
 proc ::selvo::deck::cached {key expected} {
@@ -133,9 +135,14 @@ proc ::selvo::deck::cached {key expected} {
         || [dict get $data status] != 0} {
         ::selvo::fail "corrupt cache entry $path; remove it to run the deck again"
     }
+    dict for {name value} [dict get $data results] {
+        if {![finite $value]} {
+            ::selvo::fail "corrupt cache entry $path: result $name is not a number"
+        }
+    }
     foreach name $expected {
-        if {![dict exists $data results $name] || ![finite [dict get $data results $name]]} {
-            ::selvo::fail "corrupt cache entry $path: result $name missing or not a number"
+        if {![dict exists $data results $name]} {
+            ::selvo::fail "corrupt cache entry $path: result $name missing"
         }
     }
     return [dict get $data results]
@@ -155,6 +162,10 @@ proc ::selvo::deck::store {key text status values} {
     ::selvo::writefile [entry $key] $json
 }
 
+proc ::selvo::deck::Optional {job} {
+    expr {[dict exists $job optional] ? [dict get $job optional] : {}}
+}
+
 proc ::selvo::deck::jobs {} {
     if {[info exists ::env(SELVO_JOBS)]} {
         set count $::env(SELVO_JOBS)
@@ -172,6 +183,7 @@ proc ::selvo::deck::jobs {} {
 # Runs decks, each a dict of label, text and expected result names, and returns their
 # results in the same order. Cached results are taken as they are; the rest run in a pool.
 proc ::selvo::deck::run {pool decks} {
+    variable tally
     set results [lrepeat [llength $decks] {}]
     set queue {}
     set index 0
@@ -180,6 +192,7 @@ proc ::selvo::deck::run {pool decks} {
         set values [cached $key [dict get $job expected]]
         if {[llength $values]} {
             lset results $index $values
+            dict incr tally cached
         } else {
             lappend queue [dict replace $job key $key index $index]
         }
@@ -187,6 +200,7 @@ proc ::selvo::deck::run {pool decks} {
     }
     if {[llength $queue]} {
         set done [pool $pool $queue]
+        dict incr tally ran [llength $queue]
         dict for {index values} $done {
             lset results $index $values
         }
@@ -252,7 +266,7 @@ proc ::selvo::deck::finish {channel worker folder job} {
     }
     set logpath [file join $folder run.log]
     set log [expr {[file exists $logpath] ? [::selvo::readfile $logpath] : ""}]
-    if {[catch {check $log $status [dict get $job expected]} values]} {
+    if {[catch {check $log $status [dict get $job expected] [Optional $job]} values]} {
         lappend state(errors) "[dict get $job label]: $values (deck and log in $folder)"
     } else {
         store [dict get $job key] [dict get $job text] $status $values

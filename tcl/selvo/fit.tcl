@@ -502,9 +502,10 @@ proc ::selvo::fit::studyreport {result} {
     return [join $lines \n]
 }
 
-# the basis each family is fitted with, as picked by the basis study of doc/basis-delay.md
+# The basis each family is fitted with, as picked by the basis study in doc/basis-delay.md.
+# The constraint family has no study yet and so no basis.
 namespace eval ::selvo::fit {
-    variable chosen {delay root_load constraint quadratic}
+    variable chosen {delay root_load}
 }
 
 proc ::selvo::fit::chosen {family} {

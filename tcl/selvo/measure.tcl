@@ -142,29 +142,40 @@ proc ::selvo::measure::clock_to_q_deck {description slew load facts} {
     dict set values VLOW [expr {$vdd * [dict get $facts slew_lower_threshold_pct_rise]}]
     dict set values VHIGH [expr {$vdd * [dict get $facts slew_upper_threshold_pct_rise]}]
     dict set values DERATE [dict get $facts derate]
+    dict set values VSETTLE [expr {0.1 * $vdd}]
     foreach edge {rise fall} {
         lassign [dict get $times $edge] start end
         dict set values START_[string toupper $edge] [format %.5fn $start]
         dict set values END_[string toupper $edge] [format %.5fn $end]
     }
     dict create text [::selvo::deck::expand clock_to_q $values] times $times \
-        expected {level_rise level_fall tpcq_rise tccq_rise transition_rise tpcq_fall tccq_fall transition_fall}
+        expected {start_rise level_rise start_fall level_fall} \
+        optional {tpcq_rise tccq_rise transition_rise tpcq_fall tccq_fall transition_fall}
+}
+
+proc ::selvo::measure::Result {results name label} {
+    if {![dict exists $results $name] || ![::selvo::deck::finite [dict get $results $name]]} {
+        ::selvo::fail "$label: result $name missing or not a number"
+    }
+    dict get $results $name
 }
 
 # Q is judged by its level at the end of each window before any delay is read: a
 # window in which Q did not reach within 10% of its new rail did not capture.
 proc ::selvo::measure::clock_to_q {results times facts label} {
     set vdd [dict get $facts vdd]
-    foreach name {level_rise level_fall tpcq_rise tccq_rise transition_rise tpcq_fall tccq_fall transition_fall} {
-        if {![dict exists $results $name] || ![::selvo::deck::finite [dict get $results $name]]} {
-            ::selvo::fail "$label: result $name missing or not a number"
-        }
-    }
     set out [dict create]
-    foreach edge {rise fall} target [list $vdd 0.0] {
-        set level [dict get $results level_$edge]
+    foreach edge {rise fall} origin [list 0.0 $vdd] target [list $vdd 0.0] {
+        set start [Result $results start_$edge $label]
+        set level [Result $results level_$edge $label]
+        if {abs($start - $origin) > 0.1 * $vdd} {
+            ::selvo::fail "$label: Q did not $edge: [format %.3f $start] V at the start of the window"
+        }
         if {abs($level - $target) > 0.1 * $vdd} {
             ::selvo::fail "$label: Q did not $edge: [format %.3f $level] V at the end of the window"
+        }
+        foreach name {tpcq tccq transition} {
+            Result $results ${name}_$edge $label
         }
         foreach name {tpcq tccq transition} {
             # seconds from the bench, nanoseconds in Liberty

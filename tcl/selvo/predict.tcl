@@ -239,6 +239,9 @@ proc ::selvo::predict::merge {output folder cells} {
         set fit [::selvo::build fit $cell.json]
         if {![file exists $path]} {
             lappend left "$cell (no $path)"
+        } elseif {![regexp {Source hash ([0-9a-f]{64})} [::selvo::readfile $path] -> hash]
+                  || $hash ne [::selvo::source_hash $cell]} {
+            lappend left "$cell ($path was made from other sources)"
         } elseif {![file exists $fit] || [llength [dict get [::selvo::readjson $fit] refused]]} {
             lappend left "$cell (fit refused or missing)"
         } else {

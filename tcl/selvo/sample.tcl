@@ -114,8 +114,8 @@ proc ::selvo::sample::delay_points {description points facts} {
     foreach point $points {
         lassign $point slew load
         set deck [::selvo::measure::clock_to_q_deck $description $slew $load $facts]
-        lappend decks [dict create label [label $cell $slew $load] \
-            text [dict get $deck text] expected [dict get $deck expected]]
+        lappend decks [dict create label [label $cell $slew $load] text [dict get $deck text] \
+            expected [dict get $deck expected] optional [dict get $deck optional]]
         lappend timelines [dict get $deck times]
     }
     set results [::selvo::deck::run [dict get $description short] $decks]
@@ -261,6 +261,8 @@ proc ::selvo::sample::run {name budget {mode sample}} {
     }
     set capacitance [capacitances $description $facts]
     ::selvo::writefile $path [encode $cell $budget $seed $indices $measured $capacitance]
+    puts stderr "selvo sample: $cell, [llength $measured] clock-to-Q points,\
+        [dict get $::selvo::deck::tally ran] ngspice runs, [dict get $::selvo::deck::tally cached] results from the cache"
     return $path
 }
 

@@ -50,10 +50,11 @@ Cells may be named short (`dfxtp_1`) or in full (`sky130_fd_sc_hd__dfxtp_1`).
 | `build/cache/` | one entry per ngspice deck, keyed by SHA-256 |
 | `build/run/` | decks and logs of the last runs, one folder per worker |
 | `build/signoff/` | signoff's reports |
+| `doc/basis-delay.md` | the basis study, written by `make study` |
 | `models/CELL.lib` | committed per-cell Liberty with the source hash that made it |
 
 ## Continuous integration
 
-`.ci/run` installs what it uses, runs `make test` and prints `signoff/pending`. That file lists the items not met yet, a row each with its reason, and no release is made while it holds a row.
+`.ci/run` installs what it uses, fails when a tool is missing, runs `make test`, and prints `signoff/pending` and its own wall time. `signoff/pending` lists the items not met yet, a row each with its reason, and no release is made while it holds a row.
 
 The reference manual is [doc/selvo.md](doc/selvo.md). The answers to the design review are in [doc/design_review.rst](doc/design_review.rst).

@@ -38,7 +38,7 @@ At budget 12, sample on dfxtp_1 made FIGURE(sample_runs_budget12) ngspice runs i
 
 ### Fit
 
-Each delay and slew table is fitted by weighted least squares in x = ln(slew) and the load c, with the basis the basis study picked. The weights, the bound, the refusals and the study are described in [Fit](#fit-1).
+Each delay and slew table is fitted by weighted least squares in x = ln(slew) and the load c, with the basis that the basis study picks. The weights, the bound, the refusals and the study are described in [Fit](#fit-1).
 
 ### Prediction
 
@@ -48,11 +48,11 @@ predict refuses a fit record whose source hash differs from the hash of the curr
 
 ### Merge
 
-`selvo merge` takes the per-cell files from the `lib/` folder and leaves out each cell whose file is missing or whose fit record is missing or refused, naming them on standard error. The headers of the files must agree in every unit, threshold and operating condition and in their text, a template named in two files must be the same in both, and a cell may appear in one file only. The merged library carries one header, the union of the templates and every cell group with the comment before it. A cell left out of the merge fails signoff's `present` item for it unless `signoff/pending` lists it.
+`selvo merge` takes the per-cell files from the `lib/` folder and leaves out each cell whose file is missing, whose file records a source hash other than the current one, or whose fit record is missing or refused, naming them on standard error. The headers of the files must agree in every unit, threshold and operating condition and in their text, a template named in two files must be the same in both, and a cell may appear in one file only. The merged library carries one header, the union of the templates and every cell group with the comment before it. A cell left out of the merge fails signoff's `present` item for it unless `signoff/pending` lists it.
 
 ## Commands
 
-Every command takes short (`dfxtp_1`) or full (`sky130_fd_sc_hd__dfxtp_1`) cell names, and several cells where it says `CELL...`. An unknown name fails with the list of cells selvo knows. A command prints the path it wrote on standard output.
+Every command takes short (`dfxtp_1`) or full (`sky130_fd_sc_hd__dfxtp_1`) cell names, and several cells where it says `CELL...`. An unknown name fails with the list of cells selvo knows. A command prints the path it wrote on standard output. `selvo sample` also prints on standard error the number of clock-to-Q points, of ngspice runs and of results taken from the cache.
 
 | command | options | writes |
 |---|---|---|
@@ -80,7 +80,7 @@ The budget must be a whole number of at least the basis's terms plus one and at 
 |---|---|
 | `make lib` | extract, sample at `BUDGET` (12), fit, predict and merge for each cell of `CELLS`, where out of date |
 | `make signoff` | `make lib`, then `signoff run signoff/selvo.toml` |
-| `make test` | `make signoff`, then `tclsh tests/all.tcl`, ending on `N passed, N failed` |
+| `make test` | `make lib`, then `signoff run signoff/selvo.toml` and `tclsh tests/all.tcl`, ending on `N passed, N failed`; the tests run even when signoff fails, and either failure fails the target |
 | `make study` | `selvo sample dfxtp_1 -direct` where out of date, then `selvo study dfxtp_1 -o doc/basis-delay.md` |
 | `make test-crossing` | the crossing test alone, for the planted fault of that name |
 | `make clean` | removes `build/` and `lib/` |
@@ -91,7 +91,17 @@ Each step of `make lib` and `make study` runs under GNU time and prints its user
 
 ### Thresholds and ramps
 
-Every threshold comes from the header of the shipped `sky130_fd_sc_hd__tt_025C_1v80.lib`: the supply from `nom_voltage`, the temperature from the default operating conditions, delays at `input_threshold_pct` and `output_threshold_pct` (50%), slews between `slew_lower_threshold_pct` and `slew_upper_threshold_pct` (20% and 80%), and `slew_derate_from_library` (1.0). The benches take rise and fall thresholds to be equal and fail if the header's differ. An input edge is a straight ramp whose full swing lasts slew × derate / (0.8 − 0.2), and a measured 20–80% time is divided by the derate. No table value of the shipped file is read. Times are written in ns and capacitances in pF, as the header's units are.
+Every threshold comes from the header of the shipped `sky130_fd_sc_hd__tt_025C_1v80.lib`.
+
+| bench quantity | header attribute | value in the shipped tt header |
+|---|---|---|
+| supply | `nom_voltage` | 1.8 V |
+| temperature | `temperature` of the default operating conditions | 25 °C |
+| delay threshold | `input_threshold_pct_*`, `output_threshold_pct_*` | 50% |
+| slew thresholds | `slew_lower_threshold_pct_*`, `slew_upper_threshold_pct_*` | 20% and 80% |
+| slew derate | `slew_derate_from_library` | 1.0 |
+
+The benches take rise and fall thresholds to be equal and fail if the header's differ. An input edge is a straight ramp whose full swing lasts slew × derate / (0.8 − 0.2), and a measured 20–80% time is divided by the derate. No table value of the shipped file is read. Times are written in ns and capacitances in pF, as the header's units are.
 
 ### Clock to Q
 
@@ -105,6 +115,7 @@ D moves only in the clock's low phase, with a 50 ps slew. It settles at least 1.
 
 | result | definition |
 |---|---|
+| `start_rise`, `start_fall` | Q at the start of each window |
 | `level_rise`, `level_fall` | Q at the end of each window |
 | `tpcq_rise`, `tpcq_fall` | clock at 50% to the last crossing of Q through 50% inside the window |
 | `tccq_rise`, `tccq_fall` | clock at 50% to the first crossing of Q through 50% inside the window |
@@ -112,9 +123,7 @@ D moves only in the clock's low phase, with a 50 ps slew. It settles at least 1.
 
 tpcq and tccq are the flop's clock-to-Q propagation and contamination delays of "Digital IC Design, Lecture 67: Time Borrowing", slide "Timing Notation". The propagation delay is the latest change of the output and the contamination delay the earliest, so tpcq is read at the last crossing and tccq at the first. An ordinary bench gives one crossing and the two agree. tpcq is written as `cell_rise` and `cell_fall`. tccq is kept in the samples for the early view, which is not built yet.
 
-Q is judged by its level at the end of its window before any delay is taken from the run. If Q is not within 10% of the supply of its new rail there, the point fails with "Q did not rise" or "Q did not fall" and the level found. The point also fails if a time is not positive, if the first crossing lies after the last, or if the window is shorter than the clock ramp plus five measured tpcq.
-
-A window in which Q does not cross 50% at all leaves ngspice's `meas` without a crossing. ngspice then prints "out of interval" and the run fails its log check (see [Checks on a run](#checks-on-a-run)) before the level is read, naming the cell, the grid point and ngspice's line. In a clock-to-Q bench both ways fail the point. A bench in which Q may rightly stay where it was, as in a failed setup probe or a passing latch hold probe, needs its level judged without such a `meas`.
+Q is judged by its level before any delay is taken from the run. The deck reads Q at the start and at the end of each window, and takes the crossings only where Q started within 10% of the supply of its old rail and ended within 10% of its new one. A window without a capture therefore prints its levels and no delays, and ngspice never looks for a crossing that is not there. The levels are expected results and the delays optional ones, so such a run is not a failed run. The judge then fails the point with "Q did not rise" or "Q did not fall" and the level found. The point also fails if a time is not positive, if the first crossing lies after the last, or if the window is shorter than the clock ramp plus five measured tpcq. `tests/crossing.test` runs the bench on a stand-in cell whose Q never leaves ground and checks that message.
 
 ### Pin capacitance
 
@@ -131,7 +140,7 @@ Each input pin is measured in every combination of levels on the other inputs, w
 
 ### Checks on a run
 
-A run counts only if ngspice exits with status 0, its log holds none of the messages below, and every expected result is printed once as a number. A failed run fails its point, and no value is put in its place.
+A run counts only if ngspice exits with status 0, its log holds none of the messages below, and every expected result is printed once as a finite number. A bench may also name optional results, which it prints only under a condition of its own, such as the delays of a window in which Q switched. A failed run fails its point, and no value is put in its place.
 
 | log message (any case) | meaning |
 |---|---|
@@ -141,7 +150,7 @@ A run counts only if ngspice exits with status 0, its log holds none of the mess
 
 ### Cache
 
-Each deck's results are kept in `build/cache/KK/KEY.json`, where KEY is the SHA-256 of the deck text, the ngspice version string, and the path, size and modification time of every file the deck includes (the kit's models and the extracted netlist), and KK its first two digits. An entry holds the key, the ngspice version, the exit status, the parsed results and the deck. It is written to a temporary name and renamed when complete. A deck whose entry exists is not run again. An entry that cannot be parsed, that records a non-zero status, or whose expected results are missing or not numbers stops the command with its path. Removing the entry lets the deck run again. A fresh extraction rewrites the netlist, which changes the key of every deck that includes it.
+Each deck's results are kept in `build/cache/KK/KEY.json`, where KEY is the SHA-256 of the deck text, the ngspice version string, and the path, size and modification time of every file the deck includes (the kit's models and the extracted netlist), and KK its first two digits. An entry holds the key, the ngspice version, the exit status, the parsed results and the deck. It is written to a temporary name and renamed when complete. A deck whose entry exists is not run again. An entry that cannot be parsed, that records a non-zero status, whose expected results are missing, or that holds a result that is not a finite number stops the command with its path. Removing the entry lets the deck run again. A fresh extraction rewrites the netlist, which changes the key of every deck that includes it.
 
 ### Pool
 
@@ -203,7 +212,7 @@ The delay family has these candidate bases, in x = ln(slew), s = slew (ns) and c
 
 `selvo study dfxtp_1` reads the direct characterisation of all 49 grid points. For each basis and each budget of 8, 12 and 16, it chooses points by the sampler's own rule, with the direct results standing in for ngspice, fits the four tables, and records the worst leave-one-out error and the worst error at the grid points the fit did not see, both as shares of the bound. A basis whose selection or fit is refused at a budget is recorded as refused there. The pick is the basis with the smallest worst leave-one-out error over the four tables at budget 12, among those refused at none of them. Worst errors that differ by less than 1e-6 of the bound are a tie, settled by fewer terms and then by name. The report, `doc/basis-delay.md`, gives the whole table, names the direct run and its source hash, and closes with the pick.
 
-The basis kept is the one the study picks. It is named in `::selvo::fit::chosen` in `tcl/selvo/fit.tcl`, which at present holds root_load for the delay family, and the sampler and the fit both read it from there.
+The basis kept is the one the study picks. It is named in `::selvo::fit::chosen` in `tcl/selvo/fit.tcl`, which holds root_load for the delay family, and the sampler and the fit both read it from there. A study whose pick differs is followed by a change of that line, and then by `make lib` and a new commit of `models/`, since the source hash changes with it.
 
 ## The written Liberty
 
@@ -218,24 +227,37 @@ Each per-cell file is a complete library named `selvo_sky130_fd_sc_hd__CELL`. It
 | input pins | direction, `clock` where it applies, `capacitance`, `rise_capacitance`, `fall_capacitance`, `max_transition` (the largest slew index), related power and ground pins |
 | output pin | direction, `function`, `max_capacitance` (the largest load index), `max_transition`, related power and ground pins, and a timing group with `related_pin`, `timing_type rising_edge`, `timing_sense non_unate`, `cell_rise`, `rise_transition`, `cell_fall` and `fall_transition` |
 
-The header leaves out the shipped templates, the wire-load groups and their defaults, and the driver waveform with every attribute naming it, since the benches drive straight ramps and a library without a driver waveform declares that.
+The header leaves out the shipped templates and the wire-load groups with their defaults. It also leaves out the driver waveform with every attribute naming it, since the benches drive straight ramps, which is what a library without one declares.
 
 The following are not written yet: leakage power, internal power, setup and hold constraints, minimum pulse width, and the early view of tccq. The writer accepts latch and `test_cell` groups, but no cell description uses them yet.
 
 ## Committed models
 
-`models/` holds the per-cell Liberty files committed after `make lib`, copied from `lib/`. Each carries in its cell comment the source hash and the number of points and budget of the run that made it. The source hash is the SHA-256 of `bin/selvo`, `tcl/selvo/*.tcl`, `benches/*.sp` and the cell's description in `cells/`, and `selvo hash CELL` prints the current one. A change of any of these files changes the hash, the committed file is then stale, and the tests fail until `make lib` is run and the new file committed. signoff's `[[rebuilt]]` entry compares `models/sky130_fd_sc_hd__dfxtp_1.lib` with the file just built in `lib/`, within 1% or 0.5 ps.
+`models/` holds the per-cell Liberty files committed after `make lib`, copied from `lib/`. Each carries in its cell comment the source hash and the number of points and budget of the run that made it. The source hash is the SHA-256 of `bin/selvo`, `tcl/selvo/*.tcl`, `benches/*.sp` and the cell's description in `cells/`, and `selvo hash CELL` prints the current one. A change of any of these files changes the hash and makes the committed file stale. `tests/models.test` reads the hash recorded in each file of `models/` and fails when it differs from the current one, so a change of method is followed by `make lib` and a new commit of the per-cell file. signoff's `[[rebuilt]]` entry compares `models/sky130_fd_sc_hd__dfxtp_1.lib` with the file just built in `lib/`, within 1% or 0.5 ps.
 
 ## Sign-off
 
-`signoff/selvo.limits.toml` is the locked part of the configuration, kept equal to the shared copy with `signoff lock`. `signoff/selvo.toml` includes it, sets `parasitics = "c"` so that signoff simulates the kit's layout extracted with capacitance only, and adds the `[[rebuilt]]` and `[[fault]]` entries. signoff re-simulates each delay and slew table at grid points, between them and at sharp bends, and measures the median error of delays and slews against the kit's tables. For dfxtp_1 it was FIGURE(kit_median_error_tt_extracted_pct). Items not met yet are rows of `signoff/pending`, each with its reason.
+`signoff/selvo.limits.toml` is the locked part of the configuration, kept equal to the shared copy with `signoff lock`. `signoff/selvo.toml` includes it, sets `parasitics = "c"` so that signoff simulates the kit's layout extracted with capacitance only, and adds the `[[rebuilt]]` and `[[fault]]` entries. signoff re-simulates each delay and slew table at grid points, between them and at sharp bends, and measures the median error of delays and slews against the kit's tables. For dfxtp_1 it was FIGURE(kit_median_error_tt_extracted_pct).
 
-The planted faults are patches in `tests/faults/`, each opening with the words that it is a deliberate test bug.
+`signoff/pending` lists the items not met yet, a row each with its reason: the seven cells not built yet as `selvo:liberty:CELL/tt/present`, the constraint median against the kit, and the project's own rows for each check and command not built yet.
+
+The planted faults are patches in `tests/faults/`, each opening with the words that it is a deliberate test bug. Ordinary benches give one crossing of Q, so the crossing fault is caught by a test of its own. `tests/crossing.test` wraps the extracted dfxtp_1 in a stand-in cell (`tests/cases/three_crossings.spice`) that drives Q back to its old rail for about 100 ps after each edge, so that Q crosses 50% three times in its window, and checks that tpcq lies past the glitch and tccq before it.
 
 | fault | patch | expected catch |
 |---|---|---|
 | swapped_rise_fall | the training set takes falling results for rising tables and rising for falling | signoff's arcs check after `make lib` |
-| earliest_crossing | tpcq read at the first crossing of Q instead of the last | the crossing test (`make test-crossing`), on a bench whose Q crosses 50% more than once |
+| earliest_crossing | tpcq read at the first crossing of Q instead of the last | `tests/crossing.test` (`make test-crossing`), whose test crossing-1 then fails |
+
+## Rules for the parts still to be built
+
+These rules come from the cases of a second review of the plan, and bind the parts that later issues build. Each stands on `signoff/pending` until its part exists.
+
+| part | rule |
+|---|---|
+| constraint benches | A constraint whose correct next state equals the old state, such as the setup of a falling DE or the hold of a rising DE on edfxtp_1, is judged by Q keeping its stored level within 10% of the swing, under both criteria. It needs no flat reference. |
+| holdout and merge | `make lib` runs holdout between predict and merge. The status file records the hash of the Liberty tables it judged, and the merge and the commit to `models/` refuse a per-cell file whose tables hash otherwise. |
+| criterion | The criterion and the pushout fraction are part of the sample, fit, status and Liberty paths and of the out-of-date test, are recorded in the library, and only the default criterion is merged into `build/lib/tt`. |
+| pulse width | CLK `min_pulse_width` is written high and low for all five flops, and GATE's for the latch. A pulse passes when the cell captures the data it should, judged by Q's level after the pulse, and fails when it does not. One point of each is compared with a second simulation. |
 
 ## Errors
 
