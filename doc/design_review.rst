@@ -162,9 +162,11 @@ Cases of the second review
 --------------------------
 
 Issue 7 lists four cases found by reading the plan and its specification.
-Read against the plan, each of them holds. None was simulated here, since none
-of the parts they concern is built yet, and none touches the CLK-to-Q tables of
-dfxtp_1. Each stands on the pending list until the issue that builds its part.
+Read against the plan, each of them holds. Case 4 was shown by one probe deck
+on the extracted dfrtp_4, written for this review and not kept in the
+repository; the other three concern parts not built yet, and were not
+simulated. Each stands on the pending list until the issue that builds its
+part.
 
 .. list-table::
    :header-rows: 1
@@ -209,6 +211,11 @@ dfxtp_1. Each stands on the pending list until the issue that builds its part.
        clock pulse on the other flops goes unreported by OpenSTA. The pulse
        width's phase, pass criterion and second simulation are not defined.
      - not built yet
-     - No min_pulse_width is written for any cell. The pending row
+     - The probe gave dfrtp_4, reset released, D risen 2 ns before, a CLK
+       high pulse with 10 ps ramps and 5 fF on Q: Q stayed at 0 V after a
+       160 ps pulse and reached 1.8 V after 170 ps, so a shorter gated pulse
+       loses the capture while the library states no limit. No
+       min_pulse_width is written for any cell yet. The pending row
        ``own:pulse_width`` holds the case until a bench measures CLK high and
-       low on every flop, with a pass criterion and a second simulation.
+       low on every flop and GATE on the latch, with the pass criterion of the
+       reference manual and a second simulation.

@@ -67,7 +67,7 @@ library ("selvo_sky130_fd_sc_hd__dfxtp_1") {
     }
     /* Written by selvo predict from 12 ngspice runs
        (budget 12, seed 1) on the netlist selvo extract
-       made from the kit layout, C only. Source hash f830d129d2b5ff3e592b0abe787094e49bd740ebdc9393c8cf2ea22ddf5ec2bf.
+       made from the kit layout, C only. Source hash c3d42bcc90ad491102dcb541c71d9dcefeabdb50946f270bf7fbb0971613ab54.
        Linear interpolation between written points is within 30% of the bound. */
     cell ("sky130_fd_sc_hd__dfxtp_1") {
         area : 20.0192;
