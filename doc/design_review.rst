@@ -132,9 +132,10 @@ Findings of the design review
        constraint median is recorded and not bounded, since the kit's
        constraint definition cannot be reproduced from its header.
      - signoff's reference check on every CI run, through ``make test``
-       (kit_median_error_tt_extracted_pct, FIGURE(kit_median_error_tt_extracted_pct)
-       for dfxtp_1). The constraint median stands on the pending list as not
-       measured until issue 3 writes constraints.
+       (kit_median_error_tt_extracted_pct, 5.59% for dfxtp_1 in the run of
+       ``signoff run signoff/selvo.toml`` at commit 3bb6a11). The constraint
+       median stands on the pending list as not measured until issue 3 writes
+       constraints.
    * - R9
      - The path check would compare OpenSTA on a pushout setup with an ngspice
        failing period found under pass-fail, a gap of 6.8 to 8.8% of the

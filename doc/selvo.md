@@ -34,7 +34,14 @@ The remaining points are placed one at a time. For each grid point not yet simul
 
 Pin capacitance is measured at every input pin in each side state (see [Pin capacitance](#pin-capacitance)). `-direct` simulates all 49 grid points instead, and writes `build/samples/CELL.direct.json` for the basis study.
 
-At budget 12, sample on dfxtp_1 made FIGURE(sample_runs_budget12) ngspice runs in FIGURE(sample_cpu_budget12) of CPU time, against FIGURE(direct_runs) runs in FIGURE(direct_cpu) for the direct 7×7 characterisation.
+The cost on dfxtp_1 was measured at commit 3bb6a11, each command alone on the machine in a fresh clone with an empty cache and `SELVO_JOBS=2`, under GNU time.
+
+| command | clock-to-Q points | ngspice runs | CPU time | wall time |
+|---|---|---|---|---|
+| `selvo sample dfxtp_1 -budget 12` | 12 | 16 | 162.8 s | 116.9 s |
+| `selvo sample dfxtp_1 -direct` | 49 | 53 | 431.1 s | 229.7 s |
+
+Each count of runs includes the four pin-capacitance decks. The same budget-12 sample took 107.9 s of CPU time in an earlier run at commit 5f14de5 with `SELVO_JOBS=4`, beside another build, so CPU time on this machine varies by half between runs of the same decks.
 
 ### Fit
 
@@ -133,8 +140,10 @@ Each input pin is measured in every combination of levels on the other inputs, w
 
 | pin | capacitance (pF) | rise_capacitance (pF) | fall_capacitance (pF) |
 |---|---|---|---|
-| CLK | FIGURE(dfxtp_1_clk_capacitance) | FIGURE(dfxtp_1_clk_rise_capacitance) | FIGURE(dfxtp_1_clk_fall_capacitance) |
-| D | FIGURE(dfxtp_1_d_capacitance) | FIGURE(dfxtp_1_d_rise_capacitance) | FIGURE(dfxtp_1_d_fall_capacitance) |
+| CLK | 0.0020372 | 0.0020382 | 0.0020361 |
+| D | 0.0018295 | 0.0018294 | 0.0018296 |
+
+These are the values of dfxtp_1 in the run of `make lib` at commit 3bb6a11, which `models/sky130_fd_sc_hd__dfxtp_1.lib` holds. signoff's own charge-over-swing runs gave 2.036 to 2.037 fF at CLK and 1.829 fF at D in `signoff run signoff/selvo.toml` on the same sources. `tests/measure.test` compares CLK with a second simulation that charges the pin from a 1 uA current source, `tests/cases/capacitance_current.sp`, where the pin took 3.667 ns to reach the supply, 2.037 fF.
 
 ## Runs, cache and pool
 
@@ -190,10 +199,12 @@ For each training point the table is fitted again without it, and the difference
 
 | table | worst training residual (share of bound) | worst leave-one-out error (share of bound) |
 |---|---|---|
-| cell_rise | FIGURE(dfxtp_1_cell_rise_worst_residual) | FIGURE(dfxtp_1_cell_rise_worst_loo) |
-| cell_fall | FIGURE(dfxtp_1_cell_fall_worst_residual) | FIGURE(dfxtp_1_cell_fall_worst_loo) |
-| rise_transition | FIGURE(dfxtp_1_rise_transition_worst_residual) | FIGURE(dfxtp_1_rise_transition_worst_loo) |
-| fall_transition | FIGURE(dfxtp_1_fall_transition_worst_residual) | FIGURE(dfxtp_1_fall_transition_worst_loo) |
+| cell_rise | 28.3% (4.27 ps) | 46.1% (6.94 ps) |
+| cell_fall | 24.6% (3.80 ps) | 38.7% (5.96 ps) |
+| rise_transition | 4.6% (0.09 ps) | 9.1% (0.18 ps) |
+| fall_transition | 18.8% (2.53 ps) | 53.5% (18.5 ps, at 1.5 ns and 0.162 pF) |
+
+The table gives dfxtp_1 with the basis root_load at budget 12, from `selvo fit dfxtp_1` after `make lib` at commit 3bb6a11.
 
 ### Basis study
 
@@ -237,7 +248,7 @@ The following are not written yet: leakage power, internal power, setup and hold
 
 ## Sign-off
 
-`signoff/selvo.limits.toml` is the locked part of the configuration, kept equal to the shared copy with `signoff lock`. `signoff/selvo.toml` includes it, sets `parasitics = "c"` so that signoff simulates the kit's layout extracted with capacitance only, and adds the `[[rebuilt]]` and `[[fault]]` entries. signoff re-simulates each delay and slew table at grid points, between them and at sharp bends, and measures the median error of delays and slews against the kit's tables. For dfxtp_1 it was FIGURE(kit_median_error_tt_extracted_pct).
+`signoff/selvo.limits.toml` is the locked part of the configuration, kept equal to the shared copy with `signoff lock`. `signoff/selvo.toml` includes it, sets `parasitics = "c"` so that signoff simulates the kit's layout extracted with capacitance only, and adds the `[[rebuilt]]` and `[[fault]]` entries. signoff re-simulates each delay and slew table at grid points, between them and at sharp bends, and measures the median error of delays and slews against the kit's tables. For dfxtp_1 it was 5.59% (kit_median_error_tt_extracted_pct = 5.5879, the median of 196 entries) in `signoff run signoff/selvo.toml` at commit 3bb6a11, where the arcs check passed all ten delay, slew and capacitance items of dfxtp_1.
 
 `signoff/pending` lists the items not met yet, a row each with its reason: the seven cells not built yet as `selvo:liberty:CELL/tt/present`, the constraint median against the kit, and the project's own rows for each check and command not built yet.
 
