@@ -65,9 +65,10 @@ library ("selvo_sky130_fd_sc_hd__dfxtp_1") {
         index_1 ("1, 2, 3, 4, 5, 6, 7");
         index_2 ("1, 2, 3, 4, 5, 6, 7");
     }
-    /* Written by selvo predict from 12 ngspice runs
-       (budget 12, seed 1) on the netlist selvo extract
-       made from the kit layout, C only. Source hash c3d42bcc90ad491102dcb541c71d9dcefeabdb50946f270bf7fbb0971613ab54.
+    /* Written by selvo predict (make lib) from 12 clock-to-Q runs of ngspice
+       (budget 12, seed 1) and one pin-capacitance run per input
+       pin and side state, on the netlist selvo extract made from the kit layout, C only.
+       Source hash 17d96b5131286561fe6e3b6435f8e233189fc3575672cae0d7e39d1afc17d2d7.
        Linear interpolation between written points is within 30% of the bound. */
     cell ("sky130_fd_sc_hd__dfxtp_1") {
         area : 20.0192;

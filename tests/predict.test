@@ -92,9 +92,12 @@ test predict-garbled {a garbled fit file fails} -body {
 } -returnCodes error -match glob -result {garbled JSON in *}
 
 # finding R10: the merge takes only cells with a file and an accepted fit
-proc onecell {cell} {
+proc onecell {cell {hash ""}} {
+    if {$hash eq ""} {
+        set hash [::selvo::source_hash $cell]
+    }
     set table [dict create family delay index_1 {0.01 1.5} index_2 {0.0005 0.162058} values {{0.3 1.3} {0.5 1.5}}]
-    set description [dict create name $cell area 1.0 pins [dict create \
+    set description [dict create name $cell comment "Source hash $hash." area 1.0 pins [dict create \
         A {direction input capacitance 0.002} \
         Y [dict create direction output function A timing [list [dict create related_pin A \
             timing_type combinational timing_sense positive_unate tables [dict create cell_rise $table]]]]]]
@@ -103,16 +106,24 @@ proc onecell {cell} {
 }
 
 test predict-merge {a passing cell is merged and a missing or refused one is left out} -body {
-    onecell sky130_fd_sc_hd__buf_2
-    fitfile sky130_fd_sc_hd__buf_2 0 {}
-    onecell sky130_fd_sc_hd__inv_2
+    onecell sky130_fd_sc_hd__dfxtp_1
+    fitfile sky130_fd_sc_hd__dfxtp_1 0 {}
+    onecell sky130_fd_sc_hd__inv_2 [string repeat 0 64]
     fitfile sky130_fd_sc_hd__inv_2 0 {{cell_rise: refused}}
     set output [file join $scratch merged.lib]
-    ::selvo::predict::merge $output [file join $scratch lib] {buf_2 inv_2 dlxtp_1}
+    ::selvo::predict::merge $output [file join $scratch lib] {dfxtp_1 inv_2 dlxtp_1}
     set text [::selvo::readfile $output]
-    list [regexp {cell \("sky130_fd_sc_hd__buf_2"\)} $text] [regexp {inv_2|dlxtp_1} $text]
+    list [regexp {cell \("sky130_fd_sc_hd__dfxtp_1"\)} $text] [regexp {inv_2|dlxtp_1} $text]
 } -result {1 0} -errorOutput {selvo merge: left out sky130_fd_sc_hd__inv_2 (fit refused or missing), sky130_fd_sc_hd__dlxtp_1 (no */sky130_fd_sc_hd__dlxtp_1.lib)
 } -match glob
+
+test predict-merge-stale {a per-cell file made from other sources is left out} -body {
+    onecell sky130_fd_sc_hd__dfxtp_1 [string repeat 0 64]
+    fitfile sky130_fd_sc_hd__dfxtp_1 0 {}
+    ::selvo::predict::merge [file join $scratch stale.lib] [file join $scratch lib] {dfxtp_1}
+} -returnCodes error -result {merge: no cell to write} -match glob \
+  -errorOutput {selvo merge: left out sky130_fd_sc_hd__dfxtp_1 (*/sky130_fd_sc_hd__dfxtp_1.lib was made from other sources)
+}
 
 test predict-merge-none {a merge with no cell to write fails} -body {
     ::selvo::predict::merge [file join $scratch none.lib] [file join $scratch lib] {dlxtp_1}

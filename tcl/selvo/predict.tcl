@@ -146,9 +146,10 @@ proc ::selvo::predict::table {fit slews loads} {
 }
 
 proc ::selvo::predict::describe {record grid} {
-    set lines [list "Written by selvo predict from [dict get $record runs] ngspice runs" \
-        "(budget [dict get $record budget], seed [dict get $record seed]) on the netlist selvo extract" \
-        "made from the kit layout, C only. Source hash [dict get $record source]." \
+    set lines [list "Written by selvo predict (make lib) from [dict get $record runs] clock-to-Q runs of ngspice" \
+        "(budget [dict get $record budget], seed [dict get $record seed]) and one pin-capacitance run per input" \
+        "pin and side state, on the netlist selvo extract made from the kit layout, C only." \
+        "Source hash [dict get $record source]." \
         [format "Linear interpolation between written points is within %.0f%% of the bound." \
             [expr {100 * [::selvo::fit::share interpolation]}]]]
     join $lines \n
@@ -239,11 +240,11 @@ proc ::selvo::predict::merge {output folder cells} {
         set fit [::selvo::build fit $cell.json]
         if {![file exists $path]} {
             lappend left "$cell (no $path)"
-        } elseif {![regexp {Source hash ([0-9a-f]{64})} [::selvo::readfile $path] -> hash]
-                  || $hash ne [::selvo::source_hash $cell]} {
-            lappend left "$cell ($path was made from other sources)"
         } elseif {![file exists $fit] || [llength [dict get [::selvo::readjson $fit] refused]]} {
             lappend left "$cell (fit refused or missing)"
+        } elseif {![regexp {Source hash ([0-9a-f]{64})} [::selvo::readfile $path] -> hash]
+                  || [catch {::selvo::source_hash $cell} current] || $hash ne $current} {
+            lappend left "$cell ($path was made from other sources)"
         } else {
             lappend files $path
         }
