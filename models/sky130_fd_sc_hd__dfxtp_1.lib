@@ -68,7 +68,7 @@ library ("selvo_sky130_fd_sc_hd__dfxtp_1") {
     /* Written by selvo predict (make lib) from 12 clock-to-Q runs of ngspice
        (budget 12, seed 1) and one pin-capacitance run per input
        pin and side state, on the netlist selvo extract made from the kit layout, C only.
-       Source hash 17d96b5131286561fe6e3b6435f8e233189fc3575672cae0d7e39d1afc17d2d7.
+       Source hash 008e183641e0f9ea4aaf2de113c4e75c5b746d8cac9334a19830bf72367db0f7.
        Linear interpolation between written points is within 30% of the bound. */
     cell ("sky130_fd_sc_hd__dfxtp_1") {
         area : 20.0192;

@@ -160,8 +160,9 @@ proc ::selvo::measure::Result {results name label} {
     dict get $results $name
 }
 
-# Q is judged by its level at the end of each window before any delay is read: a
-# window in which Q did not reach within 10% of its new rail did not capture.
+# Q is judged by its levels at the start and end of each window before any delay is
+# read: a window in which Q did not go from within 10% of its old rail to within 10%
+# of its new one did not capture.
 proc ::selvo::measure::clock_to_q {results times facts label} {
     set vdd [dict get $facts vdd]
     set out [dict create]
@@ -175,11 +176,8 @@ proc ::selvo::measure::clock_to_q {results times facts label} {
             ::selvo::fail "$label: Q did not $edge: [format %.3f $level] V at the end of the window"
         }
         foreach name {tpcq tccq transition} {
-            Result $results ${name}_$edge $label
-        }
-        foreach name {tpcq tccq transition} {
             # seconds from the bench, nanoseconds in Liberty
-            set value [expr {[dict get $results ${name}_$edge] * 1e9}]
+            set value [expr {[Result $results ${name}_$edge $label] * 1e9}]
             if {$value <= 0} {
                 ::selvo::fail "$label: $name $edge is [format %.4g $value] ns, not positive"
             }
