@@ -8,7 +8,7 @@ SOURCES := bin/selvo $(wildcard tcl/selvo/*.tcl) $(wildcard benches/*.sp)
 # CPU time of each step, ngspice and Magic included, since both are waited for
 TIME = /usr/bin/time -f "cpu %U s user %S s system, wall %e s: $@"
 
-.PHONY: lib test test-crossing study signoff clean
+.PHONY: lib test test-crossing test-sweep study signoff clean
 .SECONDARY:
 
 lib: $(MERGED)
@@ -31,8 +31,12 @@ build/extracted/$(KIT)__%.spice: tcl/selvo/extract.tcl tcl/selvo/kit.tcl
 build/samples/$(KIT)__%.direct.json: build/extracted/$(KIT)__%.spice cells/%.tcl $(SOURCES)
 	$(TIME) $(SELVO) sample $* -direct
 
-study: build/samples/$(KIT)__dfxtp_1.direct.json
+build/samples/$(KIT)__%.direct-passfail.json: build/extracted/$(KIT)__%.spice cells/%.tcl $(SOURCES)
+	$(TIME) $(SELVO) sample $* -direct -criterion passfail
+
+study: build/samples/$(KIT)__dfxtp_1.direct.json build/samples/$(KIT)__dfxtp_1.direct-passfail.json
 	$(TIME) $(SELVO) study dfxtp_1 -o doc/basis-delay.md
+	$(TIME) $(SELVO) study dfxtp_1 -family constraint -o doc/basis-constraint.md
 
 signoff: lib
 	signoff run signoff/selvo.toml
@@ -43,6 +47,9 @@ test: lib
 
 test-crossing:
 	tclsh tests/all.tcl crossing
+
+test-sweep:
+	tclsh tests/all.tcl sweep
 
 clean:
 	rm -rf build lib

@@ -4,3 +4,4 @@ pin CLK input clock
 pin D input
 pin Q output function IQ
 arc CLK Q rising_edge non_unate
+constraint D CLK rising

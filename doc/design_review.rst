@@ -6,8 +6,10 @@ This table answers the findings R1 to R10 of the design review of the plan in
 severity, the fix, and the test or run that covers it. Where the part is not
 built yet, the row names the issue that will build it and says which part of it
 exists now. Issue 2 builds dfxtp_1 from extraction to a CLK-to-Q library judged
-by signoff, and answers R4, R6, R7 and R8. Setup and hold follow in issue 3,
-the latch in issue 4 and holdout in issue 5, as ``signoff/pending`` lists them.
+by signoff, and answers R4, R6, R7 and R8. Issue 3 adds the setup and hold
+searches, their fit and their basis study, and answers R2, R4, R6 and R8 for
+them. The latch follows in issue 4 and holdout in issue 5, as
+``signoff/pending`` lists them.
 
 Findings of the design review
 -----------------------------
@@ -49,8 +51,13 @@ Findings of the design review
        within 10% of either rail (``tests/measure.test``, just inside and just
        past each limit), and ``tests/crossing.test`` (crossing-3) runs the
        bench on a cell whose Q never switches. The window is checked against
-       the ramp plus five measured tpcq. The constraint benches, with the
-       three-probe test and the search tests, come with issue 3.
+       the ramp plus five measured tpcq. The constraint bench judges each
+       probe by Q's level first and reads pushout only where Q switched.
+       ``tests/constraint.test`` (constraint-three-probes) runs three probes
+       of one deck on the extracted dfxtp_1, captured, pushed out and not
+       captured, and the search tests try a bracket just inside and just past
+       8 widenings and a search one probe short of what it needs. Latch hold
+       and removal come with issue 4.
    * - R3
      - Side states in which the pin cannot change next_state (edfxtp_1 D with
        DE=0, sdfxtp_1 D with SCE=1 and others) never move Q, so no bracket is
@@ -62,9 +69,12 @@ Findings of the design review
      - Part built. dfxtp_1 has no side states on its CLK-to-Q arc. Pin
        capacitance is measured in every combination of the other inputs and
        the largest is taken for each edge (``tests/measure.test``, unequal
-       values in both orders). The enumeration of sensitising states from the
-       cell's function comes with issue 3, and sdfxtp_1 and edfxtp_1 stand on
-       the pending list until then.
+       values in both orders). The constraint searches take the largest of
+       each table over a point's side states (``tests/constraint.test``,
+       constraint-largest, unequal values in both orders), and dfxtp_1 has one
+       side state. The enumeration of sensitising states from the cell's
+       function is not built, and sdfxtp_1 and edfxtp_1 stand on the pending
+       list until it is.
    * - R4
      - Constraint tables cross zero, so a weight of 1/y lets a node near zero
        dominate and gives a zero node an infinite weight, and a quadratic in
@@ -78,9 +88,14 @@ Findings of the design review
        the bound at its crossover, a zero-crossing constraint table with an
        exact zero, residuals just under and just over the share, and a tie
        between bases in both orders. The study is ``make study``, reported in
-       ``doc/basis-delay.md``. No study has picked the constraint basis yet, so
-       ``tcl/selvo/fit.tcl`` names none for that family. The constraint study
-       comes with issue 3.
+       ``doc/basis-delay.md``. The constraint study is ``make study``, reported
+       in ``doc/basis-constraint.md``, on the direct searches of all 25 points
+       under both criteria. No candidate basis is accepted at budget 12, the
+       least worst leave-one-out error being 44.9 ps (slew_plane), so the
+       setup and hold arcs of dfxtp_1 are left out and listed in
+       ``signoff/pending``. ``tests/fit.test`` adds a constraint residual just
+       over and just under its share and a fit run whose refused constraint
+       table is recorded and its arc left out.
    * - R5
      - With the 3×3 constraint grid and budget 12 every grid point is
        trained, so holdout of setup and hold has no point to test.
@@ -90,7 +105,8 @@ Findings of the design review
        training point, and the constraint candidate grid is 5×5.
      - Not built. Issue 5 builds holdout, covered then by a holdout run on
        dfxtp_1 listing its points and their distances to the training set.
-       The 5×5 constraint grid comes with issue 3.
+       The 5×5 constraint candidate grid is built (``tests/constraint.test``,
+       constraint-grid).
    * - R6
      - The planned constraint bisections take about 103 CPU-minutes, about 51
        minutes on 2 cores, before delays, holdout, path, signoff and the
@@ -106,7 +122,13 @@ Findings of the design review
        prints the whole wall time. ``tests/models.test`` compares the source
        hash recorded in each file of ``models/`` with the current one.
        ``tests/deck.test`` covers the pool and the cache. The constraint
-       searches come with issue 3.
+       searches share one reference per Q edge between the setup and the
+       hold that capture that edge, start from the neighbouring point's
+       result, close pushout by the Illinois secant to 0.1 ps and pass-fail by
+       bisection to 0.25 ps, and run every search of a chain in one deck.
+       ``selvo sample`` prints the ngspice CPU time of each family and the
+       probes a search takes, in figures that ``doc/selvo.md`` (Sampling)
+       gives with their runs.
    * - R7
      - A slew fitted to 1.7 ps plus up to 1 ps of interpolation between
        written points gives 2.7 ps between grid points, over the 2 ps bound,
@@ -134,8 +156,11 @@ Findings of the design review
      - signoff's reference check on every CI run, through ``make test``
        (kit_median_error_tt_extracted_pct, 5.59% for dfxtp_1 in the run of
        ``signoff run signoff/selvo.toml`` at commit 3bb6a11). The constraint
-       median stands on the pending list as not measured until issue 3 writes
-       constraints.
+       median was measured on libraries written by ``selvo predict -direct``
+       from the direct 5 by 5 searches: 12.1% under pushout 0.10 and 18.5%
+       under pass-fail, where signoff's setup and hold items of dfxtp_1 all
+       passed. The written library has no setup or hold, so the goal stands
+       on the pending list as not measured there.
    * - R9
      - The path check would compare OpenSTA on a pushout setup with an ngspice
        failing period found under pass-fail, a gap of 6.8 to 8.8% of the
@@ -184,9 +209,10 @@ part.
        flat reference needs a Q delay that never comes. Half of the DE
        constraints could not be measured.
      - not built yet
-     - No constraint is measured yet. The constraint benches are to judge
-       such a probe by Q keeping its stored level, under both criteria. The
-       pending row of edfxtp_1 names the case.
+     - The constraint bench measures setup and hold of a data pin whose
+       capture moves Q, as on dfxtp_1. A probe that must keep Q at its
+       stored level is not built. It is to be judged by Q keeping that level,
+       under both criteria, and the pending row of edfxtp_1 names the case.
    * - 2
      - A holdout status that passed before a change of bench or fit lets
        ``make lib`` merge and commit new tables that no holdout has seen, and

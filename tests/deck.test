@@ -365,6 +365,18 @@ test deck-simulator-garbled {an ngspice whose version cannot be read fails} -set
     unset -nocomplain ::auto_execs(ngspice)
 } -result {cannot read the ngspice version from: simulator of some kind}
 
+test deck-times {ngspice CPU time is the children's line of the shell's times, and garbled is unknown} -body {
+    set path [file join $scratch times.txt]
+    set results {}
+    foreach text [list "0m0.01s 0m0.00s\n1m2.50s 0m0.25s\n" "0m0.01s 0m0.00s\n0m3.5s 0m0.5s\n" \
+            "0m0.01s 0m0.00s\n" "0m0.01s 0m0.00s\n1m2.50s junk\n"] {
+        ::selvo::writefile $path $text
+        lappend results [::selvo::deck::Times $path]
+    }
+    file delete $path
+    lappend results [::selvo::deck::Times $path]
+} -result {62.75 4.0 {} {} {}}
+
 file delete -force $scratch
 unset -nocomplain env(SELVO_BUILD) env(SELVO_JOBS) env(SELVO_LAUNCH)
 array set env $savedenv

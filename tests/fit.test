@@ -251,6 +251,93 @@ test fit-constraint-1 {a constraint table crossing zero with an exact zero fits 
         [near [dict get $fit worst share] 0 1e-9]
 } -result {1 7 1.0 ps {} 1 1 1}
 
+# a plane in log slews, and two points at one place with residuals -offset and +offset
+proc constraintplane {related constrained} {
+    expr {0.06 + 0.01 * log($related) + 0.03 * log($constrained)}
+}
+
+proc constraintpoints {offset} {
+    set points {}
+    foreach related $::constraintslews constrained {0.5 1.5 0.01 0.866025 0.0707107} {
+        lappend points [dict create related $related constrained $constrained value [constraintplane $related $constrained]]
+    }
+    set y [constraintplane 0.5 0.5]
+    lappend points [dict create related 0.5 constrained 0.5 value [expr {$y - $offset}]] \
+        [dict create related 0.5 constrained 0.5 value [expr {$y + $offset}]]
+}
+
+test fit-constraint-residual {a constraint residual just over 60% of 2 ps is refused, just under accepted} -body {
+    set over [::selvo::fit::table [constraintpoints 0.001201] bilinear constraint]
+    set under [::selvo::fit::table [constraintpoints 0.001199] bilinear constraint]
+    list [string match "residual * ns at point * of its bound, over the fit's share of 60%" [dict get $over refused]] \
+        [near [dict get $over worst share] 0.6005 1e-9] [dict get $under refused] [near [dict get $under worst share] 0.5995 1e-9]
+} -result {1 1 {} 1}
+
+test fit-constraint-slews {the slews themselves are terms of the constraint family} -body {
+    set points {}
+    foreach related $constraintslews {
+        foreach constrained {0.01 0.5 1.5} {
+            lappend points [dict create related $related constrained $constrained \
+                value [expr {0.07 - 0.01 * log($related) + 0.002 * log($constrained) - 0.05 * $related + 0.37 * $constrained}]]
+        }
+    }
+    set fit [::selvo::fit::table $points slew_plane constraint]
+    list [dict get $fit refused] [near [::selvo::fit::eval $fit 0.3 0.2] \
+        [expr {0.07 - 0.01 * log(0.3) + 0.002 * log(0.2) - 0.05 * 0.3 + 0.37 * 0.2}] 1e-12]
+} -result {{} 1}
+
+# selvo fit on samples written by the sampler's own encoder: a constraint table that
+# misses its bound is recorded and its arc left out, and the command goes on
+proc samplesfile {noise} {
+    set scratch [file join /tmp selvo-fit-test-[pid]]
+    set ::env(SELVO_BUILD) [file join $scratch build]
+    set delays {}
+    foreach s [lrange $::slews 0 5] c [lrange $::loads 0 5] {
+        foreach other [list $c [lindex $::loads 6]] {
+            set y [expr {0.3 + 0.05 * log($s) + 3.0 * $other + 0.2 * sqrt($other)}]
+            lappend delays [dict create slew $s load $other tpcq_rise $y tccq_rise $y transition_rise [expr {$y / 3}] \
+                tpcq_fall $y tccq_fall $y transition_fall [expr {$y / 4}]]
+        }
+    }
+    set constraints {}
+    set index 0
+    foreach related $::constraintslews {
+        foreach constrained {0.01 0.5 1.5} {
+            set y [constraintplane $related $constrained]
+            set bump [expr {[incr index] % 2 ? $noise : -$noise}]
+            lappend constraints [dict create related $related constrained $constrained setup_rise $y \
+                setup_fall $y hold_rise [expr {$y + $bump}] hold_fall $y probes_setup_rise 9 probes_setup_fall 9 \
+                probes_hold_rise 9 probes_hold_fall 9]
+        }
+    }
+    set template {index_1 {0.01 0.5 1.5} index_2 {0.01 0.5 1.5}}
+    set grid [::selvo::sample::constraint_grid $template]
+    set capacitance {CLK {capacitance 0.002 rise_capacitance 0.002 fall_capacitance 0.002}}
+    ::selvo::writefile [::selvo::build samples sky130_fd_sc_hd__dfxtp_1.json] [::selvo::sample::encode \
+        sky130_fd_sc_hd__dfxtp_1 12 1 [dict create index_1 $::slews index_2 $::loads] $delays $capacitance \
+        [::selvo::measure::criterion pushout 0.1] $template $grid $constraints]
+    return $scratch
+}
+
+test fit-run-left-out {a constraint table over its bound is left out, and fit still writes its record} -body {
+    set scratch [samplesfile 0.005]
+    set path [::selvo::fit::run dfxtp_1]
+    set record [::selvo::readjson $path]
+    list [dict get $record refused] [llength [dict get $record left_out]] \
+        [string match "hold_rise: residual *" [lindex [dict get $record left_out] 0]] \
+        [dict get $record constraint criterion] [dict get $record constraint tables setup_rise refused]
+} -cleanup {
+    file delete -force $scratch
+} -result {{} 1 1 pushout {}} -errorOutput {selvo fit: sky130_fd_sc_hd__dfxtp_1: hold_rise: residual *; its arc is left out *} -match glob
+
+test fit-run-criterion {samples of another criterion are not fitted} -body {
+    set scratch [samplesfile 0.0]
+    catch {::selvo::fit::run dfxtp_1 [::selvo::measure::criterion passfail 0.1]} message
+    set message
+} -cleanup {
+    file delete -force $scratch
+} -match glob -result {*was made under pushout 0.1, not pass-fail; run it again with -criterion passfail -pushout 0.1}
+
 test fit-check-1 {check names the table of a refused fit} -body {
     ::selvo::fit::check [::selvo::fit::table [lrange [scatter quadratic] 0 5] quadratic delay] cell_rise
 } -returnCodes error -result {table cell_rise: quadratic fit refused: 6 points for 6 terms, at least 7 needed}

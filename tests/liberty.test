@@ -484,6 +484,40 @@ test lookup-opensta {OpenSTA's report_dcalc looks up the same values, inside and
     list [llength $results] [lsort -unique $results] $reported
 } -result {8 1 {}}
 
+# lookup on the written setup table, whose values run from about 0.05 to 7 ns and
+# whose four corners differ in every grid cell
+
+test lookup-constraint-last-interval {a constraint table off the grid in both axes, in the last interval} -body {
+    set setup [dict get [lindex [dict get [::selvo::liberty::tables $flopfile dfxtp_1] D] 0] tables rise_constraint]
+    # related 1.2 ns and constrained 1.0 ns lie in the last interval, 0.866025 to 1.5, of each axis
+    set u [expr {(1.2 - 0.866025) / (1.5 - 0.866025)}]
+    set w [expr {(1.0 - 0.866025) / (1.5 - 0.866025)}]
+    set corner {{x y} {expr {0.05 + 0.1 * sqrt($x) + 0.2 * $y + 3.0 * $x * $y}}}
+    set expected [expr {(1 - $u) * (1 - $w) * [apply $corner 0.866025 0.866025] + $u * (1 - $w) * [apply $corner 1.5 0.866025]
+        + (1 - $u) * $w * [apply $corner 0.866025 1.5] + $u * $w * [apply $corner 1.5 1.5]}]
+    near [::selvo::liberty::lookup $setup 1.2 1.0] $expected 1e-6
+} -result 1
+
+test lookup-constraint-opensta {OpenSTA's library setup and hold times are the written tables looked up, for both data edges} -body {
+    set verilog [write top.v "module top (clk, d, q);\n  input clk, d;\n  output q;\n  sky130_fd_sc_hd__dfxtp_1 u1 (.CLK(clk), .D(d), .Q(q));\nendmodule\n"]
+    set script "read_liberty $flopfile\nread_verilog $verilog\nlink_design top\n"
+    append script "create_clock -period 20 -name clk \[get_ports clk\]\nset_clock_transition 1.2 \[get_clocks clk\]\n"
+    append script "set_input_transition 1.0 \[get_ports d\]\nset_input_delay 1 -clock clk \[get_ports d\]\n"
+    foreach {delay edge} {max -rise_to max -fall_to min -rise_to min -fall_to} {
+        append script "report_checks $edge u1/D -path_delay $delay -format full -digits 6\n"
+    }
+    set reported [regexp -all -inline {(-?[0-9.]+)\s+-?[0-9.]+\s+library (setup|hold) time} [opensta $script]]
+    set d [dict get [::selvo::liberty::tables $flopfile dfxtp_1] D]
+    set results {}
+    foreach {kind index} {setup 0 setup 0 hold 1 hold 1} table {rise_constraint fall_constraint rise_constraint fall_constraint} {
+        set reported [lassign $reported -> value which]
+        # the required time moves by minus the setup and by the hold
+        set value [expr {$which eq "setup" ? -$value : $value}]
+        lappend results $which [near $value [::selvo::liberty::lookup [dict get [lindex $d $index] tables $table] 1.2 1.0] 1e-5]
+    }
+    set results
+} -result {setup 1 setup 1 hold 1 hold 1}
+
 # merge
 
 test merge-two {two per-cell files become one library with one header and the union of templates} -body {

@@ -51,6 +51,18 @@ test predict-refine-cap {at 13 points an axis no more are inserted, and the miss
     set ::selvo::predict::most $saved
 } -result {8 1}
 
+# a setup that grows with the square root of the related slew, in ps
+set constraintslews {0.01 0.0707107 0.5 0.866025 1.5}
+set rooted [dict create setup_rise [dict create family constraint basis test terms {1 sqrt(r)} \
+    coefficients {40.0 30.0} refused ""]]
+
+test predict-refine-constraint {constraint grids gain points along the related slew until interpolation holds 30% of 2 ps} -body {
+    set grid [::selvo::predict::refine $rooted $constraintslews $constraintslews]
+    list [expr {[llength [dict get $grid index_1]] > 5}] [expr {[dict get $grid index_2] eq $constraintslews}] \
+        [expr {[dict get $grid worst] <= [::selvo::fit::share interpolation]}] \
+        [::selvo::fit::bound constraint 0.15]
+} -result {1 1 1 0.002}
+
 # the error of one grid cell at its probes, against a hand calculation: along the load
 # edge of a square-root delay the linear mean at the midpoint misses by 3 (sqrt(c0) +
 # sqrt(c1)) / 2 - 3 sqrt((c0 + c1) / 2) ns
@@ -63,14 +75,66 @@ test predict-cellerror {the interpolation error of one cell agrees with a hand c
     list [expr {$alongslew < 1e-12}] [expr {$alongload >= $miss / [::selvo::fit::bound delay $middle] - 1e-9}]
 } -result {1 1}
 
-proc fitfile {cell source refused} {
+# a fit record; DELAY and CONSTRAINT are JSON objects of tables
+proc fitfile {cell source refused {delay "{}"} {constraint "{}"} {criterion pushout}} {
     ::selvo::writefile [::selvo::build fit $cell.json] [::json::write object \
         cell [::json::write string $cell] source [::json::write string $source] \
         budget 12 runs 12 seed 1 \
-        delay [::json::write object index_1 {[0.01, 1.5]} index_2 {[0.0005, 0.162058]} tables {{}}] \
-        capacitance {{}} \
-        refused [::json::write array {*}[lmap reason $refused {::json::write string $reason}]]]
+        delay [::json::write object index_1 {[0.01, 1.5]} index_2 {[0.0005, 0.162058]} tables $delay] \
+        constraint [::json::write object criterion [::json::write string $criterion] fraction 0.1 runs 12 \
+            probes {[48, 10.5, 16]} index_1 {[0.01, 0.0707107, 0.5, 0.866025, 1.5]} \
+            index_2 {[0.01, 0.0707107, 0.5, 0.866025, 1.5]} tables $constraint] \
+        capacitance {{"CLK": {"capacitance": 0.002, "rise_capacitance": 0.002, "fall_capacitance": 0.002},
+            "D": {"capacitance": 0.0018, "rise_capacitance": 0.0018, "fall_capacitance": 0.0018}}} \
+        refused [::json::write array {*}[lmap reason $refused {::json::write string $reason}]] \
+        left_out {[]}]
 }
+
+# a fit entry of one table; a refused one carries its worst residual and leave-one-out error
+proc fitentry {family terms coefficients {refused ""}} {
+    set worst [expr {$refused eq "" ? "null" : {{"index": 3, "residual": -0.0223, "share": 11.1}}}]
+    set loo [expr {$refused eq "" ? "null" : {{"index": 4, "residual": 0.0377, "share": 18.8}}}]
+    ::json::write object family [::json::write string $family] basis [::json::write string test] \
+        terms [::json::write array {*}[lmap term $terms {::json::write string $term}]] \
+        coefficients [::json::write array {*}$coefficients] worst $worst worstloo $loo \
+        refused [::json::write string $refused]
+}
+
+proc planes {refused} {
+    set delay [::json::write object \
+        cell_rise [fitentry delay {1 s c} {0.3 0.2 6.0}] cell_fall [fitentry delay {1 s c} {0.28 0.2 5.0}] \
+        rise_transition [fitentry delay {1 s c} {0.03 0.1 8.0}] fall_transition [fitentry delay {1 s c} {0.02 0.1 6.0}]]
+    set constraint [::json::write object \
+        setup_rise [fitentry constraint {1 r t} {72.0 -50.0 120.0}] \
+        setup_fall [fitentry constraint {1 r t} {110.0 -80.0 370.0}] \
+        hold_rise [fitentry constraint {1 r t} {-30.0 40.0 -90.0} $refused] \
+        hold_fall [fitentry constraint {1 r t} {-35.0 90.0 -300.0}]]
+    list $delay $constraint
+}
+
+test predict-constraint-written {accepted constraint fits are written as setup_rising and hold_rising on D} -body {
+    fitfile sky130_fd_sc_hd__dfxtp_1 [::selvo::source_hash dfxtp_1] {} {*}[planes ""]
+    set path [::selvo::predict::run dfxtp_1 [file join $scratch lib]]
+    set d [dict get [::selvo::liberty::tables $path dfxtp_1] D]
+    set setup [lindex $d 0]
+    # 72 ps - 50 ps/ns * 0.5 ns + 120 ps/ns * 0.866025 ns
+    list [lmap timing $d {dict get $timing timing_type}] [lsort [dict keys [dict get $setup tables]]] \
+        [format %.4f [::selvo::liberty::lookup [dict get $setup tables rise_constraint] 0.5 0.866025]] \
+        [regexp {under the pushout 0.1\s+criterion} [::selvo::readfile $path]]
+} -result {{setup_rising hold_rising} {fall_constraint rise_constraint} 0.1509 1}
+
+test predict-constraint-left-out {a refused hold table leaves the hold arc out and the comment names its misses} -body {
+    fitfile sky130_fd_sc_hd__dfxtp_1 [::selvo::source_hash dfxtp_1] {} {*}[planes "residual over its share"]
+    set path [::selvo::predict::run dfxtp_1 [file join $scratch lib]]
+    list [lmap timing [dict get [::selvo::liberty::tables $path dfxtp_1] D] {dict get $timing timing_type}] \
+        [regexp {Left out, since no accepted fit holds the bound:\s+hold_rise refused, training residual 22.3 ps, leave-one-out error 37.7 ps\.} \
+            [::selvo::readfile $path]]
+} -result {setup_rising 1}
+
+test predict-criterion {a fit made under another criterion is not predicted} -body {
+    fitfile sky130_fd_sc_hd__dfxtp_1 [::selvo::source_hash dfxtp_1] {} {*}[planes ""] passfail
+    ::selvo::predict::run dfxtp_1 [file join $scratch lib] [::selvo::measure::criterion pushout 0.1]
+} -returnCodes error -match glob -result {*was made under pass-fail, not pushout 0.1*}
 
 test predict-refused {a refused fit is not predicted} -body {
     fitfile sky130_fd_sc_hd__dfxtp_1 [::selvo::source_hash dfxtp_1] {{cell_rise: condition number 2e8}}
@@ -90,6 +154,44 @@ test predict-garbled {a garbled fit file fails} -body {
     ::selvo::writefile [::selvo::build fit sky130_fd_sc_hd__inv_2.json] "\{\"cell\": "
     ::selvo::predict::load inv_2
 } -returnCodes error -match glob -result {garbled JSON in *}
+
+# a direct characterisation on 2 by 2 grids, whose every value differs
+proc directfile {tag rule} {
+    set delays {}
+    foreach {slew load base} {0.01 0.0005 0.30 0.01 0.16 0.50 1.5 0.0005 0.70 1.5 0.16 0.95} {
+        lappend delays [dict create slew $slew load $load tpcq_rise $base tccq_rise $base \
+            transition_rise [expr {$base / 3}] tpcq_fall [expr {$base + 0.01}] tccq_fall $base transition_fall [expr {$base / 4}]]
+    }
+    set constraints {}
+    foreach {related constrained base} {0.01 0.01 0.07 0.01 1.5 0.25 1.5 0.01 -0.01 1.5 1.5 0.13} {
+        lappend constraints [dict create related $related constrained $constrained setup_rise $base \
+            setup_fall [expr {$base + 0.04}] hold_rise [expr {-$base}] hold_fall [expr {-$base - 0.002}]]
+    }
+    set capacitance {CLK {capacitance 0.002 rise_capacitance 0.002 fall_capacitance 0.002}
+        D {capacitance 0.0018 rise_capacitance 0.0018 fall_capacitance 0.0018}}
+    set grid {index_1 {0.01 1.5} index_2 {0.01 1.5}}
+    ::selvo::writefile [::selvo::build samples sky130_fd_sc_hd__dfxtp_1.direct$tag.json] [::selvo::sample::encode \
+        sky130_fd_sc_hd__dfxtp_1 12 1 {index_1 {0.01 1.5} index_2 {0.0005 0.16}} $delays $capacitance \
+        $rule $grid $grid $constraints]
+}
+
+test predict-direct {the direct file's tables are the simulated values themselves} -body {
+    set rule [::selvo::measure::criterion passfail 0.1]
+    directfile -passfail $rule
+    set path [::selvo::predict::direct dfxtp_1 [file join $scratch direct] $rule]
+    set tables [::selvo::liberty::tables $path dfxtp_1]
+    set q [dict get [lindex [dict get $tables Q] 0] tables]
+    set hold [dict get [lindex [dict get $tables D] 1] tables]
+    list [dict get $q cell_fall values] [dict get $hold fall_constraint values] \
+        [regexp {under the pass-fail criterion, with no fit} [::selvo::readfile $path]]
+} -result {{{0.31 0.51} {0.71 0.96}} {{-0.072 -0.252} {0.008 -0.132}} 1}
+
+test predict-direct-other-rule {direct samples of one criterion do not serve another} -body {
+    set rule [::selvo::measure::criterion passfail 0.1]
+    file delete [::selvo::build samples sky130_fd_sc_hd__dfxtp_1.direct.json]
+    directfile "" [::selvo::measure::criterion pushout 0.1]
+    list [catch {::selvo::predict::direct dfxtp_1 [file join $scratch direct] [::selvo::measure::criterion pushout 0.2]} message] $message
+} -match glob -result {1 {*no samples */sky130_fd_sc_hd__dfxtp_1.direct-pushout0.2.json; run selvo sample first}}
 
 # finding R10: the merge takes only cells with a file and an accepted fit
 proc onecell {cell {hash ""}} {

@@ -146,10 +146,10 @@ test sample-run-budget-least {a budget of the terms plus one passes the check} -
     list [isolated {::selvo::sample::run dfxtp_1 8}] [file exists [file join $scratch called]]
 } -match glob -result {{sky130_fd_sc_hd__dfxtp_1: no extracted netlist *; run selvo extract first} 0}
 
-test sample-run-budget-high {a budget above the 49 grid points fails, and 49 passes the check} -body {
-    list [isolated {::selvo::sample::run dfxtp_1 50}] [isolated {::selvo::sample::run dfxtp_1 49}] \
-        [file exists [file join $scratch called]]
-} -match glob -result {{sky130_fd_sc_hd__dfxtp_1: budget 50 is more than the 49 grid points} {sky130_fd_sc_hd__dfxtp_1: no extracted netlist *} 0}
+test sample-run-budget-high {a budget above the 49 delay or the 25 constraint grid points fails before any run, and 25 passes} -body {
+    list [isolated {::selvo::sample::run dfxtp_1 50}] [isolated {::selvo::sample::run dfxtp_1 26}] \
+        [isolated {::selvo::sample::run dfxtp_1 25}] [file exists [file join $scratch called]]
+} -match glob -result {{sky130_fd_sc_hd__dfxtp_1: budget 50 is more than the 49 grid points} {sky130_fd_sc_hd__dfxtp_1: budget 26 is more than the 25 constraint grid points} {sky130_fd_sc_hd__dfxtp_1: no extracted netlist *} 0}
 
 test sample-run-unknown-cell {an unknown cell fails} -body {
     isolated {::selvo::sample::run dfxtp_9 12}
@@ -162,6 +162,36 @@ test sample-run-no-kit {a kit that is not installed fails} -setup {
 } -cleanup {
     unset env(SELVO_KIT)
 } -match glob -result {kit nokit not found*}
+
+test sample-probes {the searches of every point and table, their mean and the largest} -body {
+    set points [list {probes_setup_rise 9 probes_setup_fall 12 probes_hold_rise 10 probes_hold_fall 7} \
+        {probes_setup_rise 16 probes_setup_fall 8 probes_hold_rise 11 probes_hold_fall 9}]
+    list [::selvo::sample::probes $points] [::selvo::sample::probes [lreverse $points]] [::selvo::sample::probes {}]
+} -result {{8 10.25 16} {8 10.25 16} {0 0 0}}
+
+test sample-cpu {CPU time adds up per family, and one unreadable record makes it unknown} -setup {
+    set saved [list $::selvo::deck::cpu $::selvo::sample::familycpu]
+    set ::selvo::sample::familycpu {}
+} -body {
+    set ::selvo::deck::cpu {1.5 2.25}
+    ::selvo::sample::Tally constraint
+    set ::selvo::deck::cpu {0.25}
+    ::selvo::sample::Tally constraint
+    ::selvo::sample::Tally delay
+    set ::selvo::deck::cpu {1.0 {}}
+    ::selvo::sample::Tally capacitance
+    list [::selvo::sample::Seconds constraint] [::selvo::sample::Seconds delay] [::selvo::sample::Seconds capacitance]
+} -cleanup {
+    lassign $saved ::selvo::deck::cpu ::selvo::sample::familycpu
+} -result {{4.0 s} {0.2 s} unknown}
+
+test sample-constraint-budget {a budget above the 25 constraint points or below the basis fails} -body {
+    set description [dict create name sky130_fd_sc_hd__dfxtp_1]
+    set grid [::selvo::sample::constraint_grid {index_1 {0.01 0.5 1.5} index_2 {0.01 0.5 1.5}}]
+    set rule [::selvo::measure::criterion pushout 0.1]
+    list [catch {::selvo::sample::constraints $description 26 $grid {} $rule} a] $a \
+        [catch {::selvo::sample::constraints $description 5 $grid {} $rule} b] $b
+} -result {1 {sky130_fd_sc_hd__dfxtp_1: budget 26 is more than the 25 constraint grid points} 1 {sky130_fd_sc_hd__dfxtp_1: budget 5 is below the 5 terms of constraint basis slew_plane plus one}}
 
 file delete -force $scratch
 unset -nocomplain env(SELVO_BUILD) env(SELVO_KIT)

@@ -11,9 +11,9 @@ proc ::selvo::cell::load {name} {
         ::selvo::fail "$short: no cell description $path"
     }
     set description [dict create short $short name [::selvo::kit::fullname $short] \
-        pins {} arcs {} storage {} footprint {} source $path]
+        pins {} arcs {} constraints {} storage {} footprint {} source $path]
     set interpreter [interp create -safe]
-    foreach command {storage footprint pin arc} {
+    foreach command {storage footprint pin arc constraint} {
         $interpreter alias $command ::selvo::cell::$command
     }
     try {
@@ -28,7 +28,7 @@ proc ::selvo::cell::load {name} {
             ::selvo::fail "$short: output pin $pin has no function"
         }
     }
-    foreach arc [dict get $description arcs] {
+    foreach arc [concat [dict get $description arcs] [dict get $description constraints]] {
         foreach end {from to} {
             if {![dict exists $description pins [dict get $arc $end]]} {
                 ::selvo::fail "$short: arc names unknown pin [dict get $arc $end]"
@@ -74,6 +74,15 @@ proc ::selvo::cell::pin {name direction args} {
 proc ::selvo::cell::arc {from to type sense} {
     variable description
     dict lappend description arcs [dict create from $from to $to type $type sense $sense]
+}
+
+# setup and hold of pin to against the given edge of pin from
+proc ::selvo::cell::constraint {to from edge} {
+    variable description
+    if {$edge ni {rising falling}} {
+        error "constraint on $to: edge must be rising or falling"
+    }
+    dict lappend description constraints [dict create from $from to $to edge $edge]
 }
 
 # pins of one direction, in the order the description gives them

@@ -1,6 +1,8 @@
 namespace eval ::selvo::deck {
     variable version {}
     variable tally {ran 0 cached 0}
+    # CPU seconds of ngspice for each deck of the last run, cached ones as first measured
+    variable cpu {}
     # ngspice prints these for runs that must not count; it exits 0 all the same
     variable failures {
         {timestep too small}
@@ -148,7 +150,7 @@ proc ::selvo::deck::cached {key expected} {
     return [dict get $data results]
 }
 
-proc ::selvo::deck::store {key text status values} {
+proc ::selvo::deck::store {key text status values seconds} {
     set fields {}
     dict for {name value} $values {
         lappend fields $name $value
@@ -157,6 +159,7 @@ proc ::selvo::deck::store {key text status values} {
         key [::json::write string $key] \
         simulator [::json::write string [simulator]] \
         status $status \
+        cpu [expr {$seconds eq "" ? "null" : $seconds}] \
         results [::json::write object {*}$fields] \
         deck [::json::write string $text]]
     ::selvo::writefile [entry $key] $json
@@ -184,7 +187,9 @@ proc ::selvo::deck::jobs {} {
 # results in the same order. Cached results are taken as they are; the rest run in a pool.
 proc ::selvo::deck::run {pool decks} {
     variable tally
+    variable cpu
     set results [lrepeat [llength $decks] {}]
+    set cpu [lrepeat [llength $decks] {}]
     set queue {}
     set index 0
     foreach job $decks {
@@ -192,6 +197,7 @@ proc ::selvo::deck::run {pool decks} {
         set values [cached $key [dict get $job expected]]
         if {[llength $values]} {
             lset results $index $values
+            lset cpu $index [Seconds $key]
             dict incr tally cached
         } else {
             lappend queue [dict replace $job key $key index $index]
@@ -201,8 +207,9 @@ proc ::selvo::deck::run {pool decks} {
     if {[llength $queue]} {
         set done [pool $pool $queue]
         dict incr tally ran [llength $queue]
-        dict for {index values} $done {
-            lset results $index $values
+        dict for {index entry} $done {
+            lset results $index [dict get $entry values]
+            lset cpu $index [dict get $entry cpu]
         }
     }
     return $results
@@ -243,7 +250,9 @@ proc ::selvo::deck::start {worker folder} {
     set deck [file join $folder deck.sp]
     ::selvo::writefile $deck [dict get $job text]
     file delete [file join $folder run.log]
-    set command [list sh -c {cd "$1" || exit 97; shift; OMP_NUM_THREADS=1 exec "$@" >run.log 2>&1} \
+    file delete [file join $folder cpu.txt]
+    # the shell's times builtin gives the CPU time of ngspice, its child
+    set command [list sh -c {cd "$1" || exit 97; shift; OMP_NUM_THREADS=1 "$@" >run.log 2>&1; status=$?; times >cpu.txt; exit $status} \
         sh $folder {*}$state(launch) ngspice -b deck.sp]
     set channel [open |$command r]
     fconfigure $channel -blocking 0
@@ -269,12 +278,41 @@ proc ::selvo::deck::finish {channel worker folder job} {
     if {[catch {check $log $status [dict get $job expected] [Optional $job]} values]} {
         lappend state(errors) "[dict get $job label]: $values (deck and log in $folder)"
     } else {
-        store [dict get $job key] [dict get $job text] $status $values
-        dict set state(done) [dict get $job index] $values
+        set seconds [Times [file join $folder cpu.txt]]
+        store [dict get $job key] [dict get $job text] $status $values $seconds
+        dict set state(done) [dict get $job index] [dict create values $values cpu $seconds]
     }
     # after a failure no worker takes another deck, so the failed folder stays as it was
     if {![llength $state(errors)]} {
         start $worker $folder
     }
     incr state(running) -1
+}
+
+# User and system time of the shell's children, from the second line of times. An
+# unreadable record gives an empty time, which the reports print as unknown.
+proc ::selvo::deck::Times {path} {
+    if {![file exists $path]} {
+        return {}
+    }
+    set lines [split [string trim [::selvo::readfile $path]] \n]
+    if {[llength $lines] != 2 || [llength [lindex $lines 1]] != 2} {
+        return {}
+    }
+    set total 0.0
+    foreach field [lindex $lines 1] {
+        if {![regexp {^(?:([0-9]+)m)?([0-9.]+)s$} $field -> minutes seconds]} {
+            return {}
+        }
+        set total [expr {$total + 60 * ($minutes eq "" ? 0 : $minutes) + $seconds}]
+    }
+    return $total
+}
+
+proc ::selvo::deck::Seconds {key} {
+    set data [::selvo::readjson [entry $key]]
+    if {![dict exists $data cpu] || ![string is double -strict [dict get $data cpu]]} {
+        return {}
+    }
+    dict get $data cpu
 }

@@ -21,7 +21,8 @@ namespace eval ::selvo::fit {
     variable tie 1e-6
 
     # delay family: x = ln(slew), s = slew, c = load (ns, pF)
-    # constraint family: x = ln(related slew), y = ln(constrained slew)
+    # constraint family: x = ln(related slew), y = ln(constrained slew), r and t the
+    # related and constrained slews (ns)
     variable bases {
         delay {
             quadratic {1 x x^2 c x*c c^2}
@@ -39,6 +40,10 @@ namespace eval ::selvo::fit {
             cubic {1 x y x^2 x*y y^2 x^3 y^3}
             quadratic_cross {1 x y x^2 x*y y^2 x^2*y x*y^2}
             biquadratic {1 x y x^2 x*y y^2 x^2*y x*y^2 x^2*y^2}
+            slew_plane {1 x y r t}
+            slew_cross {1 x y r t x*y}
+            slew_quadratic {1 x y r t x^2 y^2}
+            slew_full {1 x y r t x*y x^2 y^2}
         }
     }
 }
@@ -83,7 +88,7 @@ proc ::selvo::fit::Terms {family basis} {
 
 # a term becomes a list of variable and power pairs
 proc ::selvo::fit::Factors {family terms} {
-    set names [expr {$family eq "delay" ? {x s c} : {x y}}]
+    set names [expr {$family eq "delay" ? {x s c} : {x y r t}}]
     set factors {}
     foreach term $terms {
         set pairs {}
@@ -110,7 +115,7 @@ proc ::selvo::fit::Row {family factors a b} {
     if {$family eq "delay"} {
         array set value [list x [expr {log($a)}] s $a c $b]
     } else {
-        array set value [list x [expr {log($a)}] y [expr {log($b)}]]
+        array set value [list x [expr {log($a)}] y [expr {log($b)}] r $a t $b]
     }
     set row {}
     foreach pairs $factors {
@@ -346,7 +351,7 @@ proc ::selvo::fit::spread {points basis family candidates} {
 proc ::selvo::fit::Table {table} {
     switch -- $table {
         cell_rise - cell_fall - rise_transition - fall_transition {return delay}
-        rise_constraint - fall_constraint {return constraint}
+        setup_rise - setup_fall - hold_rise - hold_fall {return constraint}
     }
     ::selvo::fail "unknown table $table for the basis study"
 }
@@ -502,10 +507,11 @@ proc ::selvo::fit::studyreport {result} {
     return [join $lines \n]
 }
 
-# The basis each family is fitted with, as picked by the basis study in doc/basis-delay.md.
-# The constraint family has no study yet and so no basis.
+# The basis each family is fitted with, as picked by the basis studies in doc/basis-delay.md
+# and doc/basis-constraint.md. No constraint basis holds the bound, and the study names
+# the one the sampler takes.
 namespace eval ::selvo::fit {
-    variable chosen {delay root_load}
+    variable chosen {delay root_load constraint slew_plane}
 }
 
 proc ::selvo::fit::chosen {family} {
@@ -542,8 +548,9 @@ proc ::selvo::fit::Encode {fit} {
                 share [dict get $entry share]]
         }
     }
+    lassign [dict get [Family [dict get $fit family]] axes] first second
     set points [lmap point [dict get $fit points] {
-        ::json::write object slew [dict get $point slew] load [dict get $point load] value [dict get $point value]
+        ::json::write object $first [dict get $point $first] $second [dict get $point $second] value [dict get $point value]
     }]
     ::json::write object \
         family [::json::write string [dict get $fit family]] \
@@ -560,18 +567,32 @@ proc ::selvo::fit::Encode {fit} {
 
 # Fits every table of a cell and writes build/fit/CELL.json. A refused fit is written
 # with its reason, so that predict and the merge can see it, and then stops the command.
-proc ::selvo::fit::run {name} {
+proc ::selvo::fit::run {name {rule {}}} {
+    if {$rule eq ""} {
+        set rule [::selvo::measure::criterion pushout 0.1]
+    }
     set samples [::selvo::sample::load $name]
     set cell [dict get $samples cell]
-    set basis [chosen delay]
-    set measured [dict get $samples delay points]
+    ::selvo::measure::same $rule [dict get $samples constraint] "$cell: samples [::selvo::build samples $cell.json]"
     set tables {}
     set refusals {}
+    set measured [dict get $samples delay points]
     foreach {table result} $::selvo::sample::delaytables {
-        set fit [table [::selvo::sample::training $measured $table] $basis delay]
+        set fit [table [::selvo::sample::training $measured $table] [chosen delay] delay]
         lappend tables $table [Encode $fit]
         if {[dict get $fit refused] ne ""} {
             lappend refusals "$table: [dict get $fit refused]"
+        }
+    }
+    # a refused constraint table leaves its arc out of the cell, not the cell out of the library
+    set constrained [dict get $samples constraint points]
+    set constraints {}
+    set left {}
+    foreach {table search} $::selvo::sample::constrainttables {
+        set fit [table [::selvo::sample::constraint_training $constrained $table] [chosen constraint] constraint]
+        lappend constraints $table [Encode $fit]
+        if {[dict get $fit refused] ne ""} {
+            lappend left "$table: [dict get $fit refused]"
         }
     }
     set pins {}
@@ -589,10 +610,22 @@ proc ::selvo::fit::run {name} {
             index_1 [Numbers [dict get $samples delay index_1]] \
             index_2 [Numbers [dict get $samples delay index_2]] \
             tables [::json::write object {*}$tables]] \
+        constraint [::json::write object \
+            criterion [::json::write string [dict get $rule criterion]] \
+            fraction [dict get $rule fraction] \
+            runs [llength $constrained] \
+            probes [Numbers [::selvo::sample::probes $constrained]] \
+            index_1 [Numbers [dict get $samples constraint index_1]] \
+            index_2 [Numbers [dict get $samples constraint index_2]] \
+            tables [::json::write object {*}$constraints]] \
         capacitance [::json::write object {*}$pins] \
-        refused [::json::write array {*}[lmap reason $refusals {::json::write string $reason}]]]
+        refused [::json::write array {*}[lmap reason $refusals {::json::write string $reason}]] \
+        left_out [::json::write array {*}[lmap reason $left {::json::write string $reason}]]]
     if {[llength $refusals]} {
         ::selvo::fail "$cell: [join $refusals {; }] (recorded in $path)"
+    }
+    foreach reason $left {
+        puts stderr "selvo fit: $cell: $reason; its arc is left out (recorded in $path)"
     }
     return $path
 }

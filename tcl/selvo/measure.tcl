@@ -259,3 +259,307 @@ proc ::selvo::measure::pin_capacitance {states label} {
     dict create rise_capacitance $rise fall_capacitance $fall \
         capacitance [expr {($rise + $fall) / 2.0}]
 }
+
+namespace eval ::selvo::measure {
+    # Searches stop at these resolutions (ps), after at most this many probes a search
+    # and this many widenings of a bracket. A bracket opens 20 ps either side of its
+    # neighbour's result, or 200 ps either side of zero at the first node.
+    variable resolution {pushout 0.1 passfail 0.25}
+    variable mostprobes 30
+    variable mostwidenings 8
+    variable neighbourhalf 20.0
+    variable firsthalf 200.0
+    variable flatness 0.001
+    # Q carries the lightest load of the delay template while constraints are measured
+    variable constraintload 0.0005
+    # the priming edge and the earliest data and capture edges, in ps
+    variable priming {50 66.6667 400 416.667}
+    variable datafloor 500.0
+    variable clockfloor 1000.0
+    variable criteria {pushout passfail}
+}
+
+# The file-name tag and the words of a rule; the default rule has no tag
+proc ::selvo::measure::tag {rule} {
+    if {[dict get $rule criterion] eq "passfail"} {
+        return -passfail
+    }
+    if {[dict get $rule fraction] == 0.1} {
+        return ""
+    }
+    return -pushout[format %g [dict get $rule fraction]]
+}
+
+proc ::selvo::measure::describe {rule} {
+    if {[dict get $rule criterion] eq "passfail"} {
+        return "pass-fail"
+    }
+    format "pushout %g" [dict get $rule fraction]
+}
+
+# a record made under another rule than the one asked for stops the command
+proc ::selvo::measure::same {rule record where} {
+    foreach key {criterion fraction} {
+        if {![dict exists $record $key]} {
+            ::selvo::fail "$where records no $key"
+        }
+    }
+    set made [criterion [dict get $record criterion] [dict get $record fraction]]
+    if {[dict get $made criterion] ne [dict get $rule criterion]
+            || ([dict get $rule criterion] eq "pushout" && [dict get $made fraction] != [dict get $rule fraction])} {
+        ::selvo::fail "$where was made under [describe $made], not [describe $rule];\
+            run it again with -criterion [dict get $rule criterion] -pushout [dict get $rule fraction]"
+    }
+}
+
+proc ::selvo::measure::criterion {name fraction} {
+    variable criteria
+    if {$name ni $criteria} {
+        ::selvo::fail "criterion must be [join $criteria { or }], not $name"
+    }
+    if {![string is double -strict $fraction] || $fraction <= 0 || $fraction >= 1} {
+        ::selvo::fail "pushout fraction must be a number between 0 and 1, not $fraction"
+    }
+    dict create criterion $name fraction [expr {double($fraction)}]
+}
+
+
+# Q's level before and after a capture that makes it rise or fall
+proc ::selvo::measure::levels {edge vdd} {
+    expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}
+}
+
+# The edge of Q that a table's probes capture: setup of a rising D and hold of a
+# falling D both capture a 1, since the hold probe's D was high at the clock.
+proc ::selvo::measure::output_edge {kind edge} {
+    if {$kind ni {setup hold} || $edge ni {rise fall}} {
+        ::selvo::fail "no constraint table $kind $edge"
+    }
+    expr {($kind eq "setup") == ($edge eq "rise") ? "rise" : "fall"}
+}
+
+# ramps, the large offset of the flat reference and the window, in ps
+proc ::selvo::measure::constraint_timing {related constrained facts} {
+    variable constraintload
+    set flat [expr {1000.0 * [estimate $related $constraintload]}]
+    set rc [expr {1000.0 * [ramp $related $facts]}]
+    set rd [expr {1000.0 * [ramp $constrained $facts]}]
+    dict create rc $rc rd $rd big [expr {max(1000.0, 5.0 * $flat)}] window [expr {$rc + 5.0 * $flat}]
+}
+
+# a vector element for compose, where an unbracketed minus would join its neighbour
+proc ::selvo::measure::Number {value} {
+    set text [format %.6g $value]
+    expr {$value < 0 ? "($text)" : $text}
+}
+
+# One deck holds every probe that captures one edge of Q at a list of points: the
+# flat reference, then the setup and hold searches that share it, in one ngspice
+# process. Each point is a dict of related and constrained slew (ns), a guess and half
+# width (ps) for each search task, and offsets (ps) for listed probes.
+proc ::selvo::measure::constraint_deck {description edge points facts rule tasks} {
+    variable resolution
+    variable mostprobes
+    variable mostwidenings
+    variable flatness
+    variable priming
+    variable datafloor
+    variable clockfloor
+    variable constraintload
+    set codes {reference 0 setup 1 hold 2 listsetup 3 listhold 4}
+    if {$edge ni {rise fall}} {
+        ::selvo::fail "output edge must be rise or fall, not $edge"
+    }
+    if {![llength $points] || ![llength $tasks]} {
+        ::selvo::fail "a constraint deck needs at least one point and one task"
+    }
+    set listed 0
+    foreach task $tasks {
+        if {![dict exists $codes $task]} {
+            ::selvo::fail "unknown constraint task $task"
+        }
+        if {$task in {setup hold} && [lindex $tasks 0] ne "reference"} {
+            ::selvo::fail "a search needs the reference first"
+        }
+        if {$task in {listsetup listhold}} {
+            set listed [llength [dict get [lindex $points 0] offsets]]
+        }
+    }
+    set storage [dict get $description storage]
+    set vdd [dict get $facts vdd]
+    lassign [levels $edge $vdd] old new
+    set vectors {RC {} RD {} BIG {} WINDOW {} GUESS {} HALF {} CHAIN {} OFFSETS {}}
+    foreach point $points {
+        set timing [constraint_timing [dict get $point related] [dict get $point constrained] $facts]
+        foreach key {rc rd big window} {
+            dict lappend vectors [string toupper $key] [Number [dict get $timing $key]]
+        }
+        foreach task $tasks {
+            if {$task in {setup hold}} {
+                dict lappend vectors GUESS [Number [dict get $point $task guess]]
+                dict lappend vectors HALF [Number [dict get $point $task half]]
+                dict lappend vectors CHAIN [expr {[dict exists $point $task chain] && [dict get $point $task chain]}]
+            } else {
+                dict lappend vectors GUESS 0
+                dict lappend vectors HALF 0
+                dict lappend vectors CHAIN 0
+            }
+            if {$task in {listsetup listhold}} {
+                if {[llength [dict get $point offsets]] != $listed} {
+                    ::selvo::fail "every point of a listed deck needs $listed offsets"
+                }
+                foreach offset [dict get $point offsets] {
+                    dict lappend vectors OFFSETS [Number $offset]
+                }
+            } else {
+                for {set j 0} {$j < $listed} {incr j} {
+                    dict lappend vectors OFFSETS 0
+                }
+            }
+        }
+    }
+    set values [common $description $facts]
+    dict for {key list} $vectors {
+        dict set values $key [expr {[llength $list] ? [join $list " "] : 0}]
+    }
+    set criterion [dict get $rule criterion]
+    dict set values TITLE "[join $tasks {, }] capturing a [expr {$edge eq "rise" ? 1 : 0}]"
+    dict set values CRITERION [expr {$criterion eq "pushout" ? "pushout [dict get $rule fraction]" : "pass-fail"}]
+    dict set values SIDES ""
+    dict set values CLOCKPIN [string tolower [dict get $storage clocked_on]]
+    dict set values DATAPIN [string tolower [dict get $storage next_state]]
+    dict set values OUTPIN [string tolower [lindex [::selvo::cell::pins $description output] 0]]
+    dict set values LOADFF [Number [expr {$constraintload * 1e3}]]
+    lassign $priming rise top fall low
+    dict set values PRIMING "${rise}p 0 ${top}p $vdd ${fall}p $vdd ${low}p 0"
+    dict set values DATAFLOOR $datafloor
+    dict set values CLOCKFLOOR $clockfloor
+    dict set values TASKS [join [lmap task $tasks {dict get $codes $task}] " "]
+    dict set values NTASKS [llength $tasks]
+    dict set values POINTS [llength $points]
+    dict set values LISTED $listed
+    dict set values PUSHOUT [expr {$criterion eq "pushout"}]
+    dict set values FRACTION [dict get $rule fraction]
+    dict set values FLATNESS $flatness
+    dict set values TOLERANCE [dict get $resolution $criterion]
+    dict set values MOSTPROBES $mostprobes
+    dict set values MOSTWIDENINGS $mostwidenings
+    dict set values OLD $old
+    dict set values NEW $new
+    dict set values VSETTLE [expr {0.1 * $vdd}]
+    dict set values VOUT [expr {$vdd * [dict get $facts output_threshold_pct_rise]}]
+    dict set values STEP 5p
+    set expected {}
+    set n 0
+    foreach point $points {
+        foreach task $tasks {
+            switch -- $task {
+                reference {lappend expected reference_$n confirm_$n window_$n status_$n}
+                setup - hold {
+                    foreach name {status probes widenings low high lowoutcome highoutcome} {
+                        lappend expected ${name}_$n
+                    }
+                }
+                default {
+                    for {set j 0} {$j < $listed} {incr j} {
+                        lappend expected outcome_[expr {$n * $listed + $j}] delay_[expr {$n * $listed + $j}]
+                    }
+                }
+            }
+            incr n
+        }
+    }
+    dict create text [::selvo::deck::expand constraint $values] expected $expected
+}
+
+proc ::selvo::measure::Outcome {code} {
+    switch -- $code {
+        1 {return passed}
+        0 {return "pushed out"}
+        -1 {return "not captured"}
+        -2 {return "Q not at its old level"}
+    }
+    return "outcome $code"
+}
+
+# The reference pair of one point: both probes captured, the two delays within the
+# flatness share of each other, and the window long enough for five such delays.
+proc ::selvo::measure::reference {results n timing label} {
+    variable flatness
+    set status [Result $results status_$n $label]
+    set first [Result $results reference_$n $label]
+    set second [Result $results confirm_$n $label]
+    set big [dict get $timing big]
+    if {$status == 6} {
+        ::selvo::fail "$label: Q did not capture with data [format %.0f $big] or [format %.0f [expr {2 * $big}]] ps before the clock"
+    }
+    if {$status ni {0 5}} {
+        ::selvo::fail "$label: reference ended with status $status"
+    }
+    if {$first <= 0 || $second <= 0} {
+        ::selvo::fail "$label: reference delays [format %.4g $first] and [format %.4g $second] ps are not positive"
+    }
+    if {abs($second - $first) > $flatness * abs($second)} {
+        ::selvo::fail [format "%s: no flat region, clock-to-Q is %.3f ps with data %.0f ps before the clock and %.3f ps at %.0f ps" \
+            $label $first $big $second [expr {2 * $big}]]
+    }
+    # the reference probes ran in the estimated window and the searches in the deck's own
+    set needed [expr {[dict get $timing rc] + 5.0 * max($first, $second)}]
+    set searched [Result $results window_$n $label]
+    foreach window [list [dict get $timing window] $searched] {
+        if {$window < $needed} {
+            ::selvo::fail [format "%s: window %.0f ps is shorter than five delays plus the ramp (%.0f ps)" \
+                $label $window $needed]
+        }
+    }
+    list $first $second
+}
+
+# One search: its passing end, with the probes and widenings it took. A search that
+# found no bracket or did not close it fails the point with both ends and their outcomes.
+proc ::selvo::measure::search {results n rule label} {
+    variable resolution
+    variable mostprobes
+    variable mostwidenings
+    foreach name {status probes widenings low high lowoutcome highoutcome} {
+        set $name [Result $results ${name}_$n $label]
+    }
+    set ends [format "%.2f ps (%s) and %.2f ps (%s)" $low [Outcome $lowoutcome] $high [Outcome $highoutcome]]
+    switch -- $status {
+        0 {}
+        1 {::selvo::fail "$label: no bracket after $widenings widenings, ends $ends"}
+        2 {::selvo::fail "$label: not closed within $mostprobes probes, ends $ends"}
+        3 {::selvo::fail "$label: passes below where it fails, ends $ends"}
+        4 {::selvo::fail "$label: Q was not at its old level when the clock rose, ends $ends"}
+        5 {::selvo::fail "$label: searched without a flat reference"}
+        default {::selvo::fail "$label: search ended with status $status"}
+    }
+    set tolerance [dict get $resolution [dict get $rule criterion]]
+    if {$highoutcome != 1 || $lowoutcome == 1 || $high - $low > $tolerance + 1e-6
+            || $probes > $mostprobes || $widenings > $mostwidenings} {
+        ::selvo::fail "$label: search reported closed with ends $ends after $probes probes and $widenings widenings"
+    }
+    dict create value $high probes $probes widenings $widenings
+}
+
+# The largest value of each table over the side states of one point
+proc ::selvo::measure::largest {states} {
+    if {![llength $states]} {
+        ::selvo::fail "no side state measured"
+    }
+    set tables [lsort [dict keys [lindex $states 0]]]
+    foreach state $states {
+        if {[lsort [dict keys $state]] ne $tables} {
+            ::selvo::fail "side states measured [join $tables {, }] and [join [lsort [dict keys $state]] {, }]"
+        }
+    }
+    set out [dict create]
+    foreach state $states {
+        dict for {table value} $state {
+            if {![dict exists $out $table] || $value > [dict get $out $table]} {
+                dict set out $table $value
+            }
+        }
+    }
+    return $out
+}

@@ -17,7 +17,7 @@ proc ::selvo::predict::load {name} {
         ::selvo::fail "$cell: no fit $path; run selvo fit first"
     }
     set record [::selvo::readjson $path]
-    foreach key {cell source budget runs seed delay capacitance refused} {
+    foreach key {cell source budget runs seed delay constraint capacitance refused left_out} {
         if {![dict exists $record $key]} {
             ::selvo::fail "$cell: fit $path lacks $key"
         }
@@ -28,12 +28,35 @@ proc ::selvo::predict::load {name} {
     return $record
 }
 
-proc ::selvo::predict::fits {record} {
+# the accepted fits of one family
+proc ::selvo::predict::fits {record {family delay}} {
     set fits {}
-    dict for {table entry} [dict get $record delay tables] {
-        dict set fits $table [::selvo::fit::Decode $entry]
+    dict for {table entry} [dict get $record $family tables] {
+        set fit [::selvo::fit::Decode $entry]
+        if {[dict get $fit refused] eq ""} {
+            dict set fits $table $fit
+        }
     }
     return $fits
+}
+
+# The worst training residual and leave-one-out error of each refused constraint table,
+# in ps, as the comment of a cell whose arc is left out names them.
+proc ::selvo::predict::misses {record} {
+    set out {}
+    dict for {table entry} [dict get $record constraint tables] {
+        if {[dict get $entry refused] eq ""} {
+            continue
+        }
+        set text "$table refused"
+        foreach key {worst worstloo} words {{training residual} {leave-one-out error}} {
+            if {[dict exists $entry $key] && [dict get $entry $key] ne "null" && [dict get $entry $key] ne ""} {
+                append text [format ", %s %.1f ps" $words [expr {1000.0 * abs([dict get $entry $key residual])}]]
+            }
+        }
+        lappend out $text
+    }
+    return $out
 }
 
 proc ::selvo::predict::between {low high fraction} {
@@ -70,7 +93,7 @@ proc ::selvo::predict::cellerror {fits s0 s1 c0 c1} {
                 set linear [expr {(1 - $u) * (1 - $v) * $y00 + (1 - $u) * $v * $y01
                     + $u * (1 - $v) * $y10 + $u * $v * $y11}]
                 set exact [::selvo::fit::eval $fit $slew $load]
-                set share [expr {abs($linear - $exact) / [::selvo::fit::bound delay $exact]}]
+                set share [expr {abs($linear - $exact) / [::selvo::fit::bound [dict get $fit family] $exact]}]
                 if {$onslew} {
                     set alongslew [expr {max($alongslew, $share)}]
                 } elseif {$onload} {
@@ -142,32 +165,66 @@ proc ::selvo::predict::table {fit slews loads} {
         }
         lappend rows $row
     }
-    dict create family delay index_1 $slews index_2 $loads values $rows
+    dict create family [dict get $fit family] index_1 $slews index_2 $loads values $rows
 }
 
-proc ::selvo::predict::describe {record grid} {
+proc ::selvo::predict::describe {record} {
+    set rule [::selvo::measure::criterion [dict get $record constraint criterion] [dict get $record constraint fraction]]
+    lassign [dict get $record constraint probes] searches mean most
     set lines [list "Written by selvo predict (make lib) from [dict get $record runs] clock-to-Q runs of ngspice" \
-        "(budget [dict get $record budget], seed [dict get $record seed]) and one pin-capacitance run per input" \
-        "pin and side state, on the netlist selvo extract made from the kit layout, C only." \
+        "and [dict get $record constraint runs] points of setup and hold searches under the [::selvo::measure::describe $rule]" \
+        "criterion (budget [dict get $record budget], seed [dict get $record seed], [format %.1f $mean] probes a search on average)," \
+        "and one pin-capacitance run per input pin and side state, on the netlist selvo extract made" \
+        "from the kit layout, C only." \
         "Source hash [dict get $record source]." \
         [format "Linear interpolation between written points is within %.0f%% of the bound." \
             [expr {100 * [::selvo::fit::share interpolation]}]]]
+    set misses [misses $record]
+    if {[llength $misses]} {
+        lappend lines "Left out, since no accepted fit holds the bound:" {*}[lmap miss $misses {string cat $miss .}]
+    }
     join $lines \n
 }
 
-proc ::selvo::predict::celldict {description record} {
+# the grid of one family, refined until interpolation holds its share
+proc ::selvo::predict::grid {cell fits first second} {
+    set grid [refine $fits $first $second]
+    if {[dict get $grid worst] > [::selvo::fit::share interpolation]} {
+        ::selvo::fail [format "%s: interpolation misses the %s surrogate by %.0f%% of the bound with %d by %d points" \
+            $cell [dict get [lindex [dict values $fits] 0] family] [expr {100 * [dict get $grid worst]}] \
+            [llength [dict get $grid index_1]] [llength [dict get $grid index_2]]]
+    }
+    return $grid
+}
+
+# the tables of each family from its surrogates, on its refined grid
+proc ::selvo::predict::surrogate_tables {cell record} {
+    set out {}
+    foreach family {delay constraint} {
+        set fits [fits $record $family]
+        if {![dict size $fits]} {
+            continue
+        }
+        set grid [grid $cell $fits [dict get $record $family index_1] [dict get $record $family index_2]]
+        dict for {table fit} $fits {
+            dict set out $table [table $fit [dict get $grid index_1] [dict get $grid index_2]]
+        }
+    }
+    return $out
+}
+
+# TABLES maps cell_rise and the others, and setup_rise and the others, to written tables;
+# a setup or hold arc is written where both its tables are there
+proc ::selvo::predict::celldict {description tables capacitance comment} {
     variable pgpins
     set cell [dict get $description name]
-    set fits [fits $record]
-    set slews [dict get $record delay index_1]
-    set loads [dict get $record delay index_2]
-    set grid [refine $fits $slews $loads]
-    if {[dict get $grid worst] > [::selvo::fit::share interpolation]} {
-        ::selvo::fail [format "%s: interpolation misses the surrogate by %.0f%% of the bound with %d by %d points" \
-            $cell [expr {100 * [dict get $grid worst]}] [llength [dict get $grid index_1]] [llength [dict get $grid index_2]]]
+    foreach table {cell_rise cell_fall rise_transition fall_transition} {
+        if {![dict exists $tables $table]} {
+            ::selvo::fail "$cell: no $table table"
+        }
     }
-    set slews [dict get $grid index_1]
-    set loads [dict get $grid index_2]
+    set slews [dict get $tables cell_rise index_1]
+    set loads [dict get $tables cell_rise index_2]
     set pins {}
     dict for {pin attributes} [dict get $description pins] {
         set entry [dict create direction [dict get $attributes direction]]
@@ -175,13 +232,33 @@ proc ::selvo::predict::celldict {description record} {
             if {[dict exists $attributes clock]} {
                 dict set entry clock true
             }
-            if {![dict exists $record capacitance $pin]} {
+            if {![dict exists $capacitance $pin]} {
                 ::selvo::fail "$cell: no capacitance measured at pin $pin"
             }
             foreach key {capacitance rise_capacitance fall_capacitance} {
-                dict set entry $key [format %.6g [dict get $record capacitance $pin $key]]
+                dict set entry $key [format %.6g [dict get $capacitance $pin $key]]
             }
             dict set entry max_transition [lindex $slews end]
+            set timing {}
+            foreach constraint [dict get $description constraints] {
+                if {[dict get $constraint to] ne $pin} {
+                    continue
+                }
+                foreach kind {setup hold} {
+                    if {![dict exists $tables ${kind}_rise] || ![dict exists $tables ${kind}_fall]} {
+                        continue
+                    }
+                    set written {}
+                    foreach edge {rise fall} {
+                        dict set written ${edge}_constraint [dict get $tables ${kind}_$edge]
+                    }
+                    lappend timing [dict create related_pin [dict get $constraint from] \
+                        timing_type ${kind}_[dict get $constraint edge] tables $written]
+                }
+            }
+            if {[llength $timing]} {
+                dict set entry timing $timing
+            }
         } else {
             dict set entry function [dict get $attributes function]
             dict set entry max_capacitance [lindex $loads end]
@@ -191,12 +268,12 @@ proc ::selvo::predict::celldict {description record} {
                 if {[dict get $arc to] ne $pin} {
                     continue
                 }
-                set tables {}
+                set written {}
                 foreach table {cell_rise rise_transition cell_fall fall_transition} {
-                    dict set tables $table [table [dict get $fits $table] $slews $loads]
+                    dict set written $table [dict get $tables $table]
                 }
                 lappend timing [dict create related_pin [dict get $arc from] \
-                    timing_type [dict get $arc type] timing_sense [dict get $arc sense] tables $tables]
+                    timing_type [dict get $arc type] timing_sense [dict get $arc sense] tables $written]
             }
             dict set entry timing $timing
         }
@@ -204,8 +281,7 @@ proc ::selvo::predict::celldict {description record} {
         dict set entry related_ground_pin VGND
         dict set pins $pin $entry
     }
-    set out [dict create name $cell comment [describe $record $grid] \
-        area [::selvo::liberty::area $cell]]
+    set out [dict create name $cell comment $comment area [::selvo::liberty::area $cell]]
     if {[dict get $description footprint] ne ""} {
         dict set out footprint [dict get $description footprint]
     }
@@ -215,15 +291,64 @@ proc ::selvo::predict::celldict {description record} {
     return $out
 }
 
-proc ::selvo::predict::run {name folder} {
+proc ::selvo::predict::run {name folder {rule {}}} {
+    if {$rule eq ""} {
+        set rule [::selvo::measure::criterion pushout 0.1]
+    }
     set description [::selvo::cell::load $name]
     set cell [dict get $description name]
     set record [load $cell]
+    ::selvo::measure::same $rule [dict get $record constraint] "$cell: fit [::selvo::build fit $cell.json]"
     if {[dict get $record source] ne [::selvo::source_hash $cell]} {
         ::selvo::fail "$cell: the fit was made from other sources; run selvo sample and fit again"
     }
-    set text [::selvo::liberty::library [::selvo::liberty::libraryname $cell] \
-        [::selvo::liberty::header] [list [celldict $description $record]]]
+    set cellgroup [celldict $description [surrogate_tables $cell $record] \
+        [dict get $record capacitance] [describe $record]]
+    set text [::selvo::liberty::library [::selvo::liberty::libraryname $cell] [::selvo::liberty::header] [list $cellgroup]]
+    set path [file join $folder $cell.lib]
+    ::selvo::writefile $path $text
+    return $path
+}
+
+# A per-cell file whose tables are the direct runs themselves, every grid point
+# simulated and none fitted, for comparing the searches with signoff. make lib never
+# merges it.
+proc ::selvo::predict::direct {name folder rule} {
+    set description [::selvo::cell::load $name]
+    set cell [dict get $description name]
+    set samples [::selvo::sample::load $cell .direct[::selvo::measure::tag $rule]]
+    ::selvo::measure::same $rule [dict get $samples constraint] "$cell: direct samples"
+    set tables {}
+    foreach {family names axes} {
+        delay {cell_rise tpcq_rise cell_fall tpcq_fall rise_transition transition_rise fall_transition transition_fall} {slew load}
+        constraint {setup_rise setup_rise setup_fall setup_fall hold_rise hold_rise hold_fall hold_fall} {related constrained}
+    } {
+        set first [dict get $samples $family index_1]
+        set second [dict get $samples $family index_2]
+        set values {}
+        foreach point [dict get $samples $family points] {
+            dict set values [list [dict get $point [lindex $axes 0]] [dict get $point [lindex $axes 1]]] $point
+        }
+        foreach {table result} $names {
+            set rows {}
+            foreach a $first {
+                set row {}
+                foreach b $second {
+                    if {![dict exists $values [list $a $b]]} {
+                        ::selvo::fail "$cell: the direct samples lack the point $a, $b of $table"
+                    }
+                    lappend row [format %.6g [dict get $values [list $a $b] $result]]
+                }
+                lappend rows $row
+            }
+            dict set tables $table [dict create family $family index_1 $first index_2 $second values $rows]
+        }
+    }
+    set comment [join [list "Written by selvo predict -direct from the direct runs of every grid point," \
+        "setup and hold under the [::selvo::measure::describe $rule] criterion, with no fit." \
+        "Source hash [dict get $samples source]."] \n]
+    set text [::selvo::liberty::library [::selvo::liberty::libraryname $cell] [::selvo::liberty::header] \
+        [list [celldict $description $tables [dict get $samples capacitance] $comment]]]
     set path [file join $folder $cell.lib]
     ::selvo::writefile $path $text
     return $path
@@ -260,7 +385,13 @@ proc ::selvo::predict::merge {output folder cells} {
 }
 
 # the basis study on a direct characterisation of the whole template grid
-proc ::selvo::predict::study {name output} {
+proc ::selvo::predict::study {name output {family delay}} {
+    if {$family eq "constraint"} {
+        return [constraint_study $name $output]
+    }
+    if {$family ne "delay"} {
+        ::selvo::fail "study: family must be delay or constraint, not $family"
+    }
     set direct [::selvo::sample::load $name .direct]
     set measured [dict get $direct delay points]
     set tables {}
@@ -270,7 +401,7 @@ proc ::selvo::predict::study {name output} {
     set indices [dict create index_1 [dict get $direct delay index_1] index_2 [dict get $direct delay index_2]]
     set bases [dict keys [dict get $::selvo::fit::bases delay]]
     set result [::selvo::fit::study $tables $bases {8 12 16} \
-        [list ::selvo::predict::choose $indices]]
+        [list ::selvo::predict::choose $indices delay]]
     set text "# Basis study of the delay and slew family\n\n"
     append text "This file is generated by `selvo study [dict get $direct cell]` from the direct run\
         `selvo sample [dict get $direct cell] -direct`, which simulated all\
@@ -283,11 +414,102 @@ proc ::selvo::predict::study {name output} {
     return $text
 }
 
+# The constraint study runs on the direct searches under both criteria, each with the
+# sampler's own rule over its four tables, and picks the basis whose worst leave-one-out
+# error at the pick budget is least over both.
+proc ::selvo::predict::constraint_study {name output} {
+    set rules [list [::selvo::measure::criterion pushout 0.1] [::selvo::measure::criterion passfail 0.1]]
+    set bases [dict keys [dict get $::selvo::fit::bases constraint]]
+    set text "# Basis study of the constraint family\n\n"
+    set worst {}
+    set loose {}
+    set sources {}
+    foreach rule $rules {
+        set direct [::selvo::sample::load $name .direct[::selvo::measure::tag $rule]]
+        ::selvo::measure::same $rule [dict get $direct constraint] "$name: direct samples"
+        set measured [dict get $direct constraint points]
+        set tables {}
+        foreach {table search} $::selvo::sample::constrainttables {
+            dict set tables $table [::selvo::sample::constraint_training $measured $table]
+        }
+        set grid [dict create index_1 [dict get $direct constraint index_1] index_2 [dict get $direct constraint index_2]]
+        set result [::selvo::fit::study $tables $bases {8 12 16} [list ::selvo::predict::choose $grid constraint]]
+        lappend sources [list $rule $direct $measured $result]
+        dict for {basis entries} [dict get $result results] {
+            foreach entry [dict values [dict get $entries [dict get $result pickbudget]]] {
+                set loo [expr {[dict get $entry loo] eq "" ? Inf : [dict get $entry loo]}]
+                set accepted [expr {[dict get $entry refused] eq "" ? $loo : Inf}]
+                foreach {tally value} [list worst $accepted loose $loo] {
+                    dict set $tally $basis [expr {[dict exists [set $tally] $basis] ? max([dict get [set $tally] $basis], $value) : $value}]
+                }
+            }
+        }
+    }
+    set cell [dict get [lindex $sources 0 1] cell]
+    append text "This file is generated by `selvo study $cell -family constraint` from the direct runs\
+        `selvo sample $cell -direct -criterion pushout` and `selvo sample $cell -direct -criterion passfail`,\
+        which searched setup and hold, rise and fall, at all 25 points of the 5 by 5 candidate grid\
+        (source hash [dict get [lindex $sources 0 1] source]). For each budget the sampler's own rule chose\
+        the points, with the direct results standing in for ngspice. Values are in ps.\n"
+    foreach source $sources {
+        lassign $source rule direct measured result
+        append text "\n## [string totitle [::selvo::measure::describe $rule]]\n\n"
+        append text [::selvo::fit::studyreport $result] \n
+        lassign [::selvo::sample::probes $measured] searches mean most
+        append text [format "\nThe %d direct searches took %.1f probes on average and %d at most.\n" $searches $mean $most]
+        append text "\n| related slew (ns) | constrained slew (ns) | setup_rise | setup_fall | hold_rise | hold_fall |\n"
+        append text "|---|---|---|---|---|---|\n"
+        foreach point $measured {
+            append text [format "| %g | %g | %.1f | %.1f | %.1f | %.1f |\n" [dict get $point related] \
+                [dict get $point constrained] {*}[lmap table {setup_rise setup_fall hold_rise hold_fall} {
+                    expr {1000.0 * [dict get $point $table]}}]]
+        }
+    }
+    append text "\n## Pick\n\n"
+    set pick [Least $worst]
+    if {$pick ne ""} {
+        append text [format "The pick is %s, whose worst leave-one-out error at budget %d over both criteria is %.1f%% of the bound.\n" \
+            $pick $::selvo::fit::pickbudget [expr {100 * [dict get $worst $pick]}]]
+    } else {
+        # the sampler still needs a basis to place its adaptive points by
+        set pick [Least $loose]
+        append text "No basis was accepted for every table under both criteria at budget $::selvo::fit::pickbudget."
+        if {$pick ne ""} {
+            append text [format " The sampler takes %s, whose worst leave-one-out error there is the least, %.1f%% of the bound,\
+                and the fits it makes are refused, so the constraint arcs are left out of the written cell.\n" \
+                $pick [expr {100 * [dict get $loose $pick]}]]
+        }
+    }
+    if {$output ne ""} {
+        ::selvo::writefile $output $text
+    }
+    return $text
+}
+
+# the basis of least worst error, then of fewer terms, then first by name
+proc ::selvo::predict::Least {worst} {
+    set pick {}
+    foreach basis [lsort [dict keys $worst]] {
+        set value [dict get $worst $basis]
+        set size [llength [::selvo::fit::terms $basis constraint]]
+        if {$value == Inf} {
+            continue
+        }
+        if {$pick eq "" || $value < $best - $::selvo::fit::tie
+                || (abs($value - $best) <= $::selvo::fit::tie && $size < $pickterms)} {
+            set pick $basis
+            set best $value
+            set pickterms $size
+        }
+    }
+    return $pick
+}
+
 # the sampler's own rule, with the direct grid standing in for ngspice
-proc ::selvo::predict::choose {indices basis budget callbacks} {
+proc ::selvo::predict::choose {indices family basis budget callbacks} {
     variable ::selvo::sample::seed
     set all [::selvo::sample::candidates $indices]
-    set terms [llength [::selvo::fit::terms $basis]]
+    set terms [llength [::selvo::fit::terms $basis $family]]
     set chosen [::selvo::sample::spread $indices [::selvo::sample::initial $budget $terms] $seed]
     while {[llength $chosen] < $budget} {
         set left [lmap point $all {if {$point in $chosen} continue; set point}]

@@ -1,5 +1,6 @@
 namespace eval ::selvo::sample {
     variable seed 1
+    variable familycpu {}
     # table name, the bench result it is fitted to
     variable delaytables {
         cell_rise tpcq_rise
@@ -173,20 +174,30 @@ proc ::selvo::sample::next {measured candidates basis} {
     largest $candidates $spreadlists
 }
 
+# a budget must give every leave-one-out fit of the family's basis a point to spare,
+# and fit in its grid; returns the basis's number of terms
+proc ::selvo::sample::budget {cell budget family grid} {
+    set basis [::selvo::fit::chosen $family]
+    set terms [llength [::selvo::fit::terms $basis $family]]
+    set words [expr {$family eq "delay" ? "" : "$family "}]
+    if {$budget < $terms + 1} {
+        ::selvo::fail "$cell: budget $budget is below the $terms terms of ${words}basis $basis plus one"
+    }
+    set count [llength [candidates $grid]]
+    if {$budget > $count} {
+        ::selvo::fail "$cell: budget $budget is more than the $count ${words}grid points"
+    }
+    return $terms
+}
+
 proc ::selvo::sample::delays {description budget indices facts} {
     variable seed
     set basis [::selvo::fit::chosen delay]
-    set terms [llength [::selvo::fit::terms $basis]]
-    if {$budget < $terms + 1} {
-        ::selvo::fail "[dict get $description name]: budget $budget is below the $terms terms of\
-            basis $basis plus one"
-    }
+    set terms [budget [dict get $description name] $budget delay $indices]
     set all [candidates $indices]
-    if {$budget > [llength $all]} {
-        ::selvo::fail "[dict get $description name]: budget $budget is more than the [llength $all] grid points"
-    }
     set chosen [spread $indices [initial $budget $terms] $seed]
     set measured [delay_points $description $chosen $facts]
+    Tally delay
     while {[llength $measured] < $budget} {
         set left {}
         foreach point $all {
@@ -197,6 +208,7 @@ proc ::selvo::sample::delays {description budget indices facts} {
         set pick [next $measured $left $basis]
         lappend chosen $pick
         lappend measured {*}[delay_points $description [list $pick] $facts]
+        Tally delay
     }
     return $measured
 }
@@ -246,42 +258,108 @@ proc ::selvo::sample::states {pins} {
     return $states
 }
 
-proc ::selvo::sample::run {name budget {mode sample}} {
+# the ngspice CPU time of the last pool, added to its family's
+proc ::selvo::sample::Tally {family} {
+    variable familycpu
+    if {![dict exists $familycpu $family]} {
+        dict set familycpu $family {seconds 0.0 unknown 0}
+    }
+    foreach seconds $::selvo::deck::cpu {
+        if {$seconds eq ""} {
+            dict set familycpu $family unknown 1
+        } else {
+            dict set familycpu $family seconds [expr {[dict get $familycpu $family seconds] + $seconds}]
+        }
+    }
+}
+
+proc ::selvo::sample::Seconds {family} {
+    variable familycpu
+    if {[dict get $familycpu $family unknown]} {
+        return "unknown"
+    }
+    format "%.1f s" [dict get $familycpu $family seconds]
+}
+
+# the probes of every search: mean and largest
+proc ::selvo::sample::probes {measured} {
+    variable constrainttables
+    set counts {}
+    foreach point $measured {
+        foreach {table search} $constrainttables {
+            lappend counts [dict get $point probes_$table]
+        }
+    }
+    if {![llength $counts]} {
+        return {0 0 0}
+    }
+    list [llength $counts] [expr {double([::tcl::mathop::+ {*}$counts]) / [llength $counts]}] \
+        [::tcl::mathfunc::max {*}$counts]
+}
+
+proc ::selvo::sample::run {name budget {mode sample} {rule {}}} {
     variable seed
+    variable familycpu
+    if {$rule eq ""} {
+        set rule [::selvo::measure::criterion pushout 0.1]
+    }
+    set familycpu {}
+    foreach family {delay capacitance constraint} {
+        dict set familycpu $family {seconds 0.0 unknown 0}
+    }
     set description [::selvo::cell::load $name]
     set cell [dict get $description name]
     set facts [::selvo::measure::thresholds]
-    set indices [dict get [::selvo::liberty::indices $cell] delay]
+    set indices [::selvo::liberty::indices $cell]
+    set delayindices [dict get $indices delay]
+    if {![dict exists $indices constraint]} {
+        ::selvo::fail "$cell: the shipped Liberty has no setup table to take the constraint index from"
+    }
+    set grid [constraint_grid [dict get $indices constraint]]
     if {$mode eq "direct"} {
-        set measured [delay_points $description [candidates $indices] $facts]
-        set path [::selvo::build samples $cell.direct.json]
+        set measured [delay_points $description [candidates $delayindices] $facts]
+        Tally delay
+        set constrained [constraint_direct $description $grid $facts $rule]
+        Tally constraint
+        set path [::selvo::build samples $cell.direct[::selvo::measure::tag $rule].json]
     } else {
-        set measured [delays $description $budget $indices $facts]
+        # both budgets are checked before the first run
+        budget $cell $budget delay $delayindices
+        budget $cell $budget constraint $grid
+        set measured [delays $description $budget $delayindices $facts]
+        set constrained [constraints $description $budget $grid $facts $rule]
         set path [::selvo::build samples $cell.json]
     }
     set capacitance [capacitances $description $facts]
-    ::selvo::writefile $path [encode $cell $budget $seed $indices $measured $capacitance]
-    puts stderr "selvo sample: $cell, [llength $measured] clock-to-Q points,\
-        [dict get $::selvo::deck::tally ran] ngspice runs, [dict get $::selvo::deck::tally cached] results from the cache"
+    Tally capacitance
+    ::selvo::writefile $path [encode $cell $budget $seed $delayindices $measured $capacitance \
+        $rule [dict get $indices constraint] $grid $constrained]
+    lassign [probes $constrained] searches mean most
+    puts stderr [format "selvo sample: %s, %d clock-to-Q points, %d constraint points under %s\
+        (%d searches, %.1f probes a search on average, %d at most), %d ngspice runs,\
+        %d results from the cache; ngspice CPU: clock-to-Q %s, capacitance %s, constraints %s" \
+        $cell [llength $measured] [llength $constrained] [::selvo::measure::describe $rule] \
+        $searches $mean $most [dict get $::selvo::deck::tally ran] [dict get $::selvo::deck::tally cached] \
+        [Seconds delay] [Seconds capacitance] [Seconds constraint]]
     return $path
 }
 
-proc ::selvo::sample::encode {cell budget seed indices measured capacitance} {
-    set points {}
-    foreach point $measured {
+proc ::selvo::sample::Objects {records} {
+    set objects {}
+    foreach record $records {
         set fields {}
-        dict for {key value} $point {
+        dict for {key value} $record {
             lappend fields $key $value
         }
-        lappend points [::json::write object {*}$fields]
+        lappend objects [::json::write object {*}$fields]
     }
+    return $objects
+}
+
+proc ::selvo::sample::encode {cell budget seed indices measured capacitance rule template grid constrained} {
     set pins {}
     dict for {pin values} $capacitance {
-        set fields {}
-        dict for {key value} $values {
-            lappend fields $key $value
-        }
-        lappend pins $pin [::json::write object {*}$fields]
+        lappend pins $pin [lindex [Objects [list $values]] 0]
     }
     ::json::write object \
         cell [::json::write string $cell] \
@@ -291,7 +369,15 @@ proc ::selvo::sample::encode {cell budget seed indices measured capacitance} {
         delay [::json::write object \
             index_1 [::json::write array {*}[dict get $indices index_1]] \
             index_2 [::json::write array {*}[dict get $indices index_2]] \
-            points [::json::write array {*}$points]] \
+            points [::json::write array {*}[Objects $measured]]] \
+        constraint [::json::write object \
+            criterion [::json::write string [dict get $rule criterion]] \
+            fraction [dict get $rule fraction] \
+            template_1 [::json::write array {*}[dict get $template index_1]] \
+            template_2 [::json::write array {*}[dict get $template index_2]] \
+            index_1 [::json::write array {*}[dict get $grid index_1]] \
+            index_2 [::json::write array {*}[dict get $grid index_2]] \
+            points [::json::write array {*}[Objects $constrained]]] \
         capacitance [::json::write object {*}$pins]
 }
 
@@ -302,10 +388,214 @@ proc ::selvo::sample::load {name {suffix ""}} {
         ::selvo::fail "$cell: no samples $path; run selvo sample first"
     }
     set data [::selvo::readjson $path]
-    foreach key {cell delay capacitance} {
+    foreach key {cell delay constraint capacitance} {
         if {![dict exists $data $key]} {
             ::selvo::fail "$cell: samples $path lack $key"
         }
     }
     return $data
+}
+
+namespace eval ::selvo::sample {
+    # constraint tables: the search and the data edge each is measured with
+    variable constrainttables {
+        setup_rise {setup rise}
+        setup_fall {setup fall}
+        hold_rise {hold rise}
+        hold_fall {hold fall}
+    }
+}
+
+# the template's index with the log mid-point of each interval added
+proc ::selvo::sample::midpoints {axis} {
+    set out {}
+    foreach low [lrange $axis 0 end-1] high [lrange $axis 1 end] {
+        lappend out $low [format %.6g [expr {sqrt($low * $high)}]]
+    }
+    lappend out [lindex $axis end]
+}
+
+proc ::selvo::sample::constraint_grid {indices} {
+    dict create index_1 [midpoints [dict get $indices index_1]] index_2 [midpoints [dict get $indices index_2]]
+}
+
+# the measured point nearest in log coordinates, or nothing
+proc ::selvo::sample::nearest {point measured indices} {
+    set best {}
+    set distance Inf
+    set here [coordinates $point $indices]
+    foreach other $measured {
+        set there [coordinates [list [dict get $other related] [dict get $other constrained]] $indices]
+        set d [distance $here $there]
+        if {$d < $distance} {
+            set distance $d
+            set best $other
+        }
+    }
+    return $best
+}
+
+# A chain through the points, each followed by the nearest one left, starting from
+# the one nearest to a measured point, so that every bracket starts from a neighbour.
+proc ::selvo::sample::chain {points measured indices} {
+    set left $points
+    set start 0
+    if {[llength $measured]} {
+        set distance Inf
+        set index 0
+        foreach point $left {
+            set near [nearest $point $measured $indices]
+            set d [distance [coordinates $point $indices] \
+                [coordinates [list [dict get $near related] [dict get $near constrained]] $indices]]
+            if {$d < $distance} {
+                set distance $d
+                set start $index
+            }
+            incr index
+        }
+    }
+    set ordered [list [lindex $left $start]]
+    set left [lreplace $left $start $start]
+    while {[llength $left]} {
+        set here [coordinates [lindex $ordered end] $indices]
+        set best 0
+        set distance Inf
+        set index 0
+        foreach point $left {
+            set d [distance $here [coordinates $point $indices]]
+            if {$d < $distance} {
+                set distance $d
+                set best $index
+            }
+            incr index
+        }
+        lappend ordered [lindex $left $best]
+        set left [lreplace $left $best $best]
+    }
+    return $ordered
+}
+
+proc ::selvo::sample::constraint_label {cell related constrained} {
+    format "%s at related slew %.4g ns, constrained slew %.4g ns" $cell $related $constrained
+}
+
+# Each group of points is one chain, measured by two decks: one for the searches that
+# capture a 1 (setup of a rising D, hold of a falling D) and one for those that
+# capture a 0, each with the reference of its Q edge. Values come back in ns.
+proc ::selvo::sample::constraint_points {description groups measured indices facts rule} {
+    variable constrainttables
+    set cell [dict get $description name]
+    set decks {}
+    set layout {}
+    foreach group $groups {
+        set ordered [chain $group $measured $indices]
+        foreach edge {rise fall} {
+            set other [expr {$edge eq "rise" ? "fall" : "rise"}]
+            set tables [list setup_$edge hold_$other]
+            set points {}
+            set first 1
+            foreach point $ordered {
+                lassign $point related constrained
+                set entry [dict create related $related constrained $constrained]
+                set near [nearest $point $measured $indices]
+                foreach task {setup hold} table $tables {
+                    if {$near ne ""} {
+                        set search [dict create guess [expr {1000.0 * [dict get $near $table]}] \
+                            half $::selvo::measure::neighbourhalf chain [expr {!$first}]]
+                    } elseif {$first} {
+                        set search [dict create guess 0 half $::selvo::measure::firsthalf chain 0]
+                    } else {
+                        set search [dict create guess 0 half $::selvo::measure::neighbourhalf chain 1]
+                    }
+                    dict set entry $task $search
+                }
+                lappend points $entry
+                set first 0
+            }
+            set deck [::selvo::measure::constraint_deck $description $edge $points $facts $rule {reference setup hold}]
+            lappend decks [dict create label "$cell constraints capturing a [expr {$edge eq "rise"}]\
+                at [llength $points] points from [constraint_label $cell {*}[lindex $ordered 0]]" \
+                text [dict get $deck text] expected [dict get $deck expected]]
+            lappend layout [list $edge $tables $ordered]
+        }
+    }
+    set results [::selvo::deck::run [dict get $description short] $decks]
+    set byposition [dict create]
+    foreach entry $layout values $results {
+        lassign $entry edge tables ordered
+        set n 0
+        foreach point $ordered {
+            lassign $point related constrained
+            set label [constraint_label $cell $related $constrained]
+            set timing [::selvo::measure::constraint_timing $related $constrained $facts]
+            lassign [::selvo::measure::reference $values $n $timing "$label, reference of Q $edge"] first second
+            dict set byposition $point reference_$edge [expr {$first / 1000.0}]
+            dict set byposition $point confirm_$edge [expr {$second / 1000.0}]
+            incr n
+            foreach table $tables {
+                set found [::selvo::measure::search $values $n $rule "$label, $table"]
+                # one side state: dfxtp_1 has no pin beside D that its next state reads
+                set state [dict create $table [expr {[dict get $found value] / 1000.0}]]
+                dict set byposition $point $table [dict get [::selvo::measure::largest [list $state]] $table]
+                dict set byposition $point probes_$table [dict get $found probes]
+                dict set byposition $point widenings_$table [dict get $found widenings]
+                incr n
+            }
+        }
+    }
+    set out {}
+    foreach group $groups {
+        foreach point $group {
+            lassign $point related constrained
+            lappend out [dict merge [dict create related $related constrained $constrained] [dict get $byposition $point]]
+        }
+    }
+    return $out
+}
+
+proc ::selvo::sample::constraint_training {measured table} {
+    set points {}
+    foreach point $measured {
+        lappend points [dict create related [dict get $point related] \
+            constrained [dict get $point constrained] value [dict get $point $table]]
+    }
+    return $points
+}
+
+proc ::selvo::sample::constraint_next {measured candidates basis} {
+    variable constrainttables
+    set spreadlists {}
+    foreach {table search} $constrainttables {
+        lappend spreadlists [::selvo::fit::spread [constraint_training $measured $table] $basis constraint $candidates]
+    }
+    largest $candidates $spreadlists
+}
+
+# Budget points of the 5 by 5 grid: two thirds spread over it, then one at a time
+# where the leave-one-out fits of the four tables disagree most.
+proc ::selvo::sample::constraints {description budget grid facts rule} {
+    variable seed
+    set basis [::selvo::fit::chosen constraint]
+    set terms [budget [dict get $description name] $budget constraint $grid]
+    set all [candidates $grid]
+    set chosen [spread $grid [initial $budget $terms] $seed]
+    set measured [constraint_points $description [list $chosen] {} $grid $facts $rule]
+    Tally constraint
+    while {[llength $measured] < $budget} {
+        set left [lmap point $all {if {$point in $chosen} continue; set point}]
+        set pick [constraint_next $measured $left $basis]
+        lappend chosen $pick
+        lappend measured {*}[constraint_points $description [list [list $pick]] $measured $grid $facts $rule]
+        Tally constraint
+    }
+    return $measured
+}
+
+# every point of the grid, a chain along the constrained slew for each related slew
+proc ::selvo::sample::constraint_direct {description grid facts rule} {
+    set groups {}
+    foreach related [dict get $grid index_1] {
+        lappend groups [lmap constrained [dict get $grid index_2] {list $related $constrained}]
+    }
+    constraint_points $description $groups {} $grid $facts $rule
 }

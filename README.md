@@ -1,6 +1,6 @@
 # selvo
 
-selvo is a Tcl 8.6 tool that predicts the Liberty tables of the flip-flops and latches of sky130_fd_sc_hd from a small number of ngspice runs. It re-extracts each cell from the kit's layout with Magic, capacitance only, simulates a chosen subset of the table grid on that netlist, fits a low-order surrogate to the results and writes every table from the surrogate. The first cell built is sky130_fd_sc_hd__dfxtp_1, with its CLK-to-Q delay and slew tables and its pin capacitance.
+selvo is a Tcl 8.6 tool that predicts the Liberty tables of the flip-flops and latches of sky130_fd_sc_hd from a small number of ngspice runs. It re-extracts each cell from the kit's layout with Magic, capacitance only, simulates a chosen subset of the table grid on that netlist, fits a low-order surrogate to the results and writes every table from the surrogate. The first cell built is sky130_fd_sc_hd__dfxtp_1, with its CLK-to-Q delay and slew tables and its pin capacitance. Its setup and hold are searched in ngspice under a pushout or a pass-fail criterion and fitted too, but at budget 12 no fit of them holds the 2 ps bound, so those arcs are left out of the written library and listed in `signoff/pending`.
 
 ## Requirements
 
@@ -20,23 +20,24 @@ The kit is read from `$PDK_ROOT/sky130A` (PDK_ROOT defaults to `/opt/pdk`). `sig
     make lib
     make test
 
-`make lib` builds the library on the default tt corner, `build/lib/tt/selvo_sky130_fd_sc_hd__tt_025C_1v80.lib`. It runs extract, sample (budget 12), fit, predict and merge for each cell where they are out of date, and prints the CPU time of each step. `make test` brings the library up to date, runs `signoff run signoff/selvo.toml` on what was built and then the tests, and ends on the line `N passed, N failed`.
+`make lib` builds the library on the default tt corner, `build/lib/tt/selvo_sky130_fd_sc_hd__tt_025C_1v80.lib`. It runs extract, sample (budget 12, pushout 0.10), fit, predict and merge for each cell where they are out of date, and prints the CPU time of each step. `make test` brings the library up to date, runs `signoff run signoff/selvo.toml` on what was built and then the tests, and ends on the line `N passed, N failed`.
 
 ## Commands
 
 | command | does |
 |---|---|
 | `selvo extract CELL` | extracts the cell from the kit GDS into `build/extracted/` |
-| `selvo sample CELL -budget N` | simulates N points of the delay grid and the pin capacitance |
-| `selvo sample CELL -direct` | simulates every point of the delay grid, for the basis study |
+| `selvo sample CELL -budget N` | simulates N points of the delay grid, searches setup and hold at N points of the constraint grid, and measures the pin capacitance |
+| `selvo sample CELL -direct` | simulates every point of both grids, for the basis studies |
 | `selvo fit CELL` | fits each table and records residuals, leave-one-out errors and refusals |
 | `selvo predict CELL -o FOLDER` | writes the per-cell Liberty file |
+| `selvo predict CELL -direct -o FOLDER` | writes a per-cell file from the direct runs, with no fit, to compare the searches with signoff |
 | `selvo merge -o FILE CELL...` | merges per-cell files into one library |
-| `selvo study CELL -o FILE` | runs the basis study on the direct characterisation |
+| `selvo study CELL -o FILE` | runs the basis study on the direct characterisation; `-family constraint` for setup and hold |
 | `selvo hash CELL` | prints the hash of the sources that make the cell's tables |
-| `make study` | writes the basis study to `doc/basis-delay.md` |
+| `make study` | writes the basis studies to `doc/basis-delay.md` and `doc/basis-constraint.md` |
 
-Cells may be named short (`dfxtp_1`) or in full (`sky130_fd_sc_hd__dfxtp_1`).
+Cells may be named short (`dfxtp_1`) or in full (`sky130_fd_sc_hd__dfxtp_1`). `sample`, `fit` and `predict` take `-criterion pushout|passfail` and `-pushout FRACTION` (default pushout, 0.10) for the setup and hold searches.
 
 ## Where things are written
 
@@ -50,7 +51,7 @@ Cells may be named short (`dfxtp_1`) or in full (`sky130_fd_sc_hd__dfxtp_1`).
 | `build/cache/` | one entry per ngspice deck, keyed by SHA-256 |
 | `build/run/` | decks and logs of the last runs, one folder per worker |
 | `build/signoff/` | signoff's reports |
-| `doc/basis-delay.md` | the basis study, written by `make study` |
+| `doc/basis-delay.md`, `doc/basis-constraint.md` | the basis studies, written by `make study` |
 | `models/CELL.lib` | committed per-cell Liberty with the source hash that made it |
 
 ## Continuous integration

@@ -4,7 +4,7 @@ selvo writes Liberty timing tables for the sequential cells of sky130_fd_sc_hd f
 
 ## Design
 
-A cell is extracted once. A chosen subset of its delay grid is simulated, a least-squares surrogate is fitted to each table, and the surrogate fills every table of a per-cell Liberty file. The per-cell files are then merged into one library under one header, which `signoff` judges.
+A cell is extracted once. A chosen subset of its delay grid and of its constraint grid is simulated, a least-squares surrogate is fitted to each table, and the surrogate fills every table of a per-cell Liberty file whose fit is accepted. The per-cell files are then merged into one library under one header, which `signoff` judges.
 
 | step | command | reads | writes |
 |---|---|---|---|
@@ -14,7 +14,7 @@ A cell is extracted once. A chosen subset of its delay grid is simulated, a leas
 | predict | `selvo predict CELL -o lib` | fit, shipped tt header, kit LEF | `lib/CELL.lib` |
 | merge | `selvo merge -o FILE CELL...` | per-cell files, fit records | `build/lib/tt/selvo_sky130_fd_sc_hd__tt_025C_1v80.lib` |
 
-`make lib` runs these steps for every cell in the Makefile's `CELLS` list where they are out of date. At present that list holds dfxtp_1 alone, and the tables built are its CLK-to-Q `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` with the capacitance of CLK and D.
+`make lib` runs these steps for every cell in the Makefile's `CELLS` list where they are out of date. At present that list holds dfxtp_1 alone. The tables written are its CLK-to-Q `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` with the capacitance of CLK and D. Its setup and hold are searched and fitted as well, but no fit of them holds the bound at budget 12, so they are left out of the written cell (see [Fit of the constraint family](#fit-of-the-constraint-family)).
 
 ### Extraction
 
@@ -32,9 +32,11 @@ The delay grid is the 7×7 pair of index vectors (input slew, output load) of th
 
 The remaining points are placed one at a time. For each grid point not yet simulated, selvo fits every table with each training point left out in turn and takes the largest disagreement between those fits and the full fit, divided by the bound at that point. The point with the largest such spread over the four tables is simulated next. Each adaptive point is a pool of one deck, since it depends on the fit before it.
 
-Pin capacitance is measured at every input pin in each side state (see [Pin capacitance](#pin-capacitance)). `-direct` simulates all 49 grid points instead, and writes `build/samples/CELL.direct.json` for the basis study.
+The constraint grid is the shipped 3×3 pair of index vectors (related and constrained pin slew) of the cell's `setup_rising` table with the log mid-point of each interval added, 5×5 in all. The same budget, rule and seed choose its points, with the spread taken over the four constraint tables, `setup_rise`, `setup_fall`, `hold_rise` and `hold_fall`. Each batch of points is one chain, ordered so that every point follows its nearest neighbour, which lets each search start from its neighbour's result (see [Setup and hold](#setup-and-hold)).
 
-The cost on dfxtp_1 was measured at commit 3bb6a11, each command alone on the machine in a fresh clone with an empty cache and `SELVO_JOBS=2`, under GNU time.
+Pin capacitance is measured at every input pin in each side state (see [Pin capacitance](#pin-capacitance)). `-direct` simulates all 49 points of the delay grid and all 25 of the constraint grid instead, and writes `build/samples/CELL.direct.json`, or `CELL.direct-passfail.json` under the pass-fail criterion, for the basis studies. `-criterion pushout|passfail` and `-pushout FRACTION` (default pushout and 0.10) set the failure criterion of the constraint searches. The criterion and fraction are written into every constraint deck, and so into its cache key, and into the samples.
+
+The cost on dfxtp_1 of the clock-to-Q family alone was measured at commit 3bb6a11, each command alone on the machine in a fresh clone with an empty cache and `SELVO_JOBS=2`, under GNU time.
 
 | command | clock-to-Q points | ngspice runs | CPU time | wall time |
 |---|---|---|---|---|
@@ -43,15 +45,27 @@ The cost on dfxtp_1 was measured at commit 3bb6a11, each command alone on the ma
 
 Each count of runs includes the four pin-capacitance decks. The same budget-12 sample took 107.9 s of CPU time in an earlier run at commit 5f14de5 with `SELVO_JOBS=4`, beside another build, so CPU time on this machine varies by half between runs of the same decks.
 
+`selvo sample` also prints the ngspice CPU time of each family, summed from the shell's `times` after every run (see [Pool](#pool)), and the mean and largest number of probes a constraint search took. These figures of the constraint family were printed by the runs named.
+
+| run | constraint points | searches | probes a search, mean and largest | ngspice CPU time of the constraint decks |
+|---|---|---|---|---|
+| `selvo sample dfxtp_1 -direct -criterion pushout` | 25 | 100 | 10.3, 14 | 762.7 s |
+| `selvo sample dfxtp_1 -direct -criterion passfail` | 25 | 100 | 12.6, 14 | 941.9 s |
+| `selvo sample dfxtp_1 -budget 12` (pushout) | 12 | 48 | 10.6, 16 | 392.8 s |
+
+The two direct runs were made one after the other with `SELVO_JOBS` unset on 8 cores, at the sources of this manual except the windows of the searches, which then lasted the ramp and five estimated delays rather than six measured ones. The budget-12 run was the sample step of `make lib` at the same sources as this manual, with its clock-to-Q and capacitance decks taken from the cache.
+
 ### Fit
 
-Each delay and slew table is fitted by weighted least squares in x = ln(slew) and the load c, with the basis that the basis study picks. The weights, the bound, the refusals and the study are described in [Fit](#fit-1).
+Each delay and slew table is fitted by weighted least squares in x = ln(slew) and the load c, and each constraint table by unweighted least squares in the two slews, with the basis that each family's basis study picks. The weights, the bound, the refusals and the studies are described in [Fit](#fit-1).
 
 ### Prediction
 
 `selvo predict` evaluates the fits on the written grid. The written grid starts from the shipped 7×7 index vectors. Inside every grid cell, linear interpolation between its four corners is compared with the surrogate at a quarter, half and three quarters of each side and at the nine inner points formed by them, spaced linearly as OpenSTA interpolates. Where an interval misses the surrogate by more than 30% of the bound, a point is inserted midway in log coordinates (the geometric mean of its ends), the worst intervals first, up to 13 points an axis. The check is repeated until every interval holds, and predict fails naming the remaining error if the axes are full first. The tables of a cell all share one written grid, so a point inserted for one table is written in all four.
 
-predict refuses a fit record whose source hash differs from the hash of the current sources, and a fit record that holds a refusal.
+The constraint tables get a grid of their own, refined in the same way from the 5×5 candidate grid against the 2 ps bound. A setup or hold arc is written only where both its tables, rise and fall, have an accepted fit. An arc whose fit is refused is left out, and the cell's comment names each refused table with its worst training residual and worst leave-one-out error in ps.
+
+predict refuses a fit record whose source hash differs from the hash of the current sources, a fit record whose delay or slew table is refused, and a fit record made under another criterion or fraction than the one it is given. `selvo predict -direct` writes a per-cell file whose tables are the direct runs themselves, with no fit, from `build/samples/CELL.direct.json` or its pass-fail counterpart. It serves to compare the searches with signoff. `make lib` never merges it.
 
 ### Merge
 
@@ -64,21 +78,21 @@ Every command takes short (`dfxtp_1`) or full (`sky130_fd_sc_hd__dfxtp_1`) cell 
 | command | options | writes |
 |---|---|---|
 | `selvo extract CELL...` | none | `build/extracted/CELL.spice`; Magic's script, log and raw netlist in `build/run/extract/CELL/` |
-| `selvo sample CELL... ?-budget N? ?-direct?` | `-budget N`: grid points simulated, default 12; `-direct`: every grid point | `build/samples/CELL.json` or `build/samples/CELL.direct.json`, cache entries |
-| `selvo fit CELL...` | none | `build/fit/CELL.json` |
-| `selvo predict CELL... ?-o FOLDER?` | `-o`: folder of the per-cell file, default `lib` | `FOLDER/CELL.lib` |
+| `selvo sample CELL... ?-budget N? ?-direct? ?-criterion C? ?-pushout F?` | `-budget N`: grid points simulated in each family, default 12; `-direct`: every grid point; `-criterion`: `pushout` (default) or `passfail`; `-pushout`: the pushout fraction, default 0.10 | `build/samples/CELL.json`, or `build/samples/CELL.direct.json` with `-direct` (`CELL.direct-passfail.json` under pass-fail, `CELL.direct-pushoutF.json` under another fraction), cache entries |
+| `selvo fit CELL... ?-criterion C? ?-pushout F?` | the criterion and fraction the samples must have been taken under | `build/fit/CELL.json` |
+| `selvo predict CELL... ?-o FOLDER? ?-direct? ?-criterion C? ?-pushout F?` | `-o`: folder of the per-cell file, default `lib`; `-direct`: tables from the direct samples of that criterion, with no fit | `FOLDER/CELL.lib` |
 | `selvo merge ?-o FILE? ?-lib FOLDER? CELL...` | `-o`: merged file, default `build/lib/tt/selvo_sky130_fd_sc_hd__tt_025C_1v80.lib`; `-lib`: folder of per-cell files, default `lib` | the merged library |
-| `selvo study CELL ?-o FILE?` | `-o`: report file; without it the report is only printed | the report, printed and written |
+| `selvo study CELL ?-o FILE? ?-family F?` | `-o`: report file; without it the report is only printed; `-family`: `delay` (default) or `constraint`, which reads the direct samples of both criteria | the report, printed and written |
 | `selvo hash CELL...` | none | nothing; prints the source hash |
 
-The budget must be a whole number of at least the basis's terms plus one and at most the 49 grid points. `-budget` is ignored with `-direct`.
+The budget must be a whole number of at least each family's basis terms plus one, and at most the 49 delay grid points and the 25 constraint grid points. `-budget` is ignored with `-direct`. A fraction must lie strictly between 0 and 1.
 
 ### Files written
 
 | file | contents |
 |---|---|
-| `build/samples/CELL.json` | cell, budget, seed, source hash, the delay index vectors, every simulated point (slew, load, `tpcq_rise`, `tccq_rise`, `transition_rise`, `tpcq_fall`, `tccq_fall`, `transition_fall` in ns) and each pin's `capacitance`, `rise_capacitance` and `fall_capacitance` in pF |
-| `build/fit/CELL.json` | cell, source hash, budget, number of simulated points, seed, index vectors, and for each table the basis, terms, coefficients, condition number, training points, residuals, leave-one-out errors, the worst of each with its share of the bound, and the refusal if any; the pin capacitances; the list of refusals |
+| `build/samples/CELL.json` | cell, budget, seed, source hash, the delay index vectors, every simulated delay point (slew, load, `tpcq_rise`, `tccq_rise`, `transition_rise`, `tpcq_fall`, `tccq_fall`, `transition_fall` in ns); the criterion, fraction, template and 5×5 constraint index vectors, and every constraint point (related and constrained slew, `setup_rise`, `setup_fall`, `hold_rise`, `hold_fall`, the reference pair of each Q edge in ns, and the probes and widenings of each search); each pin's `capacitance`, `rise_capacitance` and `fall_capacitance` in pF |
+| `build/fit/CELL.json` | cell, source hash, budget, number of simulated points, seed, and for each family its index vectors and for each table the basis, terms, coefficients, condition number, training points, residuals, leave-one-out errors, the worst of each with its share of the bound, and the refusal if any; the criterion, fraction and probe counts of the constraint family; the pin capacitances; the refusals of delay and slew tables (`refused`) and of constraint tables (`left_out`) |
 | `lib/CELL.lib` | a complete one-cell library (see [The written Liberty](#the-written-liberty)) |
 
 ### Make targets
@@ -88,8 +102,9 @@ The budget must be a whole number of at least the basis's terms plus one and at 
 | `make lib` | extract, sample at `BUDGET` (12), fit, predict and merge for each cell of `CELLS`, where out of date |
 | `make signoff` | `make lib`, then `signoff run signoff/selvo.toml` |
 | `make test` | `make lib`, then `signoff run signoff/selvo.toml` and `tclsh tests/all.tcl`, ending on `N passed, N failed`; the tests run even when signoff fails, and either failure fails the target |
-| `make study` | `selvo sample dfxtp_1 -direct` where out of date, then `selvo study dfxtp_1 -o doc/basis-delay.md` |
+| `make study` | `selvo sample dfxtp_1 -direct` under both criteria where out of date, then `selvo study dfxtp_1 -o doc/basis-delay.md` and `selvo study dfxtp_1 -family constraint -o doc/basis-constraint.md` |
 | `make test-crossing` | the crossing test alone, for the planted fault of that name |
+| `make test-sweep` | the second simulation of setup and hold alone, for the planted fault of the pushout reference |
 | `make clean` | removes `build/` and `lib/` |
 
 Each step of `make lib` and `make study` runs under GNU time and prints its user and system CPU time and its wall time. ngspice and Magic are counted, since selvo waits for them. A step is out of date when its input or any of `bin/selvo`, `tcl/selvo/*.tcl` and `benches/*.sp` is newer, and sample also when the cell's description is. Extraction is redone only when `tcl/selvo/extract.tcl` or `tcl/selvo/kit.tcl` changes.
@@ -145,6 +160,45 @@ Each input pin is measured in every combination of levels on the other inputs, w
 
 These are the values of dfxtp_1 in the run of `make lib` at commit 3bb6a11, which `models/sky130_fd_sc_hd__dfxtp_1.lib` holds. signoff's own charge-over-swing runs gave 2.036 to 2.037 fF at CLK and 1.829 fF at D in `signoff run signoff/selvo.toml` on the same sources. `tests/measure.test` compares CLK with a second simulation that charges the pin from a 1 uA current source, `tests/cases/capacitance_current.sp`, where the pin took 3.667 ns to reach the supply, 2.037 fF.
 
+### Setup and hold
+
+`benches/constraint.sp` holds every probe that captures one edge of Q at a chain of grid points, in one ngspice process. A probe is one transient. A priming clock edge at 50 ps, with a 10 ps slew, stores the level D starts at, and the clock falls again at 400 ps. D then moves to the level to be captured at the offset `lead` before the capture edge, whose 50% time t1 lies at least 1 ns after the start and 500 ps after D's ramp begins, and moves back at the offset `back` after it. The capture edge has the related pin's slew and D the constrained pin's. Q carries 0.5 fF, the lightest load of the delay template. Between probes the control block changes the parameters with `alterparam`, reloads the circuit with `reset` and runs `tran` again, so the models load once a deck. Times are in ps, and the maximum time step is 5 ps.
+
+A setup probe at offset s has lead s and no return. A hold probe at offset h has lead equal to the reference's large offset plus D's own ramp, and back h, so that D returns h after the clock. Negative offsets are allowed. A hold offset is never taken below one ps past the point where D's two ramps would meet.
+
+| deck | reference edge of Q | searches |
+|---|---|---|
+| capturing a 1 | rise | setup of a rising D (`setup_rise`), hold of a falling D (`hold_fall`) |
+| capturing a 0 | fall | setup of a falling D (`setup_fall`), hold of a rising D (`hold_rise`) |
+
+The hold searches capture the level D held at the clock, so the hold of a falling D captures a 1 and shares its reference with the setup of a rising D. This is how one reference serves the setup and the hold of a grid point. dfxtp_1 has no pin beside D that its next state reads, so it has one side state, and `::selvo::measure::largest` takes the largest value of each table over the side states that a cell has.
+
+Each probe is judged first by Q's level at the end of its window, before any crossing is read. Q must start within 10% of the supply of its old rail when the capture edge begins, or the probe fails the point. A probe in which Q ends more than 10% of the supply from its new rail did not capture. Under pass-fail a probe passes when it captured. Under pushout a probe that captured has its delay read, clock 50% to the last crossing of Q through 50%, and passes when that delay is at most the reference times one plus the fraction. A probe that did not capture is a failed capture and not a failed run, and ngspice never looks for its crossing. These are the constant, variable and failure regions of the D-to-Q curve in "Lecture 6: Clocked Elements", slides 16 and 17.
+
+At each point the deck first takes the reference pair, setup probes with D the large offset and then twice it before the clock. The large offset is 1 ns or five times the estimate of the delay, whichever is larger. The reference is accepted when both probes captured and their delays agree within 0.1% of the second. The reference probes run in a window of the ramp plus five estimated delays, and the searches in a window of the ramp plus six measured reference delays. selvo checks that both windows last at least the ramp plus five measured delays.
+
+Each search then brackets its threshold and closes the bracket.
+
+1. The first point of a chain starts from its nearest point measured in an earlier batch, 20 ps either side of that point's result, or, with none measured, 200 ps either side of zero. Every later point of the chain starts 20 ps either side of the result of the point before it.
+2. Both ends are probed. Where both pass, the lower end becomes the upper one and a new lower end is placed twice the bracket's width below it. Where both fail, the same is done upward. At most 8 such widenings are made.
+3. Inside the bracket, pass-fail bisects until the ends lie within 0.25 ps. Pushout takes the secant of the Illinois method on the delay's excess over its limit wherever the failing end captured, and bisects where it did not. Its next probe is kept at least 0.05 ps inside each end, and it stops when the ends lie within 0.1 ps.
+4. A search stops after at most 30 probes. Its result is the passing end.
+
+A search that finds no bracket, that is not closed within 30 probes, whose lower end passes where its upper end fails, or whose Q was not at its old level fails the point. The message names both ends and their outcomes. No value is put in its place.
+
+| result, for the n-th task of the deck | meaning |
+|---|---|
+| `reference_n`, `confirm_n` | clock-to-Q at the large offset and at twice it, in ps |
+| `window_n` | the window of the searches, in ps |
+| `status_n` | 0 closed, 1 no bracket within 8 widenings, 2 not closed within 30 probes, 3 passing below where it fails, 4 Q not at its old level, 5 no flat reference, 6 a reference probe that did not capture |
+| `probes_n`, `widenings_n` | the probes and widenings a search took |
+| `low_n`, `high_n` | the failing and the passing end, in ps |
+| `lowoutcome_n`, `highoutcome_n` | 1 passed, 0 captured and pushed out, -1 not captured, -2 Q not at its old level |
+
+The same deck also takes listed offsets with no search, which the tests use to judge single probes. tcltest's `tests/constraint.test` runs it on the extracted cell at 10 ps slews. It shows a probe 1790 ps out that captures at the reference delay, one 60 ps out that captures more than 10% late, and one 20 ps after the clock that does not capture. It also tries a bracket that needs eight widenings and one that needs nine, a search held to one probe fewer than it needs, and a deck asked for a flatness that it cannot meet.
+
+`tests/sweep.test` is the second simulation. Its deck, `tests/cases/setup_hold_sweep.sp`, was written for the test with a stimulus of its own, a 2 ps step and a 2 ns reference offset. It sweeps the offset of each table at 10 ps clock and data slews every 4 ps, then every 0.25 ps across the interval where each criterion changes, and reads setup and hold off the sweep. selvo's searches at the same point must agree within 1 ps under both criteria. The test also checks that every swept value lies more than 1 ps from zero and that rise and fall differ by more than 2 ps, so that a factor of 2 or a swapped edge would show.
+
 ## Runs, cache and pool
 
 ### Checks on a run
@@ -159,11 +213,13 @@ A run counts only if ngspice exits with status 0, its log holds none of the mess
 
 ### Cache
 
-Each deck's results are kept in `build/cache/KK/KEY.json`, where KEY is the SHA-256 of the deck text, the ngspice version string, and the path, size and modification time of every file the deck includes (the kit's models and the extracted netlist), and KK its first two digits. An entry holds the key, the ngspice version, the exit status, the parsed results and the deck. It is written to a temporary name and renamed when complete. A deck whose entry exists is not run again. An entry that cannot be parsed, that records a non-zero status, whose expected results are missing, or that holds a result that is not a finite number stops the command with its path. Removing the entry lets the deck run again. A fresh extraction rewrites the netlist, which changes the key of every deck that includes it.
+Each deck's results are kept in `build/cache/KK/KEY.json`, where KEY is the SHA-256 of the deck text, the ngspice version string, and the path, size and modification time of every file the deck includes (the kit's models and the extracted netlist), and KK its first two digits. An entry holds the key, the ngspice version, the exit status, the ngspice CPU time, the parsed results and the deck. It is written to a temporary name and renamed when complete. A deck whose entry exists is not run again. An entry that cannot be parsed, that records a non-zero status, whose expected results are missing, or that holds a result that is not a finite number stops the command with its path. Removing the entry lets the deck run again. A fresh extraction rewrites the netlist, which changes the key of every deck that includes it.
 
 ### Pool
 
 Decks that are not cached run in a pool of workers. Each worker has its own folder, `build/run/SHORT/wN/`, holding the deck and `run.log` of its last run, and runs one ngspice process at a time with one thread (`set num_threads=1` in the deck and `OMP_NUM_THREADS=1` in its environment). After the first failed run no worker takes another deck. The runs under way finish and are cached, the failed worker's folder keeps its deck and log, and the command then fails listing every failed deck with its folder.
+
+The worker's shell runs ngspice as its child and writes the shell's `times` into `cpu.txt` beside the log. The user and system time of its children is the run's ngspice CPU time, which the cache entry keeps as `cpu`, so that a result taken from the cache still counts the time it first took. A record that cannot be read leaves the time unknown, and the sample's summary then prints the family's time as unknown rather than a number. Entries written before the time was kept have none.
 
 | variable | effect | default |
 |---|---|---|
@@ -179,7 +235,7 @@ The Makefile names its targets under `build/`, so `SELVO_BUILD` serves commands 
 
 ### Weights and bound
 
-The bound at a point is 5% of the value or 2 ps, whichever is larger. Delay and slew tables are fitted with weight 1/max(|y|, 40 ps), 40 ps being where 5% of the value equals 2 ps, so the weighted error is relative above 40 ps and absolute below, as the bound is. The constraint family, which is defined in `tcl/selvo/fit.tcl` but not sampled yet, is fitted unweighted in ps against a bound of 2 ps, because constraint tables cross zero.
+The bound at a point is 5% of the value or 2 ps, whichever is larger. Delay and slew tables are fitted with weight 1/max(|y|, 40 ps), 40 ps being where 5% of the value equals 2 ps, so the weighted error is relative above 40 ps and absolute below, as the bound is. Constraint tables are fitted unweighted in ps against a bound of 2 ps, because they cross zero.
 
 The bound is shared out.
 
@@ -191,7 +247,7 @@ The bound is shared out.
 
 ### Refusals
 
-The columns of the weighted matrix are scaled to unit length, and the system is solved through a singular value decomposition from tcllib's `math::linearalgebra`. A fit is refused when it has fewer points than its terms plus one, when the condition number of the scaled matrix exceeds 1e8, when a residual at a training point exceeds 60% of its bound, or when a fit with one point left out has a condition number over 1e8. The refusal and its reason are written into `build/fit/CELL.json`, and `selvo fit` then fails naming the table. predict and merge read the refusal and write nothing for that cell.
+The columns of the weighted matrix are scaled to unit length, and the system is solved through a singular value decomposition from tcllib's `math::linearalgebra`. A fit is refused when it has fewer points than its terms plus one, when the condition number of the scaled matrix exceeds 1e8, when a residual at a training point exceeds 60% of its bound, or when a fit with one point left out has a condition number over 1e8. The refusal and its reason are written into `build/fit/CELL.json`. A refused delay or slew table makes `selvo fit` fail naming the table, and predict and merge then write nothing for that cell. A refused constraint table is recorded under `left_out`, `selvo fit` names it on standard error and succeeds, and predict leaves that setup or hold arc out of the cell.
 
 ### Leave-one-out
 
@@ -204,7 +260,7 @@ For each training point the table is fitted again without it, and the difference
 | rise_transition | 4.6% (0.09 ps) | 9.1% (0.18 ps) |
 | fall_transition | 18.8% (2.53 ps) | 53.5% (18.5 ps, at 1.5 ns and 0.162 pF) |
 
-The table gives dfxtp_1 with the basis root_load at budget 12, from `selvo fit dfxtp_1` after `make lib` at commit 3bb6a11.
+The table gives dfxtp_1 with the basis root_load at budget 12, from `selvo fit dfxtp_1` after `make lib` at commit 3bb6a11. The same figures came from the fit of the budget-12 run of the sample cost table above.
 
 ### Basis study
 
@@ -225,6 +281,33 @@ The delay family has these candidate bases, in x = ln(slew), s = slew (ns) and c
 
 The basis kept is the one the study picks. It is named in `::selvo::fit::chosen` in `tcl/selvo/fit.tcl`, which holds root_load for the delay family, and the sampler and the fit both read it from there. A study whose pick differs is followed by a change of that line, and then by `make lib` and a new commit of `models/`, since the source hash changes with it.
 
+### Fit of the constraint family
+
+The constraint family has these candidate bases, in x = ln(related slew), y = ln(constrained slew), and r and t the related and constrained slews (ns).
+
+| basis | terms |
+|---|---|
+| bilinear | 1, x, y, x·y |
+| quadratic | 1, x, y, x², x·y, y² |
+| cubic | 1, x, y, x², x·y, y², x³, y³ |
+| quadratic_cross | 1, x, y, x², x·y, y², x²·y, x·y² |
+| biquadratic | 1, x, y, x², x·y, y², x²·y, x·y², x²·y² |
+| slew_plane | 1, x, y, r, t |
+| slew_cross | 1, x, y, r, t, x·y |
+| slew_quadratic | 1, x, y, r, t, x², y² |
+| slew_full | 1, x, y, r, t, x·y, x², y² |
+
+`selvo study dfxtp_1 -family constraint` runs the study on the direct searches of all 25 points under each criterion, with the sampler's own rule over that criterion's four tables, and writes `doc/basis-constraint.md`. It picks the basis whose worst leave-one-out error at budget 12 over both criteria is least, among those refused at none of the eight tables. In the report made from the direct runs of the sample cost table above, no basis was accepted at budget 12. Every one missed some training point by more than 60% of 2 ps. Where none is accepted, the report names the basis whose worst leave-one-out error is least regardless of refusal, slew_plane at 2245% of the bound (44.9 ps), and the sampler takes it to place its adaptive points. Its fits are then refused, and the setup and hold arcs are left out of the written cell. The figures of the fits of the budget-12 run follow, in ps.
+
+| table | worst training residual | worst leave-one-out error |
+|---|---|---|
+| setup_rise | 22.3 | 37.6 |
+| setup_fall | 28.5 | 36.7 |
+| hold_rise | 17.6 | 25.4 |
+| hold_fall | 26.9 | 44.9 |
+
+The surfaces themselves are the cause, not the sampling. On all 25 direct points, the best basis of up to nine terms found by a forward search in x, y, r, t, √r, √t and their products still missed the pushout tables by 0.9 to 3.3 ps. Even the shipped 3×3 grid, interpolated linearly, misses the direct values at the other 5×5 points by 11.5 to 16.8 ps. That search and comparison were made with a script outside the repository on the direct samples and are not part of selvo.
+
 ## The written Liberty
 
 Each per-cell file is a complete library named `selvo_sky130_fd_sc_hd__CELL`. Its header is read from the shipped tt file up to the first cell group, and its facts are checked before use: every unit, threshold and operating condition present, thresholds between 0 and 100 with the lower slew threshold below the upper, and a derate in (0, 1]. A garbled or missing fact stops the command naming it.
@@ -232,15 +315,15 @@ Each per-cell file is a complete library named `selvo_sky130_fd_sc_hd__CELL`. It
 | part | written |
 |---|---|
 | header | the shipped tt header: units, thresholds, slew derate, operating conditions, voltage_map and default attributes |
-| templates | selvo's own `lu_table_template` groups, `selvo_delay_NxM` over `input_net_transition` and `total_output_net_capacitance`, one per written grid size |
-| comment | the number of simulated points, budget, seed, extraction, source hash and the interpolation share |
+| templates | selvo's own `lu_table_template` groups, `selvo_delay_NxM` over `input_net_transition` and `total_output_net_capacitance` and `selvo_constraint_NxM` over `related_pin_transition` and `constrained_pin_transition`, one per written grid size |
+| comment | the number of simulated points, the constraint criterion and fraction, budget, seed, probes a search, extraction, source hash, the interpolation share, and each constraint table left out with its misses |
 | cell | `area` from the kit LEF, `cell_footprint`, the `ff` group with `clocked_on` and `next_state`, and the pg_pin groups VGND, VNB, VPB and VPWR with their voltage names, types and bias pins |
-| input pins | direction, `clock` where it applies, `capacitance`, `rise_capacitance`, `fall_capacitance`, `max_transition` (the largest slew index), related power and ground pins |
+| input pins | direction, `clock` where it applies, `capacitance`, `rise_capacitance`, `fall_capacitance`, `max_transition` (the largest slew index), related power and ground pins; on D, a `setup_rising` and a `hold_rising` timing group against CLK with `rise_constraint` and `fall_constraint`, each where both its fits are accepted |
 | output pin | direction, `function`, `max_capacitance` (the largest load index), `max_transition`, related power and ground pins, and a timing group with `related_pin`, `timing_type rising_edge`, `timing_sense non_unate`, `cell_rise`, `rise_transition`, `cell_fall` and `fall_transition` |
 
 The header leaves out the shipped templates and the wire-load groups with their defaults. It also leaves out the driver waveform with every attribute naming it, since the benches drive straight ramps, which is what a library without one declares.
 
-The following are not written yet: leakage power, internal power, setup and hold constraints, minimum pulse width, and the early view of tccq. The writer accepts latch and `test_cell` groups, but no cell description uses them yet.
+The following are not written yet: leakage power, internal power, minimum pulse width, and the early view of tccq. Setup and hold are written only from accepted fits, and for dfxtp_1 at budget 12 none is accepted. The writer accepts latch and `test_cell` groups, but no cell description uses them yet.
 
 ## Committed models
 
@@ -250,7 +333,16 @@ The following are not written yet: leakage power, internal power, setup and hold
 
 `signoff/selvo.limits.toml` is the locked part of the configuration, kept equal to the shared copy with `signoff lock`. `signoff/selvo.toml` includes it, sets `parasitics = "c"` so that signoff simulates the kit's layout extracted with capacitance only, and adds the `[[rebuilt]]` and `[[fault]]` entries. signoff re-simulates each delay and slew table at grid points, between them and at sharp bends, and measures the median error of delays and slews against the kit's tables. For dfxtp_1 it was 5.59% (kit_median_error_tt_extracted_pct = 5.5879, the median of 196 entries) in `signoff run signoff/selvo.toml` at commit 3bb6a11, where the arcs check passed all ten delay, slew and capacitance items of dfxtp_1.
 
-`signoff/pending` lists the items not met yet, a row each with its reason: the seven cells not built yet as `selvo:liberty:CELL/tt/present`, the constraint median against the kit, and the project's own rows for each check and command not built yet.
+signoff judges setup and hold only where the library holds them. To compare the searches with signoff all the same, `selvo predict dfxtp_1 -direct` wrote a library from each direct run of the sample cost table, and `signoff run signoff/selvo.toml --only liberty,arcs,reference,goals` was run on each in a scratch copy of the project. These are not the written library.
+
+| library | setup and hold items of dfxtp_1 | kit_median_error_tt_constraints_pct | kit_median_error_tt_extracted_pct |
+|---|---|---|---|
+| direct, pushout 0.10 | 4 of 4 passed | 12.119 | 5.1163 |
+| direct, pass-fail | 4 of 4 passed | 18.514 | 5.1163 |
+
+In the pushout library, for example, signoff's item setup/CLK-D/rise read 128.4 ps from the table at slews 500 ps and 866 ps, found that the cell works at 137 ps and is disturbed at 56.25 ps, and passed.
+
+`signoff/pending` lists the items not met yet, a row each with its reason: the seven cells not built yet as `selvo:liberty:CELL/tt/present`, the constraint median against the kit, the setup and hold arcs of dfxtp_1 left out with their measured misses, and the project's own rows for each check and command not built yet.
 
 The planted faults are patches in `tests/faults/`, each opening with the words that it is a deliberate test bug. Ordinary benches give one crossing of Q, so the crossing fault is caught by a test of its own. `tests/crossing.test` wraps the extracted dfxtp_1 in a stand-in cell (`tests/cases/three_crossings.spice`) that drives Q back to its old rail for about 100 ps after each edge, so that Q crosses 50% three times in its window, and checks that tpcq lies past the glitch and tccq before it.
 
@@ -258,6 +350,9 @@ The planted faults are patches in `tests/faults/`, each opening with the words t
 |---|---|---|
 | swapped_rise_fall | the training set takes falling results for rising tables and rising for falling | signoff's arcs check after `make lib` |
 | earliest_crossing | tpcq read at the first crossing of Q instead of the last | `tests/crossing.test` (`make test-crossing`), whose test crossing-1 then fails |
+| pushout_reference | the reference pair taken with the data 120 ps before the clock, where clock-to-Q is already pushed out | `tests/sweep.test` (`make test-sweep`), whose test sweep-1 then fails |
+
+In a scratch copy with the pushout_reference patch applied, `make test-sweep` failed sweep-1, sweep-2 and sweep-4 and the reference test. selvo's setup of a rising D came out at 68.22 ps against the sweep's 73.26 ps, and the pass-fail tests still passed.
 
 ## Rules for the parts still to be built
 
@@ -280,6 +375,7 @@ A failing command prints `selvo: ` and the cause on standard error and exits wit
 | kit not installed (for example SELVO_KIT=nokit) | the missing kit folder |
 | kit file missing or unreadable | its kind and path |
 | Magic or ngspice not on PATH | the tool |
+| shipped Liberty without a setup table for the cell | the cell |
 | Magic failing or writing no netlist | its status and log |
 | layout and schematic ports or devices differing | the ports, or the first differing device group with both counts |
 | unknown or incomplete option, or a budget that is not a whole number | the option or value |
@@ -288,7 +384,11 @@ A failing command prints `selvo: ` and the cause on standard error and exits wit
 | run failing its checks | the cell and grid point, the cause, and the folder with the deck and log |
 | corrupt cache entry | its path |
 | Q not reaching its new rail, a time not positive, a window too short | the cell and grid point and the values |
-| refused fit | the table and the reason |
+| unknown criterion, or a pushout fraction outside 0 to 1 | the value given |
+| no flat reference, a reference probe that did not capture, a search window too short | the cell, the point and Q's edge, with both reference delays or the window |
+| no bracket within 8 widenings, a search not closed within 30 probes, a search passing below where it fails, Q not at its old level | the cell, the point and the table, with both ends and their outcomes |
+| refused fit | the table and the reason; a refused constraint table is named on standard error and its arc left out |
+| samples or fit made under another criterion or fraction | the file, both rules, and the options that make it again |
 | fit made from other sources | the cell |
 | interpolation not within its share with 13 points an axis | the remaining error and the grid size |
 | merge with no cell to write, or headers, templates or cells clashing | the file and the difference |
