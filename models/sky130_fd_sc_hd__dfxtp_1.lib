@@ -66,10 +66,17 @@ library ("selvo_sky130_fd_sc_hd__dfxtp_1") {
         index_2 ("1, 2, 3, 4, 5, 6, 7");
     }
     /* Written by selvo predict (make lib) from 12 clock-to-Q runs of ngspice
-       (budget 12, seed 1) and one pin-capacitance run per input
-       pin and side state, on the netlist selvo extract made from the kit layout, C only.
-       Source hash 008e183641e0f9ea4aaf2de113c4e75c5b746d8cac9334a19830bf72367db0f7.
-       Linear interpolation between written points is within 30% of the bound. */
+       and 12 points of setup and hold searches under the pushout 0.1
+       criterion (budget 12, seed 1, 10.6 probes a search on average),
+       and one pin-capacitance run per input pin and side state, on the netlist selvo extract made
+       from the kit layout, C only.
+       Source hash b6f9a6551a6c1ed83bfb86d0e9df875d1c289befef794d12a03d198a6f31141a.
+       Linear interpolation between written points is within 30% of the bound.
+       Left out, since no accepted fit holds the bound:
+       setup_rise refused, training residual 22.3 ps, leave-one-out error 37.6 ps.
+       setup_fall refused, training residual 28.5 ps, leave-one-out error 36.7 ps.
+       hold_rise refused, training residual 17.6 ps, leave-one-out error 25.4 ps.
+       hold_fall refused, training residual 26.9 ps, leave-one-out error 44.9 ps. */
     cell ("sky130_fd_sc_hd__dfxtp_1") {
         area : 20.0192;
         cell_footprint : "sky130_fd_sc_hd__dfxtp";

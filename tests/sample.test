@@ -180,10 +180,13 @@ test sample-cpu {CPU time adds up per family, and one unreadable record makes it
     ::selvo::sample::Tally delay
     set ::selvo::deck::cpu {1.0 {}}
     ::selvo::sample::Tally capacitance
-    list [::selvo::sample::Seconds constraint] [::selvo::sample::Seconds delay] [::selvo::sample::Seconds capacitance]
+    ::selvo::sample::Account "setup_rise and hold_fall" 3.5
+    ::selvo::sample::Account "setup_rise and hold_fall" 0.5
+    list [::selvo::sample::Seconds constraint] [::selvo::sample::Seconds delay] [::selvo::sample::Seconds capacitance] \
+        [::selvo::sample::Seconds "setup_rise and hold_fall"]
 } -cleanup {
     lassign $saved ::selvo::deck::cpu ::selvo::sample::familycpu
-} -result {{4.0 s} {0.2 s} unknown}
+} -result {{4.0 s} {0.2 s} unknown {4.0 s}}
 
 test sample-constraint-budget {a budget above the 25 constraint points or below the basis fails} -body {
     set description [dict create name sky130_fd_sc_hd__dfxtp_1]

@@ -22,10 +22,10 @@ set template [string map [list MODELS [::selvo::kit::file models] NETLIST $flop]
 
 # table: level D starts at, level captured, swept parameter, coarse range in ns
 set tables {
-    setup_rise {0 1.8 setup -0.02 0.18}
-    setup_fall {1.8 0 setup -0.02 0.18}
-    hold_rise {1.8 0 hold -0.15 0.05}
-    hold_fall {0 1.8 hold -0.15 0.05}
+    setup_rise {0 1.8 setup 0.02 0.14}
+    setup_fall {1.8 0 setup 0.02 0.14}
+    hold_rise {1.8 0 hold -0.11 0.01}
+    hold_fall {0 1.8 hold -0.11 0.01}
 }
 
 proc sweepdeck {label before after swept first step count} {

@@ -323,7 +323,6 @@ proc ::selvo::measure::criterion {name fraction} {
     dict create criterion $name fraction [expr {double($fraction)}]
 }
 
-
 # Q's level before and after a capture that makes it rise or fall
 proc ::selvo::measure::levels {edge vdd} {
     expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}

@@ -165,11 +165,13 @@ proc ::selvo::sample::largest {candidates spreadlists} {
     return $pick
 }
 
-proc ::selvo::sample::next {measured candidates basis} {
+proc ::selvo::sample::next {measured candidates basis {family delay}} {
     variable delaytables
+    variable constrainttables
     set spreadlists {}
-    foreach {table result} $delaytables {
-        lappend spreadlists [::selvo::fit::spread [training $measured $table] $basis delay $candidates]
+    foreach {table -} [expr {$family eq "delay" ? $delaytables : $constrainttables}] {
+        set points [expr {$family eq "delay" ? [training $measured $table] : [constraint_training $measured $table]}]
+        lappend spreadlists [::selvo::fit::spread $points $basis $family $candidates]
     }
     largest $candidates $spreadlists
 }
@@ -260,16 +262,20 @@ proc ::selvo::sample::states {pins} {
 
 # the ngspice CPU time of the last pool, added to its family's
 proc ::selvo::sample::Tally {family} {
-    variable familycpu
-    if {![dict exists $familycpu $family]} {
-        dict set familycpu $family {seconds 0.0 unknown 0}
-    }
     foreach seconds $::selvo::deck::cpu {
-        if {$seconds eq ""} {
-            dict set familycpu $family unknown 1
-        } else {
-            dict set familycpu $family seconds [expr {[dict get $familycpu $family seconds] + $seconds}]
-        }
+        Account $family $seconds
+    }
+}
+
+proc ::selvo::sample::Account {name seconds} {
+    variable familycpu
+    if {![dict exists $familycpu $name]} {
+        dict set familycpu $name {seconds 0.0 unknown 0}
+    }
+    if {$seconds eq ""} {
+        dict set familycpu $name unknown 1
+    } else {
+        dict set familycpu $name seconds [expr {[dict get $familycpu $name seconds] + $seconds}]
     }
 }
 
@@ -341,6 +347,12 @@ proc ::selvo::sample::run {name budget {mode sample} {rule {}}} {
         $cell [llength $measured] [llength $constrained] [::selvo::measure::describe $rule] \
         $searches $mean $most [dict get $::selvo::deck::tally ran] [dict get $::selvo::deck::tally cached] \
         [Seconds delay] [Seconds capacitance] [Seconds constraint]]
+    # the two tables of each constraint deck share its reference and its time
+    dict for {name entry} $familycpu {
+        if {[string match "* and *" $name]} {
+            puts stderr "selvo sample: ngspice CPU of the decks of $name: [Seconds $name]"
+        }
+    }
     return $path
 }
 
@@ -490,8 +502,12 @@ proc ::selvo::sample::constraint_points {description groups measured indices fac
     foreach group $groups {
         set ordered [chain $group $measured $indices]
         foreach edge {rise fall} {
-            set other [expr {$edge eq "rise" ? "fall" : "rise"}]
-            set tables [list setup_$edge hold_$other]
+            set tables {}
+            foreach {table search} $constrainttables {
+                if {[::selvo::measure::output_edge {*}$search] eq $edge} {
+                    lappend tables $table
+                }
+            }
             set points {}
             set first 1
             foreach point $ordered {
@@ -520,6 +536,9 @@ proc ::selvo::sample::constraint_points {description groups measured indices fac
         }
     }
     set results [::selvo::deck::run [dict get $description short] $decks]
+    foreach entry $layout seconds $::selvo::deck::cpu {
+        Account [join [lindex $entry 1] " and "] $seconds
+    }
     set byposition [dict create]
     foreach entry $layout values $results {
         lassign $entry edge tables ordered
@@ -562,15 +581,6 @@ proc ::selvo::sample::constraint_training {measured table} {
     return $points
 }
 
-proc ::selvo::sample::constraint_next {measured candidates basis} {
-    variable constrainttables
-    set spreadlists {}
-    foreach {table search} $constrainttables {
-        lappend spreadlists [::selvo::fit::spread [constraint_training $measured $table] $basis constraint $candidates]
-    }
-    largest $candidates $spreadlists
-}
-
 # Budget points of the 5 by 5 grid: two thirds spread over it, then one at a time
 # where the leave-one-out fits of the four tables disagree most.
 proc ::selvo::sample::constraints {description budget grid facts rule} {
@@ -583,7 +593,7 @@ proc ::selvo::sample::constraints {description budget grid facts rule} {
     Tally constraint
     while {[llength $measured] < $budget} {
         set left [lmap point $all {if {$point in $chosen} continue; set point}]
-        set pick [constraint_next $measured $left $basis]
+        set pick [next $measured $left $basis constraint]
         lappend chosen $pick
         lappend measured {*}[constraint_points $description [list [list $pick]] $measured $grid $facts $rule]
         Tally constraint

@@ -45,7 +45,7 @@ The cost on dfxtp_1 of the clock-to-Q family alone was measured at commit 3bb6a1
 
 Each count of runs includes the four pin-capacitance decks. The same budget-12 sample took 107.9 s of CPU time in an earlier run at commit 5f14de5 with `SELVO_JOBS=4`, beside another build, so CPU time on this machine varies by half between runs of the same decks.
 
-`selvo sample` also prints the ngspice CPU time of each family, summed from the shell's `times` after every run (see [Pool](#pool)), and the mean and largest number of probes a constraint search took. These figures of the constraint family were printed by the runs named.
+`selvo sample` also prints the ngspice CPU time of each family, summed from the shell's `times` after every run (see [Pool](#pool)), the time of the decks of each pair of constraint tables that share a reference, and the mean and largest number of probes a constraint search took. These figures of the constraint family were printed by the runs named.
 
 | run | constraint points | searches | probes a search, mean and largest | ngspice CPU time of the constraint decks |
 |---|---|---|---|---|
@@ -197,7 +197,7 @@ A search that finds no bracket, that is not closed within 30 probes, whose lower
 
 The same deck also takes listed offsets with no search, which the tests use to judge single probes. tcltest's `tests/constraint.test` runs it on the extracted cell at 10 ps slews. It shows a probe 1790 ps out that captures at the reference delay, one 60 ps out that captures more than 10% late, and one 20 ps after the clock that does not capture. It also tries a bracket that needs eight widenings and one that needs nine, a search held to one probe fewer than it needs, and a deck asked for a flatness that it cannot meet.
 
-`tests/sweep.test` is the second simulation. Its deck, `tests/cases/setup_hold_sweep.sp`, was written for the test with a stimulus of its own, a 2 ps step and a 2 ns reference offset. It sweeps the offset of each table at 10 ps clock and data slews every 4 ps, then every 0.25 ps across the interval where each criterion changes, and reads setup and hold off the sweep. selvo's searches at the same point must agree within 1 ps under both criteria. The test also checks that every swept value lies more than 1 ps from zero and that rise and fall differ by more than 2 ps, so that a factor of 2 or a swapped edge would show.
+`tests/sweep.test` is the second simulation. Its deck, `tests/cases/setup_hold_sweep.sp`, was written for the test with a stimulus of its own, a 2 ps step and a 2 ns reference offset. It sweeps the offset of each table at 10 ps clock and data slews every 4 ps, from 20 to 140 ps for setup and from -110 to 10 ps for hold, then every 0.25 ps across the interval where each criterion changes, and reads setup and hold off the sweep. selvo's searches at the same point must agree within 1 ps under both criteria. The test also checks that every swept value lies more than 1 ps from zero and that rise and fall differ by more than 2 ps, so that a factor of 2 or a swapped edge would show.
 
 ## Runs, cache and pool
 
