@@ -8,6 +8,7 @@ package require selvo
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] selvo-sweep-test-[pid]]
 file delete -force $scratch
 set env(SELVO_BUILD) [file join $scratch build]
+set env(OMP_NUM_THREADS) 1
 unset -nocomplain env(SELVO_LAUNCH)
 
 # The second simulation is tests/cases/setup_hold_sweep.sp, a deck written for this test

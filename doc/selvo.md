@@ -49,11 +49,11 @@ Each count of runs includes the four pin-capacitance decks. The same budget-12 s
 
 | run | constraint points | searches | probes a search, mean and largest | ngspice CPU time of the constraint decks |
 |---|---|---|---|---|
-| `selvo sample dfxtp_1 -direct -criterion pushout` | 25 | 100 | 10.3, 14 | 762.7 s |
-| `selvo sample dfxtp_1 -direct -criterion passfail` | 25 | 100 | 12.6, 14 | 941.9 s |
-| `selvo sample dfxtp_1 -budget 12` (pushout) | 12 | 48 | 10.6, 16 | 392.8 s |
+| `selvo sample dfxtp_1 -direct -criterion pushout` | 25 | 100 | 10.3, 14 | 700.3 s (331.2 s setup_rise and hold_fall, 369.1 s setup_fall and hold_rise) |
+| `selvo sample dfxtp_1 -direct -criterion passfail` | 25 | 100 | 12.6, 14 | 752.4 s (370.4 s and 382.0 s) |
+| `selvo sample dfxtp_1 -budget 12` (pushout) | 12 | 48 | 10.6, 16 | 334.4 s (154.5 s and 179.8 s) |
 
-The two direct runs were made one after the other with `SELVO_JOBS` unset on 8 cores, at the sources of this manual except the windows of the searches, which then lasted the ramp and five estimated delays rather than six measured ones. The budget-12 run was the sample step of `make lib` at the same sources as this manual, with its clock-to-Q and capacitance decks taken from the cache.
+The two direct runs were made by `make study` with `SELVO_JOBS=5` on 8 cores, beside a signoff run, at the sources of commit b5c1c7d. The budget-12 run was the sample step of `make lib` in a fresh clone of commit b5c1c7d with an empty cache and `SELVO_JOBS=2`, alone on the machine. It made 26 ngspice runs. Its ngspice CPU time was 136.2 s for clock-to-Q and 46.3 s for capacitance, and GNU time gave the whole step 509.9 s user and 11.3 s system CPU time, 8.7 CPU-minutes, in 302.3 s of wall time. That is within the 10 CPU-minutes that the plan allows dfxtp_1 at budget 12 for all its families. The tables it wrote were those of `models/sky130_fd_sc_hd__dfxtp_1.lib`.
 
 ### Fit
 
