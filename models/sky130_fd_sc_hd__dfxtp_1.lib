@@ -70,7 +70,7 @@ library ("selvo_sky130_fd_sc_hd__dfxtp_1") {
        criterion (budget 12, seed 1, 10.6 probes a search on average),
        and one pin-capacitance run per input pin and side state, on the netlist selvo extract made
        from the kit layout, C only.
-       Source hash b6f9a6551a6c1ed83bfb86d0e9df875d1c289befef794d12a03d198a6f31141a.
+       Source hash ec132378f12c4a2596ace4986ff1937f0b6c1218ca46328ac6221b44d347efd7.
        Linear interpolation between written points is within 30% of the bound.
        Left out, since no accepted fit holds the bound:
        setup_rise refused, training residual 22.3 ps, leave-one-out error 37.6 ps.

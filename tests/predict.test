@@ -186,12 +186,11 @@ test predict-direct {the direct file's tables are the simulated values themselve
         [regexp {under the pass-fail criterion, with no fit} [::selvo::readfile $path]]
 } -result {{{0.31 0.51} {0.71 0.96}} {{-0.072 -0.252} {0.008 -0.132}} 1}
 
-test predict-direct-other-rule {direct samples of one criterion do not serve another} -body {
-    set rule [::selvo::measure::criterion passfail 0.1]
+test predict-direct-other-rule {direct samples are looked up under the rule asked for, and a missing file names the command that makes it} -body {
     file delete [::selvo::build samples sky130_fd_sc_hd__dfxtp_1.direct.json]
     directfile "" [::selvo::measure::criterion pushout 0.1]
     list [catch {::selvo::predict::direct dfxtp_1 [file join $scratch direct] [::selvo::measure::criterion pushout 0.2]} message] $message
-} -match glob -result {1 {*no samples */sky130_fd_sc_hd__dfxtp_1.direct-pushout0.2.json; run selvo sample first}}
+} -match glob -result {1 {*no samples */sky130_fd_sc_hd__dfxtp_1.direct-pushout0.2.json; run selvo sample dfxtp_1 -direct -criterion pushout -pushout 0.2 first}}
 
 # finding R10: the merge takes only cells with a file and an accepted fit
 proc onecell {cell {hash ""}} {

@@ -316,7 +316,7 @@ proc ::selvo::predict::run {name folder {rule {}}} {
 proc ::selvo::predict::direct {name folder rule} {
     set description [::selvo::cell::load $name]
     set cell [dict get $description name]
-    set samples [::selvo::sample::load $cell .direct[::selvo::measure::tag $rule]]
+    set samples [::selvo::sample::load $cell $rule]
     ::selvo::measure::same $rule [dict get $samples constraint] "$cell: direct samples"
     set tables {}
     foreach {family names axes} {
@@ -392,7 +392,7 @@ proc ::selvo::predict::study {name output {family delay}} {
     if {$family ne "delay"} {
         ::selvo::fail "study: family must be delay or constraint, not $family"
     }
-    set direct [::selvo::sample::load $name .direct]
+    set direct [::selvo::sample::load $name [::selvo::measure::criterion pushout 0.1]]
     set measured [dict get $direct delay points]
     set tables {}
     foreach {table result} $::selvo::sample::delaytables {
@@ -425,7 +425,7 @@ proc ::selvo::predict::constraint_study {name output} {
     set loose {}
     set sources {}
     foreach rule $rules {
-        set direct [::selvo::sample::load $name .direct[::selvo::measure::tag $rule]]
+        set direct [::selvo::sample::load $name $rule]
         ::selvo::measure::same $rule [dict get $direct constraint] "$name: direct samples"
         set measured [dict get $direct constraint points]
         set tables {}

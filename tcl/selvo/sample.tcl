@@ -393,11 +393,21 @@ proc ::selvo::sample::encode {cell budget seed indices measured capacitance rule
         capacitance [::json::write object {*}$pins]
 }
 
-proc ::selvo::sample::load {name {suffix ""}} {
+# the samples of a cell, or with a rule its direct samples under that rule
+proc ::selvo::sample::load {name {rule {}}} {
     set cell [::selvo::kit::fullname $name]
-    set path [::selvo::build samples $cell$suffix.json]
+    if {$rule eq ""} {
+        set path [::selvo::build samples $cell.json]
+        set command "selvo sample [::selvo::kit::cell $cell]"
+    } else {
+        set path [::selvo::build samples $cell.direct[::selvo::measure::tag $rule].json]
+        set command "selvo sample [::selvo::kit::cell $cell] -direct -criterion [dict get $rule criterion]"
+        if {[dict get $rule criterion] eq "pushout"} {
+            append command " -pushout [format %g [dict get $rule fraction]]"
+        }
+    }
     if {![file exists $path]} {
-        ::selvo::fail "$cell: no samples $path; run selvo sample first"
+        ::selvo::fail "$cell: no samples $path; run $command first"
     }
     set data [::selvo::readjson $path]
     foreach key {cell delay constraint capacitance} {
