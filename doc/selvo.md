@@ -162,7 +162,7 @@ These are the values of dfxtp_1 in the run of `make lib` at commit 3bb6a11, whic
 
 ### Setup and hold
 
-`benches/constraint.sp` holds every probe that captures one edge of Q at a chain of grid points, in one ngspice process. A probe is one transient. A priming clock edge at 50 ps, with a 10 ps slew, stores the level D starts at, and the clock falls again at 400 ps. D then moves to the level to be captured at the offset `lead` before the capture edge, whose 50% time t1 lies at least 1 ns after the start and 500 ps after D's ramp begins, and moves back at the offset `back` after it. The capture edge has the related pin's slew and D the constrained pin's. Q carries 0.5 fF, the lightest load of the delay template. Between probes the control block changes the parameters with `alterparam`, reloads the circuit with `reset` and runs `tran` again, so the models load once a deck. Times are in ps, and the maximum time step is 5 ps.
+`benches/constraint.sp` holds every probe that captures one edge of Q at a chain of grid points, in one ngspice process. A probe is one transient. A priming clock edge at 50 ps, with a 10 ps slew, stores the level D starts at, and the clock falls again at 400 ps. D then moves to the level to be captured at the offset `lead` before the capture edge's 50% time t1, and moves back at the offset `back` after it. t1 moves out with the offset, so that the capture edge's ramp starts at 1 ns at the earliest and D's first ramp at 500 ps at the earliest. The capture edge has the related pin's slew and D the constrained pin's. Q carries 0.5 fF, the lightest load of the delay template. Between probes the control block changes the parameters with `alterparam`, reloads the circuit with `reset` and runs `tran` again, so the models load once a deck. Times are in ps, and the maximum time step is 5 ps.
 
 A setup probe at offset s has lead s and no return. A hold probe at offset h has lead equal to the reference's large offset plus D's own ramp, and back h, so that D returns h after the clock. Negative offsets are allowed. A hold offset is never taken below one ps past the point where D's two ramps would meet.
 
@@ -195,7 +195,7 @@ A search that finds no bracket, that is not closed within 30 probes, whose lower
 | `low_n`, `high_n` | the failing and the passing end, in ps |
 | `lowoutcome_n`, `highoutcome_n` | 1 passed, 0 captured and pushed out, -1 not captured, -2 Q not at its old level |
 
-The same deck also takes listed offsets with no search, which the tests use to judge single probes. tcltest's `tests/constraint.test` runs it on the extracted cell at 10 ps slews. It shows a probe 1790 ps out that captures at the reference delay, one 60 ps out that captures more than 10% late, and one 20 ps after the clock that does not capture. It also tries a bracket that needs eight widenings and one that needs nine, a search held to one probe fewer than it needs, and a deck asked for a flatness that it cannot meet.
+The same deck also takes listed offsets with no search, which the tests use to judge single probes. `tests/constraint.test` runs it on the extracted cell at 10 ps slews. It shows a probe 1790 ps out that captures at the reference delay, one 60 ps out that captures more than 10% late, and one 20 ps after the clock that does not capture. It also tries a bracket that needs eight widenings and one that needs nine, a search held to one probe fewer than it needs, and a deck asked for a flatness that it cannot meet.
 
 `tests/sweep.test` is the second simulation. Its deck, `tests/cases/setup_hold_sweep.sp`, was written for the test with a stimulus of its own, a 2 ps step and a 2 ns reference offset. It sweeps the offset of each table at 10 ps clock and data slews every 4 ps, from 20 to 140 ps for setup and from -110 to 10 ps for hold, then every 0.25 ps across the interval where each criterion changes, and reads setup and hold off the sweep. selvo's searches at the same point must agree within 1 ps under both criteria. The test also checks that every swept value lies more than 1 ps from zero and that rise and fall differ by more than 2 ps, so that a factor of 2 or a swapped edge would show.
 
