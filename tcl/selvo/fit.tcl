@@ -566,7 +566,8 @@ proc ::selvo::fit::Encode {fit} {
 }
 
 # Fits every table of a cell and writes build/fit/CELL.json. A refused fit is written
-# with its reason, so that predict and the merge can see it, and then stops the command.
+# with its reason, so that predict and the merge can see it. A refused delay or slew fit
+# then stops the command, and a refused constraint fit only leaves its arc out.
 proc ::selvo::fit::run {name {rule {}}} {
     if {$rule eq ""} {
         set rule [::selvo::measure::criterion pushout 0.1]
@@ -584,7 +585,6 @@ proc ::selvo::fit::run {name {rule {}}} {
             lappend refusals "$table: [dict get $fit refused]"
         }
     }
-    # a refused constraint table leaves its arc out of the cell, not the cell out of the library
     set constrained [dict get $samples constraint points]
     set constraints {}
     set left {}

@@ -563,7 +563,7 @@ proc ::selvo::sample::constraint_points {description groups measured indices fac
             incr n
             foreach table $tables {
                 set found [::selvo::measure::search $values $n $rule "$label, $table"]
-                # one side state: dfxtp_1 has no pin beside D that its next state reads
+                # each point is measured in one side state, which is all that dfxtp_1 has
                 set state [dict create $table [expr {[dict get $found value] / 1000.0}]]
                 dict set byposition $point $table [dict get [::selvo::measure::largest [list $state]] $table]
                 dict set byposition $point probes_$table [dict get $found probes]
