@@ -127,6 +127,7 @@ proc ::selvo::deck::check {log status expected {optional {}}} {
     results $log $expected $optional
 }
 
+# the results of a cached deck with the CPU time it first took, or nothing
 proc ::selvo::deck::cached {key expected} {
     set path [entry $key]
     if {![file exists $path]} {
@@ -147,7 +148,12 @@ proc ::selvo::deck::cached {key expected} {
             ::selvo::fail "corrupt cache entry $path: result $name missing"
         }
     }
-    return [dict get $data results]
+    # entries written before the time was kept have none
+    set seconds {}
+    if {[dict exists $data cpu] && [string is double -strict [dict get $data cpu]]} {
+        set seconds [dict get $data cpu]
+    }
+    dict create results [dict get $data results] cpu $seconds
 }
 
 proc ::selvo::deck::store {key text status values seconds} {
@@ -194,10 +200,10 @@ proc ::selvo::deck::run {pool decks} {
     set index 0
     foreach job $decks {
         set key [key [dict get $job text]]
-        set values [cached $key [dict get $job expected]]
-        if {[llength $values]} {
-            lset results $index $values
-            lset cpu $index [Seconds $key]
+        set entry [cached $key [dict get $job expected]]
+        if {[llength $entry]} {
+            lset results $index [dict get $entry results]
+            lset cpu $index [dict get $entry cpu]
             dict incr tally cached
         } else {
             lappend queue [dict replace $job key $key index $index]
@@ -307,12 +313,4 @@ proc ::selvo::deck::Times {path} {
         set total [expr {$total + 60 * ($minutes eq "" ? 0 : $minutes) + $seconds}]
     }
     return $total
-}
-
-proc ::selvo::deck::Seconds {key} {
-    set data [::selvo::readjson [entry $key]]
-    if {![dict exists $data cpu] || ![string is double -strict [dict get $data cpu]]} {
-        return {}
-    }
-    dict get $data cpu
 }
