@@ -3,38 +3,50 @@ SELVO := tclsh bin/selvo
 CELLS := dfxtp_1
 BUDGET := 12
 KIT := sky130_fd_sc_hd
-MERGED := build/lib/tt/selvo_$(KIT)__tt_025C_1v80.lib
+export SELVO_LIBRARY = $(KIT)
+MERGED = build/lib/tt/selvo_$(KIT)__tt_025C_1v80.lib
+LIBS = $(foreach cell,$(CELLS),lib/$(KIT)__$(cell).lib)
+FITS = $(foreach cell,$(CELLS),build/fit/$(KIT)__$(cell).json)
+SAMPLES = $(foreach cell,$(CELLS),build/samples/$(KIT)__$(cell).json)
+EXTRACTED = $(foreach cell,$(CELLS),build/extracted/$(KIT)__$(cell).spice)
+DIRECT = build/samples/$(KIT)__dfxtp_1.direct.json build/samples/$(KIT)__dfxtp_1.direct-passfail.json
 SOURCES := bin/selvo $(wildcard tcl/selvo/*.tcl) $(wildcard benches/*.sp)
 # CPU time of each step, ngspice and Magic included, since both are waited for
 TIME = /usr/bin/time -f "cpu %U s user %S s system, wall %e s: $@"
 
-.PHONY: lib test test-crossing test-sweep study signoff clean
-.SECONDARY:
+.PHONY: lib check test test-crossing test-sweep study signoff clean
 
 lib: $(MERGED)
 
-$(MERGED): $(foreach cell,$(CELLS),lib/$(KIT)__$(cell).lib)
+# Every step waits for selvo to accept the kit, its library and the cells, so that
+# KIT=nokit or an unknown cell stops make before anything is built.
+check:
+	@$(SELVO) check $(CELLS) >/dev/null
+
+# The rules are static pattern rules, which name every file, so that make rebuilds one
+# that was deleted rather than taking it for an intermediate it may skip.
+$(MERGED): $(LIBS) | check
 	$(TIME) $(SELVO) merge -o $@ $(CELLS)
 
-lib/$(KIT)__%.lib: build/fit/$(KIT)__%.json $(SOURCES)
+$(LIBS): lib/$(KIT)__%.lib: build/fit/$(KIT)__%.json $(SOURCES) | check
 	$(TIME) $(SELVO) predict $* -o lib
 
-build/fit/$(KIT)__%.json: build/samples/$(KIT)__%.json $(SOURCES)
+$(FITS): build/fit/$(KIT)__%.json: build/samples/$(KIT)__%.json $(SOURCES) | check
 	$(TIME) $(SELVO) fit $*
 
-build/samples/$(KIT)__%.json: build/extracted/$(KIT)__%.spice cells/%.tcl $(SOURCES)
+$(SAMPLES): build/samples/$(KIT)__%.json: build/extracted/$(KIT)__%.spice cells/%.tcl $(SOURCES) | check
 	$(TIME) $(SELVO) sample $* -budget $(BUDGET)
 
-build/extracted/$(KIT)__%.spice: tcl/selvo/extract.tcl tcl/selvo/kit.tcl
+$(sort $(EXTRACTED) build/extracted/$(KIT)__dfxtp_1.spice): build/extracted/$(KIT)__%.spice: tcl/selvo/extract.tcl tcl/selvo/kit.tcl | check
 	$(TIME) $(SELVO) extract $*
 
-build/samples/$(KIT)__%.direct.json: build/extracted/$(KIT)__%.spice cells/%.tcl $(SOURCES)
-	$(TIME) $(SELVO) sample $* -direct
+build/samples/$(KIT)__dfxtp_1.direct.json: build/extracted/$(KIT)__dfxtp_1.spice cells/dfxtp_1.tcl $(SOURCES) | check
+	$(TIME) $(SELVO) sample dfxtp_1 -direct
 
-build/samples/$(KIT)__%.direct-passfail.json: build/extracted/$(KIT)__%.spice cells/%.tcl $(SOURCES)
-	$(TIME) $(SELVO) sample $* -direct -criterion passfail
+build/samples/$(KIT)__dfxtp_1.direct-passfail.json: build/extracted/$(KIT)__dfxtp_1.spice cells/dfxtp_1.tcl $(SOURCES) | check
+	$(TIME) $(SELVO) sample dfxtp_1 -direct -criterion passfail
 
-study: build/samples/$(KIT)__dfxtp_1.direct.json build/samples/$(KIT)__dfxtp_1.direct-passfail.json
+study: $(DIRECT)
 	$(TIME) $(SELVO) study dfxtp_1 -o doc/basis-delay.md
 	$(TIME) $(SELVO) study dfxtp_1 -family constraint -o doc/basis-constraint.md
 

@@ -133,15 +133,41 @@ test deck-key-size {a change of an included file's size changes the key} -setup 
     file mtime $second $mtime
 } -result 0
 
-test deck-key-mtime {a change of an included file's mtime alone changes the key} -setup {
+test deck-key-mtime {a change of an included file's mtime alone keeps the key} -setup {
     set before [::selvo::deck::key $including]
     set mtime [file mtime $third]
 } -body {
     file mtime $third [expr {$mtime - 10}]
     set moved [::selvo::deck::key $including]
     file mtime $third $mtime
-    list [expr {$before eq $moved}] [expr {$before eq [::selvo::deck::key $including]}]
+    expr {$before eq $moved}
+} -result 1
+
+# A process reads a file again only when its size or date has changed, so the memory
+# of digests is cleared here as a new process would start without it.
+test deck-key-contents {a change of an included file's contents alone, same size and date, changes the key in a new process} -setup {
+    set before [::selvo::deck::key $including]
+    set mtime [file mtime $third]
+} -body {
+    write third.lib "* third PART\n"
+    file mtime $third $mtime
+    array unset ::selvo::deck::digests
+    set changed [::selvo::deck::key $including]
+    write third.lib "* third part\n"
+    file mtime $third $mtime
+    array unset ::selvo::deck::digests
+    list [expr {$before eq $changed}] [expr {$before eq [::selvo::deck::key $including]}]
 } -result {0 1}
+
+test deck-key-written-again {an included file written again with the same text keeps the key} -setup {
+    set before [::selvo::deck::key $including]
+} -body {
+    set mtime [file mtime $first]
+    file delete $first
+    write first.sp "* first part\n"
+    file mtime $first [expr {$mtime + 10}]
+    expr {$before eq [::selvo::deck::key $including]}
+} -result 1
 
 test deck-key-missing-include {a deck including a missing file fails} -body {
     failure {::selvo::deck::key [string map [list $second [file join $scratch absent.sp]] $including]}
@@ -205,15 +231,16 @@ test deck-check-messages {each known message in the log fails} -body {
 
 # pool and cache
 
-test deck-pool-order {four decks on two workers give their results in order} -setup {
+test deck-pool-order {four decks on two workers give their results in order, and their folders go} -setup {
     set env(SELVO_JOBS) 2
 } -body {
     set results [::selvo::deck::run pool [lmap r {1000 2500 1500 2000} {rc $r}]]
     list [llength $results] $::selvo::deck::state(runs) [matches {1000 2500 1500 2000} $results] \
-        [lsort [glob -tails -directory [::selvo::build run pool] *]]
+        [expr {[::selvo::deck::folder pool] eq [::selvo::build run pool [pid]]}] \
+        [file exists [::selvo::deck::folder pool]]
 } -cleanup {
     unset env(SELVO_JOBS)
-} -result {4 4 {1 1 1 1} {w1 w2}}
+} -result {4 4 {1 1 1 1} 1 0}
 
 test deck-pool-one-job {SELVO_JOBS=1 runs every deck on one worker} -setup {
     set env(SELVO_JOBS) 1
@@ -229,7 +256,17 @@ test deck-pool-jobs-zero {SELVO_JOBS=0 fails} -setup {
     failure {::selvo::deck::run pool [list [rc 1300]]}
 } -cleanup {
     unset env(SELVO_JOBS)
-} -result {SELVO_JOBS must be a whole number of at least 1, not 0}
+} -result {SELVO_JOBS must be at least 1, not 0}
+
+test deck-pool-jobs-hexadecimal {SELVO_JOBS=0x2 fails, and 02 is two} -setup {
+    set env(SELVO_JOBS) 0x2
+} -body {
+    set message [failure {::selvo::deck::run pool [list [rc 1300]]}]
+    set env(SELVO_JOBS) 02
+    list $message [::selvo::deck::jobs]
+} -cleanup {
+    unset env(SELVO_JOBS)
+} -result {{SELVO_JOBS must be a decimal whole number, not 0x2} 2}
 
 test deck-pool-jobs-garbled {SELVO_JOBS=x fails} -setup {
     set env(SELVO_JOBS) x
@@ -237,7 +274,7 @@ test deck-pool-jobs-garbled {SELVO_JOBS=x fails} -setup {
     failure {::selvo::deck::run pool [list [rc 1300]]}
 } -cleanup {
     unset env(SELVO_JOBS)
-} -result {SELVO_JOBS must be a whole number of at least 1, not x}
+} -result {SELVO_JOBS must be a decimal whole number, not x}
 
 test deck-pool-launch {a launch prefix of env still runs} -setup {
     set env(SELVO_LAUNCH) env
@@ -252,12 +289,15 @@ test deck-pool-failed-deck {a deck whose meas finds no crossing fails with its l
 } -body {
     set good [rc 1600]
     set message [failure {::selvo::deck::run pool [list $good [rc 1700 2.0]]}]
+    set folder [lindex [regexp -inline {deck and log in (\S+)\)} $message] 1]
     list [string match "rc 1700 ohm: ngspice said: *(deck and log in *)" $message] \
         [string match "*rc 1600*" $message] \
-        [file exists [::selvo::deck::entry [::selvo::deck::key [dict get $good text]]]]
+        [file exists [::selvo::deck::entry [::selvo::deck::key [dict get $good text]]]] \
+        [string match [::selvo::deck::folder pool]/w* $folder] [file exists [file join $folder run.log]]
 } -cleanup {
     unset env(SELVO_JOBS)
-} -result {1 0 1}
+    file delete -force [::selvo::deck::folder pool]
+} -result {1 0 1 1 1}
 
 test deck-pool-exit-status {a simulator that exits non-zero fails the deck with the status} -setup {
     set savedpath $env(PATH)
@@ -290,6 +330,23 @@ test deck-cache-entry {a cache entry holds the deck, the status and the results}
         [dict keys [dict get $data results]]
 } -result {1 0 1 1 delay}
 
+# an entry whose checksum matches the fields given, as selvo would have written them
+proc sealed {fields} {
+    set pairs {}
+    dict for {name value} $fields {
+        lappend pairs $name [expr {$name in {key simulator deck} ? [::json::write string $value]
+            : $name eq "results" ? [::json::write object {*}$value] : $value}]
+    }
+    set checksum [::selvo::deck::Checksum [::json::json2dict [::json::write object {*}$pairs]]]
+    ::json::write object {*}$pairs checksum [::json::write string $checksum]
+}
+
+proc plausible {resistance} {
+    set deck [rc $resistance]
+    dict create key [::selvo::deck::key [dict get $deck text]] simulator [::selvo::deck::simulator] \
+        status 0 cpu 0.5 results {delay 1.6e-09} deck [dict get $deck text]
+}
+
 proc corrupt {resistance json} {
     set deck [rc $resistance]
     ::selvo::deck::run pool [list $deck]
@@ -304,12 +361,12 @@ test deck-cache-garbled {a cache entry of garbled JSON fails naming the entry} -
 } -result 1
 
 test deck-cache-missing-result {a cache entry without the expected result fails naming the entry} -body {
-    lassign [corrupt 2200 {{"status": 0, "results": {"width": 3}}}] message path
+    lassign [corrupt 2200 [sealed [dict replace [plausible 2200] results {width 3}]]] message path
     expr {$message eq "corrupt cache entry $path: result delay missing"}
 } -result 1
 
 test deck-cache-not-number {a cache entry holding a result that is no number fails naming the entry} -body {
-    lassign [corrupt 2250 {{"status": 0, "results": {"delay": "inf"}}}] message path
+    lassign [corrupt 2250 [sealed [dict replace [plausible 2250] results {delay "\"inf\""}]]] message path
     expr {$message eq "corrupt cache entry $path: result delay is not a number"}
 } -result 1
 
@@ -328,6 +385,110 @@ test deck-cache-no-status {a cache entry without a status fails naming the entry
     lassign [corrupt 2400 {{"results": {"delay": 1.6e-09}}}] message path
     expr {$message eq "corrupt cache entry $path; remove it to run the deck again"}
 } -result 1
+
+test deck-cache-edited {an entry edited to another plausible value fails on its checksum, in results and in cpu} -body {
+    set deck [rc 2600]
+    ::selvo::deck::run pool [list $deck]
+    set path [::selvo::deck::entry [::selvo::deck::key [dict get $deck text]]]
+    set text [::selvo::readfile $path]
+    set value [dict get [::selvo::readjson $path] results delay]
+    set cpu [dict get [::selvo::readjson $path] cpu]
+    set messages {}
+    foreach {name from to} [list delay $value [expr {$value * 1.07}] cpu $cpu [expr {$cpu + 1.0}]] {
+        set edited [regsub "(\"$name\"\\s*:\\s*)[string map {. \\.} $from]" $text "\\1$to"]
+        if {$edited eq $text} {
+            error "$name $from not found in the entry"
+        }
+        ::selvo::writefile $path $edited
+        lappend messages [expr {[failure {::selvo::deck::run pool [list $deck]}]
+            eq "corrupt cache entry $path: its checksum does not match its contents"}]
+    }
+    ::selvo::writefile $path $text
+    lappend messages [matches 2600 [::selvo::deck::run pool [list $deck]]]
+} -result {1 1 1}
+
+test deck-cache-no-checksum {an entry without a checksum, or with a garbled one, fails} -body {
+    list [lindex [corrupt 2700 [string map {checksum other} [sealed [plausible 2700]]]] 0] \
+        [lindex [corrupt 2710 [regsub {("checksum"\s*:\s*)"[0-9a-f]+"} [sealed [plausible 2710]] {\1"zz"}]] 0] \
+        [lindex [corrupt 2720 [sealed [plausible 2720]]] 0]
+} -match glob -result {{corrupt cache entry *: its checksum does not match its contents} {corrupt cache entry *: its checksum does not match its contents} {no error}}
+
+# interrupted runs
+
+# a deck of about 5 s of ngspice
+proc slow {resistance} {
+    set text [string map [list @RESISTANCE@ $resistance] [::selvo::readfile [file join $::cases slow.sp]]]
+    dict create label "slow rc $resistance ohm" text $text expected delay
+}
+
+# live processes of the given command whose folder lies under the given one
+proc running {command folder} {
+    set found {}
+    foreach entry [glob -nocomplain -directory /proc {[0-9]*}] {
+        if {[catch {
+            set stat [::selvo::readfile [file join $entry stat]]
+            set cwd [file readlink [file join $entry cwd]]
+        }]} {
+            continue
+        }
+        if {[regexp {^\d+ \((.*)\) (\S)} $stat -> name state] && $name eq $command && $state ne "Z"
+                && [string match $folder/* $cwd]} {
+            lappend found [file tail $entry]
+        }
+    }
+    return $found
+}
+
+proc alive {process} {
+    expr {![catch {::selvo::readfile /proc/$process/stat} stat] && [lindex $stat 2] ne "Z"}
+}
+
+# Runs two quick and two slow decks in a tclsh of its own, sends it the signal once both
+# quick entries are written and two ngspice runs are under way, and reports what is left.
+proc interrupt {signal quick} {
+    set decks [concat [lmap r $quick {rc $r}] [list [slow 1000] [slow 1001]]]
+    set script [write interrupt.tcl [join [list \
+        [list lappend auto_path [file join $::root tcl]] \
+        {package require selvo} \
+        [list set ::env(SELVO_JOBS) 2] \
+        [list ::selvo::deck::run interrupt $decks]] \n]]
+    # a shell without job control starts its background jobs with SIGINT ignored
+    set child [exec env --default-signal=INT [info nameofexecutable] $script >& [file join $::scratch interrupt.log] &]
+    set folder [::selvo::build run interrupt $child]
+    set entries [lmap deck [lrange $decks 0 1] {::selvo::deck::entry [::selvo::deck::key [dict get $deck text]]}]
+    for {set poll 0} {$poll < 300} {incr poll} {
+        if {[llength [running ngspice $folder]] == 2 && [file exists [lindex $entries 0]]
+                && [file exists [lindex $entries 1]]} {
+            break
+        }
+        after 100
+    }
+    set before [llength [running ngspice $folder]]
+    exec kill -$signal $child
+    for {set poll 0} {$poll < 100 && [alive $child]} {incr poll} {
+        after 100
+    }
+    # a few polls, far fewer than the 5 s a slow deck runs, so that it cannot end by itself
+    for {set poll 0} {$poll < 10 && [llength [running ngspice $folder]]} {incr poll} {
+        after 50
+    }
+    set left [llength [running ngspice $folder]]
+    set kept [lmap deck $decks {
+        expr {[llength [::selvo::deck::cached [::selvo::deck::key [dict get $deck text]] delay]] > 0}
+    }]
+    set partial [glob -nocomplain -directory [::selvo::build cache] */*.tmp]
+    set ran [dict get $::selvo::deck::tally ran]
+    ::selvo::deck::run again [lrange $decks 0 1]
+    list $before [alive $child] $left $kept [llength $partial] [expr {[dict get $::selvo::deck::tally ran] - $ran}]
+}
+
+test deck-interrupt-sigint {SIGINT to a running pool leaves no ngspice running, and its completed entries are reused} -body {
+    interrupt INT {2800 2801}
+} -result {2 0 0 {1 1 0 0} 0 0}
+
+test deck-interrupt-sigkill {SIGKILL to a running pool leaves no ngspice running, and its completed entries are reused} -body {
+    interrupt KILL {2900 2901}
+} -result {2 0 0 {1 1 0 0} 0 0}
 
 # simulator
 

@@ -196,6 +196,51 @@ test sample-constraint-budget {a budget above the 25 constraint points or below 
         [catch {::selvo::sample::constraints $description 5 $grid {} $rule} b] $b
 } -result {1 {sky130_fd_sc_hd__dfxtp_1: budget 26 is more than the 25 constraint grid points} 1 {sky130_fd_sc_hd__dfxtp_1: budget 5 is below the 5 terms of constraint basis slew_plane plus one}}
 
+# whole numbers and the command line
+
+test sample-whole {a count is decimal digits alone, leading zeros read as decimal} -body {
+    lmap text {12 012 0 0x10 {} -1 +12 1.0 { 12} 1e1 0o17} {
+        if {[catch {::selvo::whole budget $text} value]} {set value error} else {set value}
+    }
+} -result {12 12 0 error error error error error error error error}
+
+test sample-whole-message {a count that is not decimal names the value} -body {
+    failure {::selvo::whole budget 0x10}
+} -result {budget must be a decimal whole number, not 0x10}
+
+# bin/selvo with its status and everything it printed
+proc command {args} {
+    set status 0
+    if {[catch {exec [info nameofexecutable] [file join $::root bin selvo] {*}$args 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "not run: $output"}]
+        set output [regsub {\nchild process exited abnormally$} $output ""]
+    }
+    list $status $output
+}
+
+test sample-command-hexadecimal {-budget 0x10 fails before any run, and -budget 012 is not octal} -body {
+    set savedpath $env(PATH)
+    set env(PATH) $standin:$env(PATH)
+    try {
+        list [command sample dfxtp_1 -budget 0x10] [command sample dfxtp_1 -budget 012] \
+            [file exists [file join $scratch called]]
+    } finally {
+        set env(PATH) $savedpath
+    }
+} -match glob -result {{1 {selvo: budget must be a decimal whole number, not 0x10}} {1 {selvo: sky130_fd_sc_hd__dfxtp_1: no extracted netlist *}} 0}
+
+test sample-command-no-cell {a command with options and no cell prints the usage and exits 2} -body {
+    lmap words {{sample -budget 12} {fit -criterion passfail} {predict -o lib} {merge} {check} {hash} {extract} {study -family constraint} {}} {
+        lassign [command {*}$words] status output
+        list $status [string match "usage: selvo check CELL...*" $output]
+    }
+} -result {{2 1} {2 1} {2 1} {2 1} {2 1} {2 1} {2 1} {2 1} {2 1}}
+
+test sample-command-option-number {an option value is not read as a number before its check} -body {
+    list [command sample dfxtp_1 -pushout 0x0] [command sample dfxtp_1 -budget]
+} -result {{1 {selvo: pushout fraction must be a number between 0 and 1, not 0x0}} {1 {selvo: unknown or incomplete option -budget}}}
+
 file delete -force $scratch
 unset -nocomplain env(SELVO_BUILD) env(SELVO_KIT)
 array set env $savedenv

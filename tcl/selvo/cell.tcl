@@ -95,3 +95,12 @@ proc ::selvo::cell::pins {description direction} {
     }
     return $names
 }
+
+# What make asks before any step: the kit, its library and files, and the cell's description.
+proc ::selvo::cell::check {name} {
+    set description [load $name]
+    foreach kind {gds spice lef liberty models magicrc} {
+        ::selvo::kit::file $kind
+    }
+    return "[dict get $description name]: kit [::selvo::kit::root], description [dict get $description source]"
+}

@@ -65,16 +65,27 @@ proc ::selvo::deck::simulator {} {
     return $version
 }
 
-# the key covers the deck, the simulator and the state of every file the deck reads
+# The key covers the deck, the simulator and the contents of every file the deck reads.
+# Contents and not dates, so that a netlist extracted again unchanged keeps its entries.
 proc ::selvo::deck::key {text} {
     set material [list $text [simulator]]
     foreach path [includes $text] {
-        if {![file readable $path]} {
-            ::selvo::fail "deck includes a missing file $path"
-        }
-        lappend material $path [file size $path] [file mtime $path]
+        lappend material $path [Digest $path]
     }
     return [::sha2::sha256 -hex [encoding convertto utf-8 [join $material \n]]]
+}
+
+# a file's SHA-256, read again only when its size or date has changed
+proc ::selvo::deck::Digest {path} {
+    variable digests
+    if {![file readable $path]} {
+        ::selvo::fail "deck includes a missing file $path"
+    }
+    set stamp [list [file size $path] [file mtime $path]]
+    if {![info exists digests($path)] || [lindex $digests($path) 0] ne $stamp} {
+        set digests($path) [list $stamp [::sha2::sha256 -hex -filename $path]]
+    }
+    return [lindex $digests($path) 1]
 }
 
 proc ::selvo::deck::entry {key} {
@@ -138,6 +149,9 @@ proc ::selvo::deck::cached {key expected} {
         || [dict get $data status] != 0} {
         ::selvo::fail "corrupt cache entry $path; remove it to run the deck again"
     }
+    if {![dict exists $data checksum] || [dict get $data checksum] ne [Checksum $data]} {
+        ::selvo::fail "corrupt cache entry $path: its checksum does not match its contents"
+    }
     dict for {name value} [dict get $data results] {
         if {![finite $value]} {
             ::selvo::fail "corrupt cache entry $path: result $name is not a number"
@@ -156,7 +170,22 @@ proc ::selvo::deck::cached {key expected} {
     dict create results [dict get $data results] cpu $seconds
 }
 
+# The SHA-256 of an entry's fields as JSON gives them back, numbers as written, so
+# that an edited value is caught even where the entry still parses.
+proc ::selvo::deck::Checksum {data} {
+    set material {}
+    foreach field {key simulator status cpu results deck} {
+        if {![dict exists $data $field]} {
+            return {}
+        }
+        lappend material $field [dict get $data $field]
+    }
+    ::sha2::sha256 -hex [encoding convertto utf-8 [join $material \n]]
+}
+
 proc ::selvo::deck::store {key text status values seconds} {
+    set cpu [expr {$seconds eq "" ? "null" : $seconds}]
+    set data [dict create key $key simulator [simulator] status $status cpu $cpu results $values deck $text]
     set fields {}
     dict for {name value} $values {
         lappend fields $name $value
@@ -165,9 +194,10 @@ proc ::selvo::deck::store {key text status values seconds} {
         key [::json::write string $key] \
         simulator [::json::write string [simulator]] \
         status $status \
-        cpu [expr {$seconds eq "" ? "null" : $seconds}] \
+        cpu $cpu \
         results [::json::write object {*}$fields] \
-        deck [::json::write string $text]]
+        deck [::json::write string $text] \
+        checksum [::json::write string [Checksum $data]]]
     ::selvo::writefile [entry $key] $json
 }
 
@@ -177,9 +207,9 @@ proc ::selvo::deck::Optional {job} {
 
 proc ::selvo::deck::jobs {} {
     if {[info exists ::env(SELVO_JOBS)]} {
-        set count $::env(SELVO_JOBS)
-        if {![string is integer -strict $count] || $count < 1} {
-            ::selvo::fail "SELVO_JOBS must be a whole number of at least 1, not $count"
+        set count [::selvo::whole SELVO_JOBS $::env(SELVO_JOBS)]
+        if {$count < 1} {
+            ::selvo::fail "SELVO_JOBS must be at least 1, not $::env(SELVO_JOBS)"
         }
         return $count
     }
@@ -221,9 +251,19 @@ proc ::selvo::deck::run {pool decks} {
     return $results
 }
 
+# The run folders of one selvo process, so that two processes on one cell never share
+# a worker's folder. They are removed after a pool without a failure.
+proc ::selvo::deck::folder {name} {
+    ::selvo::build run $name [pid]
+}
+
 proc ::selvo::deck::pool {name queue} {
     variable state
     simulator
+    unset -nocomplain ::auto_execs(setpriv)
+    if {[auto_execok setpriv] eq ""} {
+        ::selvo::fail "setpriv (util-linux) is not on PATH"
+    }
     set launch [expr {[info exists ::env(SELVO_LAUNCH)] ? $::env(SELVO_LAUNCH) : ""}]
     set workers [expr {min([jobs], [llength $queue])}]
     array unset state
@@ -234,9 +274,9 @@ proc ::selvo::deck::pool {name queue} {
     set state(launch) $launch
     set state(runs) 0
     for {set worker 1} {$worker <= $workers} {incr worker} {
-        set folder [::selvo::build run $name w$worker]
-        file mkdir $folder
-        start $worker $folder
+        set place [file join [folder $name] w$worker]
+        file mkdir $place
+        start $worker $place
     }
     while {$state(running) > 0} {
         vwait ::selvo::deck::state(running)
@@ -244,6 +284,7 @@ proc ::selvo::deck::pool {name queue} {
     if {[llength $state(errors)]} {
         ::selvo::fail [join $state(errors) \n]
     }
+    file delete -force [folder $name]
     return $state(done)
 }
 
@@ -257,8 +298,10 @@ proc ::selvo::deck::start {worker folder} {
     ::selvo::writefile $deck [dict get $job text]
     file delete [file join $folder run.log]
     file delete [file join $folder cpu.txt]
-    # the shell's times builtin gives the CPU time of ngspice, its child
-    set command [list sh -c {cd "$1" || exit 97; shift; OMP_NUM_THREADS=1 "$@" >run.log 2>&1; status=$?; times >cpu.txt; exit $status} \
+    # The shell's times builtin gives the CPU time of ngspice, its child. setpriv has
+    # the kernel kill the shell when selvo dies and ngspice when the shell dies, so an
+    # interrupted run leaves no simulator behind.
+    set command [list setpriv --pdeathsig KILL sh -c {cd "$1" || exit 97; shift; OMP_NUM_THREADS=1 setpriv --pdeathsig KILL "$@" >run.log 2>&1; status=$?; times >cpu.txt; exit $status} \
         sh $folder {*}$state(launch) ngspice -b deck.sp]
     set channel [open |$command r]
     fconfigure $channel -blocking 0

@@ -16,7 +16,7 @@ proc ::selvo::extract::cell {name} {
     set run [::selvo::build run extract $cell]
     set layout [layout $cell $gds $magicrc $run]
     set where "Magic netlist [file join $run $cell.spice]"
-    set text [reading $where {reorder $layout $cell $ports}]
+    set text [capacitors [reading $where {reorder $layout $cell $ports}]]
     compare $cell [reading $where {devices $layout $cell}] $schematicdevices
     set path [::selvo::build extracted $cell.spice]
     ::selvo::writefile $path "$header\n$text"
@@ -277,4 +277,32 @@ proc ::selvo::extract::reorder {text cell ports} {
         }
     }
     return [join $result \n]
+}
+
+# Magic writes the capacitors in an order that changes from one extraction to the
+# next. Sorted by their nodes and numbered again, they give the same netlist each
+# time, so that the cache, keyed by its contents, outlives an extraction.
+proc ::selvo::extract::capacitors {text} {
+    set lines [split $text \n]
+    set first -1
+    set others {}
+    set capacitors {}
+    foreach line $lines {
+        if {[regexp {^[Cc]\S*\s+(\S.*)$} $line -> rest]} {
+            if {$first < 0} {
+                set first [llength $others]
+            }
+            lappend capacitors $rest
+        } else {
+            lappend others $line
+        }
+    }
+    if {$first < 0} {
+        return $text
+    }
+    set numbered {}
+    foreach rest [lsort $capacitors] {
+        lappend numbered "C[llength $numbered] $rest"
+    }
+    join [linsert $others $first {*}$numbered] \n
 }

@@ -1,5 +1,6 @@
 namespace eval ::selvo::kit {
-    variable library sky130_fd_sc_hd
+    # the libraries that selvo has cell descriptions for
+    variable libraries {sky130_fd_sc_hd}
     variable cells {dfxtp_1 dfrtp_4 dfsbp_1 sdfxtp_1 edfxtp_1 dlxtp_1 inv_2 buf_2}
     variable corner tt_025C_1v80
 }
@@ -17,9 +18,23 @@ proc ::selvo::kit::root {} {
     return $root
 }
 
+# the standard-cell library, sky130_fd_sc_hd unless SELVO_LIBRARY names another
+proc ::selvo::kit::library {} {
+    variable libraries
+    set name [expr {[info exists ::env(SELVO_LIBRARY)] ? $::env(SELVO_LIBRARY) : "sky130_fd_sc_hd"}]
+    set folder [::file join [root] libs.ref $name]
+    if {$name eq "" || ![::file isdirectory $folder]} {
+        ::selvo::fail "kit library $name not found: no folder $folder"
+    }
+    if {$name ni $libraries} {
+        ::selvo::fail "kit library $name has no cell descriptions; selvo knows [join $libraries {, }]"
+    }
+    return $name
+}
+
 proc ::selvo::kit::file {what} {
-    variable library
     variable corner
+    set library [library]
     set ref [::file join [root] libs.ref $library]
     switch -- $what {
         gds      {set path [::file join $ref gds $library.gds]}
@@ -39,8 +54,8 @@ proc ::selvo::kit::file {what} {
 
 # short (dfxtp_1) and full (sky130_fd_sc_hd__dfxtp_1) names are both accepted
 proc ::selvo::kit::cell {name} {
-    variable library
     variable cells
+    set library [library]
     set short [regsub "^${library}__" $name ""]
     if {$short ni $cells} {
         ::selvo::fail "unknown cell $name; selvo knows [join $cells {, }]"
@@ -49,6 +64,6 @@ proc ::selvo::kit::cell {name} {
 }
 
 proc ::selvo::kit::fullname {name} {
-    variable library
-    return ${library}__[cell $name]
+    set short [cell $name]
+    return [library]__$short
 }

@@ -540,7 +540,7 @@ proc ::selvo::liberty::ParseOpen {text name} {
 
 proc ::selvo::liberty::libraryname {{cell ""}} {
     if {$cell eq ""} {
-        return selvo_${::selvo::kit::library}__$::selvo::kit::corner
+        return selvo_[::selvo::kit::library]__$::selvo::kit::corner
     }
     return selvo_[::selvo::kit::fullname $cell]
 }
@@ -1058,9 +1058,7 @@ proc ::selvo::liberty::ReadTable {group templates where} {
 
 # pin -> list of its timing groups, each {related_pin timing_type ... tables}
 proc ::selvo::liberty::tables {path cell} {
-    if {![string match ${::selvo::kit::library}__* $cell]} {
-        set cell [::selvo::kit::fullname $cell]
-    }
+    set cell [::selvo::kit::fullname $cell]
     set library [dict get [LibraryGroup $path] body]
     set templates [Templates $library]
     set found [groups $library cell $cell]

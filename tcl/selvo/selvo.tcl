@@ -14,6 +14,16 @@ proc ::selvo::fail {args} {
     return -code error -errorcode SELVO [join $args " "]
 }
 
+# A count given by a user is decimal digits alone. Tcl would read 0x10 as 16 and 012
+# as 10, so neither reaches expr.
+proc ::selvo::whole {what value} {
+    if {![regexp {^[0-9]+$} $value]} {
+        fail "$what must be a decimal whole number, not $value"
+    }
+    scan $value %d number
+    return $number
+}
+
 proc ::selvo::build {args} {
     variable root
     # decks run inside worker folders, so the build folder is always absolute

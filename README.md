@@ -11,6 +11,7 @@ selvo is a Tcl 8.6 tool that predicts the Liberty tables of the flip-flops and l
 | OpenSTA (`sta`) and Yosys | reading the written Liberty in the tests |
 | tcllib | json, json::write, sha256 and math::linearalgebra |
 | GNU make and GNU time (`/usr/bin/time`) | the build, with the CPU time of each step |
+| `setpriv` (util-linux) | ending every ngspice run when selvo is interrupted |
 | `signoff` | the project's sign-off |
 
 The kit is read from `$PDK_ROOT/sky130A` (PDK_ROOT defaults to `/opt/pdk`). `signoff` judges the library that selvo writes, and the last line of its output alone says whether the library is signed off. Only SIGNOFF PASS is.
@@ -26,6 +27,7 @@ The kit is read from `$PDK_ROOT/sky130A` (PDK_ROOT defaults to `/opt/pdk`). `sig
 
 | command | does |
 |---|---|
+| `selvo check CELL` | checks the kit, its library and the cell's description |
 | `selvo extract CELL` | extracts the cell from the kit GDS into `build/extracted/` |
 | `selvo sample CELL -budget N` | simulates N points of the delay grid, searches setup and hold at N points of the constraint grid, and measures the pin capacitance |
 | `selvo sample CELL -direct` | simulates every point of both grids, for the basis studies |
@@ -49,7 +51,7 @@ Cells may be named short (`dfxtp_1`) or in full (`sky130_fd_sc_hd__dfxtp_1`). `s
 | `lib/CELL.lib` | per-cell Liberty |
 | `build/lib/tt/` | the merged library |
 | `build/cache/` | one entry per ngspice deck, keyed by SHA-256 |
-| `build/run/` | decks and logs of the last runs, one folder per worker |
+| `build/run/` | decks and logs of failed runs, one folder per selvo process and worker |
 | `build/signoff/` | signoff's reports |
 | `doc/basis-delay.md`, `doc/basis-constraint.md` | the basis studies, written by `make study` |
 | `models/CELL.lib` | committed per-cell Liberty with the source hash that made it |

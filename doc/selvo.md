@@ -22,6 +22,8 @@ Magic reads the whole kit GDS read-only, loads the cell, extracts it and writes 
 
 Magic writes the ports in its own order. selvo rewrites the `.subckt` line in the port order of the kit's schematic netlist, and fails if the two port sets differ. It then compares the devices of the layout with those of the schematic, grouped by model, width and length (and m or nf where either is not 1), with sizes equal to a relative 1e-6. A difference in any group stops the command with the counts of the first differing group. Capacitor lines are read so that a garbled value fails, but are not compared, and any other kind of line fails.
 
+Magic writes the capacitors in an order that changes from one extraction to the next, so selvo sorts them by their nodes and numbers them again. The same layout then always gives the same netlist, byte for byte, and a netlist extracted again keeps its cache entries.
+
 ### Benches
 
 Each measurement is a deck template in `benches/` with named placeholders. selvo fills every placeholder and fails if one is left without a value. A deck loads the kit's combined models at section tt, includes the extracted netlist, sets `num_threads=1`, runs one transient and prints each result as `name = value`. The benches are described in [Benches](#benches-1).
@@ -77,6 +79,7 @@ Every command takes short (`dfxtp_1`) or full (`sky130_fd_sc_hd__dfxtp_1`) cell 
 
 | command | options | writes |
 |---|---|---|
+| `selvo check CELL...` | none | nothing; prints the cell, the kit and the description for each cell it accepts |
 | `selvo extract CELL...` | none | `build/extracted/CELL.spice`; Magic's script, log and raw netlist in `build/run/extract/CELL/` |
 | `selvo sample CELL... ?-budget N? ?-direct? ?-criterion C? ?-pushout F?` | `-budget N`: grid points simulated in each family, default 12; `-direct`: every grid point; `-criterion`: `pushout` (default) or `passfail`; `-pushout`: the pushout fraction, default 0.10 | `build/samples/CELL.json`, or `build/samples/CELL.direct.json` with `-direct` (`CELL.direct-passfail.json` under pass-fail, `CELL.direct-pushoutF.json` under another fraction), cache entries |
 | `selvo fit CELL... ?-criterion C? ?-pushout F?` | the criterion and fraction the samples must have been taken under | `build/fit/CELL.json` |
@@ -85,7 +88,7 @@ Every command takes short (`dfxtp_1`) or full (`sky130_fd_sc_hd__dfxtp_1`) cell 
 | `selvo study CELL ?-o FILE? ?-family F?` | `-o`: report file; without it the report is only printed; `-family`: `delay` (default) or `constraint`, which reads the direct samples of both criteria | the report, printed and written |
 | `selvo hash CELL...` | none | nothing; prints the source hash |
 
-The budget must be a whole number of at least each family's basis terms plus one, and at most the 49 delay grid points and the 25 constraint grid points. `-budget` is ignored with `-direct`. A fraction must lie strictly between 0 and 1.
+`selvo check` accepts a cell when the kit and its library are installed, the cell is one that selvo knows and has a description in `cells/`, and the kit's GDS, schematic, LEF, Liberty, models and magicrc are readable. Every command needs at least one cell, and one without prints the usage and exits with status 2. The budget must be a decimal whole number, of at least each family's basis terms plus one, and at most the 49 delay grid points and the 25 constraint grid points. `-budget` is ignored with `-direct`. A fraction must lie strictly between 0 and 1.
 
 ### Files written
 
@@ -107,7 +110,15 @@ The budget must be a whole number of at least each family's basis terms plus one
 | `make test-sweep` | the second simulation of setup and hold alone, for the planted fault of the pushout reference |
 | `make clean` | removes `build/` and `lib/` |
 
-Each step of `make lib` and `make study` runs under GNU time and prints its user and system CPU time and its wall time. ngspice and Magic are counted, since selvo waits for them. A step is out of date when its input or any of `bin/selvo`, `tcl/selvo/*.tcl` and `benches/*.sp` is newer, and sample also when the cell's description is. Extraction is redone only when `tcl/selvo/extract.tcl` or `tcl/selvo/kit.tcl` changes.
+Each step of `make lib` and `make study` runs under GNU time and prints its user and system CPU time and its wall time. ngspice and Magic are counted, since selvo waits for them. A step is out of date when its output is missing or its input or any of `bin/selvo`, `tcl/selvo/*.tcl` and `benches/*.sp` is newer, and sample also when the cell's description is. Extraction is redone when the netlist is missing or `tcl/selvo/extract.tcl` or `tcl/selvo/kit.tcl` changes. Since the cache is keyed by the netlist's contents, a netlist extracted again reruns sample, fit, predict and merge, but no ngspice deck.
+
+| variable | meaning | default |
+|---|---|---|
+| `CELLS` | the cells built | `dfxtp_1` |
+| `BUDGET` | the budget of `selvo sample` | 12 |
+| `KIT` | the kit's standard-cell library, passed to selvo as `SELVO_LIBRARY` and named in every file | `sky130_fd_sc_hd` |
+
+Before any step, make runs `selvo check` on `CELLS` under that library. An unknown cell, a cell without a description or a library that the kit lacks (`make lib KIT=nokit`) stops make with selvo's message, and nothing is built.
 
 ## Benches
 
@@ -213,11 +224,13 @@ A run counts only if ngspice exits with status 0, its log holds none of the mess
 
 ### Cache
 
-Each deck's results are kept in `build/cache/KK/KEY.json`, where KEY is the SHA-256 of the deck text, the ngspice version string, and the path, size and modification time of every file the deck includes (the kit's models and the extracted netlist), and KK its first two digits. An entry holds the key, the ngspice version, the exit status, the ngspice CPU time, the parsed results and the deck. It is written to a temporary name and renamed when complete. A deck whose entry exists is not run again. An entry that cannot be parsed, that records a non-zero status, whose expected results are missing, or that holds a result that is not a finite number stops the command with its path. Removing the entry lets the deck run again. A fresh extraction rewrites the netlist, which changes the key of every deck that includes it.
+Each deck's results are kept in `build/cache/KK/KEY.json`, where KEY is the SHA-256 of the deck text, the ngspice version string, and the path and SHA-256 of every file the deck includes (the kit's models and the extracted netlist), and KK its first two digits. A process reads an included file again only when its size or modification time has changed. An entry holds the key, the ngspice version, the exit status, the ngspice CPU time, the parsed results, the deck, and a checksum, the SHA-256 of all the other fields as they read back from the file. It is written to a temporary name and renamed when complete, so an interrupted run leaves whole entries or none. A deck whose entry exists is not run again. An entry that cannot be parsed, that records a non-zero status, whose checksum does not match its contents, whose expected results are missing, or that holds a result that is not a finite number stops the command with its path. An entry edited to another plausible value therefore fails like a garbled one. Removing the entry lets the deck run again. A netlist extracted again with the same contents keeps the keys of its decks, and a changed netlist changes them.
 
 ### Pool
 
-Decks that are not cached run in a pool of workers. Each worker has its own folder, `build/run/SHORT/wN/`, holding the deck and `run.log` of its last run, and runs one ngspice process at a time with one thread (`set num_threads=1` in the deck and `OMP_NUM_THREADS=1` in its environment). After the first failed run no worker takes another deck. The runs under way finish and are cached, the failed worker's folder keeps its deck and log, and the command then fails listing every failed deck with its folder.
+Decks that are not cached run in a pool of workers. Each worker has its own folder, `build/run/SHORT/PID/wN/`, where PID is the process number of the selvo command, so that two commands on one cell never share a folder. A worker holds the deck and `run.log` of its last run and runs one ngspice process at a time with one thread (`set num_threads=1` in the deck and `OMP_NUM_THREADS=1` in its environment). A pool that ends without a failure removes its folders. After the first failed run no worker takes another deck. The runs under way finish and are cached, the failed worker's folder keeps its deck and log, and the command then fails listing every failed deck with its folder.
+
+Each run is started through `setpriv --pdeathsig KILL` twice, for the worker's shell and for ngspice, so that the kernel kills the shell when selvo dies and ngspice when its shell dies. A selvo command stopped by SIGINT, SIGTERM or SIGKILL therefore leaves no ngspice running. Its completed entries stay in the cache and are reused by the next run, and the runs it had under way leave no entry. Its run folders stay until `make clean`. Under `SELVO_LAUNCH` the signal reaches the launcher, and what happens to a run it placed on another host is up to the scheduler. `tests/deck.test` interrupts a pool of two quick and two slow decks with SIGINT and with SIGKILL and checks both.
 
 The worker's shell runs ngspice as its child and writes the shell's `times` into `cpu.txt` beside the log. The user and system time of its children is the run's ngspice CPU time, which the cache entry keeps as `cpu`, so that a result taken from the cache still counts the time it first took. A record that cannot be read leaves the time unknown, and the sample's summary then prints the family's time as unknown rather than a number. Entries written before the time was kept have none.
 
@@ -227,6 +240,7 @@ The worker's shell runs ngspice as its child and writes the shell's `times` into
 | `SELVO_LAUNCH` | words placed before `ngspice -b deck.sp`, for a batch scheduler's launcher; the deck runs in the worker's folder, which must then lie on a file system the other hosts share | none |
 | `SELVO_BUILD` | the folder that takes the place of `build/` for everything selvo writes there | `build/` in the repository |
 | `SELVO_KIT` | the kit folder under PDK_ROOT | `sky130A` |
+| `SELVO_LIBRARY` | the kit's standard-cell library; selvo has descriptions for `sky130_fd_sc_hd` alone | `sky130_fd_sc_hd` |
 | `PDK_ROOT` | the folder holding the kit | `/opt/pdk` |
 
 The Makefile names its targets under `build/`, so `SELVO_BUILD` serves commands run directly, such as the tests. `lib/` is the default of `predict -o` and `merge -lib` and is relative to the working folder.
@@ -367,22 +381,26 @@ These rules come from the cases of a second review of the plan, and bind the par
 
 ## Errors
 
-A failing command prints `selvo: ` and the cause on standard error and exits with status 1. The message names the cell and, where there is one, the grid point. An error that selvo did not raise itself is printed as an internal error with its stack. A wrong command or a command without arguments prints the usage and exits with status 2. Nothing is written in place of a failed result, and completed cache entries are kept.
+A failing command prints `selvo: ` and the cause on standard error and exits with status 1. The message names the cell and, where there is one, the grid point. An error that selvo did not raise itself is printed as an internal error with its stack. A wrong command, or a command without a cell, prints the usage and exits with status 2. Nothing is written in place of a failed result, and completed cache entries are kept, also when the command is interrupted (see [Pool](#pool)).
 
 | cause | message names |
 |---|---|
 | unknown cell | the name and every cell selvo knows |
 | kit not installed (for example SELVO_KIT=nokit) | the missing kit folder |
+| library not in the kit (for example `make lib KIT=nokit` or SELVO_LIBRARY=nokit), or one without cell descriptions | the missing library folder, or the libraries selvo knows |
+| cell without a description in `cells/` (for example `make lib CELLS=dfrtp_4`) | the cell and the missing file |
 | kit file missing or unreadable | its kind and path |
 | Magic or ngspice not on PATH | the tool |
 | shipped Liberty without a setup table for the cell | the cell |
 | Magic failing or writing no netlist | its status and log |
 | layout and schematic ports or devices differing | the ports, or the first differing device group with both counts |
-| unknown or incomplete option, or a budget that is not a whole number | the option or value |
+| unknown or incomplete option, or a budget or SELVO_JOBS that is not a decimal whole number (for example `-budget 0x10`) | the option or value |
+| command without a cell (for example `selvo sample -budget 12`) | the usage, with status 2 |
 | budget below the basis's terms plus one, or above the grid | the budget, the basis and its terms, or the grid size |
 | garbled Liberty header, or a header lacking a fact | the file, line and fact |
 | run failing its checks | the cell and grid point, the cause, and the folder with the deck and log |
-| corrupt cache entry | its path |
+| corrupt cache entry, including one edited to a plausible value, whose checksum no longer matches | its path |
+| setpriv missing from PATH | the tool |
 | Q not reaching its new rail, a time not positive, a window too short | the cell and grid point and the values |
 | unknown criterion, or a pushout fraction outside 0 to 1 | the value given |
 | no flat reference, a reference probe that did not capture, a search window too short | the cell, the point and Q's edge, with both reference delays or the window |
