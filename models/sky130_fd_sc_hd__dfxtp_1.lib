@@ -70,7 +70,7 @@ library ("selvo_sky130_fd_sc_hd__dfxtp_1") {
        criterion (budget 12, seed 1, 10.6 probes a search on average),
        and one pin-capacitance run per input pin and side state, on the netlist selvo extract made
        from the kit layout, C only.
-       Source hash 386618fa632716f6f713aa9b69c3ceeee47cf7f3f6ae60acc84da3834d9f7174.
+       Source hash 0911b889f2f7e9566d7dc61b01ec8050a6aab9f585ea99477c18ffce3c311159.
        Linear interpolation between written points is within 30% of the bound.
        Left out, since no accepted fit holds the bound:
        setup_rise refused, training residual 22.3 ps, leave-one-out error 37.6 ps.

@@ -199,10 +199,10 @@ test sample-constraint-budget {a budget above the 25 constraint points or below 
 # whole numbers and the command line
 
 test sample-whole {a count is decimal digits alone, leading zeros read as decimal} -body {
-    lmap text {12 012 0 0x10 {} -1 +12 1.0 { 12} 1e1 0o17} {
+    lmap text {12 012 0 00 0x10 {} -1 +12 1.0 { 12} 1e1 0o17 99999999999999999999} {
         if {[catch {::selvo::whole budget $text} value]} {set value error} else {set value}
     }
-} -result {12 12 0 error error error error error error error error}
+} -result {12 12 0 0 error error error error error error error error 99999999999999999999}
 
 test sample-whole-message {a count that is not decimal names the value} -body {
     failure {::selvo::whole budget 0x10}

@@ -15,12 +15,12 @@ proc ::selvo::fail {args} {
 }
 
 # A count given by a user is decimal digits alone. Tcl would read 0x10 as 16 and 012
-# as 10, so neither reaches expr.
+# as 10, so neither reaches expr; leading zeros go, and a long number stays exact.
 proc ::selvo::whole {what value} {
     if {![regexp {^[0-9]+$} $value]} {
         fail "$what must be a decimal whole number, not $value"
     }
-    scan $value %d number
+    regsub {^0+(?=[0-9])} $value {} number
     return $number
 }
 
