@@ -42,7 +42,9 @@ proc ::selvo::extract::tool {} {
 
 # Magic writes its .ext files into its working folder, so the script moves
 # there first. stdin is closed so that a script that stops early cannot leave
-# Magic waiting at its console. The kit's magicrc finds its technology file
+# Magic waiting at its console. setpriv has the kernel kill Magic if selvo dies,
+# so that an interrupted extraction cannot go on writing into the folder of the
+# next one. The kit's magicrc finds its technology file
 # through PDK_ROOT and falls back to a folder under HOME when it is unset, so
 # Magic is given the root that holds this magicrc.
 proc ::selvo::extract::layout {cell gds magicrc run} {
@@ -71,7 +73,7 @@ proc ::selvo::extract::layout {cell gds magicrc run} {
     set saved [array get ::env PDK_ROOT]
     set ::env(PDK_ROOT) [file normalize [file dirname [file dirname [file dirname [file dirname $magicrc]]]]]
     try {
-        set failed [catch {exec {*}$magic -dnull -noconsole -rcfile $magicrc $script < /dev/null >& $log} result options]
+        set failed [catch {exec setpriv --pdeathsig KILL {*}$magic -dnull -noconsole -rcfile $magicrc $script < /dev/null >& $log} result options]
     } finally {
         unset ::env(PDK_ROOT)
         array set ::env $saved

@@ -18,7 +18,7 @@ A cell is extracted once. A chosen subset of its delay grid and of its constrain
 
 ### Extraction
 
-Magic reads the whole kit GDS read-only, loads the cell, extracts it and writes a flat netlist with `ext2spice lvs` and `ext2spice cthresh 0`, so every capacitor is kept and no resistor is extracted. Magic runs with the kit's magicrc, no display and no console, from a script written into `build/run/extract/CELL/` beside its log. While it runs, PDK_ROOT is set to the root that holds that magicrc, so that the technology file is found with PDK_ROOT unset.
+Magic reads the whole kit GDS read-only, loads the cell, extracts it and writes a flat netlist with `ext2spice lvs` and `ext2spice cthresh 0`, so every capacitor is kept and no resistor is extracted. Magic runs with the kit's magicrc, no display and no console, from a script written into `build/run/extract/CELL/` beside its log. While it runs, PDK_ROOT is set to the root that holds that magicrc, so that the technology file is found with PDK_ROOT unset. Magic is started through `setpriv --pdeathsig KILL`, so that it dies with an interrupted selvo and cannot go on writing into the folder of the next extraction.
 
 Magic writes the ports in its own order. selvo rewrites the `.subckt` line in the port order of the kit's schematic netlist, and fails if the two port sets differ. It then compares the devices of the layout with those of the schematic, grouped by model, width and length (and m or nf where either is not 1), with sizes equal to a relative 1e-6. A difference in any group stops the command with the counts of the first differing group. Capacitor lines are read so that a garbled value fails, but are not compared, and any other kind of line fails.
 
