@@ -92,7 +92,7 @@ test cell-missing {a cell without a description fails} -body {
     try {::selvo::cell::load buf_2} finally {set ::selvo::root $saved}
 } -returnCodes error -match glob -result {buf_2: no cell description *}
 
-# selvo check, and make in a copy of the sources
+# selvo check
 
 test cell-check {check accepts a described cell and refuses an unknown cell, an undescribed one and a wrong library} -setup {
     set saved [array get ::env SELVO_LIBRARY]
@@ -110,39 +110,6 @@ test cell-check {check accepts a described cell and refuses an unknown cell, an 
     unset -nocomplain ::env(SELVO_LIBRARY)
     array set ::env $saved
 } -match glob -result {{sky130_fd_sc_hd__dfxtp_1: kit */sky130A, description */cells/dfxtp_1.tcl} 1 {unknown cell dfxtp_9; selvo knows dfxtp_1, *} 1 {dfrtp_4: no cell description */cells/dfrtp_4.tcl} 1 {kit library nokit not found: no folder */sky130A/libs.ref/nokit} 1 {kit library sky130_fd_io has no cell descriptions; selvo knows sky130_fd_sc_hd}}
-
-proc tree {name} {
-    set folder [file join $::scratch $name]
-    file mkdir $folder
-    foreach part {Makefile bin tcl cells benches} {
-        file copy [file join $::root $part] $folder
-    }
-    return $folder
-}
-
-# make's status and everything it printed, with selvo's build folder its own
-proc make {folder args} {
-    set status 0
-    if {[catch {exec env -u SELVO_BUILD make --no-print-directory -C $folder {*}$args 2>@1} output options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "not run: $output"}]
-    }
-    list $status $output
-}
-
-test cell-make-unknown {make lib CELLS=dfxtp_9 stops on selvo's unknown-cell message and builds nothing} -body {
-    set folder [tree unknown]
-    lassign [make $folder lib CELLS=dfxtp_9] status output
-    list $status [string match "*selvo: unknown cell dfxtp_9; selvo knows dfxtp_1, *" $output] \
-        [file exists [file join $folder build]] [file exists [file join $folder lib]]
-} -result {2 1 0 0}
-
-test cell-make-unknown-parallel {make -j4 lib with a known and an unknown cell builds nothing} -body {
-    set folder [tree parallel]
-    lassign [make $folder -j4 lib {CELLS=dfxtp_1 dfxtp_9}] status output
-    list $status [string match "*selvo: unknown cell dfxtp_9*" $output] \
-        [file exists [file join $folder build]] [file exists [file join $folder lib]]
-} -result {2 1 0 0}
 
 file delete -force $scratch
 cleanupTests

@@ -42,11 +42,11 @@ proc ::selvo::extract::tool {} {
 
 # Magic writes its .ext files into its working folder, so the script moves
 # there first. stdin is closed so that a script that stops early cannot leave
-# Magic waiting at its console. setpriv has the kernel kill Magic if selvo dies,
-# so that an interrupted extraction cannot go on writing into the folder of the
-# next one. The kit's magicrc finds its technology file
+# Magic waiting at its console. The kit's magicrc finds its technology file
 # through PDK_ROOT and falls back to a folder under HOME when it is unset, so
-# Magic is given the root that holds this magicrc.
+# Magic is given the root that holds this magicrc. setpriv has the kernel kill
+# Magic if selvo dies, so that an interrupted extraction cannot go on writing
+# into the folder of the next one.
 proc ::selvo::extract::layout {cell gds magicrc run} {
     set magic [tool]
     file mkdir $run

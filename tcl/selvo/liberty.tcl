@@ -1058,7 +1058,9 @@ proc ::selvo::liberty::ReadTable {group templates where} {
 
 # pin -> list of its timing groups, each {related_pin timing_type ... tables}
 proc ::selvo::liberty::tables {path cell} {
-    set cell [::selvo::kit::fullname $cell]
+    if {![string match [::selvo::kit::library]__* $cell]} {
+        set cell [::selvo::kit::fullname $cell]
+    }
     set library [dict get [LibraryGroup $path] body]
     set templates [Templates $library]
     set found [groups $library cell $cell]
