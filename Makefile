@@ -1,6 +1,6 @@
 SHELL := /bin/bash
 SELVO := tclsh bin/selvo
-CELLS := dfxtp_1
+CELLS := dfxtp_1 inv_2 buf_2
 BUDGET := 12
 KIT := sky130_fd_sc_hd
 export SELVO_LIBRARY = $(KIT)
@@ -14,7 +14,7 @@ SOURCES := bin/selvo $(wildcard tcl/selvo/*.tcl) $(wildcard benches/*.sp)
 # CPU time of each step, ngspice and Magic included, since both are waited for
 TIME = /usr/bin/time -f "cpu %U s user %S s system, wall %e s: $@"
 
-.PHONY: lib check test test-crossing test-sweep study signoff clean
+.PHONY: lib check ring test test-crossing test-sweep study signoff clean
 
 lib: $(MERGED)
 
@@ -53,9 +53,15 @@ study: $(DIRECT)
 signoff: lib
 	signoff run signoff/selvo.toml
 
-# the tests run even after a failed sign-off, and either failure fails the target
+# the ring checks of CI, each failing when its periods differ by more than 10%
+ring: $(MERGED) | check
+	$(TIME) $(SELVO) ring -cell inv_2 -stages 11
+	$(TIME) $(SELVO) ring -cell buf_2 -stages 11
+
+# the rings and tests run even after a failed sign-off, and any failure fails the target
 test: lib
-	status=0; signoff run signoff/selvo.toml || status=1; tclsh tests/all.tcl || status=1; exit $$status
+	status=0; signoff run signoff/selvo.toml || status=1; $(MAKE) --no-print-directory ring || status=1; \
+	tclsh tests/all.tcl || status=1; exit $$status
 
 test-crossing:
 	tclsh tests/all.tcl crossing

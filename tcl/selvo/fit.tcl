@@ -574,6 +574,9 @@ proc ::selvo::fit::run {name {rule {}}} {
     }
     set samples [::selvo::sample::load $name]
     set cell [dict get $samples cell]
+    if {[dict exists $samples kind] && [dict get $samples kind] eq "plain"} {
+        return [plain $samples]
+    }
     ::selvo::measure::same $rule [dict get $samples constraint] "$cell: samples [::selvo::build samples $cell.json]"
     set tables {}
     set refusals {}
@@ -626,6 +629,62 @@ proc ::selvo::fit::run {name {rule {}}} {
     }
     foreach reason $left {
         puts stderr "selvo fit: $cell: $reason; its arc is left out (recorded in $path)"
+    }
+    return $path
+}
+
+# A plain cell's record holds its direct tables, with nothing fitted. The interpolation
+# check of the samples is made again here, and a table that still misses it is refused.
+proc ::selvo::fit::plain {samples} {
+    set cell [dict get $samples cell]
+    set slews [dict get $samples delay index_1]
+    set loads [dict get $samples delay index_2]
+    set points [dict get $samples delay points]
+    set tables [::selvo::plain::tables $samples]
+    set judged [::selvo::plain::misses $points $slews $loads]
+    set worst [dict get $judged worst]
+    set refusals {}
+    if {[dict get $worst share] > [share interpolation]} {
+        lappend refusals [format "%s: linear interpolation misses the bench by %.1f%% of the bound at slew %s ns,\
+            load %s pF (%.4g ns against %.4g ns) with %d by %d points" [dict get $worst table] \
+            [expr {100 * [dict get $worst share]}] [dict get $worst slew] [dict get $worst load] \
+            [dict get $worst linear] [dict get $worst bench] [llength $slews] [llength $loads]]
+    }
+    set written {}
+    dict for {table entry} $tables {
+        lappend written $table [::json::write object \
+            family [::json::write string delay] \
+            values [::json::write array {*}[lmap row [dict get $entry values] {Numbers $row}]]]
+    }
+    set pins {}
+    dict for {pin values} [dict get $samples capacitance] {
+        lappend pins $pin [::json::write object {*}[concat {*}[lmap {key value} $values {list $key $value}]]]
+    }
+    set arc [dict get $samples arc]
+    set path [::selvo::build fit $cell.json]
+    ::selvo::writefile $path [::json::write object \
+        cell [::json::write string $cell] \
+        kind [::json::write string plain] \
+        source [::json::write string [::selvo::source_hash $cell]] \
+        budget null \
+        runs [llength $points] \
+        seed [dict get $samples seed] \
+        arc [::json::write object {*}[concat {*}[lmap {key value} $arc {list $key [::json::write string $value]}]]] \
+        delay [::json::write object \
+            index_1 [Numbers $slews] \
+            index_2 [Numbers $loads] \
+            rounds [dict get $samples delay rounds] \
+            decks [dict get $samples delay decks] \
+            interpolation [::json::write object share [dict get $worst share] \
+                table [::json::write string [dict get $worst table]] \
+                slew [Scalar [dict get $worst slew]] load [Scalar [dict get $worst load]]] \
+            tables [::json::write object {*}$written]] \
+        constraint [::json::write object] \
+        capacitance [::json::write object {*}$pins] \
+        refused [::json::write array {*}[lmap reason $refusals {::json::write string $reason}]] \
+        left_out [::json::write array]]
+    if {[llength $refusals]} {
+        ::selvo::fail "$cell: [join $refusals {; }] (recorded in $path)"
     }
     return $path
 }

@@ -1086,6 +1086,22 @@ proc ::selvo::liberty::tables {path cell} {
     return $result
 }
 
+# pin -> its simple attributes (direction, capacitance and the like)
+proc ::selvo::liberty::pins {path cell} {
+    if {![string match [::selvo::kit::library]__* $cell]} {
+        set cell [::selvo::kit::fullname $cell]
+    }
+    set found [groups [dict get [LibraryGroup $path] body] cell $cell]
+    if {[llength $found] != 1} {
+        ::selvo::fail "$cell: [llength $found] cell groups in $path, not one"
+    }
+    set result {}
+    foreach pin [groups [dict get [lindex $found 0] body] pin] {
+        dict set result [lindex [dict get $pin args] 0] [attributes [dict get $pin body]]
+    }
+    return $result
+}
+
 # merge of per-cell libraries
 
 proc ::selvo::liberty::merge {output files} {

@@ -186,6 +186,28 @@ proc ::selvo::predict::describe {record} {
     join $lines \n
 }
 
+# the direct tables of a plain cell's record, as the writer takes them
+proc ::selvo::predict::plain_tables {record} {
+    set out {}
+    dict for {table entry} [dict get $record delay tables] {
+        dict set out $table [dict create family delay index_1 [dict get $record delay index_1] \
+            index_2 [dict get $record delay index_2] values [dict get $entry values]]
+    }
+    return $out
+}
+
+proc ::selvo::predict::plain_comment {record} {
+    join [list "Written by selvo predict (make lib) from [dict get $record runs] direct ngspice runs of the\
+        [dict get $record arc from] to [dict get $record arc to] arc," \
+        "in [dict get $record delay rounds] rounds of one deck a worker, with no fit," \
+        "and one pin-capacitance run, on the netlist selvo extract made from the kit layout, C only." \
+        [format "The grid is %d by %d. Linear interpolation between written points misses the bench at" \
+            [llength [dict get $record delay index_1]] [llength [dict get $record delay index_2]]] \
+        [format "the mid-point of every interval by at most %.0f%% of the bound." \
+            [expr {100 * [dict get $record delay interpolation share]}]] \
+        "Source hash [dict get $record source]."] \n
+}
+
 # the grid of one family, refined until interpolation holds its share
 proc ::selvo::predict::grid {cell fits first second} {
     set grid [refine $fits $first $second]
@@ -285,7 +307,9 @@ proc ::selvo::predict::celldict {description tables capacitance comment} {
     if {[dict get $description footprint] ne ""} {
         dict set out footprint [dict get $description footprint]
     }
-    dict set out storage [dict get $description storage]
+    if {[dict get $description storage] ne ""} {
+        dict set out storage [dict get $description storage]
+    }
     dict set out pg_pins $pgpins
     dict set out pins $pins
     return $out
@@ -298,12 +322,17 @@ proc ::selvo::predict::run {name folder {rule {}}} {
     set description [::selvo::cell::load $name]
     set cell [dict get $description name]
     set record [load $cell]
-    ::selvo::measure::same $rule [dict get $record constraint] "$cell: fit [::selvo::build fit $cell.json]"
     if {[dict get $record source] ne [::selvo::source_hash $cell]} {
         ::selvo::fail "$cell: the fit was made from other sources; run selvo sample and fit again"
     }
-    set cellgroup [celldict $description [surrogate_tables $cell $record] \
-        [dict get $record capacitance] [describe $record]]
+    if {[dict exists $record kind] && [dict get $record kind] eq "plain"} {
+        set cellgroup [celldict $description [plain_tables $record] \
+            [dict get $record capacitance] [plain_comment $record]]
+    } else {
+        ::selvo::measure::same $rule [dict get $record constraint] "$cell: fit [::selvo::build fit $cell.json]"
+        set cellgroup [celldict $description [surrogate_tables $cell $record] \
+            [dict get $record capacitance] [describe $record]]
+    }
     set text [::selvo::liberty::library [::selvo::liberty::libraryname $cell] [::selvo::liberty::header] [list $cellgroup]]
     set path [file join $folder $cell.lib]
     ::selvo::writefile $path $text

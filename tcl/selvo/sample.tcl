@@ -318,6 +318,9 @@ proc ::selvo::sample::run {name budget {mode sample} {rule {}}} {
     set facts [::selvo::measure::thresholds]
     set indices [::selvo::liberty::indices $cell]
     set delayindices [dict get $indices delay]
+    if {[::selvo::plain::is $description]} {
+        return [plain $description $facts $delayindices]
+    }
     if {![dict exists $indices constraint]} {
         ::selvo::fail "$cell: the shipped Liberty has no setup table to take the constraint index from"
     }
@@ -353,6 +356,49 @@ proc ::selvo::sample::run {name budget {mode sample} {rule {}}} {
             puts stderr "selvo sample: ngspice CPU of the decks of $name: [Seconds $name]"
         }
     }
+    return $path
+}
+
+# A plain cell is simulated at every point of its written grid and at the mid-points
+# that judge interpolation; there is no budget, fit or constraint family.
+proc ::selvo::sample::plain {description facts indices} {
+    variable seed
+    set cell [dict get $description name]
+    set arc [::selvo::plain::arc $description]
+    set measured [::selvo::plain::sample $description $facts $indices]
+    set capacitance [capacitances $description $facts]
+    Tally capacitance
+    set pins {}
+    dict for {pin values} $capacitance {
+        lappend pins $pin [lindex [Objects [list $values]] 0]
+    }
+    set worst [dict get $measured worst]
+    set path [::selvo::build samples $cell.json]
+    ::selvo::writefile $path [::json::write object \
+        cell [::json::write string $cell] \
+        kind [::json::write string plain] \
+        budget null \
+        seed $seed \
+        source [::json::write string [::selvo::source_hash $cell]] \
+        arc [::json::write object from [::json::write string [dict get $arc from]] \
+            to [::json::write string [dict get $arc to]] sense [::json::write string [dict get $arc sense]]] \
+        delay [::json::write object \
+            template_1 [::json::write array {*}[dict get $indices index_1]] \
+            template_2 [::json::write array {*}[dict get $indices index_2]] \
+            index_1 [::json::write array {*}[dict get $measured index_1]] \
+            index_2 [::json::write array {*}[dict get $measured index_2]] \
+            rounds [dict get $measured rounds] \
+            decks [dict get $measured decks] \
+            points [::json::write array {*}[Objects [dict get $measured points]]]] \
+        capacitance [::json::write object {*}$pins]]
+    puts stderr [format "selvo sample: %s, %d direct points in %d rounds of %d decks, %d by %d written,\
+        worst interpolation miss %.0f%% of the bound, %d ngspice runs, %d results from the cache;\
+        ngspice CPU: delay and slew %s, capacitance %s" \
+        $cell [llength [dict get $measured points]] [dict get $measured rounds] [dict get $measured decks] \
+        [llength [dict get $measured index_1]] [llength [dict get $measured index_2]] \
+        [expr {100 * [dict get $worst share]}] \
+        [dict get $::selvo::deck::tally ran] [dict get $::selvo::deck::tally cached] \
+        [Seconds delay] [Seconds capacitance]]
     return $path
 }
 
@@ -410,7 +456,11 @@ proc ::selvo::sample::load {name {rule {}}} {
         ::selvo::fail "$cell: no samples $path; run $command first"
     }
     set data [::selvo::readjson $path]
-    foreach key {cell delay constraint capacitance} {
+    set keys {cell delay constraint capacitance}
+    if {[dict exists $data kind] && [dict get $data kind] eq "plain"} {
+        set keys {cell arc delay capacitance}
+    }
+    foreach key $keys {
         if {![dict exists $data $key]} {
             ::selvo::fail "$cell: samples $path lack $key"
         }
