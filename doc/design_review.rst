@@ -1,14 +1,15 @@
 Design review
 =============
 
-This table answers the findings R1 to R10 of the design review of the plan in
+These tables answer the findings R1 to R15 of the design review of the plan in
 ``architecture.md``. Each row gives the failing case the review found, its
 severity, the fix, and the test or run that covers it. Where the part is not
 built yet, the row names the issue that will build it and says which part of it
 exists now. Issue 2 builds dfxtp_1 from extraction to a CLK-to-Q library judged
 by signoff, and answers R4, R6, R7 and R8. Issue 3 adds the setup and hold
 searches, their fit and their basis study, and answers R2, R4, R6 and R8 for
-them. The latch follows in issue 4 and holdout in issue 5, as
+them. Issue 10 builds the ring cells and the ring check, and answers R11 and
+R15. The latch follows in issue 4 and holdout in issue 5, as
 ``signoff/pending`` lists them.
 
 Findings of the design review
@@ -183,6 +184,74 @@ Findings of the design review
        (``tests/predict.test``, predict-merge, with one passing, one missing
        and one refused cell). The holdout status and its gate come with
        issue 5.
+
+Findings of the review of the ring and path checks
+--------------------------------------------------
+
+Issue 10 builds the ring cells and ``selvo ring``, and answers R11 and R15 for
+the ring. The path check of R12, R13 and R14 is not built yet, and stands on
+the pending list as ``own:path`` and ``own:early_view``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 31 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - An inverter's delay at a slow input and a small load crosses zero, and
+       the flops' fitted basis missed the shipped inv_2 table by 6 to 13 times
+       the bound, so inv_2 would be refused and the buf_2 ring with it.
+     - high
+     - inv_2 and buf_2 are plain cells with no fit. ``selvo sample`` simulates
+       every point of the template and the mid-point of every interval, and
+       splits each interval whose linear interpolation misses a mid-point by
+       more than 30% of the bound, until every mid-point holds or an axis has
+       25 points. The points of a round run in one deck a worker, with
+       ``alterparam`` and ``reset`` between them.
+     - signoff's arcs check in ``.ci/run`` at commit d556d9a passed all nine
+       delay, slew and capacitance items of inv_2 and of buf_2. ``make ring``
+       in the same run gave ratios of 0.9998 for 11 inv_2 and 1.0076 for the
+       buf_2 ring. ``tests/plain.test`` covers the mid-point judge just past
+       30% of the bound in both regimes of the bound, the worst miss in both
+       orders, the log split, the cap of 25 points an axis and the refusal
+       of a table that still misses.
+   * - R12
+     - With D alternating every cycle, a capture one edge late looks like a
+       clean toggle, and a judge that passes Q keeping its level passes exactly
+       the hold failures.
+     - high
+     - Each capture of the path check is to be judged first by its value.
+     - Not built. ``selvo path`` stands on the pending list as ``own:path``.
+   * - R13
+     - OpenSTA takes hold margins from the ``-min`` library, and an early view
+       of the default criterion alone would mix criteria in the pass-fail
+       path check.
+     - medium
+     - An early view for each criterion.
+     - Not built. The early view stands on the pending list as
+       ``own:early_view``.
+   * - R14
+     - At slow clocks the pulse width can set the ngspice failing period of
+       the path, which OpenSTA's minimum period ignores.
+     - medium
+     - A control run with early data at the bisected period.
+     - Not built, with ``selvo path`` (``own:path``).
+   * - R15
+     - OpenSTA prints two decimals of a ns by default, 10 ps, which spends
+       most of the ring's 1% agreement on rounding.
+     - medium
+     - ``selvo ring`` has OpenSTA report with ``-digits 6`` and refuses a
+       report with fewer than four decimals.
+     - ``tests/sta.test`` refuses reports of two and three decimals and reads
+       four, and compares OpenSTA's delay of one and two stages on a
+       hand-made library with arithmetic to 0.05 ps. In ``.ci/run`` at commit
+       d556d9a OpenSTA's delay of each opened ring agreed with selvo's sum
+       within 0.001 ps, the last digit it printed (731.268 ps and
+       2020.223 ps).
 
 Cases of the second review
 --------------------------

@@ -70,7 +70,7 @@ library ("selvo_sky130_fd_sc_hd__buf_2") {
        and one pin-capacitance run, on the netlist selvo extract made from the kit layout, C only.
        The grid is 10 by 9. Linear interpolation between written points misses the bench at
        the mid-point of every interval by at most 25% of the bound.
-       Source hash 52d6ce50f82d8770be3c46487343fc6d488eb431ac635c9ce424d4d3a7f6fc66. */
+       Source hash 5fd5d5a47bcbc6e7c62d2a5a2ef122e6f6025d9790ee30d7194e816653bf6926. */
     cell ("sky130_fd_sc_hd__buf_2") {
         area : 5.0048;
         cell_footprint : "sky130_fd_sc_hd__buf";

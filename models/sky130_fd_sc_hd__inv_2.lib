@@ -70,7 +70,7 @@ library ("selvo_sky130_fd_sc_hd__inv_2") {
        and one pin-capacitance run, on the netlist selvo extract made from the kit layout, C only.
        The grid is 14 by 16. Linear interpolation between written points misses the bench at
        the mid-point of every interval by at most 29% of the bound.
-       Source hash f0168c09a05d81f5795a62b96e704ae3faab1fa8b4339fd1e950ad3b47ad3b81. */
+       Source hash 73239f027bdc92d18dc53a3d3eff093fc50cbe9054c058422c3ec20deedcc1aa. */
     cell ("sky130_fd_sc_hd__inv_2") {
         area : 3.7536;
         cell_footprint : "sky130_fd_sc_hd__inv";

@@ -19,25 +19,11 @@ namespace eval ::selvo::deck {
 }
 
 proc ::selvo::deck::template {name} {
-    set path [file join $::selvo::root benches $name.sp]
-    if {![file readable $path]} {
-        ::selvo::fail "no deck template $path"
-    }
-    return [::selvo::readfile $path]
+    ::selvo::template benches $name.sp deck
 }
 
-# every @NAME@ of the template must be given, and nothing may be left over
 proc ::selvo::deck::expand {name values} {
-    set text [template $name]
-    set map {}
-    dict for {key value} $values {
-        lappend map @$key@ $value
-    }
-    set text [string map $map $text]
-    if {[regexp {@[A-Za-z0-9_]+@} $text left]} {
-        ::selvo::fail "deck $name: placeholder $left has no value"
-    }
-    return $text
+    ::selvo::fill [template $name] $values "deck $name"
 }
 
 proc ::selvo::deck::includes {text} {

@@ -53,6 +53,29 @@ proc ::selvo::writefile {path text} {
     file rename -force $temporary $path
 }
 
+# a template of the repository, a bench or an OpenSTA script, named in errors as WHAT
+proc ::selvo::template {folder file what} {
+    variable root
+    set path [file join $root $folder $file]
+    if {![file readable $path]} {
+        fail "no $what template $path"
+    }
+    return [readfile $path]
+}
+
+# every @NAME@ of the text filled from the values, with none left over
+proc ::selvo::fill {text values what} {
+    set map {}
+    dict for {key value} $values {
+        lappend map @$key@ $value
+    }
+    set text [string map $map $text]
+    if {[regexp {@[A-Za-z0-9_]+@} $text left]} {
+        fail "$what: placeholder $left has no value"
+    }
+    return $text
+}
+
 proc ::selvo::readjson {path} {
     set text [readfile $path]
     if {[catch {::json::json2dict $text} data]} {

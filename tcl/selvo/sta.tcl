@@ -6,24 +6,8 @@ namespace eval ::selvo::sta {
     variable least 4
 }
 
-proc ::selvo::sta::template {name} {
-    set path [file join $::selvo::root sta $name.tcl]
-    if {![file readable $path]} {
-        ::selvo::fail "no OpenSTA script template $path"
-    }
-    return [::selvo::readfile $path]
-}
-
 proc ::selvo::sta::expand {name values} {
-    set map {}
-    dict for {key value} $values {
-        lappend map @$key@ $value
-    }
-    set text [string map $map [template $name]]
-    if {[regexp {@[A-Za-z0-9_]+@} $text left]} {
-        ::selvo::fail "OpenSTA script $name: placeholder $left has no value"
-    }
-    return $text
+    ::selvo::fill [::selvo::template sta $name.tcl "OpenSTA script"] $values "OpenSTA script $name"
 }
 
 proc ::selvo::sta::program {} {

@@ -1,6 +1,6 @@
 # selvo
 
-selvo is a Tcl 8.6 tool that predicts the Liberty tables of the flip-flops and latches of sky130_fd_sc_hd from a small number of ngspice runs. It re-extracts each cell from the kit's layout with Magic, capacitance only, simulates a chosen subset of the table grid on that netlist, fits a low-order surrogate to the results and writes every table from the surrogate. The first cell built is sky130_fd_sc_hd__dfxtp_1, with its CLK-to-Q delay and slew tables and its pin capacitance. Its setup and hold are searched in ngspice under a pushout or a pass-fail criterion and fitted too, but at budget 12 no fit of them holds the 2 ps bound, so those arcs are left out of the written library and listed in `signoff/pending`.
+selvo is a Tcl 8.6 tool that predicts the Liberty tables of the flip-flops and latches of sky130_fd_sc_hd from a small number of ngspice runs. It re-extracts each cell from the kit's layout with Magic, capacitance only, simulates a chosen subset of the table grid on that netlist, fits a low-order surrogate to the results and writes every table from the surrogate. The first cell built is sky130_fd_sc_hd__dfxtp_1, with its CLK-to-Q delay and slew tables and its pin capacitance. Its setup and hold are searched in ngspice under a pushout or a pass-fail criterion and fitted too, but at budget 12 no fit of them holds the 2 ps bound, so those arcs are left out of the written library and listed in `signoff/pending`. The inverter inv_2 and the buffer buf_2 get plain tables from direct runs at every written point, and `selvo ring` compares the period of a ring of extracted stages in ngspice with the period that the written tables predict.
 
 ## Requirements
 
@@ -8,7 +8,8 @@ selvo is a Tcl 8.6 tool that predicts the Liberty tables of the flip-flops and l
 |---|---|
 | ngspice | every bench |
 | Magic | extraction from the kit GDS |
-| OpenSTA (`sta`) and Yosys | reading the written Liberty in the tests |
+| OpenSTA (`sta`) | timing the opened ring in `selvo ring`, and reading the written Liberty in the tests |
+| Yosys | reading the written Liberty in the tests |
 | tcllib | json, json::write, sha256 and math::linearalgebra |
 | GNU make and GNU time (`/usr/bin/time`) | the build, with the CPU time of each step |
 | `setpriv` (util-linux) | ending every ngspice run when selvo is interrupted |
@@ -21,7 +22,7 @@ The kit is read from `$PDK_ROOT/sky130A` (PDK_ROOT defaults to `/opt/pdk`). `sig
     make lib
     make test
 
-`make lib` builds the library on the default tt corner, `build/lib/tt/selvo_sky130_fd_sc_hd__tt_025C_1v80.lib`. It runs extract, sample (budget 12, pushout 0.10), fit, predict and merge for each cell where they are out of date, and prints the CPU time of each step. `make test` brings the library up to date, runs `signoff run signoff/selvo.toml` on what was built and then the tests, and ends on the line `N passed, N failed`.
+`make lib` builds the library on the default tt corner, `build/lib/tt/selvo_sky130_fd_sc_hd__tt_025C_1v80.lib`, with dfxtp_1, inv_2 and buf_2. It runs extract, sample (budget 12, pushout 0.10), fit, predict and merge for each cell where they are out of date, and prints the CPU time of each step. `make test` brings the library up to date, runs `signoff run signoff/selvo.toml` on what was built, the inv_2 and buf_2 rings of 11 stages and then the tests, and ends on the line `N passed, N failed`.
 
 ## Commands
 
@@ -36,6 +37,7 @@ The kit is read from `$PDK_ROOT/sky130A` (PDK_ROOT defaults to `/opt/pdk`). `sig
 | `selvo predict CELL -direct -o FOLDER` | writes a per-cell file from the direct runs, with no fit, to compare the searches with signoff |
 | `selvo merge -o FILE CELL...` | merges per-cell files into one library |
 | `selvo study CELL -o FILE` | runs the basis study on the direct characterisation; `-family constraint` for setup and hold |
+| `selvo ring -cell CELL -stages N` | simulates a ring of N extracted stages, predicts its period from the written library, has OpenSTA time the opened loop, and fails when the periods differ by more than 10% |
 | `selvo hash CELL` | prints the hash of the sources that make the cell's tables |
 | `make study` | writes the basis studies to `doc/basis-delay.md` and `doc/basis-constraint.md` |
 
@@ -52,6 +54,7 @@ Cells may be named short (`dfxtp_1`) or in full (`sky130_fd_sc_hd__dfxtp_1`). `s
 | `build/lib/tt/` | the merged library |
 | `build/cache/` | one entry per ngspice deck, keyed by SHA-256 |
 | `build/run/` | decks and logs of failed runs, one folder per selvo process and worker |
+| `build/ring/` | ring reports, and OpenSTA's netlist, script and log for each ring |
 | `build/signoff/` | signoff's reports |
 | `doc/basis-delay.md`, `doc/basis-constraint.md` | the basis studies, written by `make study` |
 | `models/CELL.lib` | committed per-cell Liberty with the source hash that made it |

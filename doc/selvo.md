@@ -1,6 +1,6 @@
 # selvo reference manual
 
-selvo writes Liberty timing tables for the sequential cells of sky130_fd_sc_hd from a few ngspice runs on netlists that it extracts from the kit's layout. This manual describes the tool as the code in `bin/selvo`, `tcl/selvo/`, `benches/` and `cells/` stands. Where it differs from the plan in `architecture.md`, the manual follows the code.
+selvo writes Liberty timing tables for the sequential cells of sky130_fd_sc_hd from a few ngspice runs on netlists that it extracts from the kit's layout, and plain tables for the inverter and buffer of its ring and path checks. This manual describes the tool as the code in `bin/selvo`, `tcl/selvo/`, `benches/` and `cells/` stands. Where it differs from the plan in `architecture.md`, the manual follows the code.
 
 ## Design
 
@@ -13,8 +13,11 @@ A cell is extracted once. A chosen subset of its delay grid and of its constrain
 | fit | `selvo fit CELL` | samples | `build/fit/CELL.json` |
 | predict | `selvo predict CELL -o lib` | fit, shipped tt header, kit LEF | `lib/CELL.lib` |
 | merge | `selvo merge -o FILE CELL...` | per-cell files, fit records | `build/lib/tt/selvo_sky130_fd_sc_hd__tt_025C_1v80.lib` |
+| ring | `selvo ring -cell CELL -stages N` | extracted netlists, merged library | `build/ring/CELL-N.json` |
 
-`make lib` runs these steps for every cell in the Makefile's `CELLS` list where they are out of date. At present that list holds dfxtp_1 alone. The tables written are its CLK-to-Q `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` with the capacitance of CLK and D. Its setup and hold are searched and fitted as well, but no fit of them holds the bound at budget 12, so they are left out of the written cell (see [Fit of the constraint family](#fit-of-the-constraint-family)).
+`make lib` runs these steps for every cell in the Makefile's `CELLS` list where they are out of date. At present that list holds dfxtp_1, inv_2 and buf_2. The tables written for dfxtp_1 are its CLK-to-Q `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` with the capacitance of CLK and D. Its setup and hold are searched and fitted as well, but no fit of them holds the bound at budget 12, so they are left out of the written cell (see [Fit of the constraint family](#fit-of-the-constraint-family)).
+
+inv_2 and buf_2 are plain cells, with no storage group. Their tables are not fitted. Every point of the written grid is simulated, and the sample, fit and predict steps carry those runs into the per-cell file (see [Plain cells](#plain-cells)). `selvo ring` then builds a ring oscillator from extracted stages and compares its simulated period with the period that the written tables predict (see [Ring check](#ring-check)).
 
 ### Extraction
 
@@ -86,9 +89,10 @@ Every command takes short (`dfxtp_1`) or full (`sky130_fd_sc_hd__dfxtp_1`) cell 
 | `selvo predict CELL... ?-o FOLDER? ?-direct? ?-criterion C? ?-pushout F?` | `-o`: folder of the per-cell file, default `lib`; `-direct`: tables from the direct samples of that criterion, with no fit | `FOLDER/CELL.lib` |
 | `selvo merge ?-o FILE? ?-lib FOLDER? CELL...` | `-o`: merged file, default `build/lib/tt/selvo_sky130_fd_sc_hd__tt_025C_1v80.lib`; `-lib`: folder of per-cell files, default `lib` | the merged library |
 | `selvo study CELL ?-o FILE? ?-family F?` | `-o`: report file; without it the report is only printed; `-family`: `delay` (default) or `constraint`, which reads the direct samples of both criteria | the report, printed and written |
+| `selvo ring -cell CELL ?-stages N? ?-lib FILE?` | `-cell`: the stage cell; `-stages`: the number of stages, default 11; `-lib`: the written library, default the merged one | `build/ring/CELL-N.json`; OpenSTA's netlist, script and log in `build/ring/CELL-N/` |
 | `selvo hash CELL...` | none | nothing; prints the source hash |
 
-`selvo check` accepts a cell when the kit and its library are installed, the cell is one that selvo knows and has a description in `cells/`, and the kit's GDS, schematic, LEF, Liberty, models and magicrc are readable. Every command needs at least one cell, and one without prints the usage and exits with status 2. The budget must be a decimal whole number, of at least each family's basis terms plus one, and at most the 49 delay grid points and the 25 constraint grid points. `-budget` is ignored with `-direct`. A fraction must lie strictly between 0 and 1.
+`selvo check` accepts a cell when the kit and its library are installed, the cell is one that selvo knows and has a description in `cells/`, and the kit's GDS, schematic, LEF, Liberty, models and magicrc are readable. Every command needs at least one cell, and one without prints the usage and exits with status 2. The budget must be a decimal whole number, of at least each family's basis terms plus one, and at most the 49 delay grid points and the 25 constraint grid points. `-budget` is ignored with `-direct` and for a plain cell, whose every written point is simulated. A fraction must lie strictly between 0 and 1. `selvo ring` takes no cell name after its options and prints the usage without `-cell`.
 
 ### Files written
 
@@ -97,6 +101,9 @@ Every command takes short (`dfxtp_1`) or full (`sky130_fd_sc_hd__dfxtp_1`) cell 
 | `build/samples/CELL.json` | cell, budget, seed, source hash, the delay index vectors, every simulated delay point (slew, load, `tpcq_rise`, `tccq_rise`, `transition_rise`, `tpcq_fall`, `tccq_fall`, `transition_fall` in ns); the criterion, fraction, template and 5×5 constraint index vectors, and every constraint point (related and constrained slew, `setup_rise`, `setup_fall`, `hold_rise`, `hold_fall`, the reference pair of each Q edge in ns, and the probes and widenings of each search); each pin's `capacitance`, `rise_capacitance` and `fall_capacitance` in pF |
 | `build/fit/CELL.json` | cell, source hash, budget, number of simulated points, seed, and for each family its index vectors and for each table the basis, terms, coefficients, condition number, training points, residuals, leave-one-out errors, the worst of each with its share of the bound, and the refusal if any; the criterion, fraction and probe counts of the constraint family; the pin capacitances; the refusals of delay and slew tables (`refused`) and of constraint tables (`left_out`) |
 | `lib/CELL.lib` | a complete one-cell library (see [The written Liberty](#the-written-liberty)) |
+| `build/samples/CELL.json` of a plain cell | cell, `kind plain`, seed, source hash, the arc, the template and written index vectors, the rounds and decks run, every simulated point (slew, load, `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` in ns), and the pin capacitance |
+| `build/fit/CELL.json` of a plain cell | the written index vectors and tables, the worst interpolation miss with its table and point, the pin capacitance, and the refusal if any |
+| `build/ring/CELL-N.json` | the loop, the library, the simulated period with its measured periods, spread, run length and ngspice CPU time, the predicted period with its passes, converged slews and every stage's slew, load, delay and output slew, OpenSTA's delay of the opened loop, and the ratio of the periods |
 
 ### Make targets
 
@@ -104,7 +111,8 @@ Every command takes short (`dfxtp_1`) or full (`sky130_fd_sc_hd__dfxtp_1`) cell 
 |---|---|
 | `make lib` | extract, sample at `BUDGET` (12), fit, predict and merge for each cell of `CELLS`, where out of date |
 | `make signoff` | `make lib`, then `signoff run signoff/selvo.toml` |
-| `make test` | `make lib`, then `signoff run signoff/selvo.toml` and `tclsh tests/all.tcl`, ending on `N passed, N failed`; the tests run even when signoff fails, and either failure fails the target |
+| `make ring` | `make lib`, then `selvo ring -cell inv_2 -stages 11` and `selvo ring -cell buf_2 -stages 11` |
+| `make test` | `make lib`, then `signoff run signoff/selvo.toml`, `make ring` and `tclsh tests/all.tcl`, ending on `N passed, N failed`; each runs even when one before it fails, and any failure fails the target |
 | `make study` | `selvo sample dfxtp_1 -direct` under both criteria where out of date, then `selvo study dfxtp_1 -o doc/basis-delay.md` and `selvo study dfxtp_1 -family constraint -o doc/basis-constraint.md` |
 | `make test-crossing` | the crossing test alone, for the planted fault of that name |
 | `make test-sweep` | the second simulation of setup and hold alone, for the planted fault of the pushout reference |
@@ -114,7 +122,7 @@ Each step of `make lib` and `make study` runs under GNU time and prints its user
 
 | variable | meaning | default |
 |---|---|---|
-| `CELLS` | the cells built | `dfxtp_1` |
+| `CELLS` | the cells built | `dfxtp_1 inv_2 buf_2` |
 | `BUDGET` | the budget of `selvo sample` | 12 |
 | `KIT` | the kit's standard-cell library, passed to selvo as `SELVO_LIBRARY` and named in every file | `sky130_fd_sc_hd` |
 
@@ -209,6 +217,24 @@ A search that finds no bracket, that is not closed within 30 probes, whose lower
 The same deck also takes listed offsets with no search, which the tests use to judge single probes. `tests/constraint.test` runs it on the extracted cell at 10 ps slews. It shows a probe 1790 ps out that captures at the reference delay, one 60 ps out that captures more than 10% late, and one 20 ps after the clock that does not capture. It also tries a bracket that needs eight widenings and one that needs nine, a search held to one probe fewer than it needs, and a deck asked for a flatness that it cannot meet.
 
 `tests/sweep.test` is the second simulation. Its deck, `tests/cases/setup_hold_sweep.sp`, was written for the test with a stimulus of its own, a 2 ps step and a 2 ns reference offset. It sweeps the offset of each table at 10 ps clock and data slews every 4 ps, from 20 to 140 ps for setup and from -110 to 10 ps for hold, then every 0.25 ps across the interval where each criterion changes, and reads setup and hold off the sweep. selvo's searches at the same point must agree within 1 ps under both criteria. The test also checks that every swept value lies more than 1 ps from zero and that rise and fall differ by more than 2 ps, so that a factor of 2 or a swapped edge would show.
+
+### Combinational delay
+
+`benches/combinational.sp` measures the one arc of a plain cell at a list of points of input slew and output load, in one ngspice process. For each point the control block sets the input ramp, the load capacitor and the time of the second edge with `alterparam`, reloads the circuit with `reset` and runs one transient, so the models load once a deck. The input rises at 100 ps and falls again one window later, each edge a straight ramp at the point's slew. A window lasts the ramp plus five times an upper estimate of the delay and slew, 0.15 ns + 0.4 × slew + 6 ns/pF × load, and the time step follows the clock-to-Q bench's rule.
+
+The output is judged by its level at the start and end of each window before any crossing is read, as on the clock-to-Q bench. The first window of an inverting arc is its fall and the second its rise, and the other way round for a buffer.
+
+| result, for the n-th point of the deck | definition |
+|---|---|
+| `start_1_n`, `end_1_n`, `end_2_n` | the output before the rising input, before the falling input, and at the end of the run, in V |
+| `delay_1_n`, `delay_2_n` | input at 50% to the last crossing of the output through 50% in the window, in ps |
+| `transition_1_n`, `transition_2_n` | 20% to 80% of the last output transition in the window, divided by the derate, in ps |
+
+A delay may be negative. An inverter driven by a slow ramp into a small load crosses 50% on its output before its input does, and the table keeps that value. A point fails when its output does not reach within 10% of the new rail, when a slew is not positive, or when its window is shorter than the ramp plus five times the larger of the delay and the slew.
+
+### Ring
+
+`benches/ring.sp` holds the ring of `selvo ring`: one instance of each stage's extracted netlist, the input of stage k on node k and its output on node k + 1, the last stage's output on node 0. Each stage drives only the next stage's input. The loop starts from `.ic v(n0)=0`, which ngspice holds while it finds the operating point and then releases. The transient runs with a 1 ps step for 18 predicted periods, only node 0 is saved, and the control block counts the rising crossings of node 0 through 50% on the waveform itself before it reads any. It then prints the count, the highest and lowest voltage of node 0 over the second half of the run, each crossing time, and each period as the difference of two crossings.
 
 ## Runs, cache and pool
 
@@ -322,6 +348,67 @@ The constraint family has these candidate bases, in x = ln(related slew), y = ln
 
 The surfaces themselves are the cause, not the sampling. On all 25 direct points, the best basis of up to nine terms found by a forward search in x, y, r, t, √r, √t and their products still missed the pushout tables by 0.9 to 3.3 ps. Even the shipped 3×3 grid, interpolated linearly, misses the direct values at the other 5×5 points by 11.5 to 16.8 ps. That search and comparison were made with a script outside the repository on the direct samples and are not part of selvo.
 
+## Plain cells
+
+A plain cell has one input, one output and one combinational arc, which is `negative_unate` or `positive_unate`, and no storage group. inv_2 and buf_2 are plain. An inverter's delay at a slow input and a small load crosses zero, and the fitted basis of the flops missed the shipped inv_2 table by 6 to 13 times the bound in the design review (finding R11), so a plain cell's tables are written from direct runs, with no fit.
+
+### Sampling
+
+`selvo sample` simulates every point of the shipped 7×7 template of the cell's arc, and the mid-point of every interval of each axis at every index value of the other axis. At each mid-point the four tables are interpolated linearly between the interval's ends, as OpenSTA does, and compared with the run there. Where any table misses by more than 30% of the bound (5% or 2 ps, whichever is larger), the interval is split at its log mid-point. The new rows and columns and the mid-points of the new intervals are run in the next round, and the rounds go on until every mid-point holds its share or an axis has 25 points. A split at the linear mid-point would leave the lower half of an interval nearly as far off as before, since the curvature of these tables grows towards the small end of each geometric axis. The budget does not apply.
+
+The points of a round are dealt out in turn to one deck a worker of the pool, so the models load once a worker and not once a point. The decks of a round therefore follow `SELVO_JOBS`, and so do their cache keys. A run of the same points in another grouping gives the same figures. The input capacitance is measured by the pin-capacitance bench.
+
+### Fit and prediction
+
+`selvo fit` writes the direct tables on the final grid into the fit record, with the worst mid-point miss. A table whose miss is still over 30% of the bound, because an axis filled first, is refused, and the merge leaves the cell out. `selvo predict` writes the tables as they are. Each per-cell file names in its comment the number of runs, the rounds, the grid and the worst interpolation miss.
+
+### Cost
+
+These figures were printed by the sample steps of `.ci/run` in a clean clone of commit d556d9a, with an empty cache and 8 workers, at the same bench and grid rules as now.
+
+| cell | direct runs | rounds | written grid | worst mid-point miss | ngspice CPU, delay and slew | ngspice CPU, capacitance |
+|---|---|---|---|---|---|---|
+| inv_2 | 784 | 3 | 14 slews by 16 loads | 29% of the bound | 288.5 s | 7.1 s |
+| buf_2 | 286 | 2 | 10 slews by 9 loads | 25% of the bound | 143.0 s | 5.2 s |
+
+One deck a worker was compared with one deck a point by a script outside the repository, which ran the 49 template points of each cell through `::selvo::plain::deck` once as 49 one-point decks and once as two decks, with `SELVO_JOBS=2`, at the bench of commit d556d9a. inv_2 took 307.8 s of ngspice CPU one point a deck and 21.7 s in two decks, and buf_2 305.5 s and 29.3 s. A one-point deck costs about 6 s, almost all of it the model load, so the 784 runs of inv_2 would take over an hour of CPU one point a deck. That last figure is an estimate from the 49-point run, not a measurement.
+
+## Ring check
+
+`selvo ring -cell CELL -stages N` compares the period of a ring oscillator built from extracted stages with the period that the written library predicts, and has OpenSTA time the same loop opened at one node. A shuttle team compares extracted inverter delays with its ring oscillators, so this is the figure the library is held to against silicon.
+
+### The loop
+
+An inverting cell needs an odd N. A cell that does not invert closes its loop through one inv_2, which is counted in N, so `-cell buf_2 -stages 11` is ten buf_2 and one inv_2. The cell must have a single-input combinational arc in the written library, N must be a decimal whole number of at least 3, and the library is the merged one unless `-lib` names another.
+
+### Simulated period
+
+The loop runs in ngspice on the extracted netlists (see [Ring](#ring)). The period is the mean of the 8 periods after 3 periods of start-up, read from the rising crossings of node 0. The run fails when node 0 swings less than 80% of the supply over the second half of the run or crosses fewer than twice (the ring does not oscillate), when the run holds fewer than the 12 crossings needed (the ring is slower than predicted by more than half), or when the measured periods spread by more than 1% of their mean. The run's length comes from the predicted period.
+
+### Predicted period
+
+One rising edge at stage 0's input is followed twice round the loop, 2N stages. Each stage's load is the next stage's `rise_capacitance` when its output rises and `fall_capacitance` when it falls, which is how OpenSTA loads a net, and its input slew is the output slew of the stage before. Delays and slews are looked up as OpenSTA interpolates, bilinear inside the grid and linear from the last interval outside it. The pass starts from the smallest slew of the template, and each new pass starts from the rising slew that the last one brought back to stage 0. The passes stop when that slew repeats to 0.01 ps, at most 50, or the command fails. The period is the sum of the 2N delays of the last pass.
+
+### OpenSTA on the opened loop
+
+The 2N stages are written as a Verilog chain from port `in` to port `out` and timed by OpenSTA with the written library. The converged rising and falling slews are set at `in` with `set_input_transition`, and stage 0's rise and fall capacitance at `out` with `set_load`. `report_checks -unconstrained -rise_from` reports the path with `-digits 6`, since OpenSTA's default of two decimals in ns is 10 ps (finding R15). selvo refuses a report with fewer than four decimals, a warning or error in OpenSTA's log, a line it cannot parse, a time that is not the one before plus its delay, and a path through other instances or pins than the chain's. OpenSTA's path delay must agree with selvo's sum within 1%.
+
+### Report
+
+The command prints the simulated and the predicted period, their ratio, OpenSTA's delay, the converged slews and each stage's edge, slew, load, delay and output slew, and writes `build/ring/CELL-N.json`. It writes the report first and then fails when OpenSTA differs from the sum by more than 1% or the ratio of the simulated to the predicted period lies outside 0.9 to 1.1. `make ring` runs inv_2 and buf_2 at 11 stages, and `make test` runs `make ring`, so a ring outside 10% fails CI.
+
+### Figures
+
+| ring | simulated period | predicted period | ratio | OpenSTA | converged slews at stage 0, rise and fall | ngspice CPU | run |
+|---|---|---|---|---|---|---|---|
+| 11 inv_2 | 731.10 ps | 731.27 ps | 0.9998 | 731.27 ps | 35.27 ps, 16.60 ps | 13.0 s | `make ring` in `.ci/run` at commit d556d9a |
+| 10 buf_2 and one inv_2 | 2035.51 ps | 2020.22 ps | 1.0076 | 2020.22 ps | 21.13 ps, 13.09 ps | 29.8 s | `make ring` in `.ci/run` at commit d556d9a |
+| 21 inv_2 | 1395.73 ps | 1396.06 ps | 0.9998 | 1396.06 ps | 35.27 ps, 16.60 ps | 27.5 s | `selvo ring -cell inv_2 -stages 21` at commit d556d9a |
+
+In the inv_2 ring every stage sees the same slews, and its two delays are 27.60 ps for a rising input and 38.88 ps for a falling one. The slews repeated after 2 passes in all three rings. The measured periods spread by less than 0.001%.
+
+`tests/ring_simulation.test` is the second simulation of the period. Its deck, `tests/cases/ring/inv_2_11.sp`, was written for the test with node names, a start and measurements of its own, and reads the mean of 8 periods at another node of the loop after 3 of start-up. It gave 731.0963 ps against selvo's 731.096 ps, and the two must agree within 0.5%. Both runs use Gear integration, `reltol=1e-4` and a 1 ps step, so the agreement checks the measurement and not the time step. The same deck with a 0.5 ps step gave 730.970 ps, 0.02% lower, in a run made while the test was written. `tests/ring.test` works out a 3-stage prediction by hand on `tests/cases/ring/hand.lib`, whose table corners all differ, with lookups inside the first interval, in the last interval and off the grid on both sides, and `tests/sta.test` compares OpenSTA's delay of one and two stages on the same file with arithmetic to 0.05 ps.
+
 ## The written Liberty
 
 Each per-cell file is a complete library named `selvo_sky130_fd_sc_hd__CELL`. Its header is read from the shipped tt file up to the first cell group, and its facts are checked before use: every unit, threshold and operating condition present, thresholds between 0 and 100 with the lower slew threshold below the upper, and a derate in (0, 1]. A garbled or missing fact stops the command naming it.
@@ -330,10 +417,10 @@ Each per-cell file is a complete library named `selvo_sky130_fd_sc_hd__CELL`. It
 |---|---|
 | header | the shipped tt header: units, thresholds, slew derate, operating conditions, voltage_map and default attributes |
 | templates | selvo's own `lu_table_template` groups, `selvo_delay_NxM` over `input_net_transition` and `total_output_net_capacitance` and `selvo_constraint_NxM` over `related_pin_transition` and `constrained_pin_transition`, one per written grid size |
-| comment | the number of simulated points, the constraint criterion and fraction, budget, seed, probes a search, extraction, source hash, the interpolation share, and each constraint table left out with its misses |
-| cell | `area` from the kit LEF, `cell_footprint`, the `ff` group with `clocked_on` and `next_state`, and the pg_pin groups VGND, VNB, VPB and VPWR with their voltage names, types and bias pins |
+| comment | the number of simulated points, the constraint criterion and fraction, budget, seed, probes a search, extraction, source hash, the interpolation share, and each constraint table left out with its misses; for a plain cell the direct runs, rounds, grid and worst interpolation miss |
+| cell | `area` from the kit LEF, `cell_footprint`, the `ff` group with `clocked_on` and `next_state` (none for a plain cell), and the pg_pin groups VGND, VNB, VPB and VPWR with their voltage names, types and bias pins |
 | input pins | direction, `clock` where it applies, `capacitance`, `rise_capacitance`, `fall_capacitance`, `max_transition` (the largest slew index), related power and ground pins; on D, a `setup_rising` and a `hold_rising` timing group against CLK with `rise_constraint` and `fall_constraint`, each where both its fits are accepted |
-| output pin | direction, `function`, `max_capacitance` (the largest load index), `max_transition`, related power and ground pins, and a timing group with `related_pin`, `timing_type rising_edge`, `timing_sense non_unate`, `cell_rise`, `rise_transition`, `cell_fall` and `fall_transition` |
+| output pin | direction, `function`, `max_capacitance` (the largest load index), `max_transition`, related power and ground pins, and a timing group with `related_pin`, `timing_type rising_edge`, `timing_sense non_unate`, `cell_rise`, `rise_transition`, `cell_fall` and `fall_transition`; for a plain cell `timing_type combinational` and the sense of its description |
 
 The header leaves out the shipped templates and the wire-load groups with their defaults. It also leaves out the driver waveform with every attribute naming it, since the benches drive straight ramps, which is what a library without one declares.
 
@@ -341,7 +428,7 @@ The following are not written yet: leakage power, internal power, minimum pulse 
 
 ## Committed models
 
-`models/` holds the per-cell Liberty files committed after `make lib`, copied from `lib/`. Each carries in its cell comment the source hash and the number of points and budget of the run that made it. The source hash is the SHA-256 of `bin/selvo`, `tcl/selvo/*.tcl`, `benches/*.sp` and the cell's description in `cells/`, and `selvo hash CELL` prints the current one. A change of any of these files changes the hash and makes the committed file stale. `tests/models.test` reads the hash recorded in each file of `models/` and fails when it differs from the current one, so a change of method is followed by `make lib` and a new commit of the per-cell file. signoff's `[[rebuilt]]` entry compares `models/sky130_fd_sc_hd__dfxtp_1.lib` with the file just built in `lib/`, within 1% or 0.5 ps.
+`models/` holds the per-cell Liberty files of dfxtp_1, inv_2 and buf_2 committed after `make lib`, copied from `lib/`. Each carries in its cell comment the source hash and the number of points and budget of the run that made it. The source hash is the SHA-256 of `bin/selvo`, `tcl/selvo/*.tcl`, `benches/*.sp` and the cell's description in `cells/`, and `selvo hash CELL` prints the current one. A change of any of these files changes the hash and makes the committed file stale. `tests/models.test` reads the hash recorded in each file of `models/` and fails when it differs from the current one, so a change of method is followed by `make lib` and a new commit of the per-cell file. signoff's `[[rebuilt]]` entries compare each of them with the file just built in `lib/`, within 1% or 0.5 ps.
 
 ## Sign-off
 
@@ -356,7 +443,9 @@ signoff judges setup and hold only where the library holds them. To compare the 
 
 In the pushout library, for example, signoff's item setup/CLK-D/rise read 128.4 ps from the table at slews 500 ps and 866 ps, found that the cell works at 137 ps and is disturbed at 56.25 ps, and passed.
 
-`signoff/pending` lists the items not met yet, a row each with its reason: the seven cells not built yet as `selvo:liberty:CELL/tt/present`, the constraint median against the kit, the setup and hold arcs of dfxtp_1 left out with their measured misses, and the project's own rows for each check and command not built yet.
+In the CI run of commit d556d9a, signoff's arcs check passed all 28 items, ten of dfxtp_1 and nine each of inv_2 and buf_2, and its logic check passed all three cells. The largest differences of inv_2 and buf_2 were 0.33 ps on the fall slew of inv_2 between grid points (12.68 ps in the table, 12.35 ps in ngspice) and 1.0% on the rise delay of buf_2 between grid points (217.4 ps against 219.6 ps). The median error of delays and slews against the kit over all written tables was 6.51% (kit_median_error_tt_extracted_pct = 6.511, the median of 1452 entries), with buf_2 furthest at 7.37%.
+
+`signoff/pending` lists the items not met yet, a row each with its reason: the five cells not built yet as `selvo:liberty:CELL/tt/present`, the constraint median against the kit, the setup and hold arcs of dfxtp_1 left out with their measured misses, and the project's own rows for each check and command not built yet.
 
 The planted faults are patches in `tests/faults/`, each opening with the words that it is a deliberate test bug. Ordinary benches give one crossing of Q, so the crossing fault is caught by a test of its own. `tests/crossing.test` wraps the extracted dfxtp_1 in a stand-in cell (`tests/cases/three_crossings.spice`) that drives Q back to its old rail for about 100 ps after each edge, so that Q crosses 50% three times in its window, and checks that tpcq lies past the glitch and tccq before it.
 
@@ -409,4 +498,13 @@ A failing command prints `selvo: ` and the cause on standard error and exits wit
 | samples or fit made under another criterion or fraction | the file, both rules, and the options that make it again |
 | fit made from other sources | the cell |
 | interpolation not within its share with 13 points an axis | the remaining error and the grid size |
+| plain cell without one input, one output and one unate combinational arc | the cell |
+| plain table whose interpolation still misses its share with 25 points an axis | the table, the miss, the point and the grid size |
+| output of the combinational bench not reaching its new rail, a slew not positive, a window too short | the cell and grid point and the values |
+| ring of fewer than 3 stages, an even ring of an inverting cell, a stage count that is not a decimal whole number | the count |
+| ring cell not in the written library, or without a single-input combinational arc there, or written library missing | the cell and the library |
+| ring not oscillating, too few crossings for the run, or measured periods spreading by more than 1% | the ring, the swing, the crossings or the spread |
+| ring slews not repeating to 0.01 ps within 50 passes | the last change |
+| sta missing, failing, warning, or printing a report that does not parse, with fewer than four decimals, or of another path | the log and the line |
+| OpenSTA's delay more than 1% from selvo's sum, or the ring's periods more than 10% apart | both figures and the report's path |
 | merge with no cell to write, or headers, templates or cells clashing | the file and the difference |
