@@ -248,7 +248,7 @@ the pending list as ``own:path`` and ``own:early_view``.
        report with fewer than four decimals.
      - ``tests/sta.test`` refuses reports of two and three decimals and reads
        four, and compares OpenSTA's delay of one and two stages on a
-       hand-made library with arithmetic to 0.05 ps. In ``.ci/run`` at commit
+       made-up library with arithmetic to 0.05 ps. In ``.ci/run`` at commit
        d556d9a OpenSTA's delay of each opened ring agreed with selvo's sum
        within 0.001 ps, the last digit it printed (731.268 ps and
        2020.223 ps).

@@ -70,7 +70,7 @@ library ("selvo_sky130_fd_sc_hd__dfxtp_1") {
        criterion (budget 12, seed 1, 10.6 probes a search on average),
        and one pin-capacitance run per input pin and side state, on the netlist selvo extract made
        from the kit layout, C only.
-       Source hash d7896eff9fbf4db7524aad9125ad5211d26640ef62b6fa02c304b30922fa8897.
+       Source hash c9d88e7ebd61bf18ae6a52ecdbdac3a8933ece38c8843e5e0f21c55a880af3e6.
        Linear interpolation between written points is within 30% of the bound.
        Left out, since no accepted fit holds the bound:
        setup_rise refused, training residual 22.3 ps, leave-one-out error 37.6 ps.

@@ -52,7 +52,7 @@ proc line {x0 x1 y y0 y1 v00 v01 v10 v11} {
     list [expr {$low - $slope * $x0}] $slope
 }
 
-# Each of the 2N stages of a loop by hand, as its transition and delay corners. Every
+# Each of the 2N stages of a loop worked out from its transition and delay corners. Every
 # stage's output slew is a + b s in its input slew s, so the 2N stages compose to
 # A + B s and the rising slew that repeats is A / (1 - B). The passes are those of the
 # iteration from 0.01 ns until a pass changes the slew by 0.01 ps or less.
@@ -91,19 +91,19 @@ proc compare {prediction figures} {
             rise [dict get $prediction slews rise] [dict get $figures rise] \
             fall [dict get $prediction slews fall] [dict get $figures fall]] {
         if {![near $ours $theirs]} {
-            lappend out [format "%s: selvo %.5f ps, by hand %.5f ps" $name [expr {1000 * $ours}] [expr {1000 * $theirs}]]
+            lappend out [format "%s: selvo %.5f ps, worked out %.5f ps" $name [expr {1000 * $ours}] [expr {1000 * $theirs}]]
         }
     }
     foreach stage [dict get $prediction stages] slew [dict get $figures slews] delay [dict get $figures delays] {
         foreach {name ours theirs} [list slew [dict get $stage slew] $slew delay [dict get $stage delay] $delay] {
             if {![near $ours $theirs]} {
-                lappend out [format "stage %d %s: selvo %.5f ps, by hand %.5f ps" [dict get $stage stage] $name \
+                lappend out [format "stage %d %s: selvo %.5f ps, worked out %.5f ps" [dict get $stage stage] $name \
                     [expr {1000 * $ours}] [expr {1000 * $theirs}]]
             }
         }
     }
     if {[dict get $prediction passes] != [dict get $figures passes]} {
-        lappend out "passes: selvo [dict get $prediction passes], by hand [dict get $figures passes]"
+        lappend out "passes: selvo [dict get $prediction passes], worked out [dict get $figures passes]"
     }
     return $out
 }
@@ -121,7 +121,7 @@ proc within {values low high} {
 
 set arcs [dict create $inverter [::selvo::ring::arc $hand inv_2] $buffer [::selvo::ring::arc $hand buf_2]]
 
-# the inverter's arcs with input capacitances set by hand
+# the inverter's arcs with input capacitances set in the test
 proc loaded {rise fall} {
     set out $::arcs
     dict set out $::inverter capacitance [dict create rise $rise fall $fall]
@@ -180,7 +180,7 @@ test ring-loop {an inverting cell repeats N times, and a buffer's loop is closed
 
 # hand calculation
 
-test ring-hand-three {three inverters by hand, the first interval of both axes} -body {
+test ring-hand-three {three inverters worked out from the table corners, the first interval of both axes} -body {
     set figures [inverters 0.003 0.002]
     list [within [dict get $figures slews] 0.01 0.1] \
         [format "%.4f %.4f %.4f" [expr {1000 * [dict get $figures period]}] \

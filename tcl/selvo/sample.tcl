@@ -446,6 +446,9 @@ proc ::selvo::sample::load {name {rule {}}} {
         set path [::selvo::build samples $cell.json]
         set command "selvo sample [::selvo::kit::cell $cell]"
     } else {
+        if {[::selvo::plain::is [::selvo::cell::load $cell]]} {
+            ::selvo::fail "$cell is a plain cell: its samples are direct runs already, and it has no -direct samples or basis study"
+        }
         set path [::selvo::build samples $cell.direct[::selvo::measure::tag $rule].json]
         set command "selvo sample [::selvo::kit::cell $cell] -direct -criterion [dict get $rule criterion]"
         if {[dict get $rule criterion] eq "pushout"} {

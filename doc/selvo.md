@@ -92,7 +92,7 @@ Every command takes short (`dfxtp_1`) or full (`sky130_fd_sc_hd__dfxtp_1`) cell 
 | `selvo ring -cell CELL ?-stages N? ?-lib FILE?` | `-cell`: the stage cell; `-stages`: the number of stages, default 11; `-lib`: the written library, default the merged one | `build/ring/CELL-N.json`; OpenSTA's netlist, script and log in `build/ring/CELL-N/` |
 | `selvo hash CELL...` | none | nothing; prints the source hash |
 
-`selvo check` accepts a cell when the kit and its library are installed, the cell is one that selvo knows and has a description in `cells/`, and the kit's GDS, schematic, LEF, Liberty, models and magicrc are readable. Every command needs at least one cell, and one without prints the usage and exits with status 2. The budget must be a decimal whole number, of at least each family's basis terms plus one, and at most the 49 delay grid points and the 25 constraint grid points. `-budget` is ignored with `-direct` and for a plain cell, whose every written point is simulated. A fraction must lie strictly between 0 and 1. `selvo ring` takes no cell name after its options and prints the usage without `-cell`.
+`selvo check` accepts a cell when the kit and its library are installed, the cell is one that selvo knows and has a description in `cells/`, and the kit's GDS, schematic, LEF, Liberty, models and magicrc are readable. Every command needs at least one cell, and one without prints the usage and exits with status 2. The budget must be a decimal whole number, of at least each family's basis terms plus one, and at most the 49 delay grid points and the 25 constraint grid points. `-budget` is ignored with `-direct`. Neither applies to a plain cell, whose every written point is simulated, and `predict -direct` and `study` refuse one. A fraction must lie strictly between 0 and 1. `selvo ring` takes no cell name after its options and prints the usage without `-cell`.
 
 ### Files written
 
@@ -407,7 +407,7 @@ The command prints the simulated and the predicted period, their ratio, OpenSTA'
 
 In the inv_2 ring every stage sees the same slews, and its two delays are 27.60 ps for a rising input and 38.88 ps for a falling one. The slews repeated after 2 passes in all three rings. The measured periods spread by less than 0.001%.
 
-`tests/ring_simulation.test` is the second simulation of the period. Its deck, `tests/cases/ring/inv_2_11.sp`, was written for the test with node names, a start and measurements of its own, and reads the mean of 8 periods at another node of the loop after 3 of start-up. It gave 731.0963 ps against selvo's 731.096 ps, and the two must agree within 0.5%. Both runs use Gear integration, `reltol=1e-4` and a 1 ps step, so the agreement checks the measurement and not the time step. The same deck with a 0.5 ps step gave 730.970 ps, 0.02% lower, in a run made while the test was written. `tests/ring.test` works out a 3-stage prediction by hand on `tests/cases/ring/hand.lib`, whose table corners all differ, with lookups inside the first interval, in the last interval and off the grid on both sides, and `tests/sta.test` compares OpenSTA's delay of one and two stages on the same file with arithmetic to 0.05 ps.
+`tests/ring_simulation.test` is the second simulation of the period. Its deck, `tests/cases/ring/inv_2_11.sp`, was written for the test with node names, a start and measurements of its own, and reads the mean of 8 periods at another node of the loop after 3 of start-up. It gave 731.0963 ps against selvo's 731.096 ps, and the two must agree within 0.5%. Both runs use Gear integration, `reltol=1e-4` and a 1 ps step, so the agreement checks the measurement and not the time step. The same deck with a 0.5 ps step gave 730.970 ps, 0.02% lower, in a run made while the test was written. `tests/ring.test` works out a 3-stage prediction in arithmetic of its own from the table corners of `tests/cases/ring/hand.lib`, a made-up library written for the tests, whose table corners all differ, with lookups inside the first interval, in the last interval and off the grid on both sides, and `tests/sta.test` compares OpenSTA's delay of one and two stages on the same file with arithmetic to 0.05 ps.
 
 ## The written Liberty
 
@@ -499,6 +499,7 @@ A failing command prints `selvo: ` and the cause on standard error and exits wit
 | fit made from other sources | the cell |
 | interpolation not within its share with 13 points an axis | the remaining error and the grid size |
 | plain cell without one input, one output and one unate combinational arc | the cell |
+| plain cell given to `predict -direct` or `study` | the cell |
 | plain table whose interpolation still misses its share with 25 points an axis | the table, the miss, the point and the grid size |
 | output of the combinational bench not reaching its new rail, a slew not positive, a window too short | the cell and grid point and the values |
 | ring of fewer than 3 stages, an even ring of an inverting cell, a stage count that is not a decimal whole number | the count |
