@@ -356,7 +356,7 @@ A plain cell has one input, one output and one combinational arc, which is `nega
 
 `selvo sample` simulates every point of the shipped 7×7 template of the cell's arc, and the mid-point of every interval of each axis at every index value of the other axis. At each mid-point the four tables are interpolated linearly between the interval's ends, as OpenSTA does, and compared with the run there. Where any table misses by more than 30% of the bound (5% or 2 ps, whichever is larger), the interval is split at its log mid-point. The new rows and columns and the mid-points of the new intervals are run in the next round, and the rounds go on until every mid-point holds its share or an axis has 25 points. A split at the linear mid-point would leave the lower half of an interval nearly as far off as before, since the curvature of these tables grows towards the small end of each geometric axis. The budget does not apply.
 
-The points of a round are dealt out in turn to one deck a worker of the pool, so the models load once a worker and not once a point. The decks of a round therefore follow `SELVO_JOBS`, and so do their cache keys. A run of the same points in another grouping gives the same figures. The input capacitance is measured by the pin-capacitance bench.
+The points of a round are dealt out in turn to one deck a worker of the pool, so the models load once a worker and not once a point. The decks of a round therefore follow `SELVO_JOBS`, and so do their cache keys. Two inv_2 points run alone in one deck and again in another order beside a third gave the same figures to every printed digit, so the grouping does not move the tables. The input capacitance is measured by the pin-capacitance bench.
 
 ### Fit and prediction
 
