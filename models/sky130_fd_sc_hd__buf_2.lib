@@ -70,7 +70,7 @@ library ("selvo_sky130_fd_sc_hd__buf_2") {
        and one pin-capacitance run, on the netlist selvo extract made from the kit layout, C only.
        The grid is 10 by 9. Linear interpolation between written points misses the bench at
        the mid-point of every interval by at most 25% of the bound.
-       Source hash 82acc596ecd8aa9b160440f90be7ced87ca61e00def4b645a381d002f1756525. */
+       Source hash 5f671134631b6219d01e71ef774db7d5f3c9aa8b3698511f0fcc0ef5cdd25537. */
     cell ("sky130_fd_sc_hd__buf_2") {
         area : 5.0048;
         cell_footprint : "sky130_fd_sc_hd__buf";

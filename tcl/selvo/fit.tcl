@@ -598,10 +598,7 @@ proc ::selvo::fit::run {name {rule {}}} {
             lappend left "$table: [dict get $fit refused]"
         }
     }
-    set pins {}
-    dict for {pin values} [dict get $samples capacitance] {
-        lappend pins $pin [::json::write object {*}[concat {*}[lmap {key value} $values {list $key $value}]]]
-    }
+    set pins [Pins [dict get $samples capacitance]]
     set path [::selvo::build fit $cell.json]
     ::selvo::writefile $path [::json::write object \
         cell [::json::write string $cell] \
@@ -656,10 +653,7 @@ proc ::selvo::fit::plain {samples} {
             family [::json::write string delay] \
             values [::json::write array {*}[lmap row [dict get $entry values] {Numbers $row}]]]
     }
-    set pins {}
-    dict for {pin values} [dict get $samples capacitance] {
-        lappend pins $pin [::json::write object {*}[concat {*}[lmap {key value} $values {list $key $value}]]]
-    }
+    set pins [Pins [dict get $samples capacitance]]
     set arc [dict get $samples arc]
     set path [::selvo::build fit $cell.json]
     ::selvo::writefile $path [::json::write object \
@@ -687,6 +681,15 @@ proc ::selvo::fit::plain {samples} {
         ::selvo::fail "$cell: [join $refusals {; }] (recorded in $path)"
     }
     return $path
+}
+
+# each pin's capacitances as a JSON object's fields
+proc ::selvo::fit::Pins {capacitance} {
+    set pins {}
+    dict for {pin values} $capacitance {
+        lappend pins $pin [::json::write object {*}[concat {*}[lmap {key value} $values {list $key $value}]]]
+    }
+    return $pins
 }
 
 # a fit read back from build/fit, in the form eval takes

@@ -1056,19 +1056,26 @@ proc ::selvo::liberty::ReadTable {group templates where} {
     return $table
 }
 
-# pin -> list of its timing groups, each {related_pin timing_type ... tables}
-proc ::selvo::liberty::tables {path cell} {
+# the one group of a cell in a library's body; a full name is taken as it is
+proc ::selvo::liberty::CellGroup {library path cell} {
     if {![string match [::selvo::kit::library]__* $cell]} {
         set cell [::selvo::kit::fullname $cell]
     }
-    set library [dict get [LibraryGroup $path] body]
-    set templates [Templates $library]
     set found [groups $library cell $cell]
     if {[llength $found] != 1} {
         ::selvo::fail "$cell: [llength $found] cell groups in $path, not one"
     }
+    lindex $found 0
+}
+
+# pin -> list of its timing groups, each {related_pin timing_type ... tables}
+proc ::selvo::liberty::tables {path cell} {
+    set library [dict get [LibraryGroup $path] body]
+    set templates [Templates $library]
+    set group [CellGroup $library $path $cell]
+    set cell [lindex [dict get $group args] 0]
     set result {}
-    foreach pin [groups [dict get [lindex $found 0] body] pin] {
+    foreach pin [groups [dict get $group body] pin] {
         set name [lindex [dict get $pin args] 0]
         foreach timing [groups [dict get $pin body] timing] {
             set entry [attributes [dict get $timing body]]
@@ -1088,15 +1095,9 @@ proc ::selvo::liberty::tables {path cell} {
 
 # pin -> its simple attributes (direction, capacitance and the like)
 proc ::selvo::liberty::pins {path cell} {
-    if {![string match [::selvo::kit::library]__* $cell]} {
-        set cell [::selvo::kit::fullname $cell]
-    }
-    set found [groups [dict get [LibraryGroup $path] body] cell $cell]
-    if {[llength $found] != 1} {
-        ::selvo::fail "$cell: [llength $found] cell groups in $path, not one"
-    }
+    set group [CellGroup [dict get [LibraryGroup $path] body] $path $cell]
     set result {}
-    foreach pin [groups [dict get [lindex $found 0] body] pin] {
+    foreach pin [groups [dict get $group body] pin] {
         dict set result [lindex [dict get $pin args] 0] [attributes [dict get $pin body]]
     }
     return $result

@@ -167,24 +167,24 @@ proc ::selvo::ring::predict {arcs loop {most ""}} {
         $most [expr {1000.0 * $change}]]
 }
 
-# the instance line of stage k, input on node k and output on the next node
-proc ::selvo::ring::Instance {cell k count} {
-    set description [::selvo::cell::load $cell]
-    set arc [::selvo::plain::arc $description]
+# A stage's netlist and the node of each of its ports, by the role the port plays:
+# input, output or a supply, which keeps its own name.
+proc ::selvo::ring::Ports {cell} {
+    set arc [::selvo::plain::arc [::selvo::cell::load $cell]]
     set netlist [::selvo::measure::netlist $cell]
-    set nodes {}
+    set roles {}
     foreach port [::selvo::measure::instance $netlist $cell] {
         if {$port eq [string tolower [dict get $arc from]]} {
-            lappend nodes n$k
+            lappend roles input
         } elseif {$port eq [string tolower [dict get $arc to]]} {
-            lappend nodes n[expr {($k + 1) % $count}]
+            lappend roles output
         } elseif {$port in {vgnd vnb vpb vpwr}} {
-            lappend nodes $port
+            lappend roles $port
         } else {
             ::selvo::fail "$cell: port $port of its extracted netlist is no supply and not in its arc"
         }
     }
-    list $netlist "x$k [join $nodes { }] $cell"
+    list $netlist $roles
 }
 
 proc ::selvo::ring::deck {loop estimate facts} {
@@ -192,14 +192,20 @@ proc ::selvo::ring::deck {loop estimate facts} {
     variable step
     set count [llength $loop]
     set includes {}
+    set ports {}
+    foreach cell [lsort -unique $loop] {
+        lassign [Ports $cell] netlist roles
+        lappend includes ".include $netlist"
+        dict set ports $cell $roles
+    }
     set instances {}
     set k 0
     foreach cell $loop {
-        lassign [Instance $cell $k $count] netlist line
-        if {".include $netlist" ni $includes} {
-            lappend includes ".include $netlist"
-        }
-        lappend instances $line
+        set next [expr {($k + 1) % $count}]
+        set nodes [lmap role [dict get $ports $cell] {
+            switch -- $role input {string cat n$k} output {string cat n$next} default {set role}
+        }]
+        lappend instances "x$k [join $nodes { }] $cell"
         incr k
     }
     set names {}
