@@ -1,7 +1,7 @@
 Design review
 =============
 
-These tables answer the findings R1 to R15 of the design review of the plan in
+These tables answer the findings R1 to R20 of the design review of the plan in
 ``architecture.md``. Each row gives the failing case the review found, its
 severity, the fix, and the test or run that covers it. Where the part is not
 built yet, the row names the issue that will build it and says which part of it
@@ -9,8 +9,8 @@ exists now. Issue 2 builds dfxtp_1 from extraction to a CLK-to-Q library judged
 by signoff, and answers R4, R6, R7 and R8. Issue 3 adds the setup and hold
 searches, their fit and their basis study, and answers R2, R4, R6 and R8 for
 them. Issue 10 builds the ring cells and the ring check, and answers R11 and
-R15. The latch follows in issue 4 and holdout in issue 5, as
-``signoff/pending`` lists them.
+R15. Issue 16 answers the cache part of R19. The latch follows in issue 4 and
+holdout in issue 5, as ``signoff/pending`` lists them.
 
 Findings of the design review
 -----------------------------
@@ -252,6 +252,74 @@ the pending list as ``own:path`` and ``own:early_view``.
        d556d9a OpenSTA's delay of each opened ring agreed with selvo's sum
        within 0.001 ps, the last digit it printed (731.268 ps and
        2020.223 ps).
+
+Findings of the review of the constraint tables
+-----------------------------------------------
+
+Issue 16 makes the cache keys independent of where the project lies, which is
+the first part of the fix of R19. The cross approximation of R16 to R18 and
+the rest of R19 come with issue 17, and R20 with edfxtp_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 31 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R16
+     - Check points that are not written nodes test interpolation rather than
+       the model, and checks fitted into the core become training residuals.
+     - high
+     - Five skeleton lines an axis, and four check nodes off the skeleton
+       kept out of the core.
+     - Not built. Issue 17 builds the cross approximation, and the setup
+       and hold arcs of dfxtp_1 stay on the pending list as
+       ``own:dfxtp_1_constraint_arcs``.
+   * - R17
+     - Refinement capped at 13 values an axis leaves interpolation misses of
+       up to 2.15 ps.
+     - high
+     - Each axis is split at its worst interval, judged as OpenSTA
+       interpolates, up to 25 values.
+     - Not built, with issue 17.
+   * - R18
+     - The pass-fail bisection stops at 0.25 ps, and the cross approximation
+       spreads each skeleton error into every node.
+     - medium
+     - A rank-truncated core, and a stop width set from the spreading factor.
+     - Not built, with issue 17.
+   * - R19
+     - The new method costs 21 to 92 CPU-minutes for dfxtp_1 alone, and the
+       planted-fault copies miss the cache because a deck names the netlist
+       by its absolute path.
+     - high
+     - Cache keys that do not depend on where the project lies. Skeleton lines
+       as decks of their own, run in parallel, with brackets extrapolated
+       along the chain.
+     - Part built. The key replaces the build folder and the project folder
+       by fixed tokens (``tcl/selvo/deck.tcl``). ``tests/deck.test`` gives
+       one deck of each bench the same key in two copies of the project at
+       other paths and with the build folder elsewhere, keeps the key of a
+       touched include and changes it for changed contents, uses an entry
+       copied with ``cp -a`` with no ngspice run counted by the pool, and
+       stops on a garbled entry in the copy with its path.
+       ``tests/extract.test`` (extract-make-copy) runs ``make lib`` for
+       dfxtp_1 in a ``cp -a`` copy of the built project and reads 0 ngspice
+       runs from sample. ``tests/plain.test`` (plain-groups) gives the same
+       decks of a plain cell under one, three and eight workers, since
+       signoff's copies run with one. Before the change, ``.ci/run`` at commit
+       e337bbe in a clean clone took 2185 s, signoff's faults step 1062 s of
+       it, and the build of swapped_rise_fall made 33 ngspice runs with none
+       from the cache. The parallel skeleton lines come with issue 17.
+   * - R20
+     - edfxtp_1 with DE=1, IQ=1 and a rising D never moves Q, so no bracket is
+       found.
+     - high
+     - Only side states in which a correct capture changes Q are sensitising.
+     - Not built. edfxtp_1 stands on the pending list.
 
 Cases of the second review
 --------------------------

@@ -70,7 +70,7 @@ library ("selvo_sky130_fd_sc_hd__buf_2") {
        and one pin-capacitance run, on the netlist selvo extract made from the kit layout, C only.
        The grid is 10 by 9. Linear interpolation between written points misses the bench at
        the mid-point of every interval by at most 25% of the bound.
-       Source hash 5f671134631b6219d01e71ef774db7d5f3c9aa8b3698511f0fcc0ef5cdd25537. */
+       Source hash b62ea7716769329d7dfcca4b0d38d962e5d32e628a9d3485598549551d73ef9b. */
     cell ("sky130_fd_sc_hd__buf_2") {
         area : 5.0048;
         cell_footprint : "sky130_fd_sc_hd__buf";

@@ -70,7 +70,7 @@ library ("selvo_sky130_fd_sc_hd__inv_2") {
        and one pin-capacitance run, on the netlist selvo extract made from the kit layout, C only.
        The grid is 14 by 16. Linear interpolation between written points misses the bench at
        the mid-point of every interval by at most 29% of the bound.
-       Source hash a1d10419ee92478e1695e3cce579804458f75ac8ac7ea8b2ee3af93b37ec187b. */
+       Source hash 04cb188968ca601963bc699cdda2067250a3eb9e6ce0bf21215944370269b532. */
     cell ("sky130_fd_sc_hd__inv_2") {
         area : 3.7536;
         cell_footprint : "sky130_fd_sc_hd__inv";

@@ -413,6 +413,95 @@ test deck-cache-no-checksum {an entry without a checksum, or with a garbled one,
         [lindex [corrupt 2720 [sealed [plausible 2720]]] 0]
 } -match glob -result {{corrupt cache entry *: its checksum does not match its contents} {corrupt cache entry *: its checksum does not match its contents} {no error}}
 
+# keys in copies of the project
+
+# The sources and the stand-in decks of tests/cases/deck, copied to a folder of their
+# own. The copy's selvo runs in a tclsh of its own, as it would in another clone, and
+# prints what tests/cases/deck/placed.tcl asks of it.
+proc project {name} {
+    set folder [file join $::scratch $name]
+    file mkdir [file join $folder tests cases]
+    foreach part {bin tcl benches cells tests/cases/deck} {
+        file copy [file join $::root $part] [file join $folder $part]
+    }
+    return $folder
+}
+
+proc placed {project mode {build ""}} {
+    set environment [expr {$build eq "" ? {-u SELVO_BUILD} : [list SELVO_BUILD=$build]}]
+    exec env {*}$environment [info nameofexecutable] [file join $project tests cases deck placed.tcl] $project $mode 2>@1
+}
+
+# the key of each bench's deck by name
+proc keys {project {build ""}} {
+    set keys {}
+    foreach line [split [string trim [placed $project keys $build]] \n] {
+        dict set keys [lindex $line 0] [lindex $line 1]
+    }
+    return $keys
+}
+
+set one [project one]
+set other [project [file join second place other-copy]]
+
+test deck-key-copies {each bench's deck has one key in two copies of the project at other paths, though its text differs} -body {
+    set first [split [string trim [placed $one keys]] \n]
+    set second [split [string trim [placed $other keys]] \n]
+    lmap a $first b $second {
+        lassign $a name key text kit
+        list $name [expr {$key eq [lindex $b 1]}] [expr {$text eq [lindex $b 2]}] $kit
+    }
+} -result {{clock_to_q 1 0 1} {capacitance 1 0 1} {constraint 1 0 1} {combinational 1 0 1} {ring 1 0 1} {placed 1 0 0}}
+
+test deck-key-build-elsewhere {a build folder outside the project, given by SELVO_BUILD, gives the keys of one inside it} -body {
+    expr {[keys $one] eq [keys $one [file join $scratch outside build]]}
+} -result 1
+
+test deck-key-placed-prefix {only the project and build folders themselves are replaced, not a folder whose name begins like theirs} -body {
+    ::selvo::deck::Placed ".include $::selvo::root/a.sp\n.include $::selvo::root-other/b.sp\n.include [::selvo::build]/c.sp\n.include [::selvo::build]x/d.sp\n"
+} -result ".include <project>/a.sp\n.include $::selvo::root-other/b.sp\n.include <build>/c.sp\n.include [::selvo::build]x/d.sp\n"
+
+test deck-key-copy-includes {in a copy, a touched include keeps its key and one with other contents changes it, in the build folder and in the project} -body {
+    set load [file join $one build extracted load.spice]
+    set driver [file join $one tests cases deck driver.spice]
+    set before [dict get [keys $one] placed]
+    set marks {}
+    foreach path [list $load $driver] {
+        set text [::selvo::readfile $path]
+        file mtime $path [expr {[file mtime $path] + 100}]
+        lappend marks [expr {[dict get [keys $one] placed] eq $before}]
+        ::selvo::writefile $path [string map {1p 2p 1k 2k} $text]
+        lappend marks [expr {[dict get [keys $one] placed] eq $before}]
+        ::selvo::writefile $path $text
+    }
+    lappend marks [expr {[dict get [keys $one] placed] eq $before}]
+} -result {1 0 1 0 1}
+
+set moved [file join $scratch third moved]
+
+test deck-cache-copy {an entry copied with the build folder into another copy is used there, touched include and all, with no ngspice run} -body {
+    set first [placed $one run]
+    file mkdir [file dirname $moved]
+    exec cp -a $one $moved
+    set second [placed $moved run]
+    set load [file join $moved build extracted load.spice]
+    file mtime $load [expr {[file mtime $load] + 100}]
+    set third [placed $moved run]
+    list [lrange $first 0 1] [lrange $second 0 1] [lrange $third 0 1] \
+        [expr {[lindex $first 2] eq [lindex $second 2] && [lindex $second 2] eq [lindex $third 2]}] \
+        [llength [glob -directory [file join $moved build cache] */*.json]]
+} -result {{1 0} {0 1} {0 1} 1 1}
+
+test deck-cache-copy-garbled {a garbled entry in a copy stops the run, naming the entry in that copy} -body {
+    set path [glob -directory [file join $moved build cache] */*.json]
+    set text [::selvo::readfile $path]
+    ::selvo::writefile $path [string range $text 0 end-20]
+    set caught [catch {placed $moved run} message]
+    ::selvo::writefile $path $text
+    list $caught [expr {[string first "corrupt cache entry $path; remove it to run the deck again" $message] >= 0}] \
+        [lrange [placed $moved run] 0 1]
+} -result {1 1 {0 1}}
+
 # interrupted runs
 
 # a deck of about 5 s of ngspice

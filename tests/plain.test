@@ -223,6 +223,28 @@ test plain-deck {one deck holds every point, each with its ramp, load and edges}
         [llength [dict get $deck optional]]
 } -result {1 1 1 1 6 8}
 
+# signoff runs its builds with OMP_NUM_THREADS=1, which nproc follows, so a copy built
+# there has one worker where the project had eight
+test plain-groups {the points of a round go to eight decks in turn, whatever the worker count} -setup {
+    set saved [array get env SELVO_JOBS]
+} -body {
+    set points {}
+    for {set n 0} {$n < 19} {incr n} {
+        lappend points [list 0.01 $n]
+    }
+    set grouped {}
+    foreach jobs {1 3 8} {
+        set env(SELVO_JOBS) $jobs
+        lappend grouped [::selvo::plain::groups $points]
+    }
+    list [llength [lindex $grouped 0]] [expr {[lindex $grouped 0] eq [lindex $grouped 1] && [lindex $grouped 1] eq [lindex $grouped 2]}] \
+        [lmap group [lindex $grouped 0] {lmap point $group {lindex $point 1}}] \
+        [::selvo::plain::groups {{0.01 0.0005} {1.5 0.331431}}]
+} -cleanup {
+    unset -nocomplain env(SELVO_JOBS)
+    array set env $saved
+} -result {8 1 {{0 8 16} {1 9 17} {2 10 18} {3 11} {4 12} {5 13} {6 14} {7 15}} {{{0.01 0.0005}} {{1.5 0.331431}}}}
+
 # A fit record of a plain cell refuses tables that still miss the share, which happens
 # when an axis is full before interpolation holds.
 test plain-fit-refused {a plain record whose interpolation misses is refused, and one that holds is not} -setup {

@@ -54,11 +54,19 @@ proc ::selvo::deck::simulator {} {
 # The key covers the deck, the simulator and the contents of every file the deck reads.
 # Contents and not dates, so that a netlist extracted again unchanged keeps its entries.
 proc ::selvo::deck::key {text} {
-    set material [list $text [simulator]]
+    set material [list [Placed $text] [simulator]]
     foreach path [includes $text] {
-        lappend material $path [Digest $path]
+        lappend material [Placed $path] [Digest $path]
     }
     return [::sha2::sha256 -hex [encoding convertto utf-8 [join $material \n]]]
+}
+
+# The key sees the build folder and the project as fixed tokens, so that a copy of the
+# project and its build elsewhere, as signoff makes for each planted fault, finds its
+# entries. The build folder goes first because it usually lies inside the project.
+# Kit files keep their own paths.
+proc ::selvo::deck::Placed {text} {
+    string map [list [::selvo::build]/ <build>/ $::selvo::root/ <project>/] $text
 }
 
 # a file's SHA-256, read again only when its size or date has changed

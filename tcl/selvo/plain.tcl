@@ -5,6 +5,9 @@ namespace eval ::selvo::plain {
     # may grow past the 13 points of a fitted one. The count bounds the runs.
     variable most 25
     variable tables {cell_rise cell_fall rise_transition fall_transition}
+    # The points of a round go to this many decks whatever the worker count, so that a
+    # deck and its cache key do not depend on the machine or on SELVO_JOBS.
+    variable rounddecks 8
 }
 
 # a cell with no storage group, whose tables are written from direct runs
@@ -142,12 +145,11 @@ proc ::selvo::plain::Level {results name label} {
     dict get $results $name
 }
 
-# Points are dealt out in turn to one deck a worker, so that the models load once a
-# worker. The grouping follows the worker count, and so does each deck's cache key.
-proc ::selvo::plain::measure {description points facts} {
-    set cell [dict get $description name]
-    set sense [dict get [arc $description] sense]
-    set count [expr {min([::selvo::deck::jobs], [llength $points])}]
+# Points are dealt out in turn to a fixed number of decks, so that the models load
+# once a deck and not once a point.
+proc ::selvo::plain::groups {points} {
+    variable rounddecks
+    set count [expr {min($rounddecks, [llength $points])}]
     set groups [lrepeat $count {}]
     set index 0
     foreach point $points {
@@ -155,6 +157,13 @@ proc ::selvo::plain::measure {description points facts} {
         lset groups $slot [concat [lindex $groups $slot] [list $point]]
         incr index
     }
+    return $groups
+}
+
+proc ::selvo::plain::measure {description points facts} {
+    set cell [dict get $description name]
+    set sense [dict get [arc $description] sense]
+    set groups [groups $points]
     set decks {}
     foreach group $groups {
         set deck [deck $description $group $facts]

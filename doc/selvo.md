@@ -250,7 +250,7 @@ A run counts only if ngspice exits with status 0, its log holds none of the mess
 
 ### Cache
 
-Each deck's results are kept in `build/cache/KK/KEY.json`, where KEY is the SHA-256 of the deck text, the ngspice version string, and the path and SHA-256 of every file the deck includes (the kit's models and the extracted netlist), and KK its first two digits. A process reads an included file again only when its size or modification time has changed. An entry holds the key, the ngspice version, the exit status, the ngspice CPU time, the parsed results, the deck, and a checksum, the SHA-256 of all the other fields as they read back from the file. It is written to a temporary name and renamed when complete, so an interrupted run leaves whole entries or none. A deck whose entry exists is not run again. An entry that cannot be parsed, that records a non-zero status, whose checksum does not match its contents, whose expected results are missing, or that holds a result that is not a finite number stops the command with its path. An entry edited to another plausible value therefore fails like a garbled one. Removing the entry lets the deck run again. A netlist extracted again with the same contents keeps the keys of its decks, and a changed netlist changes them.
+Each deck's results are kept in `build/cache/KK/KEY.json`, where KEY is the SHA-256 of the deck text, the ngspice version string, and the path and SHA-256 of every file the deck includes (the kit's models and the extracted netlist), and KK its first two digits. Before the key is taken, the build folder and then the project's folder are replaced in the deck text and in these paths by the fixed tokens `<build>` and `<project>`. The key therefore does not depend on where the project lies, and a copy of the project with its build folder, such as the one signoff makes for each planted fault, finds the entries of the original. The same holds for a build folder moved elsewhere with `SELVO_BUILD`. The kit's files keep their paths under `$PDK_ROOT`, and the contents of every included file still count wherever it lies. A process reads an included file again only when its size or modification time has changed. An entry holds the key, the ngspice version, the exit status, the ngspice CPU time, the parsed results, the deck as it ran with its own paths, and a checksum, the SHA-256 of all the other fields as they read back from the file. It is written to a temporary name and renamed when complete, so an interrupted run leaves whole entries or none. A deck whose entry exists is not run again. An entry that cannot be parsed, that records a non-zero status, whose checksum does not match its contents, whose expected results are missing, or that holds a result that is not a finite number stops the command with its path. An entry edited to another plausible value therefore fails like a garbled one. Removing the entry lets the deck run again. A netlist extracted again with the same contents keeps the keys of its decks, and a changed netlist changes them.
 
 ### Pool
 
@@ -262,7 +262,7 @@ The worker's shell runs ngspice as its child and writes the shell's `times` into
 
 | variable | effect | default |
 |---|---|---|
-| `SELVO_JOBS` | the largest number of ngspice processes at once; it must be a whole number of at least 1 | the number of cores (`nproc`), or 1 if that cannot be read |
+| `SELVO_JOBS` | the largest number of ngspice processes at once; it must be a whole number of at least 1 | the count that `nproc` gives, which is the number of cores unless `OMP_NUM_THREADS` is set, or 1 if that cannot be read |
 | `SELVO_LAUNCH` | words placed before `ngspice -b deck.sp`, for a batch scheduler's launcher; the deck runs in the worker's folder, which must then lie on a file system the other hosts share | none |
 | `SELVO_BUILD` | the folder that takes the place of `build/` for everything selvo writes there | `build/` in the repository |
 | `SELVO_KIT` | the kit folder under PDK_ROOT | `sky130A` |
@@ -356,7 +356,7 @@ A plain cell has one input, one output and one combinational arc, which is `nega
 
 `selvo sample` simulates every point of the shipped 7×7 template of the cell's arc, and the mid-point of every interval of each axis at every index value of the other axis. At each mid-point the four tables are interpolated linearly between the interval's ends, as OpenSTA does, and compared with the run there. Where any table misses by more than 30% of the bound (5% or 2 ps, whichever is larger), the interval is split at its log mid-point. The new rows and columns and the mid-points of the new intervals are run in the next round, and the rounds go on until every mid-point holds its share or an axis has 25 points. A split at the linear mid-point would leave the lower half of an interval nearly as far off as before, since the curvature of these tables grows towards the small end of each geometric axis. The budget does not apply.
 
-The points of a round are dealt out in turn to one deck a worker of the pool, so the models load once a worker and not once a point. The decks of a round therefore follow `SELVO_JOBS`, and so do their cache keys. Two inv_2 points run alone in one deck and again in another order beside a third gave the same figures to every printed digit, so the grouping does not move the tables. The input capacitance is measured by the pin-capacitance bench.
+The points of a round are dealt out in turn to eight decks, or one deck a point where a round has fewer than eight, so the models load once a deck and not once a point. The count is fixed and does not follow the worker count, so that a deck and its cache key are the same on any machine and under any `SELVO_JOBS`. signoff runs each fault's build with `OMP_NUM_THREADS=1`, which `nproc` follows, so selvo has one worker there. Before the count was fixed, the decks of a round followed the worker count, and each planted-fault copy ran the decks of inv_2 and buf_2 again. Two inv_2 points run alone in one deck and again in another order beside a third gave the same figures to every printed digit, so the grouping does not move the tables. The input capacitance is measured by the pin-capacitance bench.
 
 ### Fit and prediction
 
