@@ -210,7 +210,7 @@ the pending list as ``own:path`` and ``own:early_view``.
        every point of the template and the mid-point of every interval, and
        splits each interval whose linear interpolation misses a mid-point by
        more than 30% of the bound, until every mid-point holds or an axis has
-       25 points. The points of a round run in one deck a worker, with
+       25 points. The points of a round run in eight decks, with
        ``alterparam`` and ``reset`` between them.
      - signoff's arcs check in ``.ci/run`` at commit d556d9a passed all nine
        delay, slew and capacitance items of inv_2 and of buf_2. ``make ring``
@@ -306,11 +306,12 @@ the rest of R19 come with issue 17, and R20 with edfxtp_1.
        touched include and changes it for changed contents, uses an entry
        copied with ``cp -a`` with no ngspice run counted by the pool, and
        stops on a garbled entry in the copy with its path.
-       ``tests/extract.test`` (extract-make-copy) runs ``make lib`` for
-       dfxtp_1 in a ``cp -a`` copy of the built project and reads 0 ngspice
-       runs from sample. ``tests/plain.test`` (plain-groups) gives the same
-       decks of a plain cell under one, three and eight workers, since
-       signoff's copies run with one. Before the change, ``.ci/run`` at commit
+       ``tests/extract.test`` (extract-make-copy) runs ``make lib`` with
+       ``OMP_NUM_THREADS=1`` in a ``cp -a`` copy of the built project, and
+       reads 0 ngspice runs from the sample step of each of the three cells.
+       ``tests/plain.test`` (plain-groups) deals the points of a round to the
+       same eight decks under one, three and eight workers, since signoff's
+       copies run with one. Before the change, ``.ci/run`` at commit
        e337bbe in a clean clone took 2185 s, signoff's faults step 1062 s of
        it, and the build of swapped_rise_fall made 33 ngspice runs with none
        from the cache. The parallel skeleton lines come with issue 17.

@@ -66,11 +66,11 @@ library ("selvo_sky130_fd_sc_hd__buf_2") {
         index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
     }
     /* Written by selvo predict (make lib) from 286 direct ngspice runs of the A to X arc,
-       in 2 rounds of one deck a worker, with no fit,
+       in 2 rounds of 16 decks in all, with no fit,
        and one pin-capacitance run, on the netlist selvo extract made from the kit layout, C only.
        The grid is 10 by 9. Linear interpolation between written points misses the bench at
        the mid-point of every interval by at most 25% of the bound.
-       Source hash b62ea7716769329d7dfcca4b0d38d962e5d32e628a9d3485598549551d73ef9b. */
+       Source hash 19fa073898f6719f8fe44e1c0ff9b3651f48b7fa159d8510ac8be656b2c13c17. */
     cell ("sky130_fd_sc_hd__buf_2") {
         area : 5.0048;
         cell_footprint : "sky130_fd_sc_hd__buf";

@@ -70,7 +70,7 @@ library ("selvo_sky130_fd_sc_hd__dfxtp_1") {
        criterion (budget 12, seed 1, 10.6 probes a search on average),
        and one pin-capacitance run per input pin and side state, on the netlist selvo extract made
        from the kit layout, C only.
-       Source hash dd94c2440426d647661d35b74735fe0b1421f973ef74a928995db7d74c7a60b0.
+       Source hash e58544dadad9b9ac06082bcf79cd9f3b0c810d68914d09383f8b246f62f3faa1.
        Linear interpolation between written points is within 30% of the bound.
        Left out, since no accepted fit holds the bound:
        setup_rise refused, training residual 22.3 ps, leave-one-out error 37.6 ps.

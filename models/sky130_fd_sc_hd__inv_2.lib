@@ -66,11 +66,11 @@ library ("selvo_sky130_fd_sc_hd__inv_2") {
         index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16");
     }
     /* Written by selvo predict (make lib) from 784 direct ngspice runs of the A to Y arc,
-       in 3 rounds of one deck a worker, with no fit,
+       in 3 rounds of 24 decks in all, with no fit,
        and one pin-capacitance run, on the netlist selvo extract made from the kit layout, C only.
        The grid is 14 by 16. Linear interpolation between written points misses the bench at
        the mid-point of every interval by at most 29% of the bound.
-       Source hash 04cb188968ca601963bc699cdda2067250a3eb9e6ce0bf21215944370269b532. */
+       Source hash 94032ea8db7ae549c26a73dc72b76fd38f313849cf2556e7cee20fde4d9768c7. */
     cell ("sky130_fd_sc_hd__inv_2") {
         area : 3.7536;
         cell_footprint : "sky130_fd_sc_hd__inv";

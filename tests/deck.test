@@ -461,6 +461,15 @@ test deck-key-placed-prefix {only the project and build folders themselves are r
     ::selvo::deck::Placed ".include $::selvo::root/a.sp\n.include $::selvo::root-other/b.sp\n.include [::selvo::build]/c.sp\n.include [::selvo::build]x/d.sp\n"
 } -result ".include <project>/a.sp\n.include $::selvo::root-other/b.sp\n.include <build>/c.sp\n.include [::selvo::build]x/d.sp\n"
 
+test deck-key-placed-holding {a build folder that holds the project leaves the project's own token to its files} -setup {
+    set saved $env(SELVO_BUILD)
+    set env(SELVO_BUILD) [file dirname $::selvo::root]
+} -body {
+    ::selvo::deck::Placed ".include $::selvo::root/a.sp\n.include [file dirname $::selvo::root]/other/b.sp\n"
+} -cleanup {
+    set env(SELVO_BUILD) $saved
+} -result ".include <project>/a.sp\n.include <build>/other/b.sp\n"
+
 test deck-key-copy-includes {in a copy, a touched include keeps its key and one with other contents changes it, in the build folder and in the project} -body {
     set load [file join $one build extracted load.spice]
     set driver [file join $one tests cases deck driver.spice]
@@ -477,12 +486,20 @@ test deck-key-copy-includes {in a copy, a touched include keeps its key and one 
     lappend marks [expr {[dict get [keys $one] placed] eq $before}]
 } -result {1 0 1 0 1}
 
+# the first copy's run, and the copy of it with cp -a that holds its entry
 set moved [file join $scratch third moved]
+proc moved {} {
+    global one moved
+    if {![file exists $moved]} {
+        set ::first [placed $one run]
+        file mkdir [file dirname $moved]
+        exec cp -a $one $moved
+    }
+    return $::first
+}
 
 test deck-cache-copy {an entry copied with the build folder into another copy is used there, touched include and all, with no ngspice run} -body {
-    set first [placed $one run]
-    file mkdir [file dirname $moved]
-    exec cp -a $one $moved
+    set first [moved]
     set second [placed $moved run]
     set load [file join $moved build extracted load.spice]
     file mtime $load [expr {[file mtime $load] + 100}]
@@ -493,6 +510,7 @@ test deck-cache-copy {an entry copied with the build folder into another copy is
 } -result {{1 0} {0 1} {0 1} 1 1}
 
 test deck-cache-copy-garbled {a garbled entry in a copy stops the run, naming the entry in that copy} -body {
+    moved
     set path [glob -directory [file join $moved build cache] */*.json]
     set text [::selvo::readfile $path]
     ::selvo::writefile $path [string range $text 0 end-20]

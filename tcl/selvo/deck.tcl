@@ -63,10 +63,14 @@ proc ::selvo::deck::key {text} {
 
 # The key sees the build folder and the project as fixed tokens, so that a copy of the
 # project and its build elsewhere, as signoff makes for each planted fault, finds its
-# entries. The build folder goes first because it usually lies inside the project.
-# Kit files keep their own paths.
+# entries. Where one folder holds the other, the longer path is replaced first. Kit
+# files keep their own paths.
 proc ::selvo::deck::Placed {text} {
-    string map [list [::selvo::build]/ <build>/ $::selvo::root/ <project>/] $text
+    set places [list [::selvo::build]/ <build>/ $::selvo::root/ <project>/]
+    set longest [lsort -stride 2 -index 0 -decreasing -command {apply {{a b} {
+        expr {[string length $a] - [string length $b]}
+    }}} $places]
+    string map $longest $text
 }
 
 # a file's SHA-256, read again only when its size or date has changed

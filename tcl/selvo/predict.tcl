@@ -199,7 +199,7 @@ proc ::selvo::predict::plain_tables {record} {
 proc ::selvo::predict::plain_comment {record} {
     join [list "Written by selvo predict (make lib) from [dict get $record runs] direct ngspice runs of the\
         [dict get $record arc from] to [dict get $record arc to] arc," \
-        "in [dict get $record delay rounds] rounds of one deck a worker, with no fit," \
+        "in [dict get $record delay rounds] rounds of [dict get $record delay decks] decks in all, with no fit," \
         "and one pin-capacitance run, on the netlist selvo extract made from the kit layout, C only." \
         [format "The grid is %d by %d. Linear interpolation between written points misses the bench at" \
             [llength [dict get $record delay index_1]] [llength [dict get $record delay index_2]]] \
