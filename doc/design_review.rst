@@ -311,10 +311,12 @@ the rest of R19 come with issue 17, and R20 with edfxtp_1.
        reads 0 ngspice runs from the sample step of each of the three cells.
        ``tests/plain.test`` (plain-groups) deals the points of a round to the
        same eight decks under one, three and eight workers, since signoff's
-       copies run with one. Before the change, ``.ci/run`` at commit
-       e337bbe in a clean clone took 2185 s, signoff's faults step 1062 s of
-       it, and the build of swapped_rise_fall made 33 ngspice runs with none
-       from the cache. The parallel skeleton lines come with issue 17.
+       copies run with one. In ``.ci/run`` in a clean clone on one machine,
+       the faults step took 1062 s of 2185 s at commit e337bbe, where the
+       build of swapped_rise_fall made 33 ngspice runs and took none from the
+       cache. At commit a55d338 it took 296 s of 1411 s, and that build made
+       no ngspice run and took all 68 results from the cache. The parallel
+       skeleton lines come with issue 17.
    * - R20
      - edfxtp_1 with DE=1, IQ=1 and a rising D never moves Q, so no bracket is
        found.

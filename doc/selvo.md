@@ -455,6 +455,15 @@ The planted faults are patches in `tests/faults/`, each opening with the words t
 | earliest_crossing | tpcq read at the first crossing of Q instead of the last | `tests/crossing.test` (`make test-crossing`), whose test crossing-1 then fails |
 | pushout_reference | the reference pair taken with the data 120 ps before the clock, where clock-to-Q is already pushed out | `tests/sweep.test` (`make test-sweep`), whose test sweep-1 then fails |
 
+signoff plants each fault in a copy of the project and its build folder under `/var/tmp`, and runs its build there. Since the cache keys do not depend on where the project lies (see [Cache](#cache)), the `make lib` of swapped_rise_fall takes every deck from the copied cache. The table gives the faults step and the whole of `.ci/run` in a clean clone, run on one 8-core machine before and after that change.
+
+| commit | ngspice runs in the build of swapped_rise_fall | results from the cache | faults step | `.ci/run` |
+|---|---|---|---|---|
+| e337bbe | 33 | 0 | 1062 s | 2185 s |
+| a55d338 | 0 | 68 | 296 s | 1411 s |
+
+The other two faults have no build. Their commands run `tests/crossing.test` and `tests/sweep.test`, which keep a build folder and cache of their own, so the copied cache does not serve them. The four search decks of `tests/sweep.test` were also run, at the sources of commit a55d338, against a copy of the cache of the built project, and all four ran in ngspice, so none of them was held there.
+
 In a scratch copy with the pushout_reference patch applied, `make test-sweep` failed sweep-1, sweep-2 and sweep-4 and the reference test. selvo's setup of a rising D came out at 68.22 ps against the sweep's 73.26 ps, and the pass-fail tests still passed.
 
 ## Rules for the parts still to be built
