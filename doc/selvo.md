@@ -250,7 +250,7 @@ A run counts only if ngspice exits with status 0, its log holds none of the mess
 
 ### Cache
 
-Each deck's results are kept in `build/cache/KK/KEY.json`, where KEY is the SHA-256 of the deck text, the ngspice version string, and the path and SHA-256 of every file the deck includes (the kit's models and the extracted netlist), and KK its first two digits. Before the key is taken, the build folder and then the project's folder are replaced in the deck text and in these paths by the fixed tokens `<build>` and `<project>`. The key therefore does not depend on where the project lies, and a copy of the project with its build folder, such as the one signoff makes for each planted fault, finds the entries of the original. The same holds for a build folder moved elsewhere with `SELVO_BUILD`. The kit's files keep their paths under `$PDK_ROOT`. The contents of each file that the deck's own `.lib` and `.include` lines name still count, wherever it lies, but the files that the kit's model file includes in turn are not read for the key. A process reads an included file again only when its size or modification time has changed. An entry holds the key, the ngspice version, the exit status, the ngspice CPU time, the parsed results, the deck as it ran with its own paths, and a checksum, the SHA-256 of all the other fields as they read back from the file. It is written to a temporary name and renamed when complete, so an interrupted run leaves whole entries or none. A deck whose entry exists is not run again. An entry that cannot be parsed, that records a non-zero status, whose checksum does not match its contents, whose expected results are missing, or that holds a result that is not a finite number stops the command with its path. An entry edited to another plausible value therefore fails like a garbled one. Removing the entry lets the deck run again. A netlist extracted again with the same contents keeps the keys of its decks, and a changed netlist changes them.
+Each deck's results are kept in `build/cache/KK/KEY.json`, where KEY is the SHA-256 of the deck text, the ngspice version string, and the path and SHA-256 of every file the deck includes (the kit's models and the extracted netlist), and KK its first two digits. Before the key is taken, the build folder and the project's folder are replaced in the deck text and in these paths by the fixed tokens `<build>` and `<project>`. Where one folder holds the other, the longer path is replaced first, so the default `build/` inside the project becomes `<build>`. The key therefore does not depend on where the project lies, and a copy of the project with its build folder, such as the one signoff makes for each planted fault, finds the entries of the original. The same holds for a build folder moved elsewhere with `SELVO_BUILD`. The kit's files keep their paths under `$PDK_ROOT`. The contents of each file that the deck's own `.lib` and `.include` lines name still count, wherever it lies, but the files that the kit's model file includes in turn are not read for the key. A process reads an included file again only when its size or modification time has changed. An entry holds the key, the ngspice version, the exit status, the ngspice CPU time, the parsed results, the deck as it ran with its own paths, and a checksum, the SHA-256 of all the other fields as they read back from the file. It is written to a temporary name and renamed when complete, so an interrupted run leaves whole entries or none. A deck whose entry exists is not run again. An entry that cannot be parsed, that records a non-zero status, whose checksum does not match its contents, whose expected results are missing, or that holds a result that is not a finite number stops the command with its path. An entry edited to another plausible value therefore fails like a garbled one. Removing the entry lets the deck run again. A netlist extracted again with the same contents keeps the keys of its decks, and a changed netlist changes them.
 
 ### Pool
 
