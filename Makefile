@@ -14,7 +14,7 @@ SOURCES := bin/selvo $(wildcard tcl/selvo/*.tcl) $(wildcard benches/*.sp)
 # CPU time of each step, ngspice and Magic included, since both are waited for
 TIME = /usr/bin/time -f "cpu %U s user %S s system, wall %e s: $@"
 
-.PHONY: lib check ring test test-crossing test-sweep study signoff clean
+.PHONY: lib check ring test test-crossing test-sweep study study-cross signoff clean
 
 lib: $(MERGED)
 
@@ -49,6 +49,17 @@ build/samples/$(KIT)__dfxtp_1.direct-passfail.json: build/extracted/$(KIT)__dfxt
 study: $(DIRECT)
 	$(TIME) $(SELVO) study dfxtp_1 -o doc/basis-delay.md
 	$(TIME) $(SELVO) study dfxtp_1 -family constraint -o doc/basis-constraint.md
+
+# The cross approximation of setup_rise against direct searches at every written node,
+# under each criterion. The pass-fail build has a build folder of its own, since the
+# paths of samples and fits do not carry the criterion yet.
+PASSFAIL = SELVO_BUILD=$(CURDIR)/build/passfail
+study-cross: lib
+	$(TIME) $(SELVO) study dfxtp_1 -family cross -o doc/study-cross-pushout.md
+	$(PASSFAIL) $(TIME) $(SELVO) extract dfxtp_1
+	$(PASSFAIL) $(TIME) $(SELVO) sample dfxtp_1 -budget $(BUDGET) -criterion passfail
+	$(PASSFAIL) $(TIME) $(SELVO) fit dfxtp_1 -criterion passfail
+	$(PASSFAIL) $(TIME) $(SELVO) study dfxtp_1 -family cross -criterion passfail -o doc/study-cross-passfail.md
 
 signoff: lib
 	signoff run signoff/selvo.toml

@@ -2,7 +2,7 @@
 .lib @MODELS@ tt
 .include @NETLIST@
 .temp @TEMP@
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-5 trtol=1
 * Times are in ps. D moves to the level to be captured at t1 - lead and back at t1 + back,
 * and t1 is the clock's 50% time at capture.
 .param lead=1000 back=1e6 t1=2000 rc=16.6667 rd=16.6667
@@ -24,10 +24,16 @@ compose big values @BIG@ 0
 compose window values @WINDOW@ 0
 compose guess values @GUESS@ 0
 compose half values @HALF@ 0
+compose stopwidth values @WIDTH@ 0
+compose along values @ALONG@ 0
 compose tasks values @TASKS@ 0
 compose chain values @CHAIN@ 0
 let lastresult = vector(@NTASKS@ + 1)
 let lastgood = vector(@NTASKS@ + 1) * 0
+let earlierresult = vector(@NTASKS@ + 1)
+let earliergood = vector(@NTASKS@ + 1) * 0
+let lastalong = vector(@NTASKS@ + 1)
+let earlieralong = vector(@NTASKS@ + 1)
 compose offsets values @OFFSETS@ 0
 let points = @POINTS@
 let ntasks = @NTASKS@
@@ -35,7 +41,7 @@ let listed = @LISTED@
 let pushout = @PUSHOUT@
 let fraction = @FRACTION@
 let flatness = @FLATNESS@
-let tolerance = @TOLERANCE@
+let tolerance = 0
 let mostprobes = @MOSTPROBES@
 let mostwidenings = @MOSTWIDENINGS@
 let old = @OLD@
@@ -74,6 +80,7 @@ let t1v = 0
 let startat = 0
 let endat = 0
 let stopat = 0
+let stopv = 0
 let floor = 0
 let reference = 0
 let confirm = 0
@@ -115,10 +122,15 @@ while p < points
       if flat = 0
         let status = 5
       end
-      * a chained point starts from the previous point's result, which is its neighbour
+      let tolerance = stopwidth[n]
+      * A chained point starts from the previous point's result, which is its neighbour,
+      * or from the line through the two previous results, in the coordinate along the chain.
       let centre = guess[n]
       if chain[n] = 1 & lastgood[t] = 1
         let centre = lastresult[t]
+        if earliergood[t] = 1 & lastalong[t] <> earlieralong[t]
+          let centre = lastresult[t] + (lastresult[t] - earlierresult[t]) * (along[p] - lastalong[t]) / (lastalong[t] - earlieralong[t])
+        end
       end
       let low = centre - half[n]
       let high = centre + half[n]
@@ -147,11 +159,16 @@ while p < points
       let startat = (t1v - rcp / 2) * 1e-12
       let endat = (t1v + rcp / 2 + span) * 1e-12
       let stopat = endat + 2e-12
+      let stopv = stopat * 1e12
+      * Some stop times end the run with a step too small at the stop time itself, 2 ps
+      * after the last instant measured. The stop time is printed so that the run check
+      * can tell that case from a failure inside the window.
+      echo stoptime = $&stopv
       alterparam lead = $&leadv
       alterparam back = $&backv
       alterparam t1 = $&t1v
       reset
-      tran @STEP@ $&stopat
+      tran @STEP@p $&stopat
       meas tran qstart find v(@OUTPIN@) at=$&startat
       meas tran qend find v(@OUTPIN@) at=$&endat
       let probes = probes + 1
@@ -321,10 +338,14 @@ while p < points
       echo status_$&n = $&status
     end
     if task = 1 | task = 2
+      let earliergood[t] = lastgood[t]
+      let earlierresult[t] = lastresult[t]
+      let earlieralong[t] = lastalong[t]
       let lastgood[t] = 0
       if status = 0
         let lastgood[t] = 1
         let lastresult[t] = high
+        let lastalong[t] = along[p]
       end
       echo status_$&n = $&status
       echo probes_$&n = $&probes

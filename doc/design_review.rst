@@ -9,7 +9,8 @@ exists now. Issue 2 builds dfxtp_1 from extraction to a CLK-to-Q library judged
 by signoff, and answers R4, R6, R7 and R8. Issue 3 adds the setup and hold
 searches, their fit and their basis study, and answers R2, R4, R6 and R8 for
 them. Issue 10 builds the ring cells and the ring check, and answers R11 and
-R15. Issue 16 answers the cache part of R19. The latch follows in issue 4 and
+R15. Issue 16 answers the cache part of R19, and issue 17 answers R16 to R19
+with the cross approximation of the constraint tables. The latch follows in issue 4 and
 holdout in issue 5, as ``signoff/pending`` lists them.
 
 Findings of the design review
@@ -92,11 +93,12 @@ Findings of the design review
        ``doc/basis-delay.md``. The constraint study is ``make study``, reported
        in ``doc/basis-constraint.md``, on the direct searches of all 25 points
        under both criteria. No candidate basis is accepted at budget 12, the
-       least worst leave-one-out error being 44.9 ps (slew_plane), so the
-       setup and hold arcs of dfxtp_1 are left out and listed in
-       ``signoff/pending``. ``tests/fit.test`` adds a constraint residual just
-       over and just under its share and a fit run whose refused constraint
-       table is recorded and its arc left out.
+       least worst leave-one-out error being 44.9 ps (slew_plane). Since
+       issue 17 the constraint tables are a cross approximation instead (R16
+       to R19), and the constraint study stays as the record of why.
+       ``tests/fit.test`` keeps a constraint residual just over and just under
+       its share, and runs a fit whose refused cross approximation is recorded
+       and its arc left out.
    * - R5
      - With the 3×3 constraint grid and budget 12 every grid point is
        trained, so holdout of setup and hold has no point to test.
@@ -257,8 +259,11 @@ Findings of the review of the constraint tables
 -----------------------------------------------
 
 Issue 16 makes the cache keys independent of where the project lies, which is
-the first part of the fix of R19. The cross approximation of R16 to R18 and
-the rest of R19 come with issue 17, and R20 with edfxtp_1.
+the first part of the fix of R19. Issue 17 builds the cross approximation of
+R16 to R18 and the rest of R19, and R20 comes with edfxtp_1. The figures of
+dfxtp_1 below come from ``make lib`` at the sources of issue 17 under the
+default criterion, whose sample step wrote setup and hold on 15 by 16 values
+after 6 rounds.
 
 .. list-table::
    :header-rows: 1
@@ -273,50 +278,73 @@ the rest of R19 come with issue 17, and R20 with edfxtp_1.
      - Check points that are not written nodes test interpolation rather than
        the model, and checks fitted into the core become training residuals.
      - high
-     - Five skeleton lines an axis, and four check nodes off the skeleton
-       kept out of the core.
-     - Not built. Issue 17 builds the cross approximation, and the setup
-       and hold arcs of dfxtp_1 stay on the pending list as
-       ``own:dfxtp_1_constraint_arcs``.
+     - Five skeleton lines an axis at the candidate values, the 0.5 ns lines
+       included, and four check nodes off the skeleton, searched and kept out
+       of the core. The rank is the least that brings every check within
+       0.8 ps.
+     - ``tests/cross.test``: cross-rank-two reproduces a made-up rank-2 table
+       within 1e-9 ps at every node, cross-most-rank refuses a rank-3 table
+       capped at rank 2 and takes rank 3 without the cap, and cross-worst and
+       cross-worst-table pick the worst check with unequal misses in both
+       orders. In ``make lib`` the check errors were 0.36, 0.35 and 0.49 ps at
+       rank 2 for setup_rise, setup_fall and hold_rise, and 0.26 ps at rank 3
+       for hold_fall, whose rank-2 core missed a check by 0.82 ps. signoff's
+       arcs check passed all four setup and hold items of dfxtp_1. Holdout
+       is not built yet.
    * - R17
      - Refinement capped at 13 values an axis leaves interpolation misses of
        up to 2.15 ps.
      - high
-     - Each axis is split at its worst interval, judged as OpenSTA
-       interpolates, up to 25 values.
-     - Not built, with issue 17.
+     - Each axis is split at the log mid-point of every interval that misses
+       by more than 0.8 ps, judged by linear interpolation in slew on every
+       skeleton line that crosses it and over the four tables, the worst
+       first, up to 25 values.
+     - cross-split-share splits an interval 1e-3 ps past the share and not
+       one 1e-3 ps inside it, and cross-split-cap adds only the worse of two
+       failing intervals to an axis of 24 values and none to one of 25. In
+       ``make lib`` the axes came to 15 related and 16 constrained values,
+       with worst misses of 0.79 and 0.68 ps and none left at the cap.
    * - R18
      - The pass-fail bisection stops at 0.25 ps, and the cross approximation
        spreads each skeleton error into every node.
      - medium
-     - A rank-truncated core, and a stop width set from the spreading factor.
-     - Not built, with issue 17.
+     - A core truncated to rank k, and a stop width of 0.02 ps, set from the
+       0.4 ps share less the time step's 0.2 ps over a planned spreading
+       factor of 10. A rank whose spreading factor would take resolution and
+       step past 0.4 ps is not accepted.
+     - cross-noise keeps a rank-2 table with 0.2 ps of seeded noise and close
+       skeleton rows within 0.5 ps at rank 2, where the full inverse misses by
+       1.56 ps. cross-width and cross-spreading test the stop width against
+       the spreading factor. ``tests/cross_step.test`` searches the four
+       corners at the bench's 4 ps step and at 1 ps and fails past 0.2 ps.
+       The largest spreading factor in ``make lib`` was 7.91, of hold_fall at
+       rank 3, a resolution part of 0.36 ps.
    * - R19
      - The new method costs 21 to 92 CPU-minutes for dfxtp_1 alone, and the
        planted-fault copies miss the cache because a deck names the netlist
        by its absolute path.
      - high
      - Cache keys that do not depend on where the project lies. Skeleton lines
-       as decks of their own, run in parallel, with brackets extrapolated
-       along the chain.
-     - Part built. The key replaces the build folder and the project folder
-       by fixed tokens (``tcl/selvo/deck.tcl``). ``tests/deck.test`` gives
-       one deck of each bench the same key in two copies of the project at
-       other paths and with the build folder elsewhere, keeps the key of a
-       touched include and changes it for changed contents, uses an entry
-       copied with ``cp -a`` with no ngspice run counted by the pool, and
-       stops on a garbled entry in the copy with its path.
-       ``tests/extract.test`` (extract-make-copy) runs ``make lib`` with
-       ``OMP_NUM_THREADS=1`` in a ``cp -a`` copy of the built project, and
-       reads 0 ngspice runs from the sample step of each of the three cells.
-       ``tests/plain.test`` (plain-groups) deals the points of a round to the
-       same eight decks under one, three and eight workers, since signoff's
-       copies run with one. In ``.ci/run`` in a clean clone on one machine,
-       the faults step took 1062 s of 2185 s at commit e337bbe, where the
-       build of swapped_rise_fall made 33 ngspice runs and took none from the
-       cache. At commit a55d338 it took 296 s of 1411 s, and that build made
-       no ngspice run and took all 68 results from the cache. The parallel
-       skeleton lines come with issue 17.
+       as chains of their own, run in parallel, with brackets extrapolated
+       along the chain, and the mid-points of each round in decks of three.
+     - Built, and the cost is not met. The cache part is issue 16's, whose
+       tests and runs are these. ``tests/deck.test`` gives one deck of each
+       bench the same key in two copies of the project at other paths and
+       with the build folder elsewhere, keeps the key of a touched include
+       and changes it for changed contents, uses an entry copied with
+       ``cp -a`` with no ngspice run counted by the pool, and stops on a
+       garbled entry in the copy with its path. ``tests/extract.test``
+       (extract-make-copy) runs ``make lib`` with ``OMP_NUM_THREADS=1`` in a
+       ``cp -a`` copy of the built project, and reads 0 ngspice runs from the
+       sample step of each of the three cells. In ``.ci/run`` the faults step
+       took 1062 s of 2185 s at commit e337bbe and 296 s of 1411 s at commit
+       a55d338. With the cross approximation, the constraint family of
+       dfxtp_1 took 8679 s of ngspice CPU time for 1116 searches at 5.9
+       probes a search on average, in ``make lib`` beside another build. That
+       is over the 45 CPU-minutes allowed, and it stands on
+       ``signoff/pending`` as ``own:constraint_cpu``. The mid-points that
+       judge every interval on the ten skeleton lines make more searches than
+       a direct characterisation of the written grid.
    * - R20
      - edfxtp_1 with DE=1, IQ=1 and a rising D never moves Q, so no bracket is
        found.

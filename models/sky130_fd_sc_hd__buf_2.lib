@@ -70,7 +70,7 @@ library ("selvo_sky130_fd_sc_hd__buf_2") {
        and one pin-capacitance run, on the netlist selvo extract made from the kit layout, C only.
        The grid is 10 by 9. Linear interpolation between written points misses the bench at
        the mid-point of every interval by at most 25% of the bound.
-       Source hash 19fa073898f6719f8fe44e1c0ff9b3651f48b7fa159d8510ac8be656b2c13c17. */
+       Source hash b2678c643dd995a28d3a8acb4603c3e0f5a3af527303a4f80397703d6155cdcd. */
     cell ("sky130_fd_sc_hd__buf_2") {
         area : 5.0048;
         cell_footprint : "sky130_fd_sc_hd__buf";

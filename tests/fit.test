@@ -286,9 +286,31 @@ test fit-constraint-slews {the slews themselves are terms of the constraint fami
         [expr {0.07 - 0.01 * log(0.3) + 0.002 * log(0.2) - 0.05 * 0.3 + 0.37 * 0.2}] 1e-12]
 } -result {{} 1}
 
-# selvo fit on samples written by the sampler's own encoder: a constraint table that
-# misses its bound is recorded and its arc left out, and the command goes on
-proc samplesfile {noise} {
+# Made-up constraint tables in ps, each of rank two in the square root of the related
+# slew and the constrained slew, so that every corner differs.
+set crosstables {
+    setup_rise {60.0 40.0 -25.0 15.0}
+    setup_fall {85.0 30.0 20.0 -10.0}
+    hold_rise {-20.0 -30.0 12.0 6.0}
+    hold_fall {-35.0 -25.0 -18.0 9.0}
+}
+
+proc crossvalue {table related constrained} {
+    lassign [dict get $::crosstables $table] a b c d
+    expr {$a + $b * sqrt($related) + $c * $constrained + $d * sqrt($related) * $constrained}
+}
+
+# The five candidates of each axis with a few log mid-points, as the sampler refines them.
+set crossrows {0.01 0.0707107 0.5 0.866025 1.5}
+set crossindex1 [lsort -real [concat $crossrows [::selvo::cross::midpoint 0.01 0.0707107] \
+    [::selvo::cross::midpoint 0.0707107 0.5] [::selvo::cross::midpoint 0.866025 1.5]]]
+set crossindex2 [lsort -real [concat $crossrows [::selvo::cross::midpoint 0.01 0.0707107] \
+    [::selvo::cross::midpoint 0.866025 1.5]]]
+
+# selvo fit on samples written by the sampler's own encoder. The constraint record holds
+# searches on the skeleton lines and at the check nodes, and NOISE ps moves hold_rise at
+# the first check node; METHOD empty writes the record without the cross fields.
+proc samplesfile {noise {method cross}} {
     set scratch [file join /tmp selvo-fit-test-[pid]]
     set ::env(SELVO_BUILD) [file join $scratch build]
     set delays {}
@@ -299,36 +321,75 @@ proc samplesfile {noise} {
                 tpcq_fall $y tccq_fall $y transition_fall [expr {$y / 4}]]
         }
     }
-    set constraints {}
-    set index 0
-    foreach related $::constraintslews {
-        foreach constrained {0.01 0.5 1.5} {
-            set y [constraintplane $related $constrained]
-            set bump [expr {[incr index] % 2 ? $noise : -$noise}]
-            lappend constraints [dict create related $related constrained $constrained setup_rise $y \
-                setup_fall $y hold_rise [expr {$y + $bump}] hold_fall $y probes_setup_rise 9 probes_setup_fall 9 \
-                probes_hold_rise 9 probes_hold_fall 9]
+    set checks [::selvo::cross::checks $::crossindex1 $::crossindex2 $::crossrows $::crossrows]
+    set nodes $checks
+    foreach r $::crossrows {
+        foreach t $::crossindex2 {
+            lappend nodes [list $r $t]
         }
     }
+    foreach t $::crossrows {
+        foreach r $::crossindex1 {
+            lappend nodes [list $r $t]
+        }
+    }
+    set found [dict create]
+    foreach node $nodes {
+        lassign $node related constrained
+        set key [::selvo::cross::key $related $constrained]
+        set point [dict create related $related constrained $constrained \
+            reference_rise 0.31 confirm_rise 0.31 reference_fall 0.33 confirm_fall 0.33]
+        foreach table [dict keys $::crosstables] {
+            set y [crossvalue $table $related $constrained]
+            if {$table eq "hold_rise" && $node eq [lindex $checks 0]} {
+                set y [expr {$y + $noise}]
+            }
+            dict set point $table [expr {$y / 1000.0}]
+            dict set point probes_$table 9
+            dict set point widenings_$table 0
+        }
+        dict set found $key $point
+    }
+    set extra {}
+    if {$method eq "cross"} {
+        set extra [::selvo::sample::CrossFields [dict create rows $::crossrows columns $::crossrows \
+            checks $checks rounds 3 cpu null width [::selvo::cross::width] step $::selvo::measure::constraintstep \
+            misses {0.52 0.61} left {0.0 0.0}]]
+    }
     set template {index_1 {0.01 0.5 1.5} index_2 {0.01 0.5 1.5}}
-    set grid [::selvo::sample::constraint_grid $template]
+    set grid [dict create index_1 $::crossindex1 index_2 $::crossindex2]
     set capacitance {CLK {capacitance 0.002 rise_capacitance 0.002 fall_capacitance 0.002}}
     ::selvo::writefile [::selvo::build samples sky130_fd_sc_hd__dfxtp_1.json] [::selvo::sample::encode \
         sky130_fd_sc_hd__dfxtp_1 12 1 [dict create index_1 $::slews index_2 $::loads] $delays $capacitance \
-        [::selvo::measure::criterion pushout 0.1] $template $grid $constraints]
+        [::selvo::measure::criterion pushout 0.1] $template $grid [dict values $found] $extra]
     return $scratch
 }
 
-test fit-run-left-out {a constraint table over its bound is left out, and fit still writes its record} -body {
-    set scratch [samplesfile 0.005]
+test fit-run-left-out {a constraint table that no rank holds is left out, and fit still writes its record} -body {
+    set scratch [samplesfile 2.0]
     set path [::selvo::fit::run dfxtp_1]
     set record [::selvo::readjson $path]
+    set setup [dict get $record constraint tables setup_rise]
+    set hold [dict get $record constraint tables hold_rise]
+    set far 0.0
+    foreach r $crossindex1 row [dict get $setup values] {
+        foreach t $crossindex2 value $row {
+            set far [expr {max($far, abs(1000.0 * $value - [crossvalue setup_rise $r $t]))}]
+        }
+    }
     list [dict get $record refused] [llength [dict get $record left_out]] \
-        [string match "hold_rise: residual *" [lindex [dict get $record left_out] 0]] \
-        [dict get $record constraint criterion] [dict get $record constraint tables setup_rise refused]
+        [string match "hold_rise: refused, worst check error -2.00 ps *" [lindex [dict get $record left_out] 0]] \
+        [dict get $record constraint criterion] [dict get $setup method] [dict get $setup refused] \
+        [dict get $setup rank] [llength [dict get $setup values]] [llength [lindex [dict get $setup values] 0]] \
+        [expr {$far < 0.01}] [dict get $hold method] [dict exists $hold values] \
+        [lmap entry [dict get $hold tried] {dict get $entry rank}] \
+        [lsort [lmap {table entry} [dict get $record constraint tables] {
+            expr {[dict get $entry refused] eq "" ? $table : [continue]}
+        }]]
 } -cleanup {
     file delete -force $scratch
-} -result {{} 1 1 pushout {}} -errorOutput {selvo fit: sky130_fd_sc_hd__dfxtp_1: hold_rise: residual *; its arc is left out *} -match glob
+} -result {{} 1 1 pushout cross {} 2 8 7 1 cross 0 {1 2 3} {hold_fall setup_fall setup_rise}} \
+  -errorOutput {selvo fit: sky130_fd_sc_hd__dfxtp_1: hold_rise: refused, worst check error *; its arc is left out *} -match glob
 
 test fit-run-criterion {samples of another criterion are not fitted} -body {
     set scratch [samplesfile 0.0]
@@ -337,6 +398,13 @@ test fit-run-criterion {samples of another criterion are not fitted} -body {
 } -cleanup {
     file delete -force $scratch
 } -match glob -result {*was made under pushout 0.1, not pass-fail; run it again with -criterion passfail -pushout 0.1}
+
+test fit-run-no-cross {samples without the cross approximation ask for selvo sample again} -body {
+    set scratch [samplesfile 0.0 ""]
+    list [catch {::selvo::fit::run dfxtp_1} message options] [dict get $options -errorcode] $message
+} -cleanup {
+    file delete -force $scratch
+} -match glob -result {1 SELVO {sky130_fd_sc_hd__dfxtp_1: samples */build/samples/sky130_fd_sc_hd__dfxtp_1.json hold no cross approximation; run selvo sample again}}
 
 test fit-check-1 {check names the table of a refused fit} -body {
     ::selvo::fit::check [::selvo::fit::table [lrange [scatter quadratic] 0 5] quadratic delay] cell_rise

@@ -75,29 +75,58 @@ test predict-cellerror {the interpolation error of one cell agrees with a hand c
     list [expr {$alongslew < 1e-12}] [expr {$alongload >= $miss / [::selvo::fit::bound delay $middle] - 1e-9}]
 } -result {1 1}
 
+# the refined axes of the constraint tables, the five candidates with log mid-points added
+set crossindex1 {0.01 0.0265915 0.0707107 0.18803 0.5 0.866025 1.5}
+set crossindex2 {0.01 0.0707107 0.5 0.866025 1.13975 1.5}
+
 # a fit record; DELAY and CONSTRAINT are JSON objects of tables
 proc fitfile {cell source refused {delay "{}"} {constraint "{}"} {criterion pushout}} {
     ::selvo::writefile [::selvo::build fit $cell.json] [::json::write object \
         cell [::json::write string $cell] source [::json::write string $source] \
         budget 12 runs 12 seed 1 \
         delay [::json::write object index_1 {[0.01, 1.5]} index_2 {[0.0005, 0.162058]} tables $delay] \
-        constraint [::json::write object criterion [::json::write string $criterion] fraction 0.1 runs 12 \
-            probes {[48, 10.5, 16]} index_1 {[0.01, 0.0707107, 0.5, 0.866025, 1.5]} \
-            index_2 {[0.01, 0.0707107, 0.5, 0.866025, 1.5]} tables $constraint] \
+        constraint [::json::write object criterion [::json::write string $criterion] fraction 0.1 runs 61 \
+            probes {[244, 7.4, 15]} index_1 [::json::write array {*}$::crossindex1] \
+            index_2 [::json::write array {*}$::crossindex2] \
+            rows {[0.01, 0.0707107, 0.5, 0.866025, 1.5]} columns {[0.01, 0.0707107, 0.5, 0.866025, 1.5]} \
+            rounds 3 width 0.025 step 2.5 misses {[0.52, 0.61]} left {[0.0, 0.0]} tables $constraint] \
         capacitance {{"CLK": {"capacitance": 0.002, "rise_capacitance": 0.002, "fall_capacitance": 0.002},
             "D": {"capacitance": 0.0018, "rise_capacitance": 0.0018, "fall_capacitance": 0.0018}}} \
         refused [::json::write array {*}[lmap reason $refused {::json::write string $reason}]] \
         left_out {[]}]
 }
 
-# a fit entry of one table; a refused one carries its worst residual and leave-one-out error
-proc fitentry {family terms coefficients {refused ""}} {
-    set worst [expr {$refused eq "" ? "null" : {{"index": 3, "residual": -0.0223, "share": 11.1}}}]
-    set loo [expr {$refused eq "" ? "null" : {{"index": 4, "residual": 0.0377, "share": 18.8}}}]
+# a delay fit entry of one table
+proc fitentry {family terms coefficients} {
     ::json::write object family [::json::write string $family] basis [::json::write string test] \
         terms [::json::write array {*}[lmap term $terms {::json::write string $term}]] \
-        coefficients [::json::write array {*}$coefficients] worst $worst worstloo $loo \
-        refused [::json::write string $refused]
+        coefficients [::json::write array {*}$coefficients] worst null worstloo null \
+        refused [::json::write string ""]
+}
+
+# the written values of a made-up constraint table, in ns: a + b sqrt(r) + c t + d sqrt(r) t in ps
+proc crossvalues {a b c d} {
+    lmap r $::crossindex1 {
+        lmap t $::crossindex2 {
+            format %.6g [expr {($a + $b * sqrt($r) + $c * $t + $d * sqrt($r) * $t) / 1000.0}]
+        }
+    }
+}
+
+# a cross entry of one table; a refused one carries its reason and no values
+proc crossentry {coefficients {refused ""}} {
+    set tried [list [::json::write object rank 1 errors {[-4.27, 3.36, -2.12, 1.67]} worst -4.27 \
+        spreading 3.44 resolution 0.336]]
+    if {$refused ne ""} {
+        return [::json::write object method [::json::write string cross] refused [::json::write string $refused] \
+            tried [::json::write array {*}$tried]]
+    }
+    lappend tried [::json::write object rank 2 errors {[0.12, -0.31, 0.05, 0.2]} worst -0.31 \
+        spreading 3.85 resolution 0.346]
+    ::json::write object method [::json::write string cross] refused [::json::write string ""] \
+        tried [::json::write array {*}$tried] rank 2 worst -0.31 spreading 3.85 resolution 0.346 \
+        errors {[0.12, -0.31, 0.05, 0.2]} \
+        values [::json::write array {*}[lmap row [crossvalues {*}$coefficients] {::json::write array {*}$row}]]
 }
 
 proc planes {refused} {
@@ -105,29 +134,45 @@ proc planes {refused} {
         cell_rise [fitentry delay {1 s c} {0.3 0.2 6.0}] cell_fall [fitentry delay {1 s c} {0.28 0.2 5.0}] \
         rise_transition [fitentry delay {1 s c} {0.03 0.1 8.0}] fall_transition [fitentry delay {1 s c} {0.02 0.1 6.0}]]
     set constraint [::json::write object \
-        setup_rise [fitentry constraint {1 r t} {72.0 -50.0 120.0}] \
-        setup_fall [fitentry constraint {1 r t} {110.0 -80.0 370.0}] \
-        hold_rise [fitentry constraint {1 r t} {-30.0 40.0 -90.0} $refused] \
-        hold_fall [fitentry constraint {1 r t} {-35.0 90.0 -300.0}]]
+        setup_rise [crossentry {60.0 40.0 -25.0 15.0}] \
+        setup_fall [crossentry {85.0 30.0 20.0 -10.0}] \
+        hold_rise [crossentry {-20.0 -30.0 12.0 6.0} $refused] \
+        hold_fall [crossentry {-35.0 -25.0 -18.0 9.0}]]
     list $delay $constraint
 }
 
-test predict-constraint-written {accepted constraint fits are written as setup_rising and hold_rising on D} -body {
+# OpenSTA's lookup between the written nodes i, i+1 of index_1 and j, j+1 of index_2
+proc bilinear {values i j x y} {
+    set dx [expr {($x - [lindex $::crossindex1 $i]) / ([lindex $::crossindex1 $i+1] - [lindex $::crossindex1 $i])}]
+    set dy [expr {($y - [lindex $::crossindex2 $j]) / ([lindex $::crossindex2 $j+1] - [lindex $::crossindex2 $j])}]
+    set low [expr {[lindex $values $i $j] + $dy * ([lindex $values $i $j+1] - [lindex $values $i $j])}]
+    set high [expr {[lindex $values $i+1 $j] + $dy * ([lindex $values $i+1 $j+1] - [lindex $values $i+1 $j])}]
+    expr {$low + $dx * ($high - $low)}
+}
+
+test predict-constraint-written {accepted cross tables are written as setup_rising and hold_rising on D on their refined grid} -body {
     fitfile sky130_fd_sc_hd__dfxtp_1 [::selvo::source_hash dfxtp_1] {} {*}[planes ""]
     set path [::selvo::predict::run dfxtp_1 [file join $scratch lib]]
+    set text [::selvo::readfile $path]
     set d [dict get [::selvo::liberty::tables $path dfxtp_1] D]
-    set setup [lindex $d 0]
-    # 72 ps - 50 ps/ns * 0.5 ns + 120 ps/ns * 0.866025 ns
-    list [lmap timing $d {dict get $timing timing_type}] [lsort [dict keys [dict get $setup tables]]] \
-        [format %.4f [::selvo::liberty::lookup [dict get $setup tables rise_constraint] 0.5 0.866025]] \
-        [regexp {under the pushout 0.1\s+criterion} [::selvo::readfile $path]]
-} -result {{setup_rising hold_rising} {fall_constraint rise_constraint} 0.1509 1}
+    set setup [dict get [lindex $d 0] tables rise_constraint]
+    # related slew 0.3 ns lies between 0.18803 and 0.5, constrained slew 0.6 ns between 0.5 and 0.866025
+    set want [bilinear [crossvalues 60.0 40.0 -25.0 15.0] 3 2 0.3 0.6]
+    list [lmap timing $d {dict get $timing timing_type}] [lsort [dict keys [dict get [lindex $d 0] tables]]] \
+        [llength [regexp -all -inline {(?:rise|fall)_constraint\s*\("?selvo_constraint_7x6"?\)} $text]] \
+        [expr {[dict get $setup index_1] eq $crossindex1 && [dict get $setup index_2] eq $crossindex2}] \
+        [expr {abs([::selvo::liberty::lookup $setup 0.3 0.6] - $want) < 1e-12}] \
+        [regexp {under the pushout 0.1\s+criterion} $text] \
+        [regexp {setup_rise: rank 2, worst check error -0.31 ps, spreading factor 3.85\.} $text] \
+        [regexp {Left out} $text]
+} -result {{setup_rising hold_rising} {fall_constraint rise_constraint} 4 1 1 1 1 0}
 
-test predict-constraint-left-out {a refused hold table leaves the hold arc out and the comment names its misses} -body {
-    fitfile sky130_fd_sc_hd__dfxtp_1 [::selvo::source_hash dfxtp_1] {} {*}[planes "residual over its share"]
+test predict-constraint-left-out {a refused hold table leaves the hold arc out and the comment names its reason} -body {
+    fitfile sky130_fd_sc_hd__dfxtp_1 [::selvo::source_hash dfxtp_1] {} \
+        {*}[planes "worst check error -2.00 ps and resolution 0.35 ps at rank 2, and rank 3: singular value 3 of the crossings is zero"]
     set path [::selvo::predict::run dfxtp_1 [file join $scratch lib]]
     list [lmap timing [dict get [::selvo::liberty::tables $path dfxtp_1] D] {dict get $timing timing_type}] \
-        [regexp {Left out, since no accepted fit holds the bound:\s+hold_rise refused, training residual 22.3 ps, leave-one-out error 37.7 ps\.} \
+        [regexp {Left out, since no rank of the cross approximation holds the bound:\s+hold_rise refused, worst check error -2\.00 ps and resolution 0\.35 ps at rank 2, and rank 3: singular value 3 of the crossings is zero\.} \
             [::selvo::readfile $path]]
 } -result {setup_rising 1}
 

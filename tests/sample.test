@@ -146,10 +146,10 @@ test sample-run-budget-least {a budget of the terms plus one passes the check} -
     list [isolated {::selvo::sample::run dfxtp_1 8}] [file exists [file join $scratch called]]
 } -match glob -result {{sky130_fd_sc_hd__dfxtp_1: no extracted netlist *; run selvo extract first} 0}
 
-test sample-run-budget-high {a budget above the 49 delay or the 25 constraint grid points fails before any run, and 25 passes} -body {
+test sample-run-budget-high {a budget above the 49 delay grid points fails before any run, and 26 and 49 pass} -body {
     list [isolated {::selvo::sample::run dfxtp_1 50}] [isolated {::selvo::sample::run dfxtp_1 26}] \
-        [isolated {::selvo::sample::run dfxtp_1 25}] [file exists [file join $scratch called]]
-} -match glob -result {{sky130_fd_sc_hd__dfxtp_1: budget 50 is more than the 49 grid points} {sky130_fd_sc_hd__dfxtp_1: budget 26 is more than the 25 constraint grid points} {sky130_fd_sc_hd__dfxtp_1: no extracted netlist *} 0}
+        [isolated {::selvo::sample::run dfxtp_1 49}] [file exists [file join $scratch called]]
+} -match glob -result {{sky130_fd_sc_hd__dfxtp_1: budget 50 is more than the 49 grid points} {sky130_fd_sc_hd__dfxtp_1: no extracted netlist *} {sky130_fd_sc_hd__dfxtp_1: no extracted netlist *} 0}
 
 test sample-run-unknown-cell {an unknown cell fails} -body {
     isolated {::selvo::sample::run dfxtp_9 12}
@@ -188,13 +188,32 @@ test sample-cpu {CPU time adds up per family, and one unreadable record makes it
     lassign $saved ::selvo::deck::cpu ::selvo::sample::familycpu
 } -result {{4.0 s} {0.2 s} unknown {4.0 s}}
 
-test sample-constraint-budget {a budget above the 25 constraint points or below the basis fails} -body {
-    set description [dict create name sky130_fd_sc_hd__dfxtp_1]
-    set grid [::selvo::sample::constraint_grid {index_1 {0.01 0.5 1.5} index_2 {0.01 0.5 1.5}}]
-    set rule [::selvo::measure::criterion pushout 0.1]
-    list [catch {::selvo::sample::constraints $description 26 $grid {} $rule} a] $a \
-        [catch {::selvo::sample::constraints $description 5 $grid {} $rule} b] $b
-} -result {1 {sky130_fd_sc_hd__dfxtp_1: budget 26 is more than the 25 constraint grid points} 1 {sky130_fd_sc_hd__dfxtp_1: budget 5 is below the 5 terms of constraint basis slew_plane plus one}}
+# cross approximation helpers
+
+test sample-cross-jobs {a row of 9 values is searched in chains of 5 and 4, and guessed values in decks of 3} -body {
+    set values {0.01 0.0265915 0.0707107 0.18803 0.5 0.658037 0.866025 1.13975 1.5}
+    list [::selvo::sample::Jobs row {0.5} $values chain] \
+        [::selvo::sample::Jobs column {0.01 1.5} {0.0265915 0.18803 0.658037 1.13975} guess]
+} -result {{{row 0.5 {{0.5 0.01} {0.5 0.0265915} {0.5 0.0707107} {0.5 0.18803} {0.5 0.5}} chain} {row 0.5 {{0.5 0.658037} {0.5 0.866025} {0.5 1.13975} {0.5 1.5}} chain}} {{column 0.01 {{0.0265915 0.01} {0.18803 0.01} {0.658037 0.01}} guess} {column 0.01 {{1.13975 0.01}} guess} {column 1.5 {{0.0265915 1.5} {0.18803 1.5} {0.658037 1.5}} guess} {column 1.5 {{1.13975 1.5}} guess}}}
+
+# a made-up table along one line, quadratic in log slew, in ps
+proc alongline {slew} {
+    set u [expr {log($slew)}]
+    expr {40.0 + 6.0 * $u + 0.2 * $u * $u}
+}
+
+test sample-cross-guess {three values give the quadratic in log slew, two give the line, and the half width follows the bend} -body {
+    set known [lmap slew {0.0707107 0.5 1.5} {list $slew [alongline $slew]}]
+    lassign [::selvo::sample::Guess $known 0.866025] quadratic half
+    set line [expr {[alongline 0.5] + ([alongline 1.5] - [alongline 0.5]) * log(0.866025 / 0.5) / log(1.5 / 0.5)}]
+    lassign [::selvo::sample::Guess [lrange $known 1 2] 0.866025] fallback narrow
+    set bent [lmap {slew value} {0.0707107 40.0 0.5 60.0 1.5 45.0} {list $slew $value}]
+    lassign [::selvo::sample::Guess $bent 0.866025] peak wide
+    set straight [expr {60.0 - 15.0 * log(0.866025 / 0.5) / log(1.5 / 0.5)}]
+    list [expr {abs($quadratic - [alongline 0.866025]) < 1e-9}] [expr {abs($quadratic - $line) / 2 < 1.0}] $half \
+        [expr {abs($fallback - $line) < 1e-9}] $narrow \
+        [expr {abs($wide - abs($peak - $straight) / 2) < 1e-9}] [expr {$wide > 1.0}]
+} -result {1 1 1.0 1 1.0 1 1}
 
 # whole numbers and the command line
 

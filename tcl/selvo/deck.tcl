@@ -126,14 +126,26 @@ proc ::selvo::deck::check {log status expected {optional {}}} {
     if {$status != 0} {
         return -code error "ngspice exited with status $status"
     }
+    set stop {}
     foreach line [split $log \n] {
+        if {[regexp {^stoptime = (\S+)$} $line -> value] && [finite $value]} {
+            set stop $value
+            continue
+        }
         foreach pattern $failures {
-            if {[string match -nocase *$pattern* $line]} {
+            if {[string match -nocase *$pattern* $line] && ![AtStop $line $stop]} {
                 return -code error "ngspice said: [string trim $line]"
             }
         }
     }
     results $log $expected $optional
+}
+
+# A step too small at the stop time that the deck printed before its transient, within
+# half a picosecond, which is after every instant the deck measures.
+proc ::selvo::deck::AtStop {line stop} {
+    expr {$stop ne "" && [regexp -nocase {timestep too small; time = ([-+0-9.eE]+), timestep = [-+0-9.eE]+: trouble with node} $line -> time]
+        && [finite $time] && abs($time * 1e12 - $stop) <= 0.5}
 }
 
 # the results of a cached deck with the CPU time it first took, or nothing

@@ -588,14 +588,18 @@ proc ::selvo::fit::run {name {rule {}}} {
             lappend refusals "$table: [dict get $fit refused]"
         }
     }
-    set constrained [dict get $samples constraint points]
+    set record [dict get $samples constraint]
+    if {![dict exists $record method] || [dict get $record method] ne "cross"} {
+        ::selvo::fail "$cell: samples [::selvo::build samples $cell.json] hold no cross approximation; run selvo sample again"
+    }
+    set constrained [dict get $record points]
     set constraints {}
     set left {}
     foreach {table search} $::selvo::sample::constrainttables {
-        set fit [table [::selvo::sample::constraint_training $constrained $table] [chosen constraint] constraint]
-        lappend constraints $table [Encode $fit]
-        if {[dict get $fit refused] ne ""} {
-            lappend left "$table: [dict get $fit refused]"
+        set cross [cross $record $table "$cell $table"]
+        lappend constraints $table [EncodeCross $cross]
+        if {[dict get $cross refused] ne ""} {
+            lappend left [format "%s: refused, %s" $table [dict get $cross refused]]
         }
     }
     set pins [Pins [dict get $samples capacitance]]
@@ -615,8 +619,16 @@ proc ::selvo::fit::run {name {rule {}}} {
             fraction [dict get $rule fraction] \
             runs [llength $constrained] \
             probes [Numbers [::selvo::sample::probes $constrained]] \
-            index_1 [Numbers [dict get $samples constraint index_1]] \
-            index_2 [Numbers [dict get $samples constraint index_2]] \
+            index_1 [Numbers [dict get $record index_1]] \
+            index_2 [Numbers [dict get $record index_2]] \
+            rows [Numbers [dict get $record rows]] \
+            columns [Numbers [dict get $record columns]] \
+            checks [::json::write array {*}[lmap node [dict get $record checks] {Numbers $node}]] \
+            rounds [dict get $record rounds] \
+            width [dict get $record width] \
+            step [dict get $record step] \
+            misses [Numbers [dict get $record misses]] \
+            left [Numbers [dict get $record left]] \
             tables [::json::write object {*}$constraints]] \
         capacitance [::json::write object {*}$pins] \
         refused [::json::write array {*}[lmap reason $refusals {::json::write string $reason}]] \
@@ -702,4 +714,60 @@ proc ::selvo::fit::Decode {record} {
     dict create family [dict get $record family] basis [dict get $record basis] \
         terms [dict get $record terms] coefficients [dict get $record coefficients] \
         refused [dict get $record refused]
+}
+
+# One constraint table of the samples as its cross approximation, in ps inside and in
+# ns in the record, as every table of the samples is.
+proc ::selvo::fit::cross {record table what} {
+    set searched [dict create]
+    foreach point [dict get $record points] {
+        foreach key {related constrained} {
+            if {![dict exists $point $key]} {
+                ::selvo::fail "$what: a searched point lacks $key"
+            }
+        }
+        if {![dict exists $point $table]} {
+            ::selvo::fail "$what: no $table at related slew [dict get $point related], constrained slew [dict get $point constrained]"
+        }
+        set value [dict get $point $table]
+        if {![string is double -strict $value]} {
+            ::selvo::fail "$what: $table at related slew [dict get $point related],\
+                constrained slew [dict get $point constrained] is not a number: $value"
+        }
+        dict set searched [::selvo::cross::key [dict get $point related] [dict get $point constrained]] \
+            [expr {1000.0 * $value}]
+    }
+    set result [::selvo::cross::table [dict get $record index_1] [dict get $record index_2] \
+        [dict get $record rows] [dict get $record columns] $searched [dict get $record checks] \
+        [dict get $record width] $what]
+    if {[dict get $result refused] eq ""} {
+        dict set result values [lmap row [dict get $result values] {lmap value $row {format %.6g [expr {$value / 1000.0}]}}]
+    }
+    return $result
+}
+
+proc ::selvo::fit::EncodeCross {cross} {
+    set tried {}
+    foreach entry [dict get $cross tried] {
+        set fields [list rank [dict get $entry rank] errors [Numbers [dict get $entry errors]]]
+        foreach key {worst spreading resolution} {
+            if {[dict exists $entry $key]} {
+                lappend fields $key [Scalar [dict get $entry $key]]
+            }
+        }
+        if {[dict exists $entry reason]} {
+            lappend fields reason [::json::write string [dict get $entry reason]]
+        }
+        lappend tried [::json::write object {*}$fields]
+    }
+    set fields [list method [::json::write string cross] refused [::json::write string [dict get $cross refused]] \
+        tried [::json::write array {*}$tried]]
+    if {[dict get $cross refused] eq ""} {
+        foreach key {rank worst spreading resolution} {
+            lappend fields $key [Scalar [dict get $cross $key]]
+        }
+        lappend fields errors [Numbers [dict get $cross errors]] \
+            values [::json::write array {*}[lmap row [dict get $cross values] {Numbers $row}]]
+    }
+    ::json::write object {*}$fields
 }

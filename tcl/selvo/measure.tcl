@@ -277,6 +277,8 @@ namespace eval ::selvo::measure {
     variable datafloor 500.0
     variable clockfloor 1000.0
     variable criteria {pushout passfail}
+    # the largest time step of a constraint probe, in ps
+    variable constraintstep 4.0
 }
 
 # The file-name tag and the words of a rule; the default rule has no tag
@@ -356,8 +358,9 @@ proc ::selvo::measure::Number {value} {
 # flat reference, then the setup and hold searches that share it, in one ngspice
 # process. Each point is a dict of related and constrained slew (ns), a guess and half
 # width (ps) for each search task, and offsets (ps) for listed probes.
-proc ::selvo::measure::constraint_deck {description edge points facts rule tasks} {
+proc ::selvo::measure::constraint_deck {description edge points facts rule tasks {step {}}} {
     variable resolution
+    variable constraintstep
     variable mostprobes
     variable mostwidenings
     variable flatness
@@ -387,20 +390,34 @@ proc ::selvo::measure::constraint_deck {description edge points facts rule tasks
     set storage [dict get $description storage]
     set vdd [dict get $facts vdd]
     lassign [levels $edge $vdd] old new
-    set vectors {RC {} RD {} BIG {} WINDOW {} GUESS {} HALF {} CHAIN {} OFFSETS {}}
+    if {$step eq ""} {
+        set step $constraintstep
+    }
+    if {![string is double -strict $step] || $step <= 0} {
+        ::selvo::fail "a constraint deck's time step must be a positive number of ps, not $step"
+    }
+    set default [dict get $resolution [dict get $rule criterion]]
+    set vectors {RC {} RD {} BIG {} WINDOW {} GUESS {} HALF {} WIDTH {} CHAIN {} ALONG {} OFFSETS {}}
     foreach point $points {
         set timing [constraint_timing [dict get $point related] [dict get $point constrained] $facts]
         foreach key {rc rd big window} {
             dict lappend vectors [string toupper $key] [Number [dict get $timing $key]]
         }
+        dict lappend vectors ALONG [Number [expr {[dict exists $point along] ? [dict get $point along] : 0}]]
         foreach task $tasks {
             if {$task in {setup hold}} {
+                set width [expr {[dict exists $point $task width] ? [dict get $point $task width] : $default}]
+                if {![string is double -strict $width] || $width <= 0} {
+                    ::selvo::fail "a search's stop width must be a positive number of ps, not $width"
+                }
                 dict lappend vectors GUESS [Number [dict get $point $task guess]]
                 dict lappend vectors HALF [Number [dict get $point $task half]]
+                dict lappend vectors WIDTH [Number $width]
                 dict lappend vectors CHAIN [expr {[dict exists $point $task chain] && [dict get $point $task chain]}]
             } else {
                 dict lappend vectors GUESS 0
                 dict lappend vectors HALF 0
+                dict lappend vectors WIDTH 0
                 dict lappend vectors CHAIN 0
             }
             if {$task in {listsetup listhold}} {
@@ -440,14 +457,13 @@ proc ::selvo::measure::constraint_deck {description edge points facts rule tasks
     dict set values PUSHOUT [expr {$criterion eq "pushout"}]
     dict set values FRACTION [dict get $rule fraction]
     dict set values FLATNESS $flatness
-    dict set values TOLERANCE [dict get $resolution $criterion]
     dict set values MOSTPROBES $mostprobes
     dict set values MOSTWIDENINGS $mostwidenings
     dict set values OLD $old
     dict set values NEW $new
     dict set values VSETTLE [expr {0.1 * $vdd}]
     dict set values VOUT [expr {$vdd * [dict get $facts output_threshold_pct_rise]}]
-    dict set values STEP 5p
+    dict set values STEP [format %.6g $step]
     set expected {}
     set n 0
     foreach point $points {
@@ -516,7 +532,7 @@ proc ::selvo::measure::reference {results n timing label} {
 
 # One search: its passing end, with the probes and widenings it took. A search that
 # found no bracket or did not close it fails the point with both ends and their outcomes.
-proc ::selvo::measure::search {results n rule label} {
+proc ::selvo::measure::search {results n rule label {width {}}} {
     variable resolution
     variable mostprobes
     variable mostwidenings
@@ -533,7 +549,7 @@ proc ::selvo::measure::search {results n rule label} {
         5 {::selvo::fail "$label: searched without a flat reference"}
         default {::selvo::fail "$label: search ended with status $status"}
     }
-    set tolerance [dict get $resolution [dict get $rule criterion]]
+    set tolerance [expr {$width eq "" ? [dict get $resolution [dict get $rule criterion]] : $width}]
     if {$highoutcome != 1 || $lowoutcome == 1 || $high - $low > $tolerance + 1e-6
             || $probes > $mostprobes || $widenings > $mostwidenings} {
         ::selvo::fail "$label: search reported closed with ends $ends after $probes probes and $widenings widenings"

@@ -45,16 +45,9 @@ proc ::selvo::predict::fits {record {family delay}} {
 proc ::selvo::predict::misses {record} {
     set out {}
     dict for {table entry} [dict get $record constraint tables] {
-        if {[dict get $entry refused] eq ""} {
-            continue
+        if {[dict get $entry refused] ne ""} {
+            lappend out "$table refused, [dict get $entry refused]"
         }
-        set text "$table refused"
-        foreach key {worst worstloo} words {{training residual} {leave-one-out error}} {
-            if {[dict exists $entry $key] && [dict get $entry $key] ne "null" && [dict get $entry $key] ne ""} {
-                append text [format ", %s %.1f ps" $words [expr {1000.0 * abs([dict get $entry $key residual])}]]
-            }
-        }
-        lappend out $text
     }
     return $out
 }
@@ -171,17 +164,32 @@ proc ::selvo::predict::table {fit slews loads} {
 proc ::selvo::predict::describe {record} {
     set rule [::selvo::measure::criterion [dict get $record constraint criterion] [dict get $record constraint fraction]]
     lassign [dict get $record constraint probes] searches mean most
+    set constraint [dict get $record constraint]
     set lines [list "Written by selvo predict (make lib) from [dict get $record runs] clock-to-Q runs of ngspice" \
-        "and [dict get $record constraint runs] points of setup and hold searches under the [::selvo::measure::describe $rule]" \
-        "criterion (budget [dict get $record budget], seed [dict get $record seed], [format %.1f $mean] probes a search on average)," \
+        "(budget [dict get $record budget], seed [dict get $record seed]), [dict get $constraint runs] points of setup and hold" \
+        "searches under the [::selvo::measure::describe $rule] criterion in [dict get $constraint rounds] rounds" \
+        [format "(%d searches, %.1f probes a search on average, stop width %.4f ps, time step %g ps)," \
+            $searches $mean [dict get $constraint width] [dict get $constraint step]] \
         "and one pin-capacitance run per input pin and side state, on the netlist selvo extract made" \
         "from the kit layout, C only." \
         "Source hash [dict get $record source]." \
-        [format "Linear interpolation between written points is within %.0f%% of the bound." \
-            [expr {100 * [::selvo::fit::share interpolation]}]]]
+        [format "Linear interpolation between written delay and slew points is within %.0f%% of the bound." \
+            [expr {100 * [::selvo::fit::share interpolation]}]] \
+        [format "Setup and hold are a cross approximation on %d by %d values, skeleton rows at related slews %s ns\
+            and columns at constrained slews %s ns; linear interpolation misses the searched mid-points by at most\
+            %.2f ps along the related slew and %.2f ps along the constrained slew." \
+            [llength [dict get $constraint index_1]] [llength [dict get $constraint index_2]] \
+            [join [dict get $constraint rows] ", "] [join [dict get $constraint columns] ", "] \
+            {*}[dict get $constraint misses]]]
+    dict for {table entry} [dict get $constraint tables] {
+        if {[dict get $entry refused] eq ""} {
+            lappend lines [format "%s: rank %d, worst check error %.2f ps, spreading factor %.2f." \
+                $table [dict get $entry rank] [dict get $entry worst] [dict get $entry spreading]]
+        }
+    }
     set misses [misses $record]
     if {[llength $misses]} {
-        lappend lines "Left out, since no accepted fit holds the bound:" {*}[lmap miss $misses {string cat $miss .}]
+        lappend lines "Left out, since no rank of the cross approximation holds the bound:" {*}[lmap miss $misses {string cat $miss .}]
     }
     join $lines \n
 }
@@ -222,14 +230,15 @@ proc ::selvo::predict::grid {cell fits first second} {
 # the tables of each family from its surrogates, on its refined grid
 proc ::selvo::predict::surrogate_tables {cell record} {
     set out {}
-    foreach family {delay constraint} {
-        set fits [fits $record $family]
-        if {![dict size $fits]} {
-            continue
-        }
-        set grid [grid $cell $fits [dict get $record $family index_1] [dict get $record $family index_2]]
-        dict for {table fit} $fits {
-            dict set out $table [table $fit [dict get $grid index_1] [dict get $grid index_2]]
+    set fits [fits $record delay]
+    set grid [grid $cell $fits [dict get $record delay index_1] [dict get $record delay index_2]]
+    dict for {table fit} $fits {
+        dict set out $table [table $fit [dict get $grid index_1] [dict get $grid index_2]]
+    }
+    dict for {table entry} [dict get $record constraint tables] {
+        if {[dict get $entry refused] eq ""} {
+            dict set out $table [dict create family constraint index_1 [dict get $record constraint index_1] \
+                index_2 [dict get $record constraint index_2] values [dict get $entry values]]
         }
     }
     return $out
@@ -414,12 +423,15 @@ proc ::selvo::predict::merge {output folder cells} {
 }
 
 # the basis study on a direct characterisation of the whole template grid
-proc ::selvo::predict::study {name output {family delay}} {
+proc ::selvo::predict::study {name output {family delay} {rule {}}} {
     if {$family eq "constraint"} {
         return [constraint_study $name $output]
     }
+    if {$family eq "cross"} {
+        return [cross_study $name $output $rule]
+    }
     if {$family ne "delay"} {
-        ::selvo::fail "study: family must be delay or constraint, not $family"
+        ::selvo::fail "study: family must be delay, constraint or cross, not $family"
     }
     set direct [::selvo::sample::load $name [::selvo::measure::criterion pushout 0.1]]
     set measured [dict get $direct delay points]
@@ -479,7 +491,10 @@ proc ::selvo::predict::constraint_study {name output} {
         `selvo sample $cell -direct -criterion pushout` and `selvo sample $cell -direct -criterion passfail`,\
         which searched setup and hold, rise and fall, at all 25 points of the 5 by 5 candidate grid\
         (source hash [dict get [lindex $sources 0 1] source]). For each budget the sampler's own rule chose\
-        the points, with the direct results standing in for ngspice. Values are in ps.\n"
+        the points, with the direct results standing in for ngspice. Values are in ps.\
+        No basis held the bound, and the constraint tables of the written library are no longer\
+        fitted by a polynomial. They are built as a cross approximation on a refined grid\
+        (doc/selvo.md, Constraint tables), and this study stays as the record of why.\n"
     foreach source $sources {
         lassign $source rule direct measured result
         append text "\n## [string totitle [::selvo::measure::describe $rule]]\n\n"
@@ -547,4 +562,88 @@ proc ::selvo::predict::choose {indices family basis budget callbacks} {
         lappend chosen $pick
     }
     return $chosen
+}
+
+# The cross approximation of setup_rise against direct searches at every node of its
+# written grid, with the same stop width and time step, under the rule of the build.
+proc ::selvo::predict::cross_study {name output rule} {
+    if {$rule eq ""} {
+        set rule [::selvo::measure::criterion pushout 0.1]
+    }
+    set description [::selvo::cell::load $name]
+    set cell [dict get $description name]
+    if {[::selvo::plain::is $description]} {
+        ::selvo::fail "$cell is a plain cell and has no constraint tables"
+    }
+    set record [load $cell]
+    if {[dict get $record source] ne [::selvo::source_hash $cell]} {
+        ::selvo::fail "$cell: the fit was made from other sources; run selvo sample and fit again"
+    }
+    set constraint [dict get $record constraint]
+    ::selvo::measure::same $rule $constraint "$cell: fit [::selvo::build fit $cell.json]"
+    set table setup_rise
+    set entry [dict get $constraint tables $table]
+    if {[dict get $entry refused] ne ""} {
+        ::selvo::fail "$cell: $table was refused ([dict get $entry refused]); there is no written table to compare"
+    }
+    set index1 [dict get $constraint index_1]
+    set index2 [dict get $constraint index_2]
+    set samples [::selvo::sample::load $cell]
+    set searched [dict create]
+    foreach point [dict get $samples constraint points] {
+        dict set searched [::selvo::cross::key [dict get $point related] [dict get $point constrained]] 1
+    }
+    lassign [::selvo::sample::direct_grid $description $index1 $index2 [::selvo::measure::thresholds] \
+        $rule [dict get $constraint width] [list $table]] found seconds
+    set errors {all {} searched {} approximated {}}
+    set worst {}
+    set probes {}
+    foreach r $index1 row [dict get $entry values] {
+        foreach t $index2 value $row {
+            set key [::selvo::cross::key $r $t]
+            set direct [dict get $found $key $table]
+            lappend probes [dict get $found $key probes_$table]
+            set error [expr {1000.0 * ($value - $direct)}]
+            dict lappend errors all $error
+            dict lappend errors [expr {[dict exists $searched $key] ? "searched" : "approximated"}] $error
+            if {![llength $worst] || abs($error) > abs([lindex $worst 2])} {
+                set worst [list $r $t $error]
+            }
+        }
+    }
+    set count [llength [dict get $errors all]]
+    set text "# Cross approximation against direct searches\n\n"
+    append text "This file is generated by `selvo study $cell -family cross -criterion [dict get $rule criterion]`.\
+        It compares the written $table table of $cell under the [::selvo::measure::describe $rule] criterion, a cross\
+        approximation of rank [dict get $entry rank] on [llength $index1] by [llength $index2] values (source hash\
+        [dict get $record source]), with a direct search at each of its $count nodes, made by the same bench\
+        with the same stop width ([format %.4f [dict get $constraint width]] ps) and time step\
+        ([dict get $constraint step] ps). Errors are the written value less the direct one, in ps.\n\n"
+    append text "| nodes | count | worst error (ps) | median of the absolute errors (ps) |\n|---|---|---|---|\n"
+    foreach {part words} {all {every node} searched {searched by the cross approximation} approximated {from the core}} {
+        set values [dict get $errors $part]
+        if {![llength $values]} {
+            continue
+        }
+        set magnitudes [lsort -real [lmap e $values {expr {abs($e)}}]]
+        set middle [expr {[llength $magnitudes] / 2}]
+        set median [expr {[llength $magnitudes] % 2 ? [lindex $magnitudes $middle]
+            : ([lindex $magnitudes $middle-1] + [lindex $magnitudes $middle]) / 2.0}]
+        set largest [lindex $values [::selvo::cross::worst $values]]
+        append text [format "| %s | %d | %+.2f | %.2f |\n" $words [llength $values] $largest $median]
+    }
+    append text [format "\nThe worst error lies at related slew %s ns, constrained slew %s ns.\n" {*}[lrange $worst 0 1]]
+    lassign [list [llength $probes] [expr {double([::tcl::mathop::+ {*}$probes]) / [llength $probes]}] \
+        [::tcl::mathfunc::max {*}$probes]] searches mean most
+    set cross [dict get $samples constraint]
+    lassign [::selvo::sample::probes [dict get $cross points]] crosssearches crossmean crossmost
+    append text "\n| run | tables | searches | probes a search, mean | largest | ngspice CPU (s) |\n|---|---|---|---|---|---|\n"
+    append text [format "| cross approximation (selvo sample) | 4 | %d | %.1f | %d | %s |\n" \
+        $crosssearches $crossmean $crossmost [dict get $cross cpu]]
+    append text [format "| direct searches of %s (this study) | 1 | %d | %.1f | %d | %s |\n" \
+        $table $searches $mean $most $seconds]
+    if {$output ne ""} {
+        ::selvo::writefile $output $text
+    }
+    return $text
 }

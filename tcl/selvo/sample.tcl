@@ -315,11 +315,12 @@ proc ::selvo::sample::run {name budget {mode sample} {rule {}}} {
     }
     set description [::selvo::cell::load $name]
     set cell [dict get $description name]
+    set source [::selvo::source_hash $cell]
     set facts [::selvo::measure::thresholds]
     set indices [::selvo::liberty::indices $cell]
     set delayindices [dict get $indices delay]
     if {[::selvo::plain::is $description]} {
-        return [plain $description $facts $delayindices]
+        return [plain $description $facts $delayindices $source]
     }
     if {![dict exists $indices constraint]} {
         ::selvo::fail "$cell: the shipped Liberty has no setup table to take the constraint index from"
@@ -332,17 +333,22 @@ proc ::selvo::sample::run {name budget {mode sample} {rule {}}} {
         Tally constraint
         set path [::selvo::build samples $cell.direct[::selvo::measure::tag $rule].json]
     } else {
-        # both budgets are checked before the first run
         budget $cell $budget delay $delayindices
-        budget $cell $budget constraint $grid
         set measured [delays $description $budget $delayindices $facts]
-        set constrained [constraints $description $budget $grid $facts $rule]
+        set cross [cross $description $grid $facts $rule]
+        set grid [dict create index_1 [dict get $cross index_1] index_2 [dict get $cross index_2]]
+        set constrained [dict get $cross points]
         set path [::selvo::build samples $cell.json]
     }
     set capacitance [capacitances $description $facts]
     Tally capacitance
+    Unchanged $cell $source
+    set extra {}
+    if {$mode ne "direct"} {
+        set extra [CrossFields $cross]
+    }
     ::selvo::writefile $path [encode $cell $budget $seed $delayindices $measured $capacitance \
-        $rule [dict get $indices constraint] $grid $constrained]
+        $rule [dict get $indices constraint] $grid $constrained $extra]
     lassign [probes $constrained] searches mean most
     puts stderr [format "selvo sample: %s, %d clock-to-Q points, %d constraint points under %s\
         (%d searches, %.1f probes a search on average, %d at most), %d ngspice runs,\
@@ -350,6 +356,13 @@ proc ::selvo::sample::run {name budget {mode sample} {rule {}}} {
         $cell [llength $measured] [llength $constrained] [::selvo::measure::describe $rule] \
         $searches $mean $most [dict get $::selvo::deck::tally ran] [dict get $::selvo::deck::tally cached] \
         [Seconds delay] [Seconds capacitance] [Seconds constraint]]
+    if {$mode ne "direct"} {
+        set m [llength [dict get $grid index_1]]
+        set n [llength [dict get $grid index_2]]
+        puts stderr [format "selvo sample: %s, constraint tables written on %d by %d values after %d rounds;\
+            %d searches made, where a direct characterisation of the same grid makes %d" \
+            $cell $m $n [dict get $cross rounds] $searches [expr {4 * $m * $n}]]
+    }
     # the two tables of each constraint deck share its reference and its time
     dict for {name entry} $familycpu {
         if {[string match "* and *" $name]} {
@@ -361,7 +374,7 @@ proc ::selvo::sample::run {name budget {mode sample} {rule {}}} {
 
 # A plain cell is simulated at every point of its written grid and at the mid-points
 # that judge interpolation; there is no budget, fit or constraint family.
-proc ::selvo::sample::plain {description facts indices} {
+proc ::selvo::sample::plain {description facts indices source} {
     variable seed
     set cell [dict get $description name]
     set arc [::selvo::plain::arc $description]
@@ -373,6 +386,7 @@ proc ::selvo::sample::plain {description facts indices} {
         lappend pins $pin [lindex [Objects [list $values]] 0]
     }
     set worst [dict get $measured worst]
+    Unchanged $cell $source
     set path [::selvo::build samples $cell.json]
     ::selvo::writefile $path [::json::write object \
         cell [::json::write string $cell] \
@@ -414,7 +428,7 @@ proc ::selvo::sample::Objects {records} {
     return $objects
 }
 
-proc ::selvo::sample::encode {cell budget seed indices measured capacitance rule template grid constrained} {
+proc ::selvo::sample::encode {cell budget seed indices measured capacitance rule template grid constrained {extra {}}} {
     set pins {}
     dict for {pin values} $capacitance {
         lappend pins $pin [lindex [Objects [list $values]] 0]
@@ -435,6 +449,7 @@ proc ::selvo::sample::encode {cell budget seed indices measured capacitance rule
             template_2 [::json::write array {*}[dict get $template index_2]] \
             index_1 [::json::write array {*}[dict get $grid index_1]] \
             index_2 [::json::write array {*}[dict get $grid index_2]] \
+            {*}$extra \
             points [::json::write array {*}[Objects $constrained]]] \
         capacitance [::json::write object {*}$pins]
 }
@@ -578,6 +593,7 @@ proc ::selvo::sample::constraint_points {description groups measured indices fac
                 set entry [dict create related $related constrained $constrained]
                 set near [nearest $point $measured $indices]
                 foreach task {setup hold} table $tables {
+                    set width [::selvo::cross::width]
                     if {$near ne ""} {
                         set search [dict create guess [expr {1000.0 * [dict get $near $table]}] \
                             half $::selvo::measure::neighbourhalf chain [expr {!$first}]]
@@ -586,6 +602,7 @@ proc ::selvo::sample::constraint_points {description groups measured indices fac
                     } else {
                         set search [dict create guess 0 half $::selvo::measure::neighbourhalf chain 1]
                     }
+                    dict set search width $width
                     dict set entry $task $search
                 }
                 lappend points $entry
@@ -615,7 +632,7 @@ proc ::selvo::sample::constraint_points {description groups measured indices fac
             dict set byposition $point confirm_$edge [expr {$second / 1000.0}]
             incr n
             foreach table $tables {
-                set found [::selvo::measure::search $values $n $rule "$label, $table"]
+                set found [::selvo::measure::search $values $n $rule "$label, $table" [::selvo::cross::width]]
                 # each point is measured in one side state, which is all that dfxtp_1 has
                 set state [dict create $table [expr {[dict get $found value] / 1000.0}]]
                 dict set byposition $point $table [dict get [::selvo::measure::largest [list $state]] $table]
@@ -644,26 +661,6 @@ proc ::selvo::sample::constraint_training {measured table} {
     return $points
 }
 
-# Budget points of the 5 by 5 grid: two thirds spread over it, then one at a time
-# where the leave-one-out fits of the four tables disagree most.
-proc ::selvo::sample::constraints {description budget grid facts rule} {
-    variable seed
-    set basis [::selvo::fit::chosen constraint]
-    set terms [budget [dict get $description name] $budget constraint $grid]
-    set all [candidates $grid]
-    set chosen [spread $grid [initial $budget $terms] $seed]
-    set measured [constraint_points $description [list $chosen] {} $grid $facts $rule]
-    Tally constraint
-    while {[llength $measured] < $budget} {
-        set left [lmap point $all {if {$point in $chosen} continue; set point}]
-        set pick [next $measured $left $basis constraint]
-        lappend chosen $pick
-        lappend measured {*}[constraint_points $description [list [list $pick]] $measured $grid $facts $rule]
-        Tally constraint
-    }
-    return $measured
-}
-
 # every point of the grid, a chain along the constrained slew for each related slew
 proc ::selvo::sample::constraint_direct {description grid facts rule} {
     set groups {}
@@ -671,4 +668,354 @@ proc ::selvo::sample::constraint_direct {description grid facts rule} {
         lappend groups [lmap constrained [dict get $grid index_2] {list $related $constrained}]
     }
     constraint_points $description $groups {} $grid $facts $rule
+}
+
+namespace eval ::selvo::sample {
+    # Half widths (ps) of the brackets of a skeleton chain after its second point, and
+    # the least one of a search whose guess is interpolated between searched neighbours.
+    variable chainhalf 10.0
+    variable leasthalf 1.0
+    # the most points of a skeleton chain, and of a deck of interpolated guesses
+    variable chainpoints 5
+    variable deckpoints 3
+}
+
+proc ::selvo::sample::Sorted {values} {
+    lsort -real -unique [lmap value $values {format %.6g $value}]
+}
+
+proc ::selvo::sample::Midpoints {axis} {
+    lmap low [lrange $axis 0 end-1] high [lrange $axis 1 end] {::selvo::cross::midpoint $low $high}
+}
+
+# The value of one table along a line, at X, from the three searched values nearest in
+# log slew, with the half width of its bracket from how far that bends away from the
+# straight line between its two nearest neighbours.
+proc ::selvo::sample::Guess {known x} {
+    variable leasthalf
+    set near [lrange [lsort -real -index 0 [lmap entry $known {
+        list [expr {abs(log([lindex $entry 0] / $x))}] {*}$entry
+    }]] 0 2]
+    if {[llength $near] < 2} {
+        ::selvo::fail "no two searched values to guess from at $x"
+    }
+    set u [expr {log($x)}]
+    set points [lmap entry $near {list [expr {log([lindex $entry 1])}] [lindex $entry 2]}]
+    set quadratic 0.0
+    foreach i [lsearch -all $points *] {
+        lassign [lindex $points $i] ui yi
+        set term $yi
+        foreach j [lsearch -all $points *] {
+            if {$j != $i} {
+                set uj [lindex $points $j 0]
+                set term [expr {$term * ($u - $uj) / ($ui - $uj)}]
+            }
+        }
+        set quadratic [expr {$quadratic + $term}]
+    }
+    lassign [lindex $points 0] u0 y0
+    lassign [lindex $points 1] u1 y1
+    set line [expr {$y0 + ($y1 - $y0) * ($u - $u0) / ($u1 - $u0)}]
+    if {[llength $points] < 3} {
+        set quadratic $line
+    }
+    list $quadratic [expr {max($leasthalf, abs($quadratic - $line) / 2.0)}]
+}
+
+# The searched values of one table along a line: a row holds the related slew fixed
+# and a column the constrained slew.
+proc ::selvo::sample::Along {found table kind at} {
+    set out {}
+    dict for {key point} $found {
+        set r [dict get $point related]
+        set t [dict get $point constrained]
+        if {$kind eq "row" && $r == $at} {
+            lappend out [list $t [expr {1000.0 * [dict get $point $table]}]]
+        } elseif {$kind eq "column" && $t == $at} {
+            lappend out [list $r [expr {1000.0 * [dict get $point $table]}]]
+        }
+    }
+    return $out
+}
+
+# The decks of a list of line jobs. A chain job searches its points in order along the
+# line, its first bracket around zero, its second around the first result and the
+# others around the line through the two results before. A guessed job has a guess
+# and half width for every search.
+proc ::selvo::sample::Decks {description jobs found facts rule width only} {
+    variable constrainttables
+    variable chainhalf
+    set cell [dict get $description name]
+    set decks {}
+    set layout {}
+    foreach job $jobs {
+        lassign $job kind at nodes mode
+        foreach edge {rise fall} {
+            set tables {}
+            set tasks {}
+            foreach {table search} $constrainttables {
+                if {[::selvo::measure::output_edge {*}$search] eq $edge && $table in $only} {
+                    lappend tables $table
+                    lappend tasks [lindex $search 0]
+                }
+            }
+            if {![llength $tables]} {
+                continue
+            }
+            set points {}
+            set position 0
+            foreach node $nodes {
+                lassign $node related constrained
+                set varying [expr {$kind eq "row" ? $constrained : $related}]
+                if {$kind eq "check"} {
+                    set varying 1.0
+                }
+                set entry [dict create related $related constrained $constrained along [expr {log($varying)}]]
+                foreach task $tasks table $tables {
+                    if {$kind eq "check"} {
+                        lassign [dict get $at $table] guess half
+                        set search [dict create guess $guess half $half chain 0]
+                    } elseif {$mode eq "chain"} {
+                        set search [switch -- $position {
+                            0 {dict create guess 0 half $::selvo::measure::firsthalf chain 0}
+                            1 {dict create guess 0 half $::selvo::measure::neighbourhalf chain 1}
+                            default {dict create guess 0 half $chainhalf chain 1}
+                        }]
+                    } else {
+                        lassign [Guess [Along $found $table $kind $at] $varying] guess half
+                        set search [dict create guess $guess half $half chain 0]
+                    }
+                    dict set search width $width
+                    dict set entry $task $search
+                }
+                lappend points $entry
+                incr position
+            }
+            set deck [::selvo::measure::constraint_deck $description $edge $points $facts $rule [list reference {*}$tasks]]
+            set where [expr {$kind eq "check" ? "check node" : "$kind at [expr {$kind eq "row" ? "related" : "constrained"}] slew $at from"}]
+            lappend decks [dict create label "$cell constraints capturing a [expr {$edge eq "rise"}] on the\
+                $where [constraint_label $cell {*}[lindex $nodes 0]]" \
+                text [dict get $deck text] expected [dict get $deck expected]]
+            lappend layout [list $edge $tables $nodes]
+        }
+    }
+    list $decks $layout
+}
+
+# runs the jobs and adds each node's reference pair and searches to FOUND
+proc ::selvo::sample::Measure {description jobs found facts rule width {only {setup_rise setup_fall hold_rise hold_fall}}} {
+    set cell [dict get $description name]
+    lassign [Decks $description $jobs $found $facts $rule $width $only] decks layout
+    set results [::selvo::deck::run [dict get $description short] $decks]
+    foreach entry $layout seconds $::selvo::deck::cpu {
+        Account [join [lindex $entry 1] " and "] $seconds
+    }
+    Tally constraint
+    foreach entry $layout values $results {
+        lassign $entry edge tables nodes
+        set n 0
+        foreach node $nodes {
+            lassign $node related constrained
+            set key [::selvo::cross::key $related $constrained]
+            set label [constraint_label $cell $related $constrained]
+            set timing [::selvo::measure::constraint_timing $related $constrained $facts]
+            lassign [::selvo::measure::reference $values $n $timing "$label, reference of Q $edge"] first second
+            dict set found $key related $related
+            dict set found $key constrained $constrained
+            dict set found $key reference_$edge [expr {$first / 1000.0}]
+            dict set found $key confirm_$edge [expr {$second / 1000.0}]
+            incr n
+            foreach table $tables {
+                set search [::selvo::measure::search $values $n $rule "$label, $table" $width]
+                dict set found $key $table [expr {[dict get $search value] / 1000.0}]
+                dict set found $key probes_$table [dict get $search probes]
+                dict set found $key widenings_$table [dict get $search widenings]
+                incr n
+            }
+        }
+    }
+    return $found
+}
+
+# the worst miss of each interval of an axis whose mid-point is searched, over the
+# skeleton lines that cross it and the four tables
+proc ::selvo::sample::Misses {axis lines kind found} {
+    variable constrainttables
+    set misses [dict create]
+    set index 0
+    foreach low [lrange $axis 0 end-1] high [lrange $axis 1 end] {
+        set middle [::selvo::cross::midpoint $low $high]
+        set worst -1
+        foreach at $lines {
+            set keys [lmap x [list $low $high $middle] {
+                expr {$kind eq "row" ? [::selvo::cross::key $at $x] : [::selvo::cross::key $x $at]}
+            }]
+            if {![dict exists $found [lindex $keys 2]]} {
+                set worst -1
+                break
+            }
+            foreach {table search} $constrainttables {
+                set values [lmap key $keys {expr {1000.0 * [dict get $found $key $table]}}]
+                set worst [expr {max($worst, [::selvo::cross::miss $low $high $middle {*}$values])}]
+            }
+        }
+        if {$worst >= 0} {
+            dict set misses $index $worst
+        }
+        incr index
+    }
+    return $misses
+}
+
+# The jobs that search VALUES on every line of one kind: chains of consecutive values
+# in the first round, decks of a few guessed values afterwards.
+proc ::selvo::sample::Jobs {kind lines values mode} {
+    variable chainpoints
+    variable deckpoints
+    set size [expr {$mode eq "chain" ? $chainpoints : $deckpoints}]
+    set jobs {}
+    foreach at $lines {
+        for {set i 0} {$i < [llength $values]} {incr i $size} {
+            set part [lrange $values $i [expr {$i + $size - 1}]]
+            set nodes [lmap x $part {expr {$kind eq "row" ? [list $at $x] : [list $x $at]}}]
+            lappend jobs [list $kind $at $nodes $mode]
+        }
+    }
+    return $jobs
+}
+
+# The constraint family as a cross approximation. The skeleton rows and columns lie at
+# the five candidate values of each axis. Each written axis starts from them and is split
+# at the log mid-point of every interval whose linear interpolation misses, judged on
+# every skeleton line that crosses it, until no interval misses its share or the axis
+# holds its most values. Four check nodes off the skeleton are searched last.
+proc ::selvo::sample::cross {description grid facts rule} {
+    set share $::selvo::cross::interpolation
+    set most $::selvo::cross::mostvalues
+    set width [::selvo::cross::width]
+    set rows [Sorted [dict get $grid index_1]]
+    set columns [Sorted [dict get $grid index_2]]
+    set axis1 $rows
+    set axis2 $columns
+    set found [Measure $description [Jobs row $rows $columns chain] [dict create] $facts $rule $width]
+    set rounds 1
+    set jobs [concat [Jobs column $columns [Midpoints $axis1] guess] [Jobs row $rows [Midpoints $axis2] guess]]
+    set left1 0.0
+    set left2 0.0
+    while {[llength $jobs]} {
+        set found [Measure $description $jobs $found $facts $rule $width]
+        incr rounds
+        lassign [::selvo::cross::split $axis1 [Misses $axis1 $columns column $found] $share $most] added1 left1
+        lassign [::selvo::cross::split $axis2 [Misses $axis2 $rows row $found] $share $most] added2 left2
+        set axis1 [Sorted [concat $axis1 $added1]]
+        set axis2 [Sorted [concat $axis2 $added2]]
+        set jobs {}
+        foreach kind {column row} added [list $added1 $added2] axis [list $axis1 $axis2] lines [list $columns $rows] {
+            set values {}
+            foreach value $added {
+                set index [lsearch -real $axis $value]
+                lappend values [::selvo::cross::midpoint [lindex $axis $index-1] $value] \
+                    [::selvo::cross::midpoint $value [lindex $axis $index+1]]
+            }
+            if {[llength $values]} {
+                lappend jobs {*}[Jobs $kind $lines [Sorted $values] guess]
+            }
+        }
+    }
+    set misses1 [Misses $axis1 $columns column $found]
+    set misses2 [Misses $axis2 $rows row $found]
+    set checks [::selvo::cross::checks $axis1 $axis2 $rows $columns]
+    set found [Measure $description [CheckJobs $checks $rows $columns $found] $found $facts $rule $width]
+    incr rounds
+    dict create index_1 $axis1 index_2 $axis2 rows $rows columns $columns checks $checks \
+        rounds $rounds cpu [Total constraint] width $width step $::selvo::measure::constraintstep \
+        misses [list [Largest $misses1] [Largest $misses2]] left [list $left1 $left2] \
+        points [dict values $found]
+}
+
+namespace eval ::selvo::sample {
+    # the rank of the core that guesses the check nodes, and their brackets' half width
+    variable checkrank 2
+    variable checkhalf 2.0
+}
+
+# One job a check node, its brackets centred on the cross approximation of the skeleton
+# searched so far, so that each check deck runs on its own worker.
+proc ::selvo::sample::CheckJobs {checks rows columns found} {
+    variable constrainttables
+    variable checkrank
+    variable checkhalf
+    set jobs {}
+    foreach node $checks {
+        lassign $node related constrained
+        set guesses [dict create]
+        foreach {table search} $constrainttables {
+            set crossings [lmap r $rows {lmap t $columns {Searched $found $table $r $t}}]
+            set core [::selvo::cross::core $crossings $checkrank]
+            set along [lmap t $columns {Searched $found $table $related $t}]
+            set across [lmap r $rows {Searched $found $table $r $constrained}]
+            lassign [::selvo::cross::estimate $along $core $across] guess
+            dict set guesses $table [list $guess $checkhalf]
+        }
+        lappend jobs [list check $guesses [list $node] given]
+    }
+    return $jobs
+}
+
+proc ::selvo::sample::Searched {found table related constrained} {
+    set key [::selvo::cross::key $related $constrained]
+    if {![dict exists $found $key $table]} {
+        ::selvo::fail "no $table search at related slew $related, constrained slew $constrained"
+    }
+    expr {1000.0 * [dict get $found $key $table]}
+}
+
+proc ::selvo::sample::Largest {misses} {
+    set worst 0.0
+    dict for {index miss} $misses {
+        set worst [expr {max($worst, $miss)}]
+    }
+    return $worst
+}
+
+# the fields of the constraint record that the cross approximation adds
+proc ::selvo::sample::CrossFields {cross} {
+    list method [::json::write string cross] \
+        rows [::json::write array {*}[dict get $cross rows]] \
+        columns [::json::write array {*}[dict get $cross columns]] \
+        checks [::json::write array {*}[lmap node [dict get $cross checks] {::json::write array {*}$node}]] \
+        rounds [dict get $cross rounds] \
+        cpu [dict get $cross cpu] \
+        width [dict get $cross width] \
+        step [dict get $cross step] \
+        misses [::json::write array {*}[dict get $cross misses]] \
+        left [::json::write array {*}[dict get $cross left]]
+}
+
+# the ngspice CPU seconds of a family, or null where a cached result did not record it
+proc ::selvo::sample::Total {family} {
+    variable familycpu
+    if {[dict get $familycpu $family unknown]} {
+        return null
+    }
+    format %.1f [dict get $familycpu $family seconds]
+}
+
+# Direct searches of the tables in ONLY at every node of a grid, in chains along the
+# constrained slew for each related slew, with the family's stop width; returns the
+# searched points and the ngspice CPU seconds of their decks.
+proc ::selvo::sample::direct_grid {description index1 index2 facts rule width only} {
+    variable familycpu
+    set familycpu [dict create constraint {seconds 0.0 unknown 0}]
+    set jobs [Jobs row $index1 $index2 chain]
+    set found [Measure $description $jobs [dict create] $facts $rule $width $only]
+    list $found [Total constraint]
+}
+
+# The samples carry the hash of the sources, so sources changed during a run would
+# stamp results made by the old ones with the new hash.
+proc ::selvo::sample::Unchanged {cell source} {
+    if {[::selvo::source_hash $cell] ne $source} {
+        ::selvo::fail "$cell: the sources changed while it was sampled; run selvo sample again (the cache keeps every finished deck)"
+    }
 }

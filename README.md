@@ -1,6 +1,6 @@
 # selvo
 
-selvo is a Tcl 8.6 tool that predicts the Liberty tables of the flip-flops and latches of sky130_fd_sc_hd from a small number of ngspice runs. It re-extracts each cell from the kit's layout with Magic, capacitance only, simulates a chosen subset of the table grid on that netlist, fits a low-order surrogate to the results and writes every table from the surrogate. The first cell built is sky130_fd_sc_hd__dfxtp_1, with its CLK-to-Q delay and slew tables and its pin capacitance. Its setup and hold are searched in ngspice under a pushout or a pass-fail criterion and fitted too, but at budget 12 no fit of them holds the 2 ps bound, so those arcs are left out of the written library and listed in `signoff/pending`. The inverter inv_2 and the buffer buf_2 get plain tables from direct runs at every written point, and `selvo ring` compares the period of a ring of extracted stages in ngspice with the period that the written tables predict.
+selvo is a Tcl 8.6 tool that predicts the Liberty tables of the flip-flops and latches of sky130_fd_sc_hd from a small number of ngspice runs. It re-extracts each cell from the kit's layout with Magic, capacitance only, simulates a chosen subset of the table grid on that netlist, fits a low-order surrogate to the results and writes every table from the surrogate. The first cell built is sky130_fd_sc_hd__dfxtp_1, with its CLK-to-Q delay and slew tables and its pin capacitance. Its setup and hold are searched in ngspice under a pushout or a pass-fail criterion along skeleton lines of a refined grid, and each setup and hold table is written as a cross approximation of those searches. The inverter inv_2 and the buffer buf_2 get plain tables from direct runs at every written point, and `selvo ring` compares the period of a ring of extracted stages in ngspice with the period that the written tables predict.
 
 ## Requirements
 
@@ -30,16 +30,17 @@ The kit is read from `$PDK_ROOT/sky130A` (PDK_ROOT defaults to `/opt/pdk`). `sig
 |---|---|
 | `selvo check CELL` | checks the kit, its library and the cell's description |
 | `selvo extract CELL` | extracts the cell from the kit GDS into `build/extracted/` |
-| `selvo sample CELL -budget N` | simulates N points of the delay grid, searches setup and hold at N points of the constraint grid, and measures the pin capacitance |
+| `selvo sample CELL -budget N` | simulates N points of the delay grid, searches setup and hold along the skeleton lines of the constraint grid while it refines the grid, and measures the pin capacitance |
 | `selvo sample CELL -direct` | simulates every point of both grids, for the basis studies |
-| `selvo fit CELL` | fits each table and records residuals, leave-one-out errors and refusals |
+| `selvo fit CELL` | fits each delay and slew table and records residuals, leave-one-out errors and refusals, and builds each constraint table as a cross approximation with its rank and check errors |
 | `selvo predict CELL -o FOLDER` | writes the per-cell Liberty file |
 | `selvo predict CELL -direct -o FOLDER` | writes a per-cell file from the direct runs, with no fit, to compare the searches with signoff |
 | `selvo merge -o FILE CELL...` | merges per-cell files into one library |
-| `selvo study CELL -o FILE` | runs the basis study on the direct characterisation; `-family constraint` for setup and hold |
+| `selvo study CELL -o FILE` | runs the basis study on the direct characterisation; `-family constraint` for setup and hold; `-family cross` compares the written setup_rise table with direct searches at every written node |
 | `selvo ring -cell CELL -stages N` | simulates a ring of N extracted stages, predicts its period from the written library, has OpenSTA time the opened loop, and fails when the periods differ by more than 10% |
 | `selvo hash CELL` | prints the hash of the sources that make the cell's tables |
 | `make study` | writes the basis studies to `doc/basis-delay.md` and `doc/basis-constraint.md` |
+| `make study-cross` | writes the comparisons of the cross approximation with direct searches, under each criterion, to `doc/study-cross-pushout.md` and `doc/study-cross-passfail.md` |
 
 Cells may be named short (`dfxtp_1`) or in full (`sky130_fd_sc_hd__dfxtp_1`). `sample`, `fit` and `predict` take `-criterion pushout|passfail` and `-pushout FRACTION` (default pushout, 0.10) for the setup and hold searches.
 
@@ -57,6 +58,7 @@ Cells may be named short (`dfxtp_1`) or in full (`sky130_fd_sc_hd__dfxtp_1`). `s
 | `build/ring/` | ring reports, and OpenSTA's netlist, script and log for each ring |
 | `build/signoff/` | signoff's reports |
 | `doc/basis-delay.md`, `doc/basis-constraint.md` | the basis studies, written by `make study` |
+| `doc/study-cross-pushout.md`, `doc/study-cross-passfail.md` | the cross approximation against direct searches, written by `make study-cross` |
 | `models/CELL.lib` | committed per-cell Liberty with the source hash that made it |
 
 ## Continuous integration

@@ -4,7 +4,7 @@ selvo writes Liberty timing tables for the sequential cells of sky130_fd_sc_hd f
 
 ## Design
 
-A cell is extracted once. A chosen subset of its delay grid and of its constraint grid is simulated, a least-squares surrogate is fitted to each table, and the surrogate fills every table of a per-cell Liberty file whose fit is accepted. The per-cell files are then merged into one library under one header, which `signoff` judges.
+A cell is extracted once. A chosen subset of its delay grid is simulated and a least-squares surrogate is fitted to each delay and slew table. Its setup and hold are searched along skeleton lines of a refined constraint grid, and each constraint table is a cross approximation of those searches. Every accepted table is written into a per-cell Liberty file. The per-cell files are then merged into one library under one header, which `signoff` judges.
 
 | step | command | reads | writes |
 |---|---|---|---|
@@ -15,7 +15,7 @@ A cell is extracted once. A chosen subset of its delay grid and of its constrain
 | merge | `selvo merge -o FILE CELL...` | per-cell files, fit records | `build/lib/tt/selvo_sky130_fd_sc_hd__tt_025C_1v80.lib` |
 | ring | `selvo ring -cell CELL -stages N` | extracted netlists, merged library | `build/ring/CELL-N.json` |
 
-`make lib` runs these steps for every cell in the Makefile's `CELLS` list where they are out of date. At present that list holds dfxtp_1, inv_2 and buf_2. The tables written for dfxtp_1 are its CLK-to-Q `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` with the capacitance of CLK and D. Its setup and hold are searched and fitted as well, but no fit of them holds the bound at budget 12, so they are left out of the written cell (see [Fit of the constraint family](#fit-of-the-constraint-family)).
+`make lib` runs these steps for every cell in the Makefile's `CELLS` list where they are out of date. At present that list holds dfxtp_1, inv_2 and buf_2. The tables written for dfxtp_1 are its CLK-to-Q `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition`, the capacitance of CLK and D, and the `setup_rising` and `hold_rising` tables of D, each where its cross approximation is accepted (see [Constraint tables](#constraint-tables)).
 
 inv_2 and buf_2 are plain cells, with no storage group. Their tables are not fitted. Every point of the written grid is simulated, and the sample, fit and predict steps carry those runs into the per-cell file (see [Plain cells](#plain-cells)). `selvo ring` then builds a ring oscillator from extracted stages and compares its simulated period with the period that the written tables predict (see [Ring check](#ring-check)).
 
@@ -37,7 +37,7 @@ The delay grid is the 7×7 pair of index vectors (input slew, output load) of th
 
 The remaining points are placed one at a time. For each grid point not yet simulated, selvo fits every table with each training point left out in turn and takes the largest disagreement between those fits and the full fit, divided by the bound at that point. The point with the largest such spread over the four tables is simulated next. Each adaptive point is a pool of one deck, since it depends on the fit before it.
 
-The constraint grid is the shipped 3×3 pair of index vectors (related and constrained pin slew) of the cell's `setup_rising` table with the log mid-point of each interval added, 5×5 in all. The same budget, rule and seed choose its points, with the spread taken over the four constraint tables, `setup_rise`, `setup_fall`, `hold_rise` and `hold_fall`. Each batch of points is one chain, ordered so that every point follows its nearest neighbour, which lets each search start from its neighbour's result (see [Setup and hold](#setup-and-hold)).
+The constraint family starts from the shipped 3×3 pair of index vectors (related and constrained pin slew) of the cell's `setup_rising` table with the log mid-point of each interval added, five values an axis. The budget does not apply to it. Its searches follow from the skeleton lines and the refinement of the written axes (see [Constraint tables](#constraint-tables)).
 
 Pin capacitance is measured at every input pin in each side state (see [Pin capacitance](#pin-capacitance)). `-direct` simulates all 49 points of the delay grid and all 25 of the constraint grid instead, and writes `build/samples/CELL.direct.json`, or `CELL.direct-passfail.json` under the pass-fail criterion, for the basis studies. `-criterion pushout|passfail` and `-pushout FRACTION` (default pushout and 0.10) set the failure criterion of the constraint searches. The criterion and fraction are written into every constraint deck, and so into its cache key, and into the samples.
 
@@ -50,25 +50,23 @@ The cost on dfxtp_1 of the clock-to-Q family alone was measured at commit 3bb6a1
 
 Each count of runs includes the four pin-capacitance decks. The same budget-12 sample took 107.9 s of CPU time in an earlier run at commit 5f14de5 with `SELVO_JOBS=4`, beside another build, so CPU time on this machine varies by half between runs of the same decks.
 
-`selvo sample` also prints the ngspice CPU time of each family, summed from the shell's `times` after every run (see [Pool](#pool)), the time of the decks of each pair of constraint tables that share a reference, and the mean and largest number of probes a constraint search took. These figures of the constraint family were printed by the runs named.
+`selvo sample` also prints the ngspice CPU time of each family, summed from the shell's `times` after every run (see [Pool](#pool)), the time of the decks of each pair of constraint tables that share a reference, the mean and largest number of probes a constraint search took, and the searches made beside those of a direct characterisation of the written grid. These figures of the constraint family were printed by the runs named.
 
-| run | constraint points | searches | probes a search, mean and largest | ngspice CPU time of the constraint decks |
-|---|---|---|---|---|
-| `selvo sample dfxtp_1 -direct -criterion pushout` | 25 | 100 | 10.3, 14 | 700.3 s (331.2 s setup_rise and hold_fall, 369.1 s setup_fall and hold_rise) |
-| `selvo sample dfxtp_1 -direct -criterion passfail` | 25 | 100 | 12.6, 14 | 752.4 s (370.4 s and 382.0 s) |
-| `selvo sample dfxtp_1 -budget 12` (pushout) | 12 | 48 | 10.6, 16 | 334.4 s (154.5 s and 179.8 s) |
+| run | written grid | rounds | searches (direct on the same grid) | probes a search, mean and largest | ngspice CPU time of the constraint decks |
+|---|---|---|---|---|---|
+| sample step of `make lib` (pushout) | 15 × 16 | 6 | 1116 (960) | 5.9, 15 | 8679.3 s (4082.9 s setup_rise and hold_fall, 4596.4 s setup_fall and hold_rise) |
 
-The two direct runs were made by `make study` with `SELVO_JOBS=5` on 8 cores, beside a signoff run, at the sources of commit b5c1c7d. The budget-12 run was the sample step of `make lib` in a fresh clone of commit b5c1c7d with an empty cache and `SELVO_JOBS=2`, alone on the machine. It made 26 ngspice runs. Its ngspice CPU time was 136.2 s for clock-to-Q and 46.3 s for capacitance, and GNU time gave the whole step 509.9 s user and 11.3 s system CPU time, 8.7 CPU-minutes, in 302.3 s of wall time. That is within the 10 CPU-minutes that the plan allows dfxtp_1 at budget 12 for all its families. The tables it wrote were those of `models/sky130_fd_sc_hd__dfxtp_1.lib`.
+The pushout run was the sample step of `make lib` at the sources of the cross approximation, with the pass-fail sample of `make study-cross` running beside it on the same 8 cores, so its wall time of 2205 s says little. GNU time gave the step 8574.2 s user and 157.9 s system CPU time, 146 CPU-minutes. The plan allows the constraint family 45 CPU-minutes under one criterion, and the figure stands on `signoff/pending` as `own:constraint_cpu`. The mid-points that judge each interval are searched on all ten skeleton lines, so an axis of n values costs about 2n − 1 searched points a line, and at 15 and 16 values the skeleton holds more nodes than the written grid.
 
 ### Fit
 
-Each delay and slew table is fitted by weighted least squares in x = ln(slew) and the load c, and each constraint table by unweighted least squares in the two slews, with the basis that each family's basis study picks. The weights, the bound, the refusals and the studies are described in [Fit](#fit-1).
+Each delay and slew table is fitted by weighted least squares in x = ln(slew) and the load c, with the basis that the basis study picks. Each constraint table is built as a cross approximation instead (see [Constraint tables](#constraint-tables)). The weights, the bound, the refusals and the studies are described in [Fit](#fit-1).
 
 ### Prediction
 
 `selvo predict` evaluates the fits on the written grid. The written grid starts from the shipped 7×7 index vectors. Inside every grid cell, linear interpolation between its four corners is compared with the surrogate at a quarter, half and three quarters of each side and at the nine inner points formed by them, spaced linearly as OpenSTA interpolates. Where an interval misses the surrogate by more than 30% of the bound, a point is inserted midway in log coordinates (the geometric mean of its ends), the worst intervals first, up to 13 points an axis. The check is repeated until every interval holds, and predict fails naming the remaining error if the axes are full first. The tables of a cell all share one written grid, so a point inserted for one table is written in all four.
 
-The constraint tables get a grid of their own, refined in the same way from the 5×5 candidate grid against the 2 ps bound. A setup or hold arc is written only where both its tables, rise and fall, have an accepted fit. An arc whose fit is refused is left out, and the cell's comment names each refused table with its worst training residual and worst leave-one-out error in ps.
+The constraint tables are written on the grid that the sampler refined, with the values of the fit record. A setup or hold arc is written only where both its tables, rise and fall, are accepted. An arc with a refused table is left out, and the cell's comment names each refused table with its reason and its worst check error in ps.
 
 predict refuses a fit record whose source hash differs from the hash of the current sources, a fit record whose delay or slew table is refused, and a fit record made under another criterion or fraction than the one it is given. `selvo predict -direct` writes a per-cell file whose tables are the direct runs themselves, with no fit, from `build/samples/CELL.direct.json` or its pass-fail counterpart. It serves to compare the searches with signoff. `make lib` never merges it.
 
@@ -88,18 +86,18 @@ Every command takes short (`dfxtp_1`) or full (`sky130_fd_sc_hd__dfxtp_1`) cell 
 | `selvo fit CELL... ?-criterion C? ?-pushout F?` | the criterion and fraction the samples must have been taken under | `build/fit/CELL.json` |
 | `selvo predict CELL... ?-o FOLDER? ?-direct? ?-criterion C? ?-pushout F?` | `-o`: folder of the per-cell file, default `lib`; `-direct`: tables from the direct samples of that criterion, with no fit | `FOLDER/CELL.lib` |
 | `selvo merge ?-o FILE? ?-lib FOLDER? CELL...` | `-o`: merged file, default `build/lib/tt/selvo_sky130_fd_sc_hd__tt_025C_1v80.lib`; `-lib`: folder of per-cell files, default `lib` | the merged library |
-| `selvo study CELL ?-o FILE? ?-family F?` | `-o`: report file; without it the report is only printed; `-family`: `delay` (default) or `constraint`, which reads the direct samples of both criteria | the report, printed and written |
+| `selvo study CELL ?-o FILE? ?-family F? ?-criterion C? ?-pushout F?` | `-o`: report file; without it the report is only printed; `-family`: `delay` (default), `constraint`, which reads the direct samples of both criteria, or `cross`, which searches `setup_rise` directly at every node of the written grid of the current fit, made under the criterion given | the report, printed and written |
 | `selvo ring -cell CELL ?-stages N? ?-lib FILE?` | `-cell`: the stage cell; `-stages`: the number of stages, default 11; `-lib`: the written library, default the merged one | `build/ring/CELL-N.json`; OpenSTA's netlist, script and log in `build/ring/CELL-N/` |
 | `selvo hash CELL...` | none | nothing; prints the source hash |
 
-`selvo check` accepts a cell when the kit and its library are installed, the cell is one that selvo knows and has a description in `cells/`, and the kit's GDS, schematic, LEF, Liberty, models and magicrc are readable. Every command needs at least one cell, and one without prints the usage and exits with status 2. The budget must be a decimal whole number, of at least each family's basis terms plus one, and at most the 49 delay grid points and the 25 constraint grid points. `-budget` is ignored with `-direct`. Neither applies to a plain cell, whose every written point is simulated, and `predict -direct` and `study` refuse one. A fraction must lie strictly between 0 and 1. `selvo ring` takes no cell name after its options and prints the usage without `-cell`.
+`selvo check` accepts a cell when the kit and its library are installed, the cell is one that selvo knows and has a description in `cells/`, and the kit's GDS, schematic, LEF, Liberty, models and magicrc are readable. Every command needs at least one cell, and one without prints the usage and exits with status 2. The budget must be a decimal whole number, of at least the delay basis's terms plus one and at most the 49 delay grid points. `-budget` is ignored with `-direct`. Neither applies to a plain cell, whose every written point is simulated, and `predict -direct` and `study` refuse one. A fraction must lie strictly between 0 and 1. `selvo ring` takes no cell name after its options and prints the usage without `-cell`.
 
 ### Files written
 
 | file | contents |
 |---|---|
-| `build/samples/CELL.json` | cell, budget, seed, source hash, the delay index vectors, every simulated delay point (slew, load, `tpcq_rise`, `tccq_rise`, `transition_rise`, `tpcq_fall`, `tccq_fall`, `transition_fall` in ns); the criterion, fraction, template and 5×5 constraint index vectors, and every constraint point (related and constrained slew, `setup_rise`, `setup_fall`, `hold_rise`, `hold_fall`, the reference pair of each Q edge in ns, and the probes and widenings of each search); each pin's `capacitance`, `rise_capacitance` and `fall_capacitance` in pF |
-| `build/fit/CELL.json` | cell, source hash, budget, number of simulated points, seed, and for each family its index vectors and for each table the basis, terms, coefficients, condition number, training points, residuals, leave-one-out errors, the worst of each with its share of the bound, and the refusal if any; the criterion, fraction and probe counts of the constraint family; the pin capacitances; the refusals of delay and slew tables (`refused`) and of constraint tables (`left_out`) |
+| `build/samples/CELL.json` | cell, budget, seed, source hash, the delay index vectors, every simulated delay point (slew, load, `tpcq_rise`, `tccq_rise`, `transition_rise`, `tpcq_fall`, `tccq_fall`, `transition_fall` in ns); the criterion, fraction and template of the constraint family, its written index vectors, skeleton rows and columns, check nodes, rounds, ngspice CPU time, stop width, time step and interpolation misses, and every searched node (related and constrained slew, `setup_rise`, `setup_fall`, `hold_rise`, `hold_fall`, the reference pair of each Q edge in ns, and the probes and widenings of each search); each pin's `capacitance`, `rise_capacitance` and `fall_capacitance` in pF |
+| `build/fit/CELL.json` | cell, source hash, budget, number of simulated points, seed, the delay index vectors and for each delay and slew table the basis, terms, coefficients, condition number, training points, residuals, leave-one-out errors, the worst of each with its share of the bound, and the refusal if any; the criterion, fraction, probe counts, written axes, skeleton and checks of the constraint family, and for each constraint table every rank tried with its check errors, spreading factor and resolution part, and the chosen rank with its written values or the refusal; the pin capacitances; the refusals of delay and slew tables (`refused`) and of constraint tables (`left_out`) |
 | `lib/CELL.lib` | a complete one-cell library (see [The written Liberty](#the-written-liberty)) |
 | `build/samples/CELL.json` of a plain cell | cell, `kind plain`, seed, source hash, the arc, the template and written index vectors, the rounds and decks run, every simulated point (slew, load, `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` in ns), and the pin capacitance |
 | `build/fit/CELL.json` of a plain cell | the written index vectors and tables, the worst interpolation miss with its table and point, the pin capacitance, and the refusal if any |
@@ -114,6 +112,7 @@ Every command takes short (`dfxtp_1`) or full (`sky130_fd_sc_hd__dfxtp_1`) cell 
 | `make ring` | `make lib`, then `selvo ring -cell inv_2 -stages 11` and `selvo ring -cell buf_2 -stages 11` |
 | `make test` | `make lib`, then `signoff run signoff/selvo.toml`, `make ring` and `tclsh tests/all.tcl`, ending on `N passed, N failed`; each runs even when one before it fails, and any failure fails the target |
 | `make study` | `selvo sample dfxtp_1 -direct` under both criteria where out of date, then `selvo study dfxtp_1 -o doc/basis-delay.md` and `selvo study dfxtp_1 -family constraint -o doc/basis-constraint.md` |
+| `make study-cross` | `make lib`, `selvo study dfxtp_1 -family cross -o doc/study-cross-pushout.md`, then extract, sample and fit of dfxtp_1 under pass-fail in `build/passfail` and `selvo study dfxtp_1 -family cross -criterion passfail -o doc/study-cross-passfail.md` |
 | `make test-crossing` | the crossing test alone, for the planted fault of that name |
 | `make test-sweep` | the second simulation of setup and hold alone, for the planted fault of the pushout reference |
 | `make clean` | removes `build/` and `lib/` |
@@ -181,7 +180,7 @@ These are the values of dfxtp_1 in the run of `make lib` at commit 3bb6a11, whic
 
 ### Setup and hold
 
-`benches/constraint.sp` holds every probe that captures one edge of Q at a chain of grid points, in one ngspice process. A probe is one transient. A priming clock edge at 50 ps, with a 10 ps slew, stores the level D starts at, and the clock falls again at 400 ps. D then moves to the level to be captured at the offset `lead` before the capture edge's 50% time t1, and moves back at the offset `back` after it. t1 moves out with the offset, so that the capture edge's ramp starts at 1 ns at the earliest and D's first ramp at 500 ps at the earliest. The capture edge has the related pin's slew and D the constrained pin's. Q carries 0.5 fF, the lightest load of the delay template. Between probes the control block changes the parameters with `alterparam`, reloads the circuit with `reset` and runs `tran` again, so the models load once a deck. Times are in ps, and the maximum time step is 5 ps.
+`benches/constraint.sp` holds every probe that captures one edge of Q at a chain of grid points, in one ngspice process. A probe is one transient. A priming clock edge at 50 ps, with a 10 ps slew, stores the level D starts at, and the clock falls again at 400 ps. D then moves to the level to be captured at the offset `lead` before the capture edge's 50% time t1, and moves back at the offset `back` after it. t1 moves out with the offset, so that the capture edge's ramp starts at 1 ns at the earliest and D's first ramp at 500 ps at the earliest. The capture edge has the related pin's slew and D the constrained pin's. Q carries 0.5 fF, the lightest load of the delay template. Between probes the control block changes the parameters with `alterparam`, reloads the circuit with `reset` and runs `tran` again, so the models load once a deck. Times are in ps. The maximum time step is 4 ps, with `reltol=1e-5` and `trtol=1`, and `tests/cross_step.test` shows its part (see below).
 
 A setup probe at offset s has lead s and no return. A hold probe at offset h has lead equal to the reference's large offset plus D's own ramp, and back h, so that D returns h after the clock. Negative offsets are allowed. A hold offset is never taken below one ps past the point where D's two ramps would meet.
 
@@ -198,9 +197,9 @@ At each point the deck first takes the reference pair, setup probes with D the l
 
 Each search then brackets its threshold and closes the bracket.
 
-1. The first point of a chain starts from its nearest point measured in an earlier batch, 20 ps either side of that point's result, or, with none measured, 200 ps either side of zero. Every later point of the chain starts 20 ps either side of the result of the point before it.
+1. Each search is given a centre and a half width. A point whose search is chained starts from the result of the point before it in the deck or, where the two points before it both closed, from the line through those two results in the coordinate along the chain that the deck is given for each point. The centres and half widths of the constraint family are set as in [Constraint tables](#constraint-tables). The direct mode of `selvo sample` starts each chain from its nearest point measured in an earlier batch, 20 ps either side of that point's result, or, with none measured, 200 ps either side of zero, and every later point 20 ps either side of the result before it.
 2. Both ends are probed. Where both pass, the lower end becomes the upper one and a new lower end is placed twice the bracket's width below it. Where both fail, the same is done upward. At most 8 such widenings are made.
-3. Inside the bracket, pass-fail bisects until the ends lie within 0.25 ps. Pushout takes the secant of the Illinois method on the delay's excess over its limit wherever the failing end captured, and bisects where it did not. Its next probe is kept at least 0.05 ps inside each end, and it stops when the ends lie within 0.1 ps.
+3. Inside the bracket, pass-fail bisects until the ends lie within the search's stop width. Pushout takes the secant of the Illinois method on the delay's excess over its limit wherever the failing end captured, and bisects where it did not. Its next probe is kept at least half the stop width inside each end, and it stops when the ends lie within the stop width. Every search of selvo sample, in both modes, has the stop width of the constraint family, 0.02 ps. A deck built without one takes 0.1 ps under pushout and 0.25 ps under pass-fail.
 4. A search stops after at most 30 probes. Its result is the passing end.
 
 A search that finds no bracket, that is not closed within 30 probes, whose lower end passes where its upper end fails, or whose Q was not at its old level fails the point. The message names both ends and their outcomes. No value is put in its place.
@@ -215,6 +214,10 @@ A search that finds no bracket, that is not closed within 30 probes, whose lower
 | `lowoutcome_n`, `highoutcome_n` | 1 passed, 0 captured and pushed out, -1 not captured, -2 Q not at its old level |
 
 The same deck also takes listed offsets with no search, which the tests use to judge single probes. `tests/constraint.test` runs it on the extracted cell at 10 ps slews. It shows a probe 1790 ps out that captures at the reference delay, one 60 ps out that captures more than 10% late, and one 20 ps after the clock that does not capture. It also tries a bracket that needs eight widenings and one that needs nine, a search held to one probe fewer than it needs, and a deck asked for a flatness that it cannot meet.
+
+The transient of each probe stops 2 ps after the end of its window, and the deck prints that stop time in ps before it runs. Some stop times end the run with "timestep too small" at the stop time itself, since ngspice is left a last step below its least one there. The run check lets that message pass only within half a picosecond of the stop time printed before it, after every instant the deck measures, and any other failure message still fails the run (see [Checks on a run](#checks-on-a-run)).
+
+`tests/cross_step.test` searches the four corners of the template, 0.01 and 1.5 ns on each axis, under pushout with the family's stop width, once at the bench's step of 4 ps and once at 1 ps, the fine run's brackets centred on the coarse results. Every one of the 16 searches must move by no more than the time step's part of the resolution share, 0.2 ps. In the run of the test at the sources of this change, the largest move was 0.177 ps. With `reltol=1e-4` alone, a 5 ps step moved the searches at the corners (1.5 ns, 0.01 ns) and (0.01 ns, 1.5 ns) by up to 0.77 ps against a 0.625 ps step, and a 2.5 ps step by up to 0.24 ps at 1.5 times the CPU time. Those two comparisons were made with scripts outside the repository.
 
 `tests/sweep.test` is the second simulation. Its deck, `tests/cases/setup_hold_sweep.sp`, was written for the test with a stimulus of its own, a 2 ps step and a 2 ns reference offset. It sweeps the offset of each table at 10 ps clock and data slews every 4 ps, from 20 to 140 ps for setup and from -110 to 10 ps for hold, then every 0.25 ps across the interval where each criterion changes, and reads setup and hold off the sweep. selvo's searches at the same point must agree within 1 ps under both criteria. The test also checks that every swept value lies more than 1 ps from zero and that rise and fall differ by more than 2 ps, so that a factor of 2 or a swapped edge would show.
 
@@ -248,6 +251,8 @@ A run counts only if ngspice exits with status 0, its log holds none of the mess
 | `out of interval`, `no such vector`, `is not available` | a measurement found no crossing or no vector |
 | `error` | any other error ngspice reports |
 
+One case is let pass. A line `stoptime = S` in the log gives the stop time, in ps, of the transient that follows it, and a "timestep too small ... trouble with node" message whose time lies within 0.5 ps of S does not fail the run. The constraint bench prints it, and measures nothing in the last 2 ps before S. `tests/deck.test` tries the message at, just inside and just past half a picosecond from S, with no stop time and with a garbled one.
+
 ### Cache
 
 Each deck's results are kept in `build/cache/KK/KEY.json`, where KEY is the SHA-256 of the deck text, the ngspice version string, and the path and SHA-256 of every file the deck includes (the kit's models and the extracted netlist), and KK its first two digits. Before the key is taken, the build folder and the project's folder are replaced in the deck text and in these paths by the fixed tokens `<build>` and `<project>`. Where one folder holds the other, the longer path is replaced first, so the default `build/` inside the project becomes `<build>`. The key therefore does not depend on where the project lies, and a copy of the project with its build folder, such as the one signoff makes for each planted fault, finds the entries of the original. The same holds for a build folder moved elsewhere with `SELVO_BUILD`. The kit's files keep their paths under `$PDK_ROOT`. The contents of each file that the deck's own `.lib` and `.include` lines name still count, wherever it lies, but the files that the kit's model file includes in turn are not read for the key. A process reads an included file again only when its size or modification time has changed. An entry holds the key, the ngspice version, the exit status, the ngspice CPU time, the parsed results, the deck as it ran with its own paths, and a checksum, the SHA-256 of all the other fields as they read back from the file. It is written to a temporary name and renamed when complete, so an interrupted run leaves whole entries or none. A deck whose entry exists is not run again. An entry that cannot be parsed, that records a non-zero status, whose checksum does not match its contents, whose expected results are missing, or that holds a result that is not a finite number stops the command with its path. An entry edited to another plausible value therefore fails like a garbled one. Removing the entry lets the deck run again. A netlist extracted again with the same contents keeps the keys of its decks, and a changed netlist changes them.
@@ -275,9 +280,9 @@ The Makefile names its targets under `build/`, so `SELVO_BUILD` serves commands 
 
 ### Weights and bound
 
-The bound at a point is 5% of the value or 2 ps, whichever is larger. Delay and slew tables are fitted with weight 1/max(|y|, 40 ps), 40 ps being where 5% of the value equals 2 ps, so the weighted error is relative above 40 ps and absolute below, as the bound is. Constraint tables are fitted unweighted in ps against a bound of 2 ps, because they cross zero.
+The bound at a point is 5% of the value or 2 ps, whichever is larger. Delay and slew tables are fitted with weight 1/max(|y|, 40 ps), 40 ps being where 5% of the value equals 2 ps, so the weighted error is relative above 40 ps and absolute below, as the bound is. The bound of a constraint table is 2 ps, since constraints cross zero, and it has shares of its own (see [Constraint tables](#constraint-tables)).
 
-The bound is shared out.
+The bound of a delay or slew table is shared out.
 
 | share | part of the bound | where it is enforced |
 |---|---|---|
@@ -321,9 +326,60 @@ The delay family has these candidate bases, in x = ln(slew), s = slew (ns) and c
 
 The basis kept is the one the study picks. It is named in `::selvo::fit::chosen` in `tcl/selvo/fit.tcl`, which holds root_load for the delay family, and the sampler and the fit both read it from there. A study whose pick differs is followed by a change of that line, and then by `make lib` and a new commit of `models/`, since the source hash changes with it.
 
-### Fit of the constraint family
+### Constraint tables
 
-The constraint family has these candidate bases, in x = ln(related slew), y = ln(constrained slew), and r and t the related and constrained slews (ns).
+The constraint tables are not fitted. Each of `setup_rise`, `setup_fall`, `hold_rise` and `hold_fall` is a cross approximation on a written grid of its own refinement, over the related slew r (`index_1`) and the constrained slew t (`index_2`):
+
+T(r, t) = C(r) · W_k · R(t)
+
+C(r) holds the table's values at r on the five skeleton columns, the lines of fixed t, and R(t) its values at t on the five skeleton rows, the lines of fixed r. W_k is the inverse of the 5×5 matrix of their crossings, truncated to rank k by the singular value decomposition of `math::linearalgebra::determineSVD`, so that the noise of the searches is not amplified. The code is `tcl/selvo/cross.tcl`, and the sampler's part is `::selvo::sample::cross`.
+
+The bound of a constraint is 2 ps, shared out as follows.
+
+| share | part of 2 ps | where it is enforced |
+|---|---|---|
+| cross approximation | 40% (0.8 ps) | every check node within it at the chosen rank |
+| interpolation | 40% (0.8 ps) | the written axes are split until linear interpolation misses no searched mid-point by more |
+| resolution and time step | 20% (0.4 ps) | the stop width of every search, and the spreading factor of the chosen core |
+
+1. **Skeleton.** The rows and columns lie at the five candidate values of each axis, the template's 0.01, 0.5 and 1.5 ns and their log mid-points 0.0707107 and 0.866025 ns.
+2. **Crossings.** The first round searches the 25 crossings, each row as one chain along t at the five candidate values, in one deck of each Q edge. The first bracket of a chain is centred on zero, 200 ps either side, the second on the first result, 20 ps either side, and every later one on the line through the two results before it in ln(slew), 10 ps either side.
+3. **Written axes.** The miss of an interval is the largest difference, over the skeleton lines that cross it and the four tables, between the value searched at its log mid-point and linear interpolation in slew between its ends, as OpenSTA reads a table. The second round searches the mid-points of the four intervals of each axis on every skeleton line that crosses them. Every interval that then misses by more than 0.8 ps is split at its mid-point, the worst first, while the axis holds fewer than 25 values, and the next round searches the mid-points of the two new intervals of each split on every crossing line. A search at a mid-point has its bracket centred on the quadratic through the three nearest searched values of its line in ln(slew), and half as wide as that quadratic lies from the straight line through the two nearest, 1 ps either side at the least. The points of a line go three to a deck, and the decks of a round run in parallel over the workers. Rounds go on until no interval misses or the axes are full. Both axes are refined for all four tables together, so the four tables share one written grid.
+4. **Checks.** Four check nodes are searched last, the written nodes off every skeleton line that lie nearest the log centres of the four quadrants. Their brackets are centred on the rank-2 approximation of the skeleton, 2 ps either side. They are kept out of W.
+5. **Rank.** For k from 1 to 4, the check nodes are predicted at rank k. k is the least rank at which every check error is within 0.8 ps and the resolution part, the largest spreading factor over the nodes taken from the core times the stop width plus the time step's part, stays within 0.4 ps. A table that no rank brings there is refused. Its setup or hold arc is left out of the written cell, and the comment and `left_out` name its worst check error at the last rank tried.
+6. **Written table.** A node that was searched is written as searched, and every other node from the cross approximation at the chosen rank.
+
+The spreading factor at a node is the sum of the absolute first-order weights of the skeleton values in it, ‖W_k R(t)‖₁ + ‖C(r) W_k‖₁ + their product, which weigh the column values, the row values and the crossings. It is 3 for a node of a pure rank-1 table and grows with the rank and with skeleton lines that lie close. The stop width of every search is planned for a spreading factor of 10, (0.4 − 0.2) / 10 = 0.02 ps, where 0.2 ps is the part of the time step (see [Setup and hold](#setup-and-hold)). A core that spreads more is not accepted, since the resolution part would then exceed its share.
+
+The tables of dfxtp_1 came out as follows, in the sample and fit steps of `make lib` under pushout and of `make study-cross` under pass-fail in `build/passfail`, both at the sources of the cross approximation. Check errors are the worst of the four at the chosen rank, in ps, and each grid is related by constrained values.
+
+| criterion | grid | rounds | table | rank | worst check error | spreading factor | value at 10 ps, 10 ps |
+|---|---|---|---|---|---|---|---|
+| pushout 0.10 | 15 × 16 | 6 | setup_rise | 2 | -0.36 | 3.87 | 72.67 |
+| | | | setup_fall | 2 | 0.35 | 4.18 | 113.47 |
+| | | | hold_rise | 2 | 0.49 | 3.85 | -31.37 |
+| | | | hold_fall | 3 | 0.26 | 7.91 | -33.53 |
+| pass-fail | 13 × 15 | 6 | setup_rise | 2 | -0.63 | 3.86 | 40.93 |
+| | | | setup_fall | 2 | 0.56 | 4.18 | 98.11 |
+| | | | hold_rise | 2 | 0.59 | 3.85 | -34.28 |
+| | | | hold_fall | 3 | -0.62 | 6.25 | -75.24 |
+
+hold_fall took rank 3 under both criteria, since its rank-2 core missed a check by 0.82 ps under pushout and 0.81 ps under pass-fail. Under pushout the searches took 5.9 probes on average and 15 at most, and under pass-fail, which bisects, 10.0 and 18. The pass-fail sample made 996 searches, where a direct characterisation of its grid makes 780, in 11216.3 s of ngspice CPU time, with the pushout sample running beside it. The values at 10 ps and 10 ps are searched crossings, written as searched.
+
+`selvo study dfxtp_1 -family cross` searches `setup_rise` directly at every node of the written grid, with the same bench, stop width and time step, and writes the comparison. `make study-cross` wrote `doc/study-cross-pushout.md` and `doc/study-cross-passfail.md`.
+
+| criterion | nodes | worst error, all nodes | median of the absolute errors | worst error, nodes from the core | median, nodes from the core | ngspice CPU, cross approximation of 4 tables | ngspice CPU, direct searches of setup_rise |
+|---|---|---|---|---|---|---|---|
+| pushout 0.10 | 240 | +1.00 ps | 0.01 ps | +1.00 ps | 0.19 ps | 8679.3 s | 2263.4 s |
+| pass-fail | 195 | -0.71 ps | 0.01 ps | -0.71 ps | 0.06 ps | 11216.3 s | 2479.9 s |
+
+Under pushout the worst node, at related slew 0.147 ns and constrained slew 0.392 ns, lies 1.00 ps from its direct search, past the 0.8 ps share of the cross approximation though within the 2 ps bound, and the four checks, whose worst was 0.36 ps, did not see it. That figure stands on `signoff/pending` as `own:cross_model_share`.
+
+`selvo sample` prints the written grid, the rounds and the searches made beside the 4·m·n searches of a direct characterisation of the same m×n grid. The samples record the written axes, the skeleton, the checks, the rounds, the stop width, the time step, the worst miss of each axis and the miss left unsplit at the cap, the ngspice CPU time of the family and every searched node.
+
+### Basis study of the constraint family
+
+Before the cross approximation, the constraint tables were fitted by a polynomial surface at the budget's points. The candidate bases were these, in x = ln(related slew), y = ln(constrained slew), and r and t the related and constrained slews (ns).
 
 | basis | terms |
 |---|---|
@@ -337,16 +393,7 @@ The constraint family has these candidate bases, in x = ln(related slew), y = ln
 | slew_quadratic | 1, x, y, r, t, x², y² |
 | slew_full | 1, x, y, r, t, x·y, x², y² |
 
-`selvo study dfxtp_1 -family constraint` runs the study on the direct searches of all 25 points under each criterion, with the sampler's own rule over that criterion's four tables, and writes `doc/basis-constraint.md`. It picks the basis whose worst leave-one-out error at budget 12 over both criteria is least, among those refused at none of the eight tables. In the report made from the direct runs of the sample cost table above, no basis was accepted at budget 12. Every one missed some training point by more than 60% of 2 ps. Where none is accepted, the report names the basis whose worst leave-one-out error is least regardless of refusal, slew_plane at 2245% of the bound (44.9 ps), and the sampler takes it to place its adaptive points. Its fits are then refused, and the setup and hold arcs are left out of the written cell. The figures of the fits of the budget-12 run follow, in ps.
-
-| table | worst training residual | worst leave-one-out error |
-|---|---|---|
-| setup_rise | 22.3 | 37.6 |
-| setup_fall | 28.5 | 36.7 |
-| hold_rise | 17.6 | 25.4 |
-| hold_fall | 26.9 | 44.9 |
-
-The surfaces themselves are the cause, not the sampling. On all 25 direct points, the best basis of up to nine terms found by a forward search in x, y, r, t, √r, √t and their products still missed the pushout tables by 0.9 to 3.3 ps. Even the shipped 3×3 grid, interpolated linearly, misses the direct values at the other 5×5 points by 11.5 to 16.8 ps. That search and comparison were made with a script outside the repository on the direct samples and are not part of selvo.
+`selvo study dfxtp_1 -family constraint` runs the study on the direct searches of all 25 points of the 5×5 candidate grid under each criterion and writes `doc/basis-constraint.md`, which stays as the record of why the method changed. In the report committed at commit b5c1c7d, no basis was accepted at budget 12. Every one missed some training point by more than 60% of 2 ps, and the least worst leave-one-out error was 44.9 ps, of slew_plane. The surfaces themselves are the cause, not the sampling. On all 25 direct points, the best basis of up to nine terms found by a forward search in x, y, r, t, √r, √t and their products still missed the pushout tables by 0.9 to 3.3 ps, and the shipped 3×3 grid, interpolated linearly, missed the direct values at the other points of the 5×5 grid by 11.5 to 16.8 ps. That search and comparison were made with a script outside the repository and are not part of selvo. The study's code and the direct mode of `selvo sample` remain, and `make study` still runs them.
 
 ## Plain cells
 
@@ -417,14 +464,14 @@ Each per-cell file is a complete library named `selvo_sky130_fd_sc_hd__CELL`. It
 |---|---|
 | header | the shipped tt header: units, thresholds, slew derate, operating conditions, voltage_map and default attributes |
 | templates | selvo's own `lu_table_template` groups, `selvo_delay_NxM` over `input_net_transition` and `total_output_net_capacitance` and `selvo_constraint_NxM` over `related_pin_transition` and `constrained_pin_transition`, one per written grid size |
-| comment | the number of simulated points, the constraint criterion and fraction, budget, seed, probes a search, extraction, source hash, the interpolation share, and each constraint table left out with its misses; for a plain cell the direct runs, rounds, grid and worst interpolation miss |
+| comment | the number of simulated points, budget and seed, the constraint criterion and fraction, rounds, searches, probes a search, stop width and time step, extraction, source hash, the interpolation share, the constraint grid with its skeleton and misses, the rank, worst check error and spreading factor of each constraint table, and each constraint table left out with its reason; for a plain cell the direct runs, rounds, grid and worst interpolation miss |
 | cell | `area` from the kit LEF, `cell_footprint`, the `ff` group with `clocked_on` and `next_state` (none for a plain cell), and the pg_pin groups VGND, VNB, VPB and VPWR with their voltage names, types and bias pins |
-| input pins | direction, `clock` where it applies, `capacitance`, `rise_capacitance`, `fall_capacitance`, `max_transition` (the largest slew index), related power and ground pins; on D, a `setup_rising` and a `hold_rising` timing group against CLK with `rise_constraint` and `fall_constraint`, each where both its fits are accepted |
+| input pins | direction, `clock` where it applies, `capacitance`, `rise_capacitance`, `fall_capacitance`, `max_transition` (the largest slew index), related power and ground pins; on D, a `setup_rising` and a `hold_rising` timing group against CLK with `rise_constraint` and `fall_constraint`, each where both its tables are accepted |
 | output pin | direction, `function`, `max_capacitance` (the largest load index), `max_transition`, related power and ground pins, and a timing group with `related_pin`, `timing_type rising_edge`, `timing_sense non_unate`, `cell_rise`, `rise_transition`, `cell_fall` and `fall_transition`; for a plain cell `timing_type combinational` and the sense of its description |
 
 The header leaves out the shipped templates and the wire-load groups with their defaults. It also leaves out the driver waveform with every attribute naming it, since the benches drive straight ramps, which is what a library without one declares.
 
-The following are not written yet: leakage power, internal power, minimum pulse width, and the early view of tccq. Setup and hold are written only from accepted fits, and for dfxtp_1 at budget 12 none is accepted. The writer accepts latch and `test_cell` groups, but no cell description uses them yet.
+The following are not written yet: leakage power, internal power, minimum pulse width, and the early view of tccq. The writer accepts latch and `test_cell` groups, but no cell description uses them yet.
 
 ## Committed models
 
@@ -434,18 +481,20 @@ The following are not written yet: leakage power, internal power, minimum pulse 
 
 `signoff/selvo.limits.toml` is the locked part of the configuration, kept equal to the shared copy with `signoff lock`. `signoff/selvo.toml` includes it, sets `parasitics = "c"` so that signoff simulates the kit's layout extracted with capacitance only, and adds the `[[rebuilt]]` and `[[fault]]` entries. signoff re-simulates each delay and slew table at grid points, between them and at sharp bends, and measures the median error of delays and slews against the kit's tables. For dfxtp_1 it was 5.59% (kit_median_error_tt_extracted_pct = 5.5879, the median of 196 entries) in `signoff run signoff/selvo.toml` at commit 3bb6a11, where the arcs check passed all ten delay, slew and capacitance items of dfxtp_1.
 
-signoff judges setup and hold only where the library holds them. To compare the searches with signoff all the same, `selvo predict dfxtp_1 -direct` wrote a library from each direct run of the sample cost table, and `signoff run signoff/selvo.toml --only liberty,arcs,reference,goals` was run on each in a scratch copy of the project. These are not the written library.
+signoff judges setup and hold where the library holds them, and since the cross approximation the written dfxtp_1 holds all four tables. `signoff run signoff/selvo.toml --only liberty,logic,arcs,reference,goals,rebuilt` on the library of `make lib` at the sources of the cross approximation passed all 32 items of the arcs check, the four setup and hold items of dfxtp_1 among them. Its item setup/CLK-D/rise, for example, read 120.5 ps from the table at slews 306.6 ps and 573.6 ps, found that the cell works at 129.2 ps and is disturbed at 72.74 ps, and passed. signoff compares setup, hold and capacitance only roughly and leaves a tighter bound to the project, which `tests/sweep.test` and `doc/study-cross-pushout.md` give.
 
-| library | setup and hold items of dfxtp_1 | kit_median_error_tt_constraints_pct | kit_median_error_tt_extracted_pct |
-|---|---|---|---|
-| direct, pushout 0.10 | 4 of 4 passed | 12.119 | 5.1163 |
-| direct, pass-fail | 4 of 4 passed | 18.514 | 5.1163 |
+The median error of the constraints against the kit is recorded and not bounded, since the kit's constraint definition cannot be reproduced from its header.
 
-In the pushout library, for example, signoff's item setup/CLK-D/rise read 128.4 ps from the table at slews 500 ps and 866 ps, found that the cell works at 137 ps and is disturbed at 56.25 ps, and passed.
+| library | setup and hold items of dfxtp_1 | kit_median_error_tt_constraints_pct |
+|---|---|---|
+| pushout 0.10 (`make lib`) | 4 of 4 passed | 10.719 |
+| pass-fail | 4 of 4 passed | 18.71 |
+
+The pass-fail library was the fit of `make study-cross` in `build/passfail`, predicted with `-criterion passfail` and merged with inv_2 and buf_2 in a scratch copy of the project, where `signoff run signoff/selvo.toml --only liberty,arcs,reference,goals` judged it. It is not the written library, since only the default criterion is merged.
 
 In the CI run of commit d556d9a, signoff's arcs check passed all 28 items, ten of dfxtp_1 and nine each of inv_2 and buf_2, and its logic check passed all three cells. The largest differences of inv_2 and buf_2 were 0.33 ps on the fall slew of inv_2 between grid points (12.68 ps in the table, 12.35 ps in ngspice) and 1.0% on the rise delay of buf_2 between grid points (217.4 ps against 219.6 ps). The median error of delays and slews against the kit over all written tables was 6.51% (kit_median_error_tt_extracted_pct = 6.511, the median of 1452 entries), with buf_2 furthest at 7.37%.
 
-`signoff/pending` lists the items not met yet, a row each with its reason: the five cells not built yet as `selvo:liberty:CELL/tt/present`, the constraint median against the kit, the setup and hold arcs of dfxtp_1 left out with their measured misses, and the project's own rows for each check and command not built yet.
+`signoff/pending` lists the items not met yet, a row each with its reason: the five cells not built yet as `selvo:liberty:CELL/tt/present`, the project's own rows for each check and command not built yet, and the figures not met, such as the CPU time of the constraint family.
 
 The planted faults are patches in `tests/faults/`, each opening with the words that it is a deliberate test bug. Ordinary benches give one crossing of Q, so the crossing fault is caught by a test of its own. `tests/crossing.test` wraps the extracted dfxtp_1 in a stand-in cell (`tests/cases/three_crossings.spice`) that drives Q back to its old rail for about 100 ps after each edge, so that Q crosses 50% three times in its window, and checks that tpcq lies past the glitch and tccq before it.
 
