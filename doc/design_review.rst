@@ -261,9 +261,9 @@ Findings of the review of the constraint tables
 Issue 16 makes the cache keys independent of where the project lies, which is
 the first part of the fix of R19. Issue 17 builds the cross approximation of
 R16 to R18 and the rest of R19, and R20 comes with edfxtp_1. The figures of
-dfxtp_1 below come from ``make lib`` at the sources of issue 17 under the
-default criterion, whose sample step wrote setup and hold on 15 by 16 values
-after 6 rounds.
+dfxtp_1 below come from the ``make lib`` of ``.ci/run`` on a clean clone of
+commit 905619c, under the default criterion, whose sample step wrote setup and
+hold on 15 by 16 values after 6 rounds.
 
 .. list-table::
    :header-rows: 1
@@ -317,6 +317,7 @@ after 6 rounds.
        1.56 ps. cross-width and cross-spreading test the stop width against
        the spreading factor. ``tests/cross_step.test`` searches the four
        corners at the bench's 4 ps step and at 1 ps and fails past 0.2 ps.
+       In ``.ci/run`` the largest move was 0.180 ps.
        The largest spreading factor in ``make lib`` was 7.91, of hold_fall at
        rank 3, a resolution part of 0.36 ps.
    * - R19
@@ -339,9 +340,11 @@ after 6 rounds.
        sample step of each of the three cells. In ``.ci/run`` the faults step
        took 1062 s of 2185 s at commit e337bbe and 296 s of 1411 s at commit
        a55d338. With the cross approximation, the constraint family of
-       dfxtp_1 took 8679 s of ngspice CPU time for 1116 searches at 5.9
-       probes a search on average, in ``make lib`` beside another build. That
-       is over the 45 CPU-minutes allowed, and it stands on
+       dfxtp_1 took 8612.9 s of ngspice CPU time for 1116 searches at 5.9
+       probes a search on average, and the sample step 1437.8 s of wall time,
+       in the ``.ci/run`` of commit 905619c, which took 2825 s in all with a
+       faults step of 409 s. The constraint family is over the 45
+       CPU-minutes allowed, and it stands on
        ``signoff/pending`` as ``own:constraint_cpu``. The mid-points that
        judge every interval on the ten skeleton lines make more searches than
        a direct characterisation of the written grid.

@@ -55,8 +55,9 @@ Each count of runs includes the four pin-capacitance decks. The same budget-12 s
 | run | written grid | rounds | searches (direct on the same grid) | probes a search, mean and largest | ngspice CPU time of the constraint decks |
 |---|---|---|---|---|---|
 | sample step of `make lib` (pushout) | 15 × 16 | 6 | 1116 (960) | 5.9, 15 | 8679.3 s (4082.9 s setup_rise and hold_fall, 4596.4 s setup_fall and hold_rise) |
+| sample step of `make lib` in `.ci/run` at commit 905619c (pushout) | 15 × 16 | 6 | 1116 (960) | 5.9, 15 | 8612.9 s (4053.9 s and 4559.0 s) |
 
-The pushout run was the sample step of `make lib` at the sources of the cross approximation, with the pass-fail sample of `make study-cross` running beside it on the same 8 cores, so its wall time of 2205 s says little. GNU time gave the step 8574.2 s user and 157.9 s system CPU time, 146 CPU-minutes. The plan allows the constraint family 45 CPU-minutes under one criterion, and the figure stands on `signoff/pending` as `own:constraint_cpu`. The mid-points that judge each interval are searched on all ten skeleton lines, so an axis of n values costs about 2n − 1 searched points a line, and at 15 and 16 values the skeleton holds more nodes than the written grid.
+The first pushout run was the sample step of `make lib` at the sources of commit 905619c, with the pass-fail sample of `make study-cross` running beside it on the same 8 cores. GNU time gave it 8574.2 s user and 157.9 s system CPU time in 2205 s of wall time. The second was the same step of `.ci/run` on a clean clone of commit 905619c, alone on the machine with an empty cache, and GNU time gave it 8774.6 s user and 140.0 s system CPU time, 149 CPU-minutes, in 1437.8 s of wall time. Both wrote the same tables. The plan allows the constraint family 45 CPU-minutes under one criterion, and the figure stands on `signoff/pending` as `own:constraint_cpu`. The mid-points that judge each interval are searched on all ten skeleton lines, so an axis of n values costs about 2n − 1 searched points a line, and at 15 and 16 values the skeleton holds more nodes than the written grid.
 
 ### Fit
 
@@ -217,7 +218,7 @@ The same deck also takes listed offsets with no search, which the tests use to j
 
 The transient of each probe stops 2 ps after the end of its window, and the deck prints that stop time in ps before it runs. Some stop times end the run with "timestep too small" at the stop time itself, since ngspice is left a last step below its least one there. The run check lets that message pass only within half a picosecond of the stop time printed before it, after every instant the deck measures, and any other failure message still fails the run (see [Checks on a run](#checks-on-a-run)).
 
-`tests/cross_step.test` searches the four corners of the template, 0.01 and 1.5 ns on each axis, under pushout with the family's stop width, once at the bench's step of 4 ps and once at 1 ps, the fine run's brackets centred on the coarse results. Every one of the 16 searches must move by no more than the time step's part of the resolution share, 0.2 ps. In the run of the test at the sources of this change, the largest move was 0.177 ps. With `reltol=1e-4` alone, a 5 ps step moved the searches at the corners (1.5 ns, 0.01 ns) and (0.01 ns, 1.5 ns) by up to 0.77 ps against a 0.625 ps step, and a 2.5 ps step by up to 0.24 ps at 1.5 times the CPU time. Those two comparisons were made with scripts outside the repository.
+`tests/cross_step.test` searches the four corners of the template, 0.01 and 1.5 ns on each axis, under pushout with the family's stop width, once at the bench's step of 4 ps and once at 1 ps, the fine run's brackets centred on the coarse results. Every one of the 16 searches must move by no more than the time step's part of the resolution share, 0.2 ps. In the `.ci/run` of commit 905619c, the largest move was 0.180 ps. With `reltol=1e-4` alone, a 5 ps step moved the searches at the corners (1.5 ns, 0.01 ns) and (0.01 ns, 1.5 ns) by up to 0.77 ps against a 0.625 ps step, and a 2.5 ps step by up to 0.24 ps at 1.5 times the CPU time. Those two comparisons were made with scripts outside the repository.
 
 `tests/sweep.test` is the second simulation. Its deck, `tests/cases/setup_hold_sweep.sp`, was written for the test with a stimulus of its own, a 2 ps step and a 2 ns reference offset. It sweeps the offset of each table at 10 ps clock and data slews every 4 ps, from 20 to 140 ps for setup and from -110 to 10 ps for hold, then every 0.25 ps across the interval where each criterion changes, and reads setup and hold off the sweep. selvo's searches at the same point must agree within 1 ps under both criteria. The test also checks that every swept value lies more than 1 ps from zero and that rise and fall differ by more than 2 ps, so that a factor of 2 or a swapped edge would show.
 
@@ -351,7 +352,7 @@ The bound of a constraint is 2 ps, shared out as follows.
 
 The spreading factor at a node is the sum of the absolute first-order weights of the skeleton values in it, ‖W_k R(t)‖₁ + ‖C(r) W_k‖₁ + their product, which weigh the column values, the row values and the crossings. It is 3 for a node of a pure rank-1 table and grows with the rank and with skeleton lines that lie close. The stop width of every search is planned for a spreading factor of 10, (0.4 − 0.2) / 10 = 0.02 ps, where 0.2 ps is the part of the time step (see [Setup and hold](#setup-and-hold)). A core that spreads more is not accepted, since the resolution part would then exceed its share.
 
-The tables of dfxtp_1 came out as follows, in the sample and fit steps of `make lib` under pushout and of `make study-cross` under pass-fail in `build/passfail`, both at the sources of the cross approximation. Check errors are the worst of the four at the chosen rank, in ps, and each grid is related by constrained values.
+The tables of dfxtp_1 came out as follows, in the sample and fit steps of `make lib` under pushout and of `make study-cross` under pass-fail in `build/passfail`, both at the sources of commit 905619c. The `.ci/run` of that commit wrote the same pushout tables. Check errors are the worst of the four at the chosen rank, in ps, and each grid is related by constrained values.
 
 | criterion | grid | rounds | table | rank | worst check error | spreading factor | value at 10 ps, 10 ps |
 |---|---|---|---|---|---|---|---|
@@ -481,7 +482,7 @@ The following are not written yet: leakage power, internal power, minimum pulse 
 
 `signoff/selvo.limits.toml` is the locked part of the configuration, kept equal to the shared copy with `signoff lock`. `signoff/selvo.toml` includes it, sets `parasitics = "c"` so that signoff simulates the kit's layout extracted with capacitance only, and adds the `[[rebuilt]]` and `[[fault]]` entries. signoff re-simulates each delay and slew table at grid points, between them and at sharp bends, and measures the median error of delays and slews against the kit's tables. For dfxtp_1 it was 5.59% (kit_median_error_tt_extracted_pct = 5.5879, the median of 196 entries) in `signoff run signoff/selvo.toml` at commit 3bb6a11, where the arcs check passed all ten delay, slew and capacitance items of dfxtp_1.
 
-signoff judges setup and hold where the library holds them, and since the cross approximation the written dfxtp_1 holds all four tables. `signoff run signoff/selvo.toml --only liberty,logic,arcs,reference,goals,rebuilt` on the library of `make lib` at the sources of the cross approximation passed all 32 items of the arcs check, the four setup and hold items of dfxtp_1 among them. Its item setup/CLK-D/rise, for example, read 120.5 ps from the table at slews 306.6 ps and 573.6 ps, found that the cell works at 129.2 ps and is disturbed at 72.74 ps, and passed. signoff compares setup, hold and capacitance only roughly and leaves a tighter bound to the project, which `tests/sweep.test` and `doc/study-cross-pushout.md` give.
+signoff judges setup and hold where the library holds them, and since the cross approximation the written dfxtp_1 holds all four tables. `signoff run signoff/selvo.toml` in the `.ci/run` of commit 905619c passed all 32 items of the arcs check, the four setup and hold items of dfxtp_1 among them. Its item setup/CLK-D/rise, for example, read 120.5 ps from the table at slews 306.6 ps and 573.6 ps, found that the cell works at 129.2 ps and is disturbed at 72.74 ps, and passed. signoff compares setup, hold and capacitance only roughly and leaves a tighter bound to the project, which `tests/sweep.test` and `doc/study-cross-pushout.md` give.
 
 The median error of the constraints against the kit is recorded and not bounded, since the kit's constraint definition cannot be reproduced from its header.
 
@@ -510,6 +511,7 @@ signoff plants each fault in a copy of the project and its build folder under `/
 |---|---|---|---|---|
 | e337bbe | 33 | 0 | 1062 s | 2185 s |
 | a55d338 | 0 | 68 | 296 s | 1411 s |
+| 905619c | 0 | 266 | 409 s | 2825 s |
 
 The other two faults have no build. Their commands run `tests/crossing.test` and `tests/sweep.test`, which keep a build folder and cache of their own, so the copied cache does not serve them. The four search decks of `tests/sweep.test` were also run, at the sources of commit a55d338, against a copy of the cache of the built project, and all four ran in ngspice, so none of them was held there.
 
