@@ -70,7 +70,7 @@ library ("selvo_sky130_fd_sc_hd__inv_2") {
        and one pin-capacitance run, on the netlist selvo extract made from the kit layout, C only.
        The grid is 14 by 16. Linear interpolation between written points misses the bench at
        the mid-point of every interval by at most 29% of the bound.
-       Source hash f1940077fd53bd29af9c880e9ec7eb6bc9a2180e489cf0e3154b07d8daa254ab. */
+       Source hash 45fefb52c396bf015e2816bfd9378130fb00fefaf08b72956db3e5df87335210. */
     cell ("sky130_fd_sc_hd__inv_2") {
         area : 3.7536;
         cell_footprint : "sky130_fd_sc_hd__inv";

@@ -507,11 +507,10 @@ proc ::selvo::fit::studyreport {result} {
     return [join $lines \n]
 }
 
-# The basis each family is fitted with, as picked by the basis studies in doc/basis-delay.md
-# and doc/basis-constraint.md. No constraint basis holds the bound, and the study names
-# the one the sampler takes.
+# The basis the delay family is fitted with, as picked by the basis study in
+# doc/basis-delay.md. The constraint family is not fitted by a basis.
 namespace eval ::selvo::fit {
-    variable chosen {delay root_load constraint slew_plane}
+    variable chosen {delay root_load}
 }
 
 proc ::selvo::fit::chosen {family} {

@@ -165,29 +165,26 @@ proc ::selvo::sample::largest {candidates spreadlists} {
     return $pick
 }
 
-proc ::selvo::sample::next {measured candidates basis {family delay}} {
+proc ::selvo::sample::next {measured candidates basis} {
     variable delaytables
-    variable constrainttables
     set spreadlists {}
-    foreach {table -} [expr {$family eq "delay" ? $delaytables : $constrainttables}] {
-        set points [expr {$family eq "delay" ? [training $measured $table] : [constraint_training $measured $table]}]
-        lappend spreadlists [::selvo::fit::spread $points $basis $family $candidates]
+    foreach {table -} $delaytables {
+        lappend spreadlists [::selvo::fit::spread [training $measured $table] $basis delay $candidates]
     }
     largest $candidates $spreadlists
 }
 
-# a budget must give every leave-one-out fit of the family's basis a point to spare,
+# a budget must give every leave-one-out fit of the delay basis a point to spare,
 # and fit in its grid; returns the basis's number of terms
-proc ::selvo::sample::budget {cell budget family grid} {
-    set basis [::selvo::fit::chosen $family]
-    set terms [llength [::selvo::fit::terms $basis $family]]
-    set words [expr {$family eq "delay" ? "" : "$family "}]
+proc ::selvo::sample::budget {cell budget grid} {
+    set basis [::selvo::fit::chosen delay]
+    set terms [llength [::selvo::fit::terms $basis delay]]
     if {$budget < $terms + 1} {
-        ::selvo::fail "$cell: budget $budget is below the $terms terms of ${words}basis $basis plus one"
+        ::selvo::fail "$cell: budget $budget is below the $terms terms of basis $basis plus one"
     }
     set count [llength [candidates $grid]]
     if {$budget > $count} {
-        ::selvo::fail "$cell: budget $budget is more than the $count ${words}grid points"
+        ::selvo::fail "$cell: budget $budget is more than the $count grid points"
     }
     return $terms
 }
@@ -195,7 +192,7 @@ proc ::selvo::sample::budget {cell budget family grid} {
 proc ::selvo::sample::delays {description budget indices facts} {
     variable seed
     set basis [::selvo::fit::chosen delay]
-    set terms [budget [dict get $description name] $budget delay $indices]
+    set terms [budget [dict get $description name] $budget $indices]
     set all [candidates $indices]
     set chosen [spread $indices [initial $budget $terms] $seed]
     set measured [delay_points $description $chosen $facts]
@@ -333,7 +330,7 @@ proc ::selvo::sample::run {name budget {mode sample} {rule {}}} {
         Tally constraint
         set path [::selvo::build samples $cell.direct[::selvo::measure::tag $rule].json]
     } else {
-        budget $cell $budget delay $delayindices
+        budget $cell $budget $delayindices
         set measured [delays $description $budget $delayindices $facts]
         set cross [cross $description $grid $facts $rule]
         set grid [dict create index_1 [dict get $cross index_1] index_2 [dict get $cross index_2]]
