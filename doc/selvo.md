@@ -83,7 +83,7 @@ Every command takes short (`dfxtp_1`) or full (`sky130_fd_sc_hd__dfxtp_1`) cell 
 |---|---|---|
 | `selvo check CELL...` | none | nothing; prints the cell, the kit and the description for each cell it accepts |
 | `selvo extract CELL...` | none | `build/extracted/CELL.spice`; Magic's script, log and raw netlist in `build/run/extract/CELL/` |
-| `selvo sample CELL... ?-budget N? ?-direct? ?-criterion C? ?-pushout F?` | `-budget N`: grid points simulated in each family, default 12; `-direct`: every grid point; `-criterion`: `pushout` (default) or `passfail`; `-pushout`: the pushout fraction, default 0.10 | `build/samples/CELL.json`, or `build/samples/CELL.direct.json` with `-direct` (`CELL.direct-passfail.json` under pass-fail, `CELL.direct-pushoutF.json` under another fraction), cache entries |
+| `selvo sample CELL... ?-budget N? ?-direct? ?-criterion C? ?-pushout F?` | `-budget N`: points of the delay grid simulated, default 12; `-direct`: every grid point; `-criterion`: `pushout` (default) or `passfail`; `-pushout`: the pushout fraction, default 0.10 | `build/samples/CELL.json`, or `build/samples/CELL.direct.json` with `-direct` (`CELL.direct-passfail.json` under pass-fail, `CELL.direct-pushoutF.json` under another fraction), cache entries |
 | `selvo fit CELL... ?-criterion C? ?-pushout F?` | the criterion and fraction the samples must have been taken under | `build/fit/CELL.json` |
 | `selvo predict CELL... ?-o FOLDER? ?-direct? ?-criterion C? ?-pushout F?` | `-o`: folder of the per-cell file, default `lib`; `-direct`: tables from the direct samples of that criterion, with no fit | `FOLDER/CELL.lib` |
 | `selvo merge ?-o FILE? ?-lib FOLDER? CELL...` | `-o`: merged file, default `build/lib/tt/selvo_sky130_fd_sc_hd__tt_025C_1v80.lib`; `-lib`: folder of per-cell files, default `lib` | the merged library |
