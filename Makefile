@@ -1,6 +1,6 @@
 SHELL := /bin/bash
 SELVO := tclsh bin/selvo
-CELLS := dfxtp_1 inv_2 buf_2
+CELLS := dfxtp_1 dlxtp_1 inv_2 buf_2
 BUDGET := 12
 KIT := sky130_fd_sc_hd
 export SELVO_LIBRARY = $(KIT)
@@ -9,7 +9,8 @@ LIBS = $(foreach cell,$(CELLS),lib/$(KIT)__$(cell).lib)
 FITS = $(foreach cell,$(CELLS),build/fit/$(KIT)__$(cell).json)
 SAMPLES = $(foreach cell,$(CELLS),build/samples/$(KIT)__$(cell).json)
 EXTRACTED = $(foreach cell,$(CELLS),build/extracted/$(KIT)__$(cell).spice)
-DIRECT = build/samples/$(KIT)__dfxtp_1.direct.json build/samples/$(KIT)__dfxtp_1.direct-passfail.json
+DIRECT = build/samples/$(KIT)__dfxtp_1.direct.json build/samples/$(KIT)__dfxtp_1.direct-passfail.json \
+	build/samples/$(KIT)__dlxtp_1.direct.json
 SOURCES := bin/selvo $(wildcard tcl/selvo/*.tcl) $(wildcard benches/*.sp)
 # CPU time of each step, ngspice and Magic included, since both are waited for
 TIME = /usr/bin/time -f "cpu %U s user %S s system, wall %e s: $@"
@@ -46,9 +47,13 @@ build/samples/$(KIT)__dfxtp_1.direct.json: build/extracted/$(KIT)__dfxtp_1.spice
 build/samples/$(KIT)__dfxtp_1.direct-passfail.json: build/extracted/$(KIT)__dfxtp_1.spice cells/dfxtp_1.tcl $(SOURCES) | check
 	$(TIME) $(SELVO) sample dfxtp_1 -direct -criterion passfail
 
+build/samples/$(KIT)__dlxtp_1.direct.json: build/extracted/$(KIT)__dlxtp_1.spice cells/dlxtp_1.tcl $(SOURCES) | check
+	$(TIME) $(SELVO) sample dlxtp_1 -direct
+
 study: $(DIRECT)
 	$(TIME) $(SELVO) study dfxtp_1 -o doc/basis-delay.md
 	$(TIME) $(SELVO) study dfxtp_1 -family constraint -o doc/basis-constraint.md
+	$(TIME) $(SELVO) study dlxtp_1 -o doc/basis-latch.md
 
 # The cross approximation of setup_rise against direct searches at every written node,
 # under each criterion. The pass-fail build has a build folder of its own, since the
@@ -69,10 +74,16 @@ ring: $(MERGED) | check
 	$(TIME) $(SELVO) ring -cell inv_2 -stages 11
 	$(TIME) $(SELVO) ring -cell buf_2 -stages 11
 
-# the rings and tests run even after a failed sign-off, and any failure fails the target
-test: lib
-	status=0; signoff run signoff/selvo.toml || status=1; $(MAKE) --no-print-directory ring || status=1; \
-	tclsh tests/all.tcl || status=1; exit $$status
+# The cells are built side by side, since each sample leaves cores idle between its
+# rounds, and sign-off runs beside the rings and tests, which keep their own build
+# folders. Its report is printed when they are done. Every part runs even after
+# another fails, and any failure fails the target.
+test:
+	$(MAKE) --no-print-directory -j4 lib
+	mkdir -p build/signoff
+	status=0; signoff run signoff/selvo.toml > build/signoff/run.log 2>&1 & signoff=$$!; \
+	$(MAKE) --no-print-directory ring || status=1; tclsh tests/all.tcl || status=1; \
+	wait $$signoff || status=1; cat build/signoff/run.log; exit $$status
 
 test-crossing:
 	tclsh tests/all.tcl crossing

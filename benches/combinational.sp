@@ -38,6 +38,7 @@ let endat = 0
 let stepat = 0
 let delay = 0
 let transition = 0
+let early = 0
 save @INPIN@ @OUTPIN@
 while p < points
   let rinp = rin[p]
@@ -67,20 +68,26 @@ while p < points
     meas tran out_one when v(@OUTPIN@)=@VOUT@ cross=last from=$&startat to=$&middleat
     meas tran low_one when v(@OUTPIN@)=@VLOW@ cross=last from=$&startat to=$&middleat
     meas tran high_one when v(@OUTPIN@)=@VHIGH@ cross=last from=$&startat to=$&middleat
+    meas tran early_one when v(@OUTPIN@)=@VOUT@ cross=1 from=$&startat to=$&middleat
     let delay = (out_one - in_one) * 1e12
     let transition = abs(high_one - low_one) * 1e12 / @DERATE@
+    let early = (early_one - in_one) * 1e12
     echo delay_1_$&p = $&delay
     echo transition_1_$&p = $&transition
+    echo early_1_$&p = $&early
   end
   if abs(end_one - second) < settle & abs(end_two - first) < settle
     meas tran in_two when v(@INPIN@)=@VIN@ fall=1
     meas tran out_two when v(@OUTPIN@)=@VOUT@ cross=last from=$&middleat to=$&endat
     meas tran low_two when v(@OUTPIN@)=@VLOW@ cross=last from=$&middleat to=$&endat
     meas tran high_two when v(@OUTPIN@)=@VHIGH@ cross=last from=$&middleat to=$&endat
+    meas tran early_two when v(@OUTPIN@)=@VOUT@ cross=1 from=$&middleat to=$&endat
     let delay = (out_two - in_two) * 1e12
     let transition = abs(high_two - low_two) * 1e12 / @DERATE@
+    let early = (early_two - in_two) * 1e12
     echo delay_2_$&p = $&delay
     echo transition_2_$&p = $&transition
+    echo early_2_$&p = $&early
   end
   destroy all
   let p = p + 1

@@ -4,7 +4,7 @@
 .temp @TEMP@
 .option method=gear reltol=1e-5 trtol=1
 * Times are in ps. D moves to the level to be captured at t1 - lead and back at t1 + back,
-* and t1 is the clock's 50% time at capture.
+* and t1 is the 50% time of the sampling edge, the clock's rise or a latch's closing edge.
 .param lead=1000 back=1e6 t1=2000 rc=16.6667 rd=16.6667
 xdut @CONNECT@ @CELL@
 vvgnd vgnd 0 0
@@ -12,7 +12,7 @@ vvnb vnb 0 0
 vvpb vpb 0 @VDD@
 vvpwr vpwr 0 @VDD@
 @SIDES@
-vclk @CLOCKPIN@ 0 pwl(0 0 @PRIMING@ {(t1-rc/2)*1e-12} 0 {(t1+rc/2)*1e-12} @VDD@)
+vclk @CLOCKPIN@ 0 pwl(0 @BEFORE@ @PRIMING@ {(t1-rc/2)*1e-12} @BEFORE@ {(t1+rc/2)*1e-12} @AFTER@)
 vdata @DATAPIN@ 0 pwl(0 @OLD@ {(t1-lead-rd/2)*1e-12} @OLD@ {(t1-lead+rd/2)*1e-12} @NEW@ {(t1+back-rd/2)*1e-12} @NEW@ {(t1+back+rd/2)*1e-12} @OLD@)
 cload @OUTPIN@ 0 @LOADFF@f
 .control
@@ -47,6 +47,7 @@ let mostwidenings = @MOSTWIDENINGS@
 let old = @OLD@
 let new = @NEW@
 let settle = @VSETTLE@
+let latch = @LATCH@
 * state, made before the first analysis so that every plot sees it
 let p = 0
 let t = 0
@@ -78,6 +79,8 @@ let leadv = 0
 let backv = 0
 let t1v = 0
 let startat = 0
+let fromat = 0
+let originv = 0
 let endat = 0
 let stopat = 0
 let stopv = 0
@@ -158,6 +161,14 @@ while p < points
       end
       let startat = (t1v - rcp / 2) * 1e-12
       let endat = (t1v + rcp / 2 + span) * 1e-12
+      let fromat = startat
+      let originv = t1v
+      * An open latch passes D on long before its closing edge, so Q's old level is read
+      * before D moves and its delay is timed from D's edge.
+      if latch = 1
+        let fromat = (t1v - leadv - rdp / 2) * 1e-12
+        let originv = t1v - leadv
+      end
       let stopat = endat + 2e-12
       let stopv = stopat * 1e12
       * Some stop times end the run with a step too small at the stop time itself, 2 ps
@@ -169,8 +180,13 @@ while p < points
       alterparam t1 = $&t1v
       reset
       tran @STEP@p $&stopat
-      meas tran qstart find v(@OUTPIN@) at=$&startat
+      meas tran qstart find v(@OUTPIN@) at=$&fromat
       meas tran qend find v(@OUTPIN@) at=$&endat
+      * a latch holds when Q keeps its stored level from the start of the closing edge on
+      if latch = 1 & (task = 2 | task = 4)
+        meas tran qkept @FARTHEST@ v(@OUTPIN@) from=$&startat to=$&endat
+        let qend = qkept
+      end
       let probes = probes + 1
       let f = 0
       let delay = 0
@@ -180,8 +196,8 @@ while p < points
         if abs(qend - new) < settle
           let outcome = 1
           if pushout = 1 | task = 0 | task > 2
-            meas tran crossing when v(@OUTPIN@)=@VOUT@ cross=last from=$&startat to=$&endat
-            let delay = crossing * 1e12 - t1v
+            meas tran crossing when v(@OUTPIN@)=@VOUT@ cross=last from=$&fromat to=$&endat
+            let delay = crossing * 1e12 - originv
             let f = delay - limit
             if pushout = 1 & f > 0
               let outcome = 0

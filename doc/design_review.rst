@@ -10,8 +10,8 @@ by signoff, and answers R4, R6, R7 and R8. Issue 3 adds the setup and hold
 searches, their fit and their basis study, and answers R2, R4, R6 and R8 for
 them. Issue 10 builds the ring cells and the ring check, and answers R11 and
 R15. Issue 16 answers the cache part of R19, and issue 17 answers R16 to R19
-with the cross approximation of the constraint tables. The latch follows in issue 4 and
-holdout in issue 5, as ``signoff/pending`` lists them.
+with the cross approximation of the constraint tables. Issue 4 builds the latch and
+answers R1. Holdout follows in issue 5, as ``signoff/pending`` lists it.
 
 Findings of the design review
 -----------------------------
@@ -33,9 +33,14 @@ Findings of the design review
      - The latch's setup criterion is the pushout of its D-to-Q delay, measured
        from the D edge against its value with D well inside the transparent
        phase, and capture is judged after GATE falls.
-     - Not built. Issue 4 builds the latch, covered then by dlxtp_1 setup at
-       one point from selvo and from an independent sweep deck, and by
-       signoff's setup items for dlxtp_1.
+     - ``tests/latch_sweep.test`` (issue 4) finds the setup of dlxtp_1 at 10 ps
+       slews with the hand-written sweep deck
+       ``tests/cases/latch_setup_sweep.sp`` and compares selvo's search with
+       it within 1 ps. ``tests/latch.test`` probes either side of the searched
+       setup, with D inside the transparent phase and after the gate closed.
+       signoff's setup items of dlxtp_1 judge the written tables, and the
+       planted fault ``latch_rising_gate`` writes them against the rising
+       edge. The figures are in ``doc/selvo.md``, "The latch".
    * - R2
      - A pushout probe that does not capture leaves Q unswitched, its ``meas``
        finds no crossing, and the log check rejects the whole deck. Latch hold
@@ -58,8 +63,11 @@ Findings of the design review
        ``tests/constraint.test`` (constraint-three-probes) runs three probes
        of one deck on the extracted dfxtp_1, captured, pushed out and not
        captured, and the search tests try a bracket just inside and just past
-       8 widenings and a search one probe short of what it needs. Latch hold
-       and removal come with issue 4.
+       8 widenings and a search one probe short of what it needs. The latch's
+       hold passes when Q's farthest excursion after the closing edge begins
+       stays within 10% of the swing. ``tests/latch.test`` tries 0.17 V and
+       0.19 V excursions on a stand-in latch and probes either side of the
+       searched hold. Removal is not built, since no cell with a reset is.
    * - R3
      - Side states in which the pin cannot change next_state (edfxtp_1 D with
        DE=0, sdfxtp_1 D with SCE=1 and others) never move Q, so no bracket is

@@ -70,7 +70,7 @@ library ("selvo_sky130_fd_sc_hd__buf_2") {
        and one pin-capacitance run, on the netlist selvo extract made from the kit layout, C only.
        The grid is 10 by 9. Linear interpolation between written points misses the bench at
        the mid-point of every interval by at most 25% of the bound.
-       Source hash 4bbde51bc85ae4985ec63bf8cb33714aa2adeef594bb6eba203ea49f7a1b21c7. */
+       Source hash 79677c1817eafce5844f8bc951f978629f2e2ebe0d5a609eccfb3d05cb51e3a3. */
     cell ("sky130_fd_sc_hd__buf_2") {
         area : 5.0048;
         cell_footprint : "sky130_fd_sc_hd__buf";

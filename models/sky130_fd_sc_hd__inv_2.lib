@@ -70,7 +70,7 @@ library ("selvo_sky130_fd_sc_hd__inv_2") {
        and one pin-capacitance run, on the netlist selvo extract made from the kit layout, C only.
        The grid is 14 by 16. Linear interpolation between written points misses the bench at
        the mid-point of every interval by at most 29% of the bound.
-       Source hash 45fefb52c396bf015e2816bfd9378130fb00fefaf08b72956db3e5df87335210. */
+       Source hash a24a716974f0d65b6ff331318f85378feb2134efccc77f8dbe9813ea9552a6d8. */
     cell ("sky130_fd_sc_hd__inv_2") {
         area : 3.7536;
         cell_footprint : "sky130_fd_sc_hd__inv";

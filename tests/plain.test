@@ -165,16 +165,17 @@ test plain-probes {a probe at the mid-point of every interval of each axis} -bod
 
 set facts [dict create vdd 1.8 temperature 25 derate 1.0 input_threshold_pct_rise 0.5 \
     output_threshold_pct_rise 0.5 slew_lower_threshold_pct_rise 0.2 slew_upper_threshold_pct_rise 0.8]
-set good {start_1_0 1.8 end_1_0 0.001 end_2_0 1.799 delay_1_0 -5.25 transition_1_0 40.5 delay_2_0 30.75 transition_2_0 55.0}
+set good {start_1_0 1.8 end_1_0 0.001 end_2_0 1.799 delay_1_0 -5.25 transition_1_0 40.5 early_1_0 -6.0
+    delay_2_0 30.75 transition_2_0 55.0 early_2_0 30.75}
 
 test plain-figures {an inverter's first window is its fall, and a negative delay stands} -body {
     ::selvo::plain::figures $good 0 {0.5 0.001} negative_unate $facts here
-} -result {cell_fall -0.00525 fall_transition 0.0405 cell_rise 0.03075 rise_transition 0.055}
+} -result {cell_fall -0.00525 fall_transition 0.0405 early_fall -0.006 cell_rise 0.03075 rise_transition 0.055 early_rise 0.03075}
 
 test plain-figures-buffer {a buffer's first window is its rise} -body {
     set results [dict replace $good start_1_0 0.0 end_1_0 1.8 end_2_0 0.0]
     dict keys [::selvo::plain::figures $results 0 {0.5 0.001} positive_unate $facts here]
-} -result {cell_rise rise_transition cell_fall fall_transition}
+} -result {cell_rise rise_transition early_rise cell_fall fall_transition early_fall}
 
 test plain-figures-level {an output that did not reach the other rail fails} -body {
     failure {::selvo::plain::figures [dict replace $good end_1_0 0.19] 0 {0.5 0.001} negative_unate $facts here}
@@ -195,6 +196,11 @@ test plain-figures-garbled {a delay that is no number fails} -body {
 test plain-figures-no-delay {a full swing without its delay fails} -body {
     failure {::selvo::plain::figures [dict remove $good transition_1_0] 0 {0.5 0.001} negative_unate $facts here}
 } -result {here: result transition_1_0 missing or not a number}
+
+test plain-figures-early {a first crossing after the last fails, one before it stands} -body {
+    list [failure {::selvo::plain::figures [dict replace $good early_1_0 -5.0] 0 {0.5 0.001} negative_unate $facts here}] \
+        [dict get [::selvo::plain::figures [dict replace $good early_2_0 30.5] 0 {0.5 0.001} negative_unate $facts here] early_rise]
+} -result {{here: the first crossing of the output lies after the last (fall)} 0.0305}
 
 # The window at slew 0.5 ns and 1 fF is the ramp, 0.8333 ns, and five times the
 # estimate of 0.356 ns, 2.6133 ns in all; a 370 ps slew needs 2.6833 ns.
@@ -221,7 +227,7 @@ test plain-deck {one deck holds every point, each with its ramp, load and edges}
     list [regexp -line {^compose rin values 16.6667 2500 0$} $text] [regexp -line {^compose cl values 0.5 331.431 0$} $text] \
         [regexp -line {^let points = 2$} $text] [regexp -line {^let first = 1.8} $text] [llength [dict get $deck expected]] \
         [llength [dict get $deck optional]]
-} -result {1 1 1 1 6 8}
+} -result {1 1 1 1 6 12}
 
 # signoff runs its builds with OMP_NUM_THREADS=1, which nproc follows, so a copy built
 # there has one worker where the project had eight

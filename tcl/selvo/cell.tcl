@@ -104,3 +104,30 @@ proc ::selvo::cell::check {name} {
     }
     return "[dict get $description name]: kit [::selvo::kit::root], description [dict get $description source]"
 }
+
+# the pin that clocks the storage and the pin it stores: clocked_on and next_state of a
+# flip-flop, enable and data_in of a latch
+proc ::selvo::cell::clock {description} {
+    Storage $description clocked_on enable
+}
+
+proc ::selvo::cell::data {description} {
+    Storage $description next_state data_in
+}
+
+proc ::selvo::cell::Storage {description flipflop latch} {
+    set storage [dict get $description storage]
+    if {$storage eq ""} {
+        ::selvo::fail "[dict get $description short]: no storage group"
+    }
+    set key [expr {[dict get $storage kind] eq "latch" ? $latch : $flipflop}]
+    if {![dict exists $storage $key]} {
+        ::selvo::fail "[dict get $description short]: storage names no $key"
+    }
+    dict get $storage $key
+}
+
+proc ::selvo::cell::is_latch {description} {
+    set storage [dict get $description storage]
+    expr {$storage ne "" && [dict get $storage kind] eq "latch"}
+}

@@ -350,7 +350,8 @@ proc ::selvo::fit::spread {points basis family candidates} {
 
 proc ::selvo::fit::Table {table} {
     switch -- $table {
-        cell_rise - cell_fall - rise_transition - fall_transition {return delay}
+        cell_rise - cell_fall - rise_transition - fall_transition -
+        data_cell_rise - data_cell_fall - data_rise_transition - data_fall_transition {return delay}
         setup_rise - setup_fall - hold_rise - hold_fall {return constraint}
     }
     ::selvo::fail "unknown table $table for the basis study"
@@ -507,10 +508,11 @@ proc ::selvo::fit::studyreport {result} {
     return [join $lines \n]
 }
 
-# The basis the delay family is fitted with, as picked by the basis study in
-# doc/basis-delay.md. The constraint family is not fitted by a basis.
+# The bases the delay family is fitted with, as picked by the basis studies: the
+# clock-to-Q tables in doc/basis-delay.md and a latch's D-to-Q tables in
+# doc/basis-latch.md. The constraint family is not fitted by a basis.
 namespace eval ::selvo::fit {
-    variable chosen {delay root_load}
+    variable chosen {delay root_load data_to_q cubic_slew}
 }
 
 proc ::selvo::fit::chosen {family} {
@@ -519,6 +521,11 @@ proc ::selvo::fit::chosen {family} {
         ::selvo::fail "no basis chosen for family $family"
     }
     return [dict get $chosen $family]
+}
+
+# the basis of one delay or slew table, where a latch's D-to-Q tables have their own
+proc ::selvo::fit::basis {table} {
+    chosen [expr {[string match data_* $table] ? "data_to_q" : "delay"}]
 }
 
 proc ::selvo::fit::terms {basis {family delay}} {
@@ -580,8 +587,8 @@ proc ::selvo::fit::run {name {rule {}}} {
     set tables {}
     set refusals {}
     set measured [dict get $samples delay points]
-    foreach {table result} $::selvo::sample::delaytables {
-        set fit [table [::selvo::sample::training $measured $table] [chosen delay] delay]
+    foreach {table result} [::selvo::sample::tables [::selvo::cell::load $cell]] {
+        set fit [table [::selvo::sample::training $measured $table] [basis $table] delay]
         lappend tables $table [Encode $fit]
         if {[dict get $fit refused] ne ""} {
             lappend refusals "$table: [dict get $fit refused]"

@@ -119,9 +119,8 @@ proc ::selvo::measure::common {description facts} {
 }
 
 proc ::selvo::measure::clock_to_q_deck {description slew load facts} {
-    set storage [dict get $description storage]
-    set clock [string tolower [dict get $storage clocked_on]]
-    set data [string tolower [dict get $storage next_state]]
+    set clock [string tolower [::selvo::cell::clock $description]]
+    set data [string tolower [::selvo::cell::data $description]]
     set output [string tolower [lindex [::selvo::cell::pins $description output] 0]]
     set vdd [dict get $facts vdd]
     set times [timeline $slew $load $facts]
@@ -190,6 +189,31 @@ proc ::selvo::measure::clock_to_q {results times facts label} {
         if {[dict get $times window] < $needed} {
             ::selvo::fail "$label: window [format %.3f [dict get $times window]] ns is shorter than\
                 five delays plus the ramp ([format %.3f $needed] ns, $edge)"
+        }
+    }
+    return $out
+}
+
+# D to Q of a latch, with the enable held at the level that opens it from the start, so
+# that the operating point already has Q following D.
+proc ::selvo::measure::data_to_q_deck {description point facts} {
+    set enable [::selvo::cell::clock $description]
+    set data [::selvo::cell::data $description]
+    set output [lindex [::selvo::cell::pins $description output] 0]
+    set arc [dict create from $data to $output sense positive_unate]
+    set sides [list "vside_[string tolower $enable] [string tolower $enable] 0 [dict get $facts vdd]"]
+    ::selvo::plain::deck $description [list $point] $facts $arc $sides ::selvo::measure::estimate
+}
+
+proc ::selvo::measure::data_to_q {results point facts label} {
+    set figures [::selvo::plain::figures $results 0 $point positive_unate $facts $label ::selvo::measure::estimate]
+    set out [dict create]
+    foreach edge {rise fall} {
+        dict set out tpdq_$edge [dict get $figures cell_$edge]
+        dict set out tcdq_$edge [dict get $figures early_$edge]
+        dict set out data_transition_$edge [dict get $figures ${edge}_transition]
+        if {[dict get $out tpdq_$edge] <= 0} {
+            ::selvo::fail "$label: tpdq $edge is [format %.4g [dict get $out tpdq_$edge]] ns, not positive"
         }
     }
     return $out
@@ -339,10 +363,11 @@ proc ::selvo::measure::output_edge {kind edge} {
     expr {($kind eq "setup") == ($edge eq "rise") ? "rise" : "fall"}
 }
 
-# ramps, the large offset of the flat reference and the window, in ps
-proc ::selvo::measure::constraint_timing {related constrained facts} {
+# Ramps, the large offset of the flat reference and the window, in ps. A latch's
+# reference delay runs from D's edge, so it is estimated at the constrained slew.
+proc ::selvo::measure::constraint_timing {related constrained facts {latch 0}} {
     variable constraintload
-    set flat [expr {1000.0 * [estimate $related $constraintload]}]
+    set flat [expr {1000.0 * [estimate [expr {$latch ? $constrained : $related}] $constraintload]}]
     set rc [expr {1000.0 * [ramp $related $facts]}]
     set rd [expr {1000.0 * [ramp $constrained $facts]}]
     dict create rc $rc rd $rd big [expr {max(1000.0, 5.0 * $flat)}] window [expr {$rc + 5.0 * $flat}]
@@ -387,7 +412,7 @@ proc ::selvo::measure::constraint_deck {description edge points facts rule tasks
             set listed [llength [dict get [lindex $points 0] offsets]]
         }
     }
-    set storage [dict get $description storage]
+    set latch [::selvo::cell::is_latch $description]
     set vdd [dict get $facts vdd]
     lassign [levels $edge $vdd] old new
     if {$step eq ""} {
@@ -399,7 +424,7 @@ proc ::selvo::measure::constraint_deck {description edge points facts rule tasks
     set default [dict get $resolution [dict get $rule criterion]]
     set vectors {RC {} RD {} BIG {} WINDOW {} GUESS {} HALF {} WIDTH {} CHAIN {} ALONG {} OFFSETS {}}
     foreach point $points {
-        set timing [constraint_timing [dict get $point related] [dict get $point constrained] $facts]
+        set timing [constraint_timing [dict get $point related] [dict get $point constrained] $facts $latch]
         foreach key {rc rd big window} {
             dict lappend vectors [string toupper $key] [Number [dict get $timing $key]]
         }
@@ -442,12 +467,26 @@ proc ::selvo::measure::constraint_deck {description edge points facts rule tasks
     dict set values TITLE "[join $tasks {, }] capturing a [expr {$edge eq "rise" ? 1 : 0}]"
     dict set values CRITERION [expr {$criterion eq "pushout" ? "pushout [dict get $rule fraction]" : "pass-fail"}]
     dict set values SIDES ""
-    dict set values CLOCKPIN [string tolower [dict get $storage clocked_on]]
-    dict set values DATAPIN [string tolower [dict get $storage next_state]]
+    dict set values CLOCKPIN [string tolower [::selvo::cell::clock $description]]
+    dict set values DATAPIN [string tolower [::selvo::cell::data $description]]
     dict set values OUTPIN [string tolower [lindex [::selvo::cell::pins $description output] 0]]
     dict set values LOADFF [Number [expr {$constraintload * 1e3}]]
     lassign $priming rise top fall low
-    dict set values PRIMING "${rise}p 0 ${top}p $vdd ${fall}p $vdd ${low}p 0"
+    # A flip-flop's priming pulse stores D's old level. A latch's gate is open from the
+    # operating point on, passing D, until its closing edge at t1. A gate opened during
+    # the run leaves an internal node settling for tens of ns, over which the D-to-Q
+    # delay of dlxtp_1 grew by 3 ps, and the reference would depend on when D moved.
+    if {$latch} {
+        dict set values PRIMING ""
+        dict set values BEFORE $vdd
+        dict set values AFTER 0
+    } else {
+        dict set values PRIMING "${rise}p 0 ${top}p $vdd ${fall}p $vdd ${low}p 0"
+        dict set values BEFORE 0
+        dict set values AFTER $vdd
+    }
+    dict set values LATCH $latch
+    dict set values FARTHEST [expr {$new > $old ? "min" : "max"}]
     dict set values DATAFLOOR $datafloor
     dict set values CLOCKFLOOR $clockfloor
     dict set values TASKS [join [lmap task $tasks {dict get $codes $task}] " "]

@@ -43,10 +43,10 @@ proc ::selvo::plain::estimate {slew load} {
 }
 
 # ramp, window, second edge, stop and step of one point, in ps and fF for the deck
-proc ::selvo::plain::timing {slew load facts} {
+proc ::selvo::plain::timing {slew load facts {estimate ::selvo::plain::estimate}} {
     variable start
     set ramp [::selvo::measure::ramp $slew $facts]
-    set window [expr {$ramp + 5.0 * [estimate $slew $load]}]
+    set window [expr {$ramp + 5.0 * [$estimate $slew $load]}]
     set second [expr {1000.0 * [::selvo::measure::align [expr {$start / 1000.0 + $window}]]}]
     set stop [expr {$second + 1000.0 * $window}]
     dict create ramp $ramp window $window rin [expr {1000.0 * $ramp}] cl [expr {1000.0 * $load}] \
@@ -58,14 +58,18 @@ proc ::selvo::plain::edges {sense} {
     expr {$sense eq "positive_unate" ? {rise fall} : {fall rise}}
 }
 
-proc ::selvo::plain::deck {description points facts} {
+# A storage cell's combinational arc is measured with the same bench, its side pins
+# held by SIDES and its windows sized by its own estimate.
+proc ::selvo::plain::deck {description points facts {arc {}} {sides {}} {estimate ::selvo::plain::estimate}} {
     variable start
-    set arc [arc $description]
+    if {$arc eq ""} {
+        set arc [arc $description]
+    }
     set vdd [dict get $facts vdd]
     set vectors {RIN {} CL {} T2 {} STOP {} STEPS {}}
     foreach point $points {
         lassign $point slew load
-        set timing [timing $slew $load $facts]
+        set timing [timing $slew $load $facts $estimate]
         foreach {key name} {RIN rin CL cl T2 second STOP stop STEPS step} {
             dict lappend vectors $key [format %.6g [dict get $timing $name]]
         }
@@ -79,7 +83,7 @@ proc ::selvo::plain::deck {description points facts} {
     dict set values TO [dict get $arc to]
     dict set values POINTS [llength $points]
     dict set values START [format %.6g $start]
-    dict set values SIDES ""
+    dict set values SIDES [join $sides \n]
     dict set values INPIN [string tolower [dict get $arc from]]
     dict set values OUTPIN [string tolower [dict get $arc to]]
     lassign [::selvo::measure::levels $first $vdd] old new
@@ -95,17 +99,17 @@ proc ::selvo::plain::deck {description points facts} {
     set optional {}
     for {set n 0} {$n < [llength $points]} {incr n} {
         lappend expected start_1_$n end_1_$n end_2_$n
-        lappend optional delay_1_$n transition_1_$n delay_2_$n transition_2_$n
+        lappend optional delay_1_$n transition_1_$n early_1_$n delay_2_$n transition_2_$n early_2_$n
     }
     dict create text [::selvo::deck::expand combinational $values] expected $expected optional $optional
 }
 
 # The output is judged by its levels before any figure is read: each window must take
 # it from within 10% of one rail to within 10% of the other. Figures come back in ps.
-proc ::selvo::plain::figures {results n point sense facts label} {
+proc ::selvo::plain::figures {results n point sense facts label {estimate ::selvo::plain::estimate}} {
     lassign $point slew load
     set vdd [dict get $facts vdd]
-    set timing [timing $slew $load $facts]
+    set timing [timing $slew $load $facts $estimate]
     set out [dict create]
     set levels [list [Level $results start_1_$n $label] [Level $results end_1_$n $label] [Level $results end_2_$n $label]]
     foreach window {1 2} edge [edges $sense] from {0 1} {
@@ -117,13 +121,17 @@ proc ::selvo::plain::figures {results n point sense facts label} {
                 ::selvo::fail "$label: the output did not $edge: [format %.3f $level] V at the $where of its window"
             }
         }
-        foreach name {delay transition} {
+        foreach name {delay transition early} {
             if {![dict exists $results ${name}_${window}_$n] || ![::selvo::deck::finite [dict get $results ${name}_${window}_$n]]} {
                 ::selvo::fail "$label: result ${name}_${window}_$n missing or not a number"
             }
         }
         set delay [expr {[dict get $results delay_${window}_$n] / 1000.0}]
         set transition [expr {[dict get $results transition_${window}_$n] / 1000.0}]
+        set early [expr {[dict get $results early_${window}_$n] / 1000.0}]
+        if {$early > $delay} {
+            ::selvo::fail "$label: the first crossing of the output lies after the last ($edge)"
+        }
         if {$transition <= 0} {
             ::selvo::fail "$label: $edge transition [format %.4g $transition] ns is not positive"
         }
@@ -134,6 +142,7 @@ proc ::selvo::plain::figures {results n point sense facts label} {
         }
         dict set out cell_$edge $delay
         dict set out ${edge}_transition $transition
+        dict set out early_$edge $early
     }
     return $out
 }

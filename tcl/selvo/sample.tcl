@@ -8,6 +8,23 @@ namespace eval ::selvo::sample {
         rise_transition transition_rise
         fall_transition transition_fall
     }
+    # a latch's D-to-Q tables, measured at the same points with GATE held open
+    variable datatables {
+        data_cell_rise tpdq_rise
+        data_cell_fall tpdq_fall
+        data_rise_transition data_transition_rise
+        data_fall_transition data_transition_fall
+    }
+}
+
+# the delay and slew tables of a cell, each with the bench result it is fitted to
+proc ::selvo::sample::tables {description} {
+    variable delaytables
+    variable datatables
+    if {[::selvo::cell::is_latch $description]} {
+        return [concat $delaytables $datatables]
+    }
+    return $delaytables
 }
 
 proc ::selvo::sample::candidates {indices} {
@@ -119,19 +136,36 @@ proc ::selvo::sample::delay_points {description points facts} {
             expected [dict get $deck expected] optional [dict get $deck optional]]
         lappend timelines [dict get $deck times]
     }
-    set results [::selvo::deck::run [dict get $description short] $decks]
+    set latch [::selvo::cell::is_latch $description]
+    if {$latch} {
+        foreach point $points {
+            set deck [::selvo::measure::data_to_q_deck $description $point $facts]
+            lappend decks [dict create label "[label $cell {*}$point], D to Q" text [dict get $deck text] \
+                expected [dict get $deck expected] optional [dict get $deck optional]]
+        }
+    }
+    set runs [::selvo::deck::run [dict get $description short] $decks]
     set out {}
-    foreach point $points results $results times $timelines job $decks {
+    foreach point $points results [lrange $runs 0 [llength $points]-1] times $timelines job [lrange $decks 0 [llength $points]-1] {
         lassign $point slew load
         set values [::selvo::measure::clock_to_q $results $times $facts [dict get $job label]]
         lappend out [dict merge [dict create slew $slew load $load] $values]
+    }
+    if {$latch} {
+        set n 0
+        foreach point $points results [lrange $runs [llength $points] end] job [lrange $decks [llength $points] end] {
+            set values [::selvo::measure::data_to_q $results $point $facts [dict get $job label]]
+            lset out $n [dict merge [lindex $out $n] $values]
+            incr n
+        }
     }
     return $out
 }
 
 proc ::selvo::sample::training {measured table} {
     variable delaytables
-    set result [dict get $delaytables $table]
+    variable datatables
+    set result [dict get [concat $delaytables $datatables] $table]
     set points {}
     foreach point $measured {
         lappend points [dict create slew [dict get $point slew] load [dict get $point load] \
@@ -165,20 +199,25 @@ proc ::selvo::sample::largest {candidates spreadlists} {
     return $pick
 }
 
-proc ::selvo::sample::next {measured candidates basis} {
-    variable delaytables
+proc ::selvo::sample::next {measured candidates tables} {
     set spreadlists {}
-    foreach {table -} $delaytables {
-        lappend spreadlists [::selvo::fit::spread [training $measured $table] $basis delay $candidates]
+    foreach {table -} $tables {
+        lappend spreadlists [::selvo::fit::spread [training $measured $table] [::selvo::fit::basis $table] delay $candidates]
     }
     largest $candidates $spreadlists
 }
 
-# a budget must give every leave-one-out fit of the delay basis a point to spare,
-# and fit in its grid; returns the basis's number of terms
-proc ::selvo::sample::budget {cell budget grid} {
-    set basis [::selvo::fit::chosen delay]
-    set terms [llength [::selvo::fit::terms $basis delay]]
+# A budget must give every leave-one-out fit of each table's basis a point to spare,
+# and fit in its grid. Returns the largest number of terms.
+proc ::selvo::sample::budget {cell budget grid tables} {
+    set terms 0
+    foreach {table result} $tables {
+        set count [llength [::selvo::fit::terms [::selvo::fit::basis $table] delay]]
+        if {$count > $terms} {
+            set terms $count
+            set basis [::selvo::fit::basis $table]
+        }
+    }
     if {$budget < $terms + 1} {
         ::selvo::fail "$cell: budget $budget is below the $terms terms of basis $basis plus one"
     }
@@ -191,8 +230,7 @@ proc ::selvo::sample::budget {cell budget grid} {
 
 proc ::selvo::sample::delays {description budget indices facts} {
     variable seed
-    set basis [::selvo::fit::chosen delay]
-    set terms [budget [dict get $description name] $budget $indices]
+    set terms [budget [dict get $description name] $budget $indices [tables $description]]
     set all [candidates $indices]
     set chosen [spread $indices [initial $budget $terms] $seed]
     set measured [delay_points $description $chosen $facts]
@@ -204,7 +242,7 @@ proc ::selvo::sample::delays {description budget indices facts} {
                 lappend left $point
             }
         }
-        set pick [next $measured $left $basis]
+        set pick [next $measured $left [tables $description]]
         lappend chosen $pick
         lappend measured {*}[delay_points $description [list $pick] $facts]
         Tally delay
@@ -330,7 +368,7 @@ proc ::selvo::sample::run {name budget {mode sample} {rule {}}} {
         Tally constraint
         set path [::selvo::build samples $cell.direct[::selvo::measure::tag $rule].json]
     } else {
-        budget $cell $budget $delayindices
+        budget $cell $budget $delayindices [tables $description]
         set measured [delays $description $budget $delayindices $facts]
         set cross [cross $description $grid $facts $rule]
         set grid [dict create index_1 [dict get $cross index_1] index_2 [dict get $cross index_2]]
@@ -623,7 +661,8 @@ proc ::selvo::sample::constraint_points {description groups measured indices fac
         foreach point $ordered {
             lassign $point related constrained
             set label [constraint_label $cell $related $constrained]
-            set timing [::selvo::measure::constraint_timing $related $constrained $facts]
+            set timing [::selvo::measure::constraint_timing $related $constrained $facts \
+                [::selvo::cell::is_latch $description]]
             lassign [::selvo::measure::reference $values $n $timing "$label, reference of Q $edge"] first second
             dict set byposition $point reference_$edge [expr {$first / 1000.0}]
             dict set byposition $point confirm_$edge [expr {$second / 1000.0}]
@@ -815,7 +854,8 @@ proc ::selvo::sample::Measure {description jobs found facts rule width {only {se
             lassign $node related constrained
             set key [::selvo::cross::key $related $constrained]
             set label [constraint_label $cell $related $constrained]
-            set timing [::selvo::measure::constraint_timing $related $constrained $facts]
+            set timing [::selvo::measure::constraint_timing $related $constrained $facts \
+                [::selvo::cell::is_latch $description]]
             lassign [::selvo::measure::reference $values $n $timing "$label, reference of Q $edge"] first second
             dict set found $key related $related
             dict set found $key constrained $constrained

@@ -1,6 +1,6 @@
 # selvo
 
-selvo is a Tcl 8.6 tool that predicts the Liberty tables of the flip-flops and latches of sky130_fd_sc_hd from a small number of ngspice runs. It re-extracts each cell from the kit's layout with Magic, capacitance only, simulates a chosen subset of the table grid on that netlist, fits a low-order surrogate to the results and writes every table from the surrogate. The first cell built is sky130_fd_sc_hd__dfxtp_1, with its CLK-to-Q delay and slew tables and its pin capacitance. Its setup and hold are searched in ngspice under a pushout or a pass-fail criterion along skeleton lines of a refined grid, and each setup and hold table is written as a cross approximation of those searches. The inverter inv_2 and the buffer buf_2 get plain tables from direct runs at every written point, and `selvo ring` compares the period of a ring of extracted stages in ngspice with the period that the written tables predict.
+selvo is a Tcl 8.6 tool that predicts the Liberty tables of the flip-flops and latches of sky130_fd_sc_hd from a small number of ngspice runs. It re-extracts each cell from the kit's layout with Magic, capacitance only, simulates a chosen subset of the table grid on that netlist, fits a low-order surrogate to the results and writes every table from the surrogate. The first cell built is sky130_fd_sc_hd__dfxtp_1, with its CLK-to-Q delay and slew tables and its pin capacitance. Its setup and hold are searched in ngspice under a pushout or a pass-fail criterion along skeleton lines of a refined grid, and each setup and hold table is written as a cross approximation of those searches. The latch sky130_fd_sc_hd__dlxtp_1 follows with its GATE-to-Q and D-to-Q arcs side by side and its setup and hold against the falling GATE edge. The inverter inv_2 and the buffer buf_2 get plain tables from direct runs at every written point, and `selvo ring` compares the period of a ring of extracted stages in ngspice with the period that the written tables predict.
 
 ## Requirements
 
@@ -22,7 +22,7 @@ The kit is read from `$PDK_ROOT/sky130A` (PDK_ROOT defaults to `/opt/pdk`). `sig
     make lib
     make test
 
-`make lib` builds the library on the default tt corner, `build/lib/tt/selvo_sky130_fd_sc_hd__tt_025C_1v80.lib`, with dfxtp_1, inv_2 and buf_2. It runs extract, sample (budget 12, pushout 0.10), fit, predict and merge for each cell where they are out of date, and prints the CPU time of each step. `make test` brings the library up to date, runs `signoff run signoff/selvo.toml` on what was built, the inv_2 and buf_2 rings of 11 stages and then the tests, and ends on the line `N passed, N failed`.
+`make lib` builds the library on the default tt corner, `build/lib/tt/selvo_sky130_fd_sc_hd__tt_025C_1v80.lib`, with dfxtp_1, dlxtp_1, inv_2 and buf_2. It runs extract, sample (budget 12, pushout 0.10), fit, predict and merge for each cell where they are out of date, and prints the CPU time of each step. `make test` brings the library up to date, with the cells built side by side, runs `signoff run signoff/selvo.toml` on what was built, the inv_2 and buf_2 rings of 11 stages and then the tests, four test files at a time, and ends on the line `N passed, N failed`.
 
 ## Commands
 
@@ -39,7 +39,7 @@ The kit is read from `$PDK_ROOT/sky130A` (PDK_ROOT defaults to `/opt/pdk`). `sig
 | `selvo study CELL -o FILE` | runs the basis study on the direct characterisation; `-family constraint` for setup and hold; `-family cross` compares the written setup_rise table with direct searches at every written node |
 | `selvo ring -cell CELL -stages N` | simulates a ring of N extracted stages, predicts its period from the written library, has OpenSTA time the opened loop, and fails when the periods differ by more than 10% |
 | `selvo hash CELL` | prints the hash of the sources that make the cell's tables |
-| `make study` | writes the basis studies to `doc/basis-delay.md` and `doc/basis-constraint.md` |
+| `make study` | writes the basis studies to `doc/basis-delay.md`, `doc/basis-constraint.md` and `doc/basis-latch.md` |
 | `make study-cross` | writes the comparisons of the cross approximation with direct searches, under each criterion, to `doc/study-cross-pushout.md` and `doc/study-cross-passfail.md` |
 
 Cells may be named short (`dfxtp_1`) or in full (`sky130_fd_sc_hd__dfxtp_1`). `sample`, `fit` and `predict` take `-criterion pushout|passfail` and `-pushout FRACTION` (default pushout, 0.10) for the setup and hold searches.
@@ -57,7 +57,7 @@ Cells may be named short (`dfxtp_1`) or in full (`sky130_fd_sc_hd__dfxtp_1`). `s
 | `build/run/` | decks and logs of failed runs, one folder per selvo process and worker |
 | `build/ring/` | ring reports, and OpenSTA's netlist, script and log for each ring |
 | `build/signoff/` | signoff's reports |
-| `doc/basis-delay.md`, `doc/basis-constraint.md` | the basis studies, written by `make study` |
+| `doc/basis-delay.md`, `doc/basis-constraint.md`, `doc/basis-latch.md` | the basis studies, written by `make study` |
 | `doc/study-cross-pushout.md`, `doc/study-cross-passfail.md` | the cross approximation against direct searches, written by `make study-cross` |
 | `models/CELL.lib` | committed per-cell Liberty with the source hash that made it |
 

@@ -15,7 +15,7 @@ A cell is extracted once. A chosen subset of its delay grid is simulated and a l
 | merge | `selvo merge -o FILE CELL...` | per-cell files, fit records | `build/lib/tt/selvo_sky130_fd_sc_hd__tt_025C_1v80.lib` |
 | ring | `selvo ring -cell CELL -stages N` | extracted netlists, merged library | `build/ring/CELL-N.json` |
 
-`make lib` runs these steps for every cell in the Makefile's `CELLS` list where they are out of date. At present that list holds dfxtp_1, inv_2 and buf_2. The tables written for dfxtp_1 are its CLK-to-Q `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition`, the capacitance of CLK and D, and the `setup_rising` and `hold_rising` tables of D, each where its cross approximation is accepted (see [Constraint tables](#constraint-tables)).
+`make lib` runs these steps for every cell in the Makefile's `CELLS` list where they are out of date. At present that list holds dfxtp_1, dlxtp_1, inv_2 and buf_2. The tables written for dfxtp_1 are its CLK-to-Q `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition`, the capacitance of CLK and D, and the `setup_rising` and `hold_rising` tables of D, each where its cross approximation is accepted (see [Constraint tables](#constraint-tables)). The latch dlxtp_1 has the same four tables for GATE to Q and for D to Q, the capacitance of D and GATE, and `setup_falling` and `hold_falling` of D against GATE (see [The latch](#the-latch)).
 
 inv_2 and buf_2 are plain cells, with no storage group. Their tables are not fitted. Every point of the written grid is simulated, and the sample, fit and predict steps carry those runs into the per-cell file (see [Plain cells](#plain-cells)). `selvo ring` then builds a ring oscillator from extracted stages and compares its simulated period with the period that the written tables predict (see [Ring check](#ring-check)).
 
@@ -97,7 +97,7 @@ Every command takes short (`dfxtp_1`) or full (`sky130_fd_sc_hd__dfxtp_1`) cell 
 
 | file | contents |
 |---|---|
-| `build/samples/CELL.json` | cell, budget, seed, source hash, the delay index vectors, every simulated delay point (slew, load, `tpcq_rise`, `tccq_rise`, `transition_rise`, `tpcq_fall`, `tccq_fall`, `transition_fall` in ns); the criterion, fraction and template of the constraint family, its written index vectors, skeleton rows and columns, check nodes, rounds, ngspice CPU time, stop width, time step and interpolation misses, and every searched node (related and constrained slew, `setup_rise`, `setup_fall`, `hold_rise`, `hold_fall`, the reference pair of each Q edge in ns, and the probes and widenings of each search); each pin's `capacitance`, `rise_capacitance` and `fall_capacitance` in pF |
+| `build/samples/CELL.json` | cell, budget, seed, source hash, the delay index vectors, every simulated delay point (slew, load, `tpcq_rise`, `tccq_rise`, `transition_rise`, `tpcq_fall`, `tccq_fall`, `transition_fall` in ns, and for a latch also `tpdq_rise`, `tcdq_rise`, `data_transition_rise` and the same for fall); the criterion, fraction and template of the constraint family, its written index vectors, skeleton rows and columns, check nodes, rounds, ngspice CPU time, stop width, time step and interpolation misses, and every searched node (related and constrained slew, `setup_rise`, `setup_fall`, `hold_rise`, `hold_fall`, the reference pair of each Q edge in ns, and the probes and widenings of each search); each pin's `capacitance`, `rise_capacitance` and `fall_capacitance` in pF |
 | `build/fit/CELL.json` | cell, source hash, budget, number of simulated points, seed, the delay index vectors and for each delay and slew table the basis, terms, coefficients, condition number, training points, residuals, leave-one-out errors, the worst of each with its share of the bound, and the refusal if any; the criterion, fraction, probe counts, written axes, skeleton and checks of the constraint family, and for each constraint table every rank tried with its check errors, spreading factor and resolution part, and the chosen rank with its written values or the refusal; the pin capacitances; the refusals of delay and slew tables (`refused`) and of constraint tables (`left_out`) |
 | `lib/CELL.lib` | a complete one-cell library (see [The written Liberty](#the-written-liberty)) |
 | `build/samples/CELL.json` of a plain cell | cell, `kind plain`, seed, source hash, the arc, the template and written index vectors, the rounds and decks run, every simulated point (slew, load, `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` in ns), and the pin capacitance |
@@ -111,8 +111,8 @@ Every command takes short (`dfxtp_1`) or full (`sky130_fd_sc_hd__dfxtp_1`) cell 
 | `make lib` | extract, sample at `BUDGET` (12), fit, predict and merge for each cell of `CELLS`, where out of date |
 | `make signoff` | `make lib`, then `signoff run signoff/selvo.toml` |
 | `make ring` | `make lib`, then `selvo ring -cell inv_2 -stages 11` and `selvo ring -cell buf_2 -stages 11` |
-| `make test` | `make lib`, then `signoff run signoff/selvo.toml`, `make ring` and `tclsh tests/all.tcl`, ending on `N passed, N failed`; each runs even when one before it fails, and any failure fails the target |
-| `make study` | `selvo sample dfxtp_1 -direct` under both criteria where out of date, then `selvo study dfxtp_1 -o doc/basis-delay.md` and `selvo study dfxtp_1 -family constraint -o doc/basis-constraint.md` |
+| `make test` | `make -j4 lib`, which builds the cells side by side, then `signoff run signoff/selvo.toml`, `make ring` and `tclsh tests/all.tcl`, ending on `N passed, N failed`; each runs even when one before it fails, and any failure fails the target |
+| `make study` | `selvo sample dfxtp_1 -direct` under both criteria and `selvo sample dlxtp_1 -direct` where out of date, then `selvo study dfxtp_1 -o doc/basis-delay.md`, `selvo study dfxtp_1 -family constraint -o doc/basis-constraint.md` and `selvo study dlxtp_1 -o doc/basis-latch.md` |
 | `make study-cross` | `make lib`, `selvo study dfxtp_1 -family cross -o doc/study-cross-pushout.md`, then extract, sample and fit of dfxtp_1 under pass-fail in `build/passfail` and `selvo study dfxtp_1 -family cross -criterion passfail -o doc/study-cross-passfail.md` |
 | `make test-crossing` | the crossing test alone, for the planted fault of that name |
 | `make test-sweep` | the second simulation of setup and hold alone, for the planted fault of the pushout reference |
@@ -122,7 +122,7 @@ Each step of `make lib` and `make study` runs under GNU time and prints its user
 
 | variable | meaning | default |
 |---|---|---|
-| `CELLS` | the cells built | `dfxtp_1 inv_2 buf_2` |
+| `CELLS` | the cells built | `dfxtp_1 dlxtp_1 inv_2 buf_2` |
 | `BUDGET` | the budget of `selvo sample` | 12 |
 | `KIT` | the kit's standard-cell library, passed to selvo as `SELVO_LIBRARY` and named in every file | `sky130_fd_sc_hd` |
 
@@ -274,6 +274,7 @@ The worker's shell runs ngspice as its child and writes the shell's `times` into
 | `SELVO_KIT` | the kit folder under PDK_ROOT | `sky130A` |
 | `SELVO_LIBRARY` | the kit's standard-cell library; selvo has descriptions for `sky130_fd_sc_hd` alone | `sky130_fd_sc_hd` |
 | `PDK_ROOT` | the folder holding the kit | `/opt/pdk` |
+| `SELVO_TEST_JOBS` | the number of test files `tests/all.tcl` runs at once, each in a tclsh of its own; a whole number of at least 1 | 4, or fewer where `nproc` gives fewer |
 
 The Makefile names its targets under `build/`, so `SELVO_BUILD` serves commands run directly, such as the tests. `lib/` is the default of `predict -o` and `merge -lib` and is relative to the working folder.
 
@@ -325,7 +326,9 @@ The delay family has these candidate bases, in x = ln(slew), s = slew (ns) and c
 
 `selvo study dfxtp_1` reads the direct characterisation of all 49 grid points. For each basis and each budget of 8, 12 and 16, it chooses points by the sampler's own rule, with the direct results standing in for ngspice, fits the four tables, and records the worst leave-one-out error and the worst error at the grid points the fit did not see, both as shares of the bound. A basis whose selection or fit is refused at a budget is recorded as refused there. The pick is the basis with the smallest worst leave-one-out error over the four tables at budget 12, among those refused at none of them. Worst errors that differ by less than 1e-6 of the bound are a tie, settled by fewer terms and then by name. The report, `doc/basis-delay.md`, gives the whole table, names the direct run and its source hash, and closes with the pick.
 
-The basis kept is the one the study picks. It is named in `::selvo::fit::chosen` in `tcl/selvo/fit.tcl`, which holds root_load for the delay family, and the sampler and the fit both read it from there. A study whose pick differs is followed by a change of that line, and then by `make lib` and a new commit of `models/`, since the source hash changes with it.
+`selvo study dlxtp_1` makes the same study of the latch's direct run, once for the four GATE-to-Q tables and once for the four D-to-Q tables, each arc alone, and writes `doc/basis-latch.md`. The latch's sample picks its points for all eight tables together, so the study's points for one arc are not quite those of the sample.
+
+The basis kept is the one the study picks. It is named in `::selvo::fit::chosen` in `tcl/selvo/fit.tcl`, which holds root_load for the delay family, picked on dfxtp_1, and cubic_slew for the D-to-Q tables of the latch (`data_to_q`), picked on dlxtp_1. `::selvo::fit::basis` gives each table its basis, and the sampler and the fit both read it from there. A study whose pick differs is followed by a change of that line, and then by `make lib` and a new commit of `models/`, since the source hash changes with it.
 
 ### Constraint tables
 
@@ -421,6 +424,49 @@ These figures were printed by the sample steps of `.ci/run` in a clean clone of 
 
 One deck a worker was compared with one deck a point by a script outside the repository, which ran the 49 template points of each cell through `::selvo::plain::deck` once as 49 one-point decks and once as two decks, with `SELVO_JOBS=2`, at the bench of commit d556d9a. inv_2 took 307.8 s of ngspice CPU one point a deck and 21.7 s in two decks, and buf_2 305.5 s and 29.3 s. A one-point deck costs about 6 s, almost all of it the model load, so the 784 runs of inv_2 would take over an hour of CPU one point a deck. That last figure is an estimate from the 49-point run, not a measurement.
 
+## The latch
+
+sky130_fd_sc_hd__dlxtp_1 is a positive latch. It is transparent while GATE is high and stores D when GATE falls. Its description, `cells/dlxtp_1.tcl`, gives a `latch ("IQ","IQ_N")` group with `enable` GATE and `data_in` D, the arcs GATE to Q (`rising_edge`, `non_unate`) and D to Q (`combinational`, `positive_unate`), and the setup and hold of D against the falling edge of GATE. `::selvo::cell::clock` and `::selvo::cell::data` name the clocking and the stored pin of either kind of storage group, CLK and D of a flip-flop, GATE and D of the latch, and the benches take their pins from them.
+
+| arc | written as | bench | results in the samples |
+|---|---|---|---|
+| GATE to Q | `rising_edge`, `non_unate`, `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` | `benches/clock_to_q.sp`, GATE in the place of the clock | `tpcq_rise`, `tccq_rise`, `transition_rise` and the same for fall |
+| D to Q | `combinational`, `positive_unate`, the same four tables | `benches/combinational.sp`, GATE held at the supply | `tpdq_rise`, `tcdq_rise`, `data_transition_rise` and the same for fall |
+| D against GATE falling | `setup_falling`, `hold_falling`, `rise_constraint` and `fall_constraint` | `benches/constraint.sp`, latch branch | `setup_rise`, `setup_fall`, `hold_rise`, `hold_fall` |
+
+### Delay and slew tables
+
+Both arcs are sampled at the same points of the shipped 7×7 delay template, whose index vectors are those of the GATE-to-Q table. At each point selvo runs a GATE-to-Q deck and a D-to-Q deck, and the point's record holds the results of both. The fit makes eight tables, and the D-to-Q ones are named `data_cell_rise`, `data_cell_fall`, `data_rise_transition` and `data_fall_transition` in the samples and the fit. The adaptive points are picked by the largest spread over all eight tables, each with its own basis, and the budget must exceed the largest basis's terms by one. Both arcs are written on one refined grid.
+
+On the clock-to-Q bench D moves while GATE is low, and each rising edge of GATE passes it to Q. The delay measured is therefore the latch's tpcq, GATE at 50% to the last crossing of Q, with D settled long before the gate opens. On the combinational bench GATE is held at the supply from the operating point, D rises 100 ps into the run and falls again one window later, and Q follows. The window is sized by the clock-to-Q estimate. tpdq is read at the last crossing of Q and tcdq at its first, in the manner of tpcq and tccq ("Digital IC Design, Lecture 67: Time Borrowing", slide "Timing Notation"). Q is judged by its levels first, as on both benches.
+
+The clock-to-Q basis did not hold the D-to-Q fall delay. With root_load, the fit of `data_cell_fall` left a residual of 29.1 ps at slew 1.5 ns and load 0.5 fF, 98.4% of its bound against the fit's share of 60%, and the fit was refused. The D-to-Q tables therefore have a basis of their own, picked by the basis study of the latch's direct run in `doc/basis-latch.md` (see [Basis study](#basis-study)).
+
+### Setup and hold
+
+The latch's setup and hold are taken against the falling edge of GATE, its sampling edge, on the constraint bench with the branch that `let latch = 1` selects. The search, its brackets, the cross approximation and the written grid are those of the flip-flop (see [Setup and hold](#setup-and-hold) and [Constraint tables](#constraint-tables)). Only the probe differs.
+
+| | flip-flop | latch |
+|---|---|---|
+| clock pin before t1 | low, after a priming pulse at 50 ps that stores D's old level | high from the operating point |
+| sampling edge at t1 | CLK rises | GATE falls |
+| Q's old level read | at the start of the clock ramp | at the start of D's first ramp |
+| delay of a captured probe | clock at 50% to the last crossing of Q | D at 50% to the last crossing of Q, tpdq |
+| setup probe passes | Q ends within 10% of the new rail, and under pushout its delay is at most the reference times one plus the fraction | the same, with Q judged at the end of a window that starts with the falling edge |
+| hold probe passes | as setup | Q's farthest excursion towards the old level, from the start of the closing edge to the end of the window, stays within 10% of the supply, under both criteria |
+
+The reference of a latch is tpdq with D the large offset and twice it before the closing edge, both well inside the transparent phase, and the two must agree within 0.1%. D moves at the same instant in both probes and only the closing edge moves out, so the pair shows that tpdq no longer depends on where the closing edge lies. The large offset of a latch is taken from the delay estimate at the constrained slew, since its reference runs from D's edge. This is the criterion of finding R1 of the design review. A flat reference measured from GATE would have put Q's switching before the closing edge and made every point fail.
+
+The gate is open from the operating point on. In a first version of the bench GATE rose at 66 ps, and tpdq of a rising D then grew with the time since the gate had opened, 304.4 ps at 0.23 ns, 308.8 ps at 5 ns and 309.4 ps at 20 ns, against 310.48 ps with the gate open from the operating point. An internal node settles over tens of ns after the gate opens. With the gate open from the start the reference does not depend on when D moves, and it equals the D-to-Q bench's tpdq of a rising D to 0.07 ps. The falling D of the D-to-Q bench follows a rise one window earlier, and that history moves it too. Its tpdq is 211.14 ps against 212.38 ps with D high from the operating point, and it was 207.0 ps with D high for 0.5 ns. These figures come from scripts outside the repository, run while the bench was written, at 10 ps slews and 0.5 fF. `tests/latch.test` keeps the comparison of the fall reference with the D-to-Q bench, which misses by 1.3 ps, and `signoff/pending` lists it as `own:latch_data_history`.
+
+A latch's hold probe has no output edge when it passes, so pushout does not apply to it, and a hold search under pushout is a bisection like one under pass-fail.
+
+### Second simulation and tests
+
+`tests/latch_sweep.test` is the second simulation. Its deck, `tests/cases/latch_setup_sweep.sp`, was written for the test with a stimulus of its own. GATE is high from the operating point and falls at 1.5 ns, D moves a swept offset before that edge, and Q is read where D starts to move and 1.5 ns after GATE has fallen. It sweeps the offset at 10 ps GATE and D slews and 0.5 fF on Q every 4 ps, and then every 0.25 ps across the interval where the pushout criterion changes, and reads setup_rise and setup_fall off the sweep. selvo's searches at the same point must agree within 1 ps. `tests/cases/latch_tpdq.sp` measures tpdq with `.measure` and is compared with the D-to-Q bench within 1%.
+
+`tests/latch.test` probes on both sides of selvo's searched setup and hold at 10 ps slews, with D well inside the transparent phase, just either side of the pushout limit and after the gate closed. It judges excursions of 0.17 V and 0.19 V on a stand-in latch, `tests/cases/latch_excursion.spice`, and tries the level checks of the D-to-Q bench just inside and just past 10% of the swing with garbled and missing results. It also checks the latch group and both timing groups in the written Liberty and has OpenSTA read the file.
+
 ## Ring check
 
 `selvo ring -cell CELL -stages N` compares the period of a ring oscillator built from extracted stages with the period that the written library predicts, and has OpenSTA time the same loop opened at one node. A shuttle team compares extracted inverter delays with its ring oscillators, so this is the figure the library is held to against silicon.
@@ -466,17 +512,17 @@ Each per-cell file is a complete library named `selvo_sky130_fd_sc_hd__CELL`. It
 | header | the shipped tt header: units, thresholds, slew derate, operating conditions, voltage_map and default attributes |
 | templates | selvo's own `lu_table_template` groups, `selvo_delay_NxM` over `input_net_transition` and `total_output_net_capacitance` and `selvo_constraint_NxM` over `related_pin_transition` and `constrained_pin_transition`, one per written grid size |
 | comment | the number of simulated points, budget and seed, the constraint criterion and fraction, rounds, searches, probes a search, stop width and time step, extraction, source hash, the interpolation share, the constraint grid with its skeleton and misses, the rank, worst check error and spreading factor of each constraint table, and each constraint table left out with its reason; for a plain cell the direct runs, rounds, grid and worst interpolation miss |
-| cell | `area` from the kit LEF, `cell_footprint`, the `ff` group with `clocked_on` and `next_state` (none for a plain cell), and the pg_pin groups VGND, VNB, VPB and VPWR with their voltage names, types and bias pins |
-| input pins | direction, `clock` where it applies, `capacitance`, `rise_capacitance`, `fall_capacitance`, `max_transition` (the largest slew index), related power and ground pins; on D, a `setup_rising` and a `hold_rising` timing group against CLK with `rise_constraint` and `fall_constraint`, each where both its tables are accepted |
-| output pin | direction, `function`, `max_capacitance` (the largest load index), `max_transition`, related power and ground pins, and a timing group with `related_pin`, `timing_type rising_edge`, `timing_sense non_unate`, `cell_rise`, `rise_transition`, `cell_fall` and `fall_transition`; for a plain cell `timing_type combinational` and the sense of its description |
+| cell | `area` from the kit LEF, `cell_footprint`, the `ff` group with `clocked_on` and `next_state` or the `latch` group with `enable` and `data_in` (none for a plain cell), and the pg_pin groups VGND, VNB, VPB and VPWR with their voltage names, types and bias pins |
+| input pins | direction, `clock` where it applies, `capacitance`, `rise_capacitance`, `fall_capacitance`, `max_transition` (the largest slew index), related power and ground pins; on D, a `setup_rising` and a `hold_rising` timing group against CLK (for the latch `setup_falling` and `hold_falling` against GATE) with `rise_constraint` and `fall_constraint`, each where both its tables are accepted |
+| output pin | direction, `function`, `max_capacitance` (the largest load index), `max_transition`, related power and ground pins, and a timing group with `related_pin`, `timing_type rising_edge`, `timing_sense non_unate`, `cell_rise`, `rise_transition`, `cell_fall` and `fall_transition`; for the latch a second group from D, `combinational` and `positive_unate`, with the D-to-Q tables; for a plain cell `timing_type combinational` and the sense of its description |
 
 The header leaves out the shipped templates and the wire-load groups with their defaults. It also leaves out the driver waveform with every attribute naming it, since the benches drive straight ramps, which is what a library without one declares.
 
-The following are not written yet: leakage power, internal power, minimum pulse width, and the early view of tccq. The writer accepts latch and `test_cell` groups, but no cell description uses them yet.
+The following are not written yet: leakage power, internal power, minimum pulse width, and the early view of tccq and tcdq. The writer accepts `test_cell` groups, but no cell description uses them yet.
 
 ## Committed models
 
-`models/` holds the per-cell Liberty files of dfxtp_1, inv_2 and buf_2 committed after `make lib`, copied from `lib/`. Each carries in its cell comment the source hash and the number of points and budget of the run that made it. The source hash is the SHA-256 of `bin/selvo`, `tcl/selvo/*.tcl`, `benches/*.sp` and the cell's description in `cells/`, and `selvo hash CELL` prints the current one. A change of any of these files changes the hash and makes the committed file stale. `tests/models.test` reads the hash recorded in each file of `models/` and fails when it differs from the current one, so a change of method is followed by `make lib` and a new commit of the per-cell file. signoff's `[[rebuilt]]` entries compare each of them with the file just built in `lib/`, within 1% or 0.5 ps.
+`models/` holds the per-cell Liberty files of dfxtp_1, dlxtp_1, inv_2 and buf_2 committed after `make lib`, copied from `lib/`. Each carries in its cell comment the source hash and the number of points and budget of the run that made it. The source hash is the SHA-256 of `bin/selvo`, `tcl/selvo/*.tcl`, `benches/*.sp` and the cell's description in `cells/`, and `selvo hash CELL` prints the current one. A change of any of these files changes the hash and makes the committed file stale. `tests/models.test` reads the hash recorded in each file of `models/` and fails when it differs from the current one, so a change of method is followed by `make lib` and a new commit of the per-cell file. signoff's `[[rebuilt]]` entries compare each of them with the file just built in `lib/`, within 1% or 0.5 ps.
 
 ## Sign-off
 
@@ -504,6 +550,7 @@ The planted faults are patches in `tests/faults/`, each opening with the words t
 | swapped_rise_fall | the training set takes falling results for rising tables and rising for falling | signoff's arcs check after `make lib` |
 | earliest_crossing | tpcq read at the first crossing of Q instead of the last | `tests/crossing.test` (`make test-crossing`), whose test crossing-1 then fails |
 | pushout_reference | the reference pair taken with the data 120 ps before the clock, where clock-to-Q is already pushed out | `tests/sweep.test` (`make test-sweep`), whose test sweep-1 then fails |
+| latch_rising_gate | the latch's setup and hold written against the rising edge of GATE, which opens it, while the benches search them against the falling edge | signoff's arcs check after `make lib` |
 
 signoff plants each fault in a copy of the project and its build folder under `/var/tmp`, and runs its build there. Since the cache keys do not depend on where the project lies (see [Cache](#cache)), the `make lib` of swapped_rise_fall takes every deck from the copied cache. The table gives the faults step and the whole of `.ci/run` in a clean clone, run on one 8-core machine before and after that change.
 
