@@ -139,7 +139,10 @@ Findings of the design review
        bisection to 0.25 ps, and run every search of a chain in one deck.
        ``selvo sample`` prints the ngspice CPU time of each family and the
        probes a search takes, in figures that ``doc/selvo.md`` (Sampling)
-       gives with their runs.
+       gives with their runs. With dlxtp_1 the CI sample holds two constraint
+       families, so ``make test`` builds the cells side by side, runs signoff
+       beside the tests and runs four test files at a time. The ``.ci/run``
+       of commit a89e85e took 3131 s on 8 cores.
    * - R7
      - A slew fitted to 1.7 ps plus up to 1 ps of interpolation between
        written points gives 2.7 ps between grid points, over the 2 ps bound,

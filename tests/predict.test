@@ -231,6 +231,39 @@ test predict-direct {the direct file's tables are the simulated values themselve
         [regexp {under the pass-fail criterion, with no fit} [::selvo::readfile $path]]
 } -result {{{0.31 0.51} {0.71 0.96}} {{-0.072 -0.252} {0.008 -0.132}} 1}
 
+# the same grids for the latch, whose D-to-Q values differ from its GATE-to-Q ones
+proc latchfile {rule} {
+    set delays {}
+    foreach {slew load base} {0.01 0.0005 0.30 0.01 0.16 0.50 1.5 0.0005 0.70 1.5 0.16 0.95} {
+        set data [expr {$base + 0.05}]
+        lappend delays [dict create slew $slew load $load tpcq_rise $base tccq_rise $base \
+            transition_rise [expr {$base / 3}] tpcq_fall [expr {$base + 0.01}] tccq_fall $base transition_fall [expr {$base / 4}] \
+            tpdq_rise $data tcdq_rise $data data_transition_rise [expr {$data / 3}] \
+            tpdq_fall [expr {$data + 0.02}] tcdq_fall $data data_transition_fall [expr {$data / 4}]]
+    }
+    set constraints {}
+    foreach {related constrained base} {0.01 0.01 0.2 0.01 1.5 0.3 1.5 0.01 0.04 1.5 1.5 0.1} {
+        lappend constraints [dict create related $related constrained $constrained setup_rise $base \
+            setup_fall [expr {$base - 0.17}] hold_rise [expr {-$base}] hold_fall [expr {-$base + 0.17}]]
+    }
+    set capacitance {D {capacitance 0.002 rise_capacitance 0.002 fall_capacitance 0.002}
+        GATE {capacitance 0.0019 rise_capacitance 0.0019 fall_capacitance 0.0019}}
+    set grid {index_1 {0.01 1.5} index_2 {0.01 1.5}}
+    ::selvo::writefile [::selvo::build samples sky130_fd_sc_hd__dlxtp_1.direct.json] [::selvo::sample::encode \
+        sky130_fd_sc_hd__dlxtp_1 12 1 {index_1 {0.01 1.5} index_2 {0.0005 0.16}} $delays $capacitance \
+        $rule $grid $grid $constraints]
+}
+
+test predict-direct-latch {the latch's direct file writes GATE to Q and D to Q from their own results} -body {
+    set rule [::selvo::measure::criterion pushout 0.1]
+    latchfile $rule
+    set path [::selvo::predict::direct dlxtp_1 [file join $scratch direct] $rule]
+    set tables [::selvo::liberty::tables $path dlxtp_1]
+    lmap timing [dict get $tables Q] {
+        list [dict get $timing related_pin] [dict get $timing tables cell_fall values]
+    }
+} -result {{GATE {{0.31 0.51} {0.71 0.96}}} {D {{0.37 0.57} {0.77 1.02}}}}
+
 test predict-direct-other-rule {direct samples are looked up under the rule asked for, and a missing file names the command that makes it} -body {
     file delete [::selvo::build samples sky130_fd_sc_hd__dfxtp_1.direct.json]
     directfile "" [::selvo::measure::criterion pushout 0.1]

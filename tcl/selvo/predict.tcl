@@ -372,10 +372,9 @@ proc ::selvo::predict::direct {name folder rule} {
     set samples [::selvo::sample::load $cell $rule]
     ::selvo::measure::same $rule [dict get $samples constraint] "$cell: direct samples"
     set tables {}
-    foreach {family names axes} {
-        delay {cell_rise tpcq_rise cell_fall tpcq_fall rise_transition transition_rise fall_transition transition_fall} {slew load}
-        constraint {setup_rise setup_rise setup_fall setup_fall hold_rise hold_rise hold_fall hold_fall} {related constrained}
-    } {
+    foreach {family names axes} [list \
+        delay [::selvo::sample::tables $description] {slew load} \
+        constraint {setup_rise setup_rise setup_fall setup_fall hold_rise hold_rise hold_fall hold_fall} {related constrained}] {
         set first [dict get $samples $family index_1]
         set second [dict get $samples $family index_2]
         set values {}

@@ -56,6 +56,8 @@ Each count of runs includes the four pin-capacitance decks. The same budget-12 s
 |---|---|---|---|---|---|
 | sample step of `make lib` (pushout) | 15 × 16 | 6 | 1116 (960) | 5.9, 15 | 8679.3 s (4082.9 s setup_rise and hold_fall, 4596.4 s setup_fall and hold_rise) |
 | sample step of `make lib` in `.ci/run` at commit 905619c (pushout) | 15 × 16 | 6 | 1116 (960) | 5.9, 15 | 8612.9 s (4053.9 s and 4559.0 s) |
+| sample step of `make -j4 lib` in `.ci/run` at commit a89e85e (pushout), beside dlxtp_1 | 15 × 16 | 6 | 1116 (960) | 5.9, 15 | 8915.8 s |
+| the same run, dlxtp_1 | 17 × 13 | 6 | 1076 (884) | 8.0, 19 | 8418.4 s (4130.6 s setup_rise and hold_fall, 4287.9 s setup_fall and hold_rise) |
 
 The first pushout run was the sample step of `make lib` at the sources of commit 905619c, with the pass-fail sample of `make study-cross` running beside it on the same 8 cores. GNU time gave it 8574.2 s user and 157.9 s system CPU time in 2205 s of wall time. The second was the same step of `.ci/run` on a clean clone of commit 905619c, alone on the machine with an empty cache, and GNU time gave it 8774.6 s user and 140.0 s system CPU time, 149 CPU-minutes, in 1437.8 s of wall time. Both wrote the same tables. The plan allows the constraint family 45 CPU-minutes under one criterion, and the figure stands on `signoff/pending` as `own:constraint_cpu`. The mid-points that judge each interval are searched on all ten skeleton lines, so an axis of n values costs about 2n − 1 searched points a line, and at 15 and 16 values the skeleton holds more nodes than the written grid.
 
@@ -461,6 +463,50 @@ The gate is open from the operating point on. In a first version of the bench GA
 
 A latch's hold probe has no output edge when it passes, so pushout does not apply to it, and a hold search under pushout is a bisection like one under pass-fail.
 
+### Figures
+
+These figures come from the `.ci/run` of commit a89e85e on a clean clone with an empty cache, where `make -j4 lib` built dlxtp_1 beside dfxtp_1, inv_2 and buf_2 on 8 cores, unless a row says otherwise. The tables it wrote equal `models/sky130_fd_sc_hd__dlxtp_1.lib`.
+
+| figure | dlxtp_1 |
+|---|---|
+| delay points at budget 12 | 12, each a GATE-to-Q and a D-to-Q deck |
+| ngspice runs of the sample step | 246, none from the cache |
+| ngspice CPU, delay and slew decks of both arcs | 384.5 s |
+| ngspice CPU, pin capacitance | 62.2 s |
+| ngspice CPU, constraint family | 8418.4 s (4130.6 s setup_rise and hold_fall, 4287.9 s setup_fall and hold_rise) |
+| sample step under GNU time | 8742.4 s user and 183.3 s system CPU, 2402.3 s wall |
+| constraint grid | 17 related by 13 constrained values after 6 rounds, 1076 searches where a direct characterisation of the same grid makes 884 |
+| probes a search | 8.0 on average, 19 at most |
+
+The fit of each delay and slew table, with the worst residual at a training point and the worst leave-one-out error, each as a share of its bound and in ps:
+
+| table | basis | worst residual | worst leave-one-out error |
+|---|---|---|---|
+| `cell_rise` | root_load | 13.8% (2.69 ps) | 31.7% (25.92 ps) |
+| `cell_fall` | root_load | 20.8% (4.84 ps) | 73.2% (17.15 ps) |
+| `rise_transition` | root_load | 5.3% (0.11 ps) | 10.6% (0.21 ps) |
+| `fall_transition` | root_load | 16.2% (2.16 ps) | 49.3% (6.57 ps) |
+| `data_cell_rise` | cubic_slew | 16.2% (4.58 ps) | 61.0% (48.31 ps) |
+| `data_cell_fall` | cubic_slew | 16.6% (2.48 ps) | 37.0% (7.79 ps) |
+| `data_rise_transition` | cubic_slew | 41.8% (1.12 ps) | 106.1% (2.12 ps) |
+| `data_fall_transition` | cubic_slew | 21.0% (0.42 ps) | 57.6% (1.15 ps) |
+
+The leave-one-out error of `data_rise_transition` is over its bound. It is recorded and does not refuse the fit, and holdout, which would judge the written table at unseen points, is not built yet.
+
+All four constraint tables were accepted at rank 2, with worst check errors of 0.45 ps (setup_rise), -0.42 ps (setup_fall), 0.22 ps (hold_rise) and 0.36 ps (hold_fall), and spreading factors of 3.84, 4.19, 3.95 and 4.19. Linear interpolation missed the searched mid-points by at most 0.72 ps along the related slew and 0.80 ps along the constrained slew.
+
+Setup and hold at 10 ps GATE and D slews, in ps. The pushout row is the written table's first node, which is a searched skeleton crossing. The pass-fail row comes from a direct search at that point with the bench of commit a89e85e and the family's stop width, made by a script outside the repository, since only the default criterion is built. The kit's row is the shipped tt table at its first node.
+
+| | setup_rise | setup_fall | hold_rise | hold_fall |
+|---|---|---|---|---|
+| pushout 0.10 (written) | 203.27 | 32.98 | -192.24 | -22.83 |
+| pass-fail (direct search) | 196.62 | 24.91 | -192.24 | -22.83 |
+| kit | 194.87 | 37.40 | -183.55 | -26.08 |
+
+The hold values are the same under both criteria, since a latch's hold is judged by Q's level alone.
+
+signoff's arcs check passed all 22 items of dlxtp_1 in that run: the capacitance of D and GATE, the delay and slew of GATE to Q and of D to Q at a grid point and between points for each edge, and the four setup and hold items. Its setup item of a rising D read 215.3 ps from the table at slews GATE 115.3 ps and D 240.1 ps, and found that the cell works at 226.1 ps and is disturbed at 150.7 ps. The largest delay difference of dlxtp_1 was 3.3 ps on the fall of GATE to Q (316.6 ps in the table, 313.3 ps in ngspice). The planted fault `latch_rising_gate` was caught by the setup item of a falling D, which found the arc written as `setup_rising` where the function stores on the other edge of GATE. That catch reads the timing type against the function, so the fault does not test signoff's simulation of the latch.
+
 ### Second simulation and tests
 
 `tests/latch_sweep.test` is the second simulation. Its deck, `tests/cases/latch_setup_sweep.sp`, was written for the test with a stimulus of its own. GATE is high from the operating point and falls at 1.5 ns, D moves a swept offset before that edge, and Q is read where D starts to move and 1.5 ns after GATE has fallen. It sweeps the offset at 10 ps GATE and D slews and 0.5 fF on Q every 4 ps, and then every 0.25 ps across the interval where the pushout criterion changes, and reads setup_rise and setup_fall off the sweep. selvo's searches at the same point must agree within 1 ps. `tests/cases/latch_tpdq.sp` measures tpdq with `.measure` and is compared with the D-to-Q bench within 1%.
@@ -537,11 +583,15 @@ The median error of the constraints against the kit is recorded and not bounded,
 | pushout 0.10 (`make lib`) | 4 of 4 passed | 10.719 |
 | pass-fail | 4 of 4 passed | 18.71 |
 
+With dlxtp_1 in the library, the `.ci/run` of commit a89e85e gave kit_median_error_tt_constraints_pct = 11.896 over both cells, and all four setup and hold items of each cell passed (see [The latch](#the-latch)).
+
 The pass-fail library was the fit of `make study-cross` in `build/passfail`, predicted with `-criterion passfail` and merged with inv_2 and buf_2 in a scratch copy of the project, where `signoff run signoff/selvo.toml --only liberty,arcs,reference,goals` judged it. It is not the written library, since only the default criterion is merged.
 
 In the CI run of commit d556d9a, signoff's arcs check passed all 28 items, ten of dfxtp_1 and nine each of inv_2 and buf_2, and its logic check passed all three cells. The largest differences of inv_2 and buf_2 were 0.33 ps on the fall slew of inv_2 between grid points (12.68 ps in the table, 12.35 ps in ngspice) and 1.0% on the rise delay of buf_2 between grid points (217.4 ps against 219.6 ps). The median error of delays and slews against the kit over all written tables was 6.51% (kit_median_error_tt_extracted_pct = 6.511, the median of 1452 entries), with buf_2 furthest at 7.37%.
 
-`signoff/pending` lists the items not met yet, a row each with its reason: the five cells not built yet as `selvo:liberty:CELL/tt/present`, the project's own rows for each check and command not built yet, and the figures not met, such as the CPU time of the constraint family.
+In the `.ci/run` of commit a89e85e, with dlxtp_1 added, signoff passed all 54 items of the arcs check, 14 of dfxtp_1, 22 of dlxtp_1 and nine each of inv_2 and buf_2, the logic check of all four cells and the four `[[rebuilt]]` items. The median error of delays and slews against the kit was 6.47% (kit_median_error_tt_extracted_pct = 6.4716).
+
+`signoff/pending` lists the items not met yet, a row each with its reason: the four cells not built yet as `selvo:liberty:CELL/tt/present`, the project's own rows for each check and command not built yet, and the figures not met, such as the CPU time of the constraint family.
 
 The planted faults are patches in `tests/faults/`, each opening with the words that it is a deliberate test bug. Ordinary benches give one crossing of Q, so the crossing fault is caught by a test of its own. `tests/crossing.test` wraps the extracted dfxtp_1 in a stand-in cell (`tests/cases/three_crossings.spice`) that drives Q back to its old rail for about 100 ps after each edge, so that Q crosses 50% three times in its window, and checks that tpcq lies past the glitch and tccq before it.
 
@@ -559,6 +609,9 @@ signoff plants each fault in a copy of the project and its build folder under `/
 | e337bbe | 33 | 0 | 1062 s | 2185 s |
 | a55d338 | 0 | 68 | 296 s | 1411 s |
 | 905619c | 0 | 266 | 409 s | 2825 s |
+| a89e85e | 0 | 512 | 505 s | 3131 s |
+
+From commit a89e85e the library holds dlxtp_1 too. The build of latch_rising_gate, whose patch touches only `cells/dlxtp_1.tcl`, samples dlxtp_1 alone again and took its 246 results from the cache. signoff runs beside the rings and tests in `make test` since that commit, so its faults step no longer adds to the wall time of `.ci/run` by itself.
 
 The other two faults have no build. Their commands run `tests/crossing.test` and `tests/sweep.test`, which keep a build folder and cache of their own, so the copied cache does not serve them. The four search decks of `tests/sweep.test` were also run, at the sources of commit a55d338, against a copy of the cache of the built project, and all four ran in ngspice, so none of them was held there.
 
