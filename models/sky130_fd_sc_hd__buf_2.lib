@@ -70,7 +70,7 @@ library ("selvo_sky130_fd_sc_hd__buf_2") {
        and one pin-capacitance run, on the netlist selvo extract made from the kit layout, C only.
        The grid is 10 by 9. Linear interpolation between written points misses the bench at
        the mid-point of every interval by at most 25% of the bound.
-       Source hash b366318b4f5922bd1e3551ef63a70dbd9df1479782546851f8d9905f596e0958. */
+       Source hash d426f28781a117a3399fe22d640e04357bdabc54f49569ffb03a62c78289f4f4. */
     cell ("sky130_fd_sc_hd__buf_2") {
         area : 5.0048;
         cell_footprint : "sky130_fd_sc_hd__buf";

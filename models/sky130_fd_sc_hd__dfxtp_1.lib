@@ -77,7 +77,7 @@ library ("selvo_sky130_fd_sc_hd__dfxtp_1") {
        (1116 searches, 5.9 probes a search on average, stop width 0.0200 ps, time step 4 ps),
        and one pin-capacitance run per input pin and side state, on the netlist selvo extract made
        from the kit layout, C only.
-       Source hash 093f06d58e1793e8620952f4fa6dca6461777506433b4ccf91c77d59cf29e956.
+       Source hash 0005a2df5274c29e15335029a8469e409b3f69d8ff5c682efb8af3a956e25b28.
        Linear interpolation between written delay and slew points is within 30% of the bound.
        Setup and hold are a cross approximation on 15 by 16 values, skeleton rows at related slews 0.01, 0.0707107, 0.5, 0.866025, 1.5 ns and columns at constrained slews 0.01, 0.0707107, 0.5, 0.866025, 1.5 ns; linear interpolation misses the searched mid-points by at most 0.79 ps along the related slew and 0.68 ps along the constrained slew.
        setup_rise: rank 2, worst check error -0.36 ps, spreading factor 3.87.

@@ -70,7 +70,7 @@ library ("selvo_sky130_fd_sc_hd__inv_2") {
        and one pin-capacitance run, on the netlist selvo extract made from the kit layout, C only.
        The grid is 14 by 16. Linear interpolation between written points misses the bench at
        the mid-point of every interval by at most 29% of the bound.
-       Source hash 7aa15af1b76dc8b4ecda1743cf42a80cec2d5c4801dd989fa36d15f9b2489dae. */
+       Source hash bc32b6f052cbee4e650866d51ffa566af7810024660977e9f51cb4d617d924f7. */
     cell ("sky130_fd_sc_hd__inv_2") {
         area : 3.7536;
         cell_footprint : "sky130_fd_sc_hd__inv";

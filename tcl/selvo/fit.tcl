@@ -350,9 +350,10 @@ proc ::selvo::fit::spread {points basis family candidates} {
 
 proc ::selvo::fit::Table {table} {
     switch -- $table {
-        cell_rise - cell_fall - rise_transition - fall_transition -
-        data_cell_rise - data_cell_fall - data_rise_transition - data_fall_transition {return delay}
         setup_rise - setup_fall - hold_rise - hold_fall {return constraint}
+    }
+    if {[dict exists [concat $::selvo::sample::delaytables $::selvo::sample::datatables] $table]} {
+        return delay
     }
     ::selvo::fail "unknown table $table for the basis study"
 }
@@ -525,7 +526,7 @@ proc ::selvo::fit::chosen {family} {
 
 # the basis of one delay or slew table, where a latch's D-to-Q tables have their own
 proc ::selvo::fit::basis {table} {
-    chosen [expr {[string match data_* $table] ? "data_to_q" : "delay"}]
+    chosen [expr {[dict exists $::selvo::sample::datatables $table] ? "data_to_q" : "delay"}]
 }
 
 proc ::selvo::fit::terms {basis {family delay}} {
