@@ -70,7 +70,7 @@ library ("selvo_sky130_fd_sc_hd__buf_2") {
        and one pin-capacitance run, on the netlist selvo extract made from the kit layout, C only.
        The grid is 10 by 9. Linear interpolation between written points misses the bench at
        the mid-point of every interval by at most 25% of the bound.
-       Source hash d426f28781a117a3399fe22d640e04357bdabc54f49569ffb03a62c78289f4f4. */
+       Source hash c3621693f3a78415315c374c73aa92e07c027910bae1a8eff746ed3e166c1e72. */
     cell ("sky130_fd_sc_hd__buf_2") {
         area : 5.0048;
         cell_footprint : "sky130_fd_sc_hd__buf";
@@ -106,7 +106,7 @@ library ("selvo_sky130_fd_sc_hd__buf_2") {
         pin ("X") {
             direction : "output";
             max_transition : 1.5;
-            max_capacitance : 0.315867;
+            max_capacitance : 0.283423;
             function : "A";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

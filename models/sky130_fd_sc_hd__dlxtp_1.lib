@@ -77,7 +77,7 @@ library ("selvo_sky130_fd_sc_hd__dlxtp_1") {
        (1076 searches, 8.0 probes a search on average, stop width 0.0200 ps, time step 4 ps),
        and one pin-capacitance run per input pin and side state, on the netlist selvo extract made
        from the kit layout, C only.
-       Source hash ba02010957946c12a1d520dd8e3d1eabedf66e819108d4c1c57997659d186d84.
+       Source hash cf84ae32a88e271d5a2cc1a74ea6f2ca7fc423a9b796e28f3d738a77fb18dc93.
        Linear interpolation between written delay and slew points is within 30% of the bound.
        Setup and hold are a cross approximation on 17 by 13 values, skeleton rows at related slews 0.01, 0.0707107, 0.5, 0.866025, 1.5 ns and columns at constrained slews 0.01, 0.0707107, 0.5, 0.866025, 1.5 ns; linear interpolation misses the searched mid-points by at most 0.72 ps along the related slew and 0.80 ps along the constrained slew.
        setup_rise: rank 2, worst check error 0.45 ps, spreading factor 3.84.
@@ -225,7 +225,7 @@ library ("selvo_sky130_fd_sc_hd__dlxtp_1") {
         pin ("Q") {
             direction : "output";
             max_transition : 1.5;
-            max_capacitance : 0.160227;
+            max_capacitance : 0.14145;
             function : "IQ";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -236,50 +236,50 @@ library ("selvo_sky130_fd_sc_hd__dlxtp_1") {
                 cell_rise ("selvo_delay_8x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 0.987985, 1.5");
                     index_2 ("0.0005, 0.00130797, 0.00342157, 0.00895062, 0.0234143, 0.0612504, 0.160227");
-                    values ("0.284034, 0.29103, 0.308086, 0.35071, 0.459075, 0.738118, 1.46527", \
-                        "0.287397, 0.294395, 0.311459, 0.3541, 0.462511, 0.741676, 1.46914", \
-                        "0.300729, 0.30773, 0.3248, 0.367459, 0.475917, 0.755203, 1.48299", \
-                        "0.32403, 0.331033, 0.34811, 0.390787, 0.499291, 0.778699, 1.5068", \
-                        "0.3573, 0.364305, 0.381389, 0.424084, 0.532635, 0.812164, 1.54059", \
-                        "0.400538, 0.407547, 0.424637, 0.467349, 0.575947, 0.855598, 1.58434", \
-                        "0.425896, 0.432906, 0.45, 0.492721, 0.601342, 0.881054, 1.60995", \
-                        "0.453746, 0.460757, 0.477854, 0.520584, 0.629228, 0.909001, 1.63806");
+                    values ("0.284141, 0.291262, 0.308459, 0.351157, 0.459303, 0.737547, 1.46526", \
+                        "0.287209, 0.294334, 0.311541, 0.354263, 0.462474, 0.740889, 1.46905", \
+                        "0.300355, 0.307483, 0.3247, 0.367447, 0.475723, 0.754308, 1.48291", \
+                        "0.323579, 0.330711, 0.347937, 0.390709, 0.499051, 0.777805, 1.50685", \
+                        "0.356881, 0.364017, 0.381253, 0.42405, 0.532456, 0.811381, 1.54087", \
+                        "0.400261, 0.407401, 0.424646, 0.467468, 0.575939, 0.855034, 1.58497", \
+                        "0.425731, 0.432872, 0.450122, 0.492956, 0.60146, 0.88064, 1.6108", \
+                        "0.45372, 0.460862, 0.478117, 0.520964, 0.6295, 0.908765, 1.63915");
                 }
                 rise_transition ("selvo_delay_8x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 0.987985, 1.5");
                     index_2 ("0.0005, 0.00130797, 0.00342157, 0.00895062, 0.0234143, 0.0612504, 0.160227");
-                    values ("0.0257982, 0.0330808, 0.0536434, 0.109841, 0.26048, 0.658611, 1.69435", \
-                        "0.0258512, 0.0331364, 0.0537058, 0.109921, 0.260606, 0.658858, 1.69491", \
-                        "0.0258813, 0.033169, 0.0537451, 0.109978, 0.260709, 0.659081, 1.69545", \
-                        "0.0258883, 0.0331786, 0.0537615, 0.110012, 0.260789, 0.659282, 1.69596", \
-                        "0.0258724, 0.0331653, 0.0537549, 0.110023, 0.260846, 0.65946, 1.69646", \
-                        "0.0258335, 0.033129, 0.0537253, 0.110011, 0.26088, 0.659614, 1.69693", \
-                        "0.0258055, 0.0331022, 0.0537019, 0.109996, 0.260889, 0.659683, 1.69715", \
-                        "0.0257717, 0.0330697, 0.0536728, 0.109976, 0.260892, 0.659746, 1.69737");
+                    values ("0.0257166, 0.0329877, 0.0535277, 0.109677, 0.260208, 0.658067, 1.69301", \
+                        "0.0258199, 0.0330941, 0.0536422, 0.109813, 0.2604, 0.658405, 1.69373", \
+                        "0.0258857, 0.033163, 0.0537193, 0.109912, 0.260554, 0.658705, 1.69441", \
+                        "0.0259141, 0.0331946, 0.0537591, 0.109973, 0.260671, 0.658968, 1.69506", \
+                        "0.0259052, 0.0331888, 0.0537614, 0.109997, 0.26075, 0.659194, 1.69566", \
+                        "0.0258588, 0.0331455, 0.0537263, 0.109983, 0.260793, 0.659382, 1.69623", \
+                        "0.0258216, 0.0331099, 0.0536948, 0.109962, 0.2608, 0.659462, 1.69651", \
+                        "0.0257751, 0.0330649, 0.0536539, 0.109932, 0.260797, 0.659533, 1.69677");
                 }
                 cell_fall ("selvo_delay_8x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 0.987985, 1.5");
                     index_2 ("0.0005, 0.00130797, 0.00342157, 0.00895062, 0.0234143, 0.0612504, 0.160227");
-                    values ("0.259033, 0.264189, 0.274621, 0.297001, 0.347867, 0.470265, 0.785233", \
-                        "0.26451, 0.269669, 0.280105, 0.302499, 0.353401, 0.475893, 0.791107", \
-                        "0.278544, 0.283704, 0.294146, 0.316554, 0.367491, 0.490078, 0.805537", \
-                        "0.301135, 0.306297, 0.316744, 0.339165, 0.390139, 0.512819, 0.828524", \
-                        "0.332282, 0.337446, 0.347899, 0.370334, 0.421343, 0.544117, 0.860068", \
-                        "0.371986, 0.377153, 0.38761, 0.410059, 0.461104, 0.583972, 0.900168", \
-                        "0.395047, 0.400214, 0.410675, 0.43313, 0.484193, 0.607108, 0.923427", \
-                        "0.420247, 0.425416, 0.435878, 0.458341, 0.509422, 0.632384, 0.948826");
+                    values ("0.258898, 0.264388, 0.275162, 0.297618, 0.34758, 0.467411, 0.786112", \
+                        "0.263934, 0.269427, 0.280211, 0.302692, 0.35272, 0.472723, 0.791875", \
+                        "0.277705, 0.283203, 0.293996, 0.316502, 0.366596, 0.486772, 0.806374", \
+                        "0.300213, 0.305714, 0.316517, 0.339048, 0.389208, 0.509556, 0.829609", \
+                        "0.331457, 0.336962, 0.347775, 0.370331, 0.420557, 0.541077, 0.86158", \
+                        "0.371438, 0.376946, 0.387768, 0.41035, 0.460641, 0.581333, 0.902287", \
+                        "0.394704, 0.400214, 0.411041, 0.433635, 0.483959, 0.604738, 0.925917", \
+                        "0.420154, 0.425665, 0.436498, 0.459104, 0.509462, 0.630326, 0.95173");
                 }
                 fall_transition ("selvo_delay_8x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 0.987985, 1.5");
                     index_2 ("0.0005, 0.00130797, 0.00342157, 0.00895062, 0.0234143, 0.0612504, 0.160227");
-                    values ("0.0179887, 0.0214375, 0.0301462, 0.0524748, 0.110521, 0.2643, 0.68695", \
-                        "0.0179174, 0.0213614, 0.0300575, 0.0523532, 0.110313, 0.263866, 0.685926", \
-                        "0.0178762, 0.0213154, 0.0299989, 0.0522616, 0.110136, 0.263463, 0.684933", \
-                        "0.0178651, 0.0212995, 0.0299703, 0.0522001, 0.109988, 0.26309, 0.68397", \
-                        "0.017884, 0.0213136, 0.0299719, 0.0521686, 0.10987, 0.262746, 0.683037", \
-                        "0.017933, 0.0213578, 0.0300034, 0.0521673, 0.109783, 0.262433, 0.682134", \
-                        "0.0179688, 0.0213911, 0.0300305, 0.0521779, 0.10975, 0.262288, 0.681693", \
-                        "0.0180121, 0.021432, 0.0300651, 0.052196, 0.109725, 0.26215, 0.681261");
+                    values ("0.0179682, 0.0213576, 0.030019, 0.0523919, 0.110779, 0.265488, 0.688442", \
+                        "0.0179627, 0.0213472, 0.0299958, 0.0523351, 0.110634, 0.265115, 0.687468", \
+                        "0.0179641, 0.0213437, 0.0299795, 0.0522853, 0.110497, 0.264748, 0.686501", \
+                        "0.0179725, 0.0213472, 0.0299702, 0.0522425, 0.110366, 0.264388, 0.685542", \
+                        "0.0179878, 0.0213576, 0.0299678, 0.0522065, 0.110243, 0.264035, 0.684589", \
+                        "0.01801, 0.021375, 0.0299723, 0.0521775, 0.110126, 0.263689, 0.683643", \
+                        "0.0180237, 0.0213862, 0.0299772, 0.0521657, 0.11007, 0.263519, 0.683172", \
+                        "0.0180392, 0.0213992, 0.0299838, 0.0521555, 0.110016, 0.26335, 0.682704");
                 }
             }
             timing () {
@@ -289,50 +289,50 @@ library ("selvo_sky130_fd_sc_hd__dlxtp_1") {
                 cell_rise ("selvo_delay_8x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 0.987985, 1.5");
                     index_2 ("0.0005, 0.00130797, 0.00342157, 0.00895062, 0.0234143, 0.0612504, 0.160227");
-                    values ("0.311088, 0.317215, 0.333234, 0.375086, 0.484194, 0.76706, 1.48953", \
-                        "0.315544, 0.321676, 0.33771, 0.3796, 0.488809, 0.771937, 1.49509", \
-                        "0.329259, 0.335397, 0.351446, 0.393375, 0.502683, 0.786073, 1.50992", \
-                        "0.348508, 0.354652, 0.370715, 0.412682, 0.522091, 0.805743, 1.53027", \
-                        "0.369564, 0.375713, 0.391791, 0.433796, 0.543305, 0.827219, 1.55243", \
-                        "0.3887, 0.394855, 0.410948, 0.452991, 0.5626, 0.846776, 1.57268", \
-                        "0.396384, 0.402541, 0.418642, 0.460704, 0.570363, 0.854671, 1.58091", \
-                        "0.40219, 0.408351, 0.424458, 0.46654, 0.576249, 0.860687, 1.58727");
+                    values ("0.311168, 0.318534, 0.336075, 0.37919, 0.487673, 0.765722, 1.49219", \
+                        "0.31244, 0.319811, 0.337362, 0.380504, 0.489058, 0.767296, 1.49425", \
+                        "0.325259, 0.332634, 0.350196, 0.393365, 0.501991, 0.780416, 1.50786", \
+                        "0.345068, 0.352446, 0.370018, 0.413215, 0.521913, 0.800524, 1.52846", \
+                        "0.367307, 0.374689, 0.392272, 0.435496, 0.544265, 0.823064, 1.55149", \
+                        "0.387418, 0.394805, 0.412398, 0.455649, 0.56449, 0.843476, 1.57239", \
+                        "0.395252, 0.40264, 0.420238, 0.463504, 0.57238, 0.85146, 1.58062", \
+                        "0.400844, 0.408235, 0.425838, 0.469117, 0.57803, 0.857203, 1.58661");
                 }
                 rise_transition ("selvo_delay_8x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 0.987985, 1.5");
                     index_2 ("0.0005, 0.00130797, 0.00342157, 0.00895062, 0.0234143, 0.0612504, 0.160227");
-                    values ("0.0252907, 0.0335344, 0.0551114, 0.111639, 0.26008, 0.65229, 1.70494", \
-                        "0.0236984, 0.0319287, 0.0534706, 0.109906, 0.258108, 0.649689, 1.7007", \
-                        "0.0234994, 0.0317163, 0.0532231, 0.109567, 0.257528, 0.648482, 1.69785", \
-                        "0.0241173, 0.0323207, 0.0537924, 0.110044, 0.257766, 0.648091, 1.69582", \
-                        "0.0249755, 0.0331655, 0.0546022, 0.110762, 0.258244, 0.647941, 1.69402", \
-                        "0.0254977, 0.0336743, 0.0550759, 0.111144, 0.258385, 0.647455, 1.69189", \
-                        "0.0254527, 0.0336226, 0.0550066, 0.111029, 0.25815, 0.646906, 1.69052", \
-                        "0.0251075, 0.0332706, 0.0546371, 0.110614, 0.257615, 0.646056, 1.68885");
+                    values ("0.0256928, 0.0329836, 0.0535559, 0.10976, 0.260382, 0.658399, 1.69362", \
+                        "0.0256453, 0.0329383, 0.0535166, 0.109736, 0.260398, 0.658521, 1.69402", \
+                        "0.0256894, 0.0329846, 0.0535688, 0.109803, 0.260506, 0.658735, 1.69451", \
+                        "0.0257696, 0.0330671, 0.0536571, 0.109907, 0.26065, 0.658984, 1.69504", \
+                        "0.0258303, 0.0331301, 0.053726, 0.109991, 0.260775, 0.659215, 1.69554", \
+                        "0.0258161, 0.0331181, 0.0537199, 0.110001, 0.260824, 0.65937, 1.69597", \
+                        "0.0257635, 0.0330666, 0.0536714, 0.10996, 0.260804, 0.659402, 1.69614", \
+                        "0.0256713, 0.0329756, 0.0535834, 0.10988, 0.260744, 0.659394, 1.69627");
                 }
                 cell_fall ("selvo_delay_8x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 0.987985, 1.5");
                     index_2 ("0.0005, 0.00130797, 0.00342157, 0.00895062, 0.0234143, 0.0612504, 0.160227");
-                    values ("0.2121, 0.21497, 0.222466, 0.242002, 0.29261, 0.421589, 0.73566", \
-                        "0.22225, 0.225121, 0.232622, 0.25217, 0.30281, 0.431871, 0.746159", \
-                        "0.235907, 0.23878, 0.246286, 0.265846, 0.316517, 0.445661, 0.760165", \
-                        "0.266524, 0.269399, 0.276909, 0.296482, 0.347184, 0.476411, 0.79113", \
-                        "0.327555, 0.330431, 0.337946, 0.357531, 0.408265, 0.537573, 0.852509", \
-                        "0.43245, 0.435328, 0.442847, 0.462444, 0.51321, 0.642601, 0.957752", \
-                        "0.505551, 0.50843, 0.515951, 0.535554, 0.586336, 0.715768, 1.03103", \
-                        "0.594663, 0.597543, 0.605067, 0.624675, 0.675473, 0.804946, 1.12031");
+                    values ("0.210871, 0.215502, 0.225148, 0.246437, 0.296047, 0.418044, 0.738656", \
+                        "0.218454, 0.223082, 0.232722, 0.253994, 0.303561, 0.425446, 0.745764", \
+                        "0.231229, 0.235854, 0.245488, 0.266744, 0.316268, 0.43804, 0.758063", \
+                        "0.262127, 0.26675, 0.276377, 0.297616, 0.347097, 0.468757, 0.788486", \
+                        "0.324078, 0.328699, 0.33832, 0.359543, 0.408981, 0.530528, 0.849962", \
+                        "0.430013, 0.434632, 0.444246, 0.465453, 0.514848, 0.636282, 0.955422", \
+                        "0.503516, 0.508133, 0.517744, 0.538943, 0.588316, 0.709694, 1.02869", \
+                        "0.592863, 0.597479, 0.607088, 0.628278, 0.67763, 0.798951, 1.1178");
                 }
                 fall_transition ("selvo_delay_8x7") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 0.987985, 1.5");
                     index_2 ("0.0005, 0.00130797, 0.00342157, 0.00895062, 0.0234143, 0.0612504, 0.160227");
-                    values ("0.0177663, 0.0210081, 0.0294948, 0.05174, 0.110235, 0.265325, 0.685205", \
-                        "0.018264, 0.0215034, 0.0299841, 0.0522131, 0.110666, 0.265646, 0.685239", \
-                        "0.0182983, 0.0215354, 0.0300098, 0.0522228, 0.110633, 0.265504, 0.684809", \
-                        "0.0180805, 0.0213152, 0.0297836, 0.0519805, 0.110349, 0.265109, 0.684127", \
-                        "0.017822, 0.0210544, 0.0295166, 0.0516975, 0.110024, 0.264674, 0.683404", \
-                        "0.0177343, 0.0209643, 0.0294204, 0.0515852, 0.10987, 0.26441, 0.682852", \
-                        "0.0178205, 0.0210494, 0.0295023, 0.0516591, 0.109923, 0.264408, 0.682706", \
-                        "0.0180286, 0.0212563, 0.0297062, 0.0518549, 0.110097, 0.264528, 0.682682");
+                    values ("0.0175352, 0.020891, 0.0295134, 0.0518598, 0.110275, 0.265051, 0.687018", \
+                        "0.0180324, 0.021385, 0.0299988, 0.0523229, 0.11068, 0.265303, 0.686871", \
+                        "0.0180826, 0.0214319, 0.0300372, 0.052339, 0.110638, 0.265109, 0.686278", \
+                        "0.0178908, 0.0212369, 0.0298337, 0.0521132, 0.110354, 0.264672, 0.685443", \
+                        "0.0176622, 0.021005, 0.0295934, 0.0518506, 0.110033, 0.264199, 0.68457", \
+                        "0.017602, 0.0209415, 0.0295213, 0.0517563, 0.10988, 0.263894, 0.683867", \
+                        "0.017699, 0.021037, 0.0296125, 0.0518364, 0.109931, 0.263869, 0.683642", \
+                        "0.0179151, 0.0212514, 0.0298227, 0.0520354, 0.110101, 0.263962, 0.683536");
                 }
             }
         }

@@ -70,7 +70,7 @@ library ("selvo_sky130_fd_sc_hd__inv_2") {
        and one pin-capacitance run, on the netlist selvo extract made from the kit layout, C only.
        The grid is 14 by 16. Linear interpolation between written points misses the bench at
        the mid-point of every interval by at most 29% of the bound.
-       Source hash bc32b6f052cbee4e650866d51ffa566af7810024660977e9f51cb4d617d924f7. */
+       Source hash 8c58380986e8cd22f365606c4dab12ea0b40f77b77064f81b971de44139e087c. */
     cell ("sky130_fd_sc_hd__inv_2") {
         area : 3.7536;
         cell_footprint : "sky130_fd_sc_hd__inv";
@@ -106,7 +106,7 @@ library ("selvo_sky130_fd_sc_hd__inv_2") {
         pin ("Y") {
             direction : "output";
             max_transition : 1.5;
-            max_capacitance : 0.331431;
+            max_capacitance : 0.279913;
             function : "!A";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

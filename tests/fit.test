@@ -493,4 +493,51 @@ test fit-study-4 {a study without the pick budget fails} -body {
     ::selvo::fit::study [tables quadratic] quadratic 10 standin
 } -returnCodes error -result {the basis study picks at budget 12, which is not among 10}
 
+
+# study results of two bases at budget 12, four tables each, as shares of the bound
+proc results {a b} {
+    set results {}
+    foreach basis {quadratic root_load} errors [list $a $b] {
+        foreach table {cell_rise cell_fall rise_transition fall_transition} {
+            dict set results $basis 12 $table {loo 0.1 unseen 0.1 refused {}}
+        }
+        foreach {table key value} $errors {
+            dict set results $basis 12 $table $key $value
+        }
+    }
+    return $results
+}
+
+test fit-pick-unseen {an unseen error over another basis's leave-one-out error loses, in either order} -body {
+    set picks {}
+    foreach {a b} {{fall_transition unseen 1.23} {cell_fall loo 0.5} {cell_fall loo 0.5} {fall_transition unseen 1.23}} {
+        lappend picks {*}[::selvo::fit::pick [results $a $b] {quadratic root_load} 12 delay]
+    }
+    set picks
+} -result {root_load 0.5 quadratic 0.5}
+
+test fit-pick-loo {a leave-one-out error over another basis's unseen error loses, in either order} -body {
+    set picks {}
+    foreach {a b} {{cell_rise loo 0.81} {rise_transition unseen 0.8} {rise_transition unseen 0.8} {cell_rise loo 0.81}} {
+        lappend picks {*}[::selvo::fit::pick [results $a $b] {root_load quadratic} 12 delay]
+    }
+    set picks
+} -result {root_load 0.8 quadratic 0.8}
+
+test fit-pick-refused {a refused basis is not picked, however small its errors} -body {
+    ::selvo::fit::pick [results {cell_rise refused {condition number Inf is over 1e8} cell_rise loo 0.01} {cell_fall unseen 0.9}] \
+        {quadratic root_load} 12 delay
+} -result {root_load 0.9}
+
+test fit-pick-none {a study whose every basis is refused picks none} -body {
+    ::selvo::fit::pick [results {cell_rise refused x} {fall_transition refused y}] {quadratic root_load} 12 delay
+} -result {{} {}}
+
+test fit-pick-garbled {a result without its unseen error, or with a word for it, fails} -body {
+    set results [results {} {}]
+    list [catch {::selvo::fit::pick [dict unset results root_load 12 cell_fall unseen] {quadratic root_load} 12 delay} one] $one \
+        [catch {::selvo::fit::pick [results {cell_fall unseen high} {}] {quadratic root_load} 12 delay} two] $two \
+        [catch {::selvo::fit::pick [results {} {}] {quadratic root_load} 16 delay} three] $three
+} -result {1 {the study result of root_load at budget 12 for cell_fall lacks unseen} 1 {unseen of quadratic at budget 12 for cell_fall is not a finite number: high} 1 {the study has no results of quadratic at budget 16}}
+
 cleanupTests

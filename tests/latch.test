@@ -425,5 +425,31 @@ test latch-reference {at 10 ps and 0.5 fF the rise reference agrees with data_to
     }
 } -match glob -result {{rise agrees} {fall: tpdq 211.* ps, reference 212.* ps}}
 
+
+# No sample of the committed model trained at this node. With cubic_slew the written
+# data_rise_transition was 23.50 ps here against 25.70 ps from the bench, 1.10 of the bound.
+test latch-data-untrained {at slew 0.0531 ns and 0.5 fF the committed D-to-Q tables are within the bound of the bench} -body {
+    extracted dlxtp_1
+    set facts [::selvo::measure::thresholds]
+    set point {0.0531329 0.0005}
+    set deck [::selvo::measure::data_to_q_deck $latch $point $facts]
+    set results [lindex [::selvo::deck::run latch [list [dict create label "dlxtp_1 D to Q" text [dict get $deck text] \
+        expected [dict get $deck expected] optional [dict get $deck optional]]]] 0]
+    set measured [::selvo::measure::data_to_q $results $point $facts "dlxtp_1 D to Q"]
+    foreach timing [dict get [::selvo::liberty::tables [file join $root models sky130_fd_sc_hd__dlxtp_1.lib] dlxtp_1] Q] {
+        if {[dict get $timing related_pin] eq "D"} {
+            set written [dict get $timing tables]
+        }
+    }
+    lmap {table result} $::selvo::sample::datatables {
+        set name [string range $table 5 end]
+        set value [::selvo::liberty::lookup [dict get $written $name] {*}$point]
+        set bench [dict get $measured $result]
+        set share [expr {abs($value - $bench) / [::selvo::fit::bound delay $bench]}]
+        expr {$share <= 1.0 ? "$name within" : [format "%s: written %.2f ps, bench %.2f ps, %.2f of the bound" \
+            $name [expr {1000 * $value}] [expr {1000 * $bench}] $share]}
+    }
+} -result {{cell_rise within} {cell_fall within} {rise_transition within} {fall_transition within}}
+
 file delete -force $scratch
 cleanupTests

@@ -518,6 +518,129 @@ test lookup-constraint-opensta {OpenSTA's library setup and hold times are the w
     set results
 } -result {setup 1 setup 1 hold 1 hold 1}
 
+# load limit, on transition tables whose corners all differ, with max_transition 1.5 ns
+
+proc transition {rows} {
+    dict create family delay index_1 {0.1 0.5 1.5} index_2 {0.01 0.04 0.09 0.16} values $rows
+}
+
+# every row crosses 1.5 ns in the last load interval, the 1.5 ns row first
+set rising [transition {{0.11 0.42 0.97 1.62} {0.13 0.47 1.06 1.71} {0.16 0.53 1.18 1.94}}]
+# the middle row crosses in the middle interval, though the last row ends higher
+set middle [transition {{0.11 0.42 0.97 1.62} {0.14 0.61 1.58 1.84} {0.16 0.53 1.18 1.94}}]
+# no row reaches 1.5 ns
+set below [transition {{0.11 0.42 0.97 1.32} {0.13 0.47 1.06 1.41} {0.16 0.53 1.18 1.44}}]
+
+test load-limit-crossing {the limit is the load where the worst row crosses max_transition, rounded down} -body {
+    set limit [::selvo::liberty::loadlimit [dict create rise $rising] 1.5 worst]
+    # the 1.5 ns row: 0.09 + 0.07 * (1.5 - 1.18) / (1.94 - 1.18) = 0.1194737 pF, which
+    # rounds to nearest as 0.119474
+    set crossing [expr {0.09 + 0.07 * 0.32 / 0.76}]
+    list $limit [dict get $worst table] [dict get $worst slew] [near [dict get $worst load] $crossing]
+} -result {0.119473 rise 1.5 1}
+
+test load-limit-between-rows {at the limit no slew between rows or past the crossing row lies above max_transition} -body {
+    set limit [::selvo::liberty::loadlimit [dict create rise $rising] 1.5]
+    set crossing [expr {0.09 + 0.07 * 0.32 / 0.76}]
+    set found {}
+    # off the grid in both axes, in the first and last slew interval and at the rows
+    foreach slew {0.1 0.3 0.5 0.9 1.2 1.5} {
+        lappend found [expr {[::selvo::liberty::lookup $rising $slew $limit] <= 1.5}]
+    }
+    lappend found [near [::selvo::liberty::lookup $rising 1.5 $crossing] 1.5] \
+        [expr {[::selvo::liberty::lookup $rising 1.5 [expr {$limit + 1e-6}]] > 1.5}]
+} -result {1 1 1 1 1 1 1 1}
+
+test load-limit-middle-row {a row between the first and last sets the limit in an inner interval} -body {
+    set limit [::selvo::liberty::loadlimit [dict create fall $middle] 1.5 worst]
+    # the 0.5 ns row: 0.04 + 0.05 * (1.5 - 0.61) / (1.58 - 0.61) = 0.0858763 pF
+    list $limit [dict get $worst slew] [near [dict get $worst load] [expr {0.04 + 0.05 * 0.89 / 0.97}]]
+} -result {0.0858762 0.5 1}
+
+test load-limit-never {a table that stays below max_transition gives its last load} -body {
+    set limit [::selvo::liberty::loadlimit [dict create rise $below] 1.5 worst]
+    list $limit [dict get $worst slew]
+} -result {0.16 0.1}
+
+test load-limit-last-load {just short of, at and just past max_transition at the last load} -body {
+    set results {}
+    foreach last {1.4999 1.5 1.5001} {
+        set table [transition [list {0.11 0.42 0.97 1.32} [list 0.16 0.53 1.18 $last]]]
+        dict set table index_1 {0.1 1.5}
+        lappend results [::selvo::liberty::loadlimit [dict create rise $table] 1.5]
+    }
+    # 0.09 + 0.07 * 0.32 / 0.3201 = 0.15997813 pF
+    set results
+} -result {0.16 0.16 0.159978}
+
+test load-limit-first-load {just short of max_transition at the first load crosses just past it} -body {
+    set table [transition {{1.4999 1.52 1.61 1.72} {0.13 0.47 1.06 1.41} {0.16 0.53 1.18 1.44}}]
+    # 0.01 + 0.03 * 0.0001 / 0.0201 = 0.010149254 pF
+    ::selvo::liberty::loadlimit [dict create rise $table] 1.5
+} -result 0.0101492
+
+test load-limit-least {of two tables with unequal crossings the smaller wins in either order} -body {
+    set results {}
+    foreach order [list [list rise $rising fall $middle] [list fall $middle rise $rising]] {
+        lappend results [::selvo::liberty::loadlimit $order 1.5 worst] [dict get $worst table]
+    }
+    foreach order [list [list rise $rising fall $below] [list fall $below rise $rising]] {
+        lappend results [::selvo::liberty::loadlimit $order 1.5 worst] [dict get $worst table]
+    }
+    set results
+} -result {0.0858762 fall 0.0858762 fall 0.119473 rise 0.119473 rise}
+
+test load-limit-rounding {the limit is rounded down to six figures, also across a decade} -body {
+    lmap value {0.1194737 0.11947300 0.0999999999 1.0 0.100000001 0} {::selvo::liberty::Down $value}
+} -result {0.119473 0.119473 0.0999999 1 0.1 0}
+
+test load-limit-over-at-first-load {a transition at or above max_transition at the first load fails} -body {
+    list [failure {::selvo::liberty::loadlimit [dict create {Q rise_transition} \
+            [transition {{0.11 0.42 0.97 1.62} {1.5 1.6 1.7 1.8} {0.16 0.53 1.18 1.94}}]] 1.5}] \
+        [failure {::selvo::liberty::loadlimit [dict create {Q fall_transition} \
+            [transition {{0.11 0.42 0.97 1.62} {0.13 0.47 1.06 1.71} {1.52 1.6 1.7 1.8}}]] 1.5}]
+} -result {{Q rise_transition: transition 1.5 ns at slew 0.5 ns reaches max_transition 1.5 ns at the first load 0.01 pF} {Q fall_transition: transition 1.52 ns at slew 1.5 ns reaches max_transition 1.5 ns at the first load 0.01 pF}}
+
+test load-limit-missing {no tables, or a table without index_2 or values, fails} -body {
+    list [failure {::selvo::liberty::loadlimit {} 1.5}] \
+        [failure {::selvo::liberty::loadlimit [dict create rise $rising fall [dict remove $middle index_2]] 1.5}] \
+        [failure {::selvo::liberty::loadlimit [dict create fall [dict remove $middle values]] 1.5}]
+} -result {{load limit: no transition tables} {fall: no index_2} {fall: no values}}
+
+test load-limit-garbled {a value or index that is not a number fails naming the table} -body {
+    list [failure {::selvo::liberty::loadlimit [dict create rise \
+            [transition {{0.11 0.42 0.97 1.62} {0.13 0.47 1.0x6 1.71} {0.16 0.53 1.18 1.94}}]] 1.5}] \
+        [failure {::selvo::liberty::loadlimit [dict create rise [dict replace $rising index_2 {0.01 0.04 nan 0.16}]] 1.5}] \
+        [failure {::selvo::liberty::loadlimit [dict create rise $rising] high}]
+} -result {{rise values: '1.0x6' is not a number} {rise index_2: 'nan' is not a number} {load limit: max_transition 'high' is not a positive number}}
+
+test load-limit-short-row {a row shorter than index_2, or rows short of index_1, fail} -body {
+    list [failure {::selvo::liberty::loadlimit [dict create rise \
+            [transition {{0.11 0.42 0.97 1.62} {0.13 0.47 1.06} {0.16 0.53 1.18 1.94}}]] 1.5}] \
+        [failure {::selvo::liberty::loadlimit [dict create rise \
+            [transition {{0.11 0.42 0.97 1.62} {0.13 0.47 1.06 1.71}}]] 1.5}]
+} -result {{rise: a row of 3 values for 4 index_2 points} {rise: 2 rows for 3 index_1 points}}
+
+test load-limit-axis {an axis that does not increase, an empty one and a negative load fail} -body {
+    list [failure {::selvo::liberty::loadlimit [dict create rise [dict replace $rising index_2 {0.01 0.09 0.04 0.16}]] 1.5}] \
+        [failure {::selvo::liberty::loadlimit [dict create rise [dict replace $rising index_1 {0.1 0.5 0.5}]] 1.5}] \
+        [failure {::selvo::liberty::loadlimit [dict create rise [dict replace $rising index_2 {}]] 1.5}] \
+        [failure {::selvo::liberty::loadlimit [dict create rise [dict replace $rising index_2 {-0.01 0.04 0.09 0.16}]] 1.5}]
+} -result {{rise index_2: index not increasing at 0.04} {rise index_1: index not increasing at 0.5} {rise index_2: empty index} {rise index_2: negative load -0.01}}
+
+test load-limit-celldict {the written max_capacitance of the latch is the least over both arcs, whichever is smaller} -body {
+    set latch [::selvo::cell::load dlxtp_1]
+    set capacitance {D {capacitance 0.0017 rise_capacitance 0.00172 fall_capacitance 0.00168}
+                     GATE {capacitance 0.0018 rise_capacitance 0.00182 fall_capacitance 0.00178}}
+    set results {}
+    foreach {gate data} [list $rising $middle $middle $rising $below $below] {
+        set tables [dict create cell_rise $below cell_fall $below rise_transition $gate fall_transition $below \
+            data_cell_rise $below data_cell_fall $below data_rise_transition $below data_fall_transition $data]
+        lappend results [dict get [::selvo::predict::celldict $latch $tables $capacitance ""] pins Q max_capacitance]
+    }
+    set results
+} -result {0.0858762 0.0858762 0.16}
+
 # merge
 
 test merge-two {two per-cell files become one library with one header and the union of templates} -body {

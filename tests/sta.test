@@ -287,5 +287,159 @@ test hand-yosys {Yosys reads hand.lib with no error or warning} -body {
     exec yosys -q -p "read_liberty -lib $hand" 2>@1
 } -result {}
 
+# the load limit of a committed model
+
+set model [file join $root models sky130_fd_sc_hd__dfxtp_1.lib]
+
+# the rise_transition and fall_transition tables of every arc to an output pin
+proc transitions {path cell pin} {
+    set tables {}
+    foreach timing [dict get [::selvo::liberty::tables $path $cell] $pin] {
+        foreach name {rise_transition fall_transition} {
+            dict set tables "$cell pin $pin $name from [dict get $timing related_pin]" [dict get $timing tables $name]
+        }
+    }
+    return $tables
+}
+
+proc figure {text line} {
+    if {![regexp {^-?[0-9]+\.[0-9]{6}$} $text]} {
+        error "slew report: '$text' is not a figure of six decimals in line: $line"
+    }
+    return $text
+}
+
+# Every line between the markers must parse, and the verbose report must name one pin.
+# With -violators a clean design prints nothing at all, so the verbose report shows
+# that the slew of Q was checked.
+proc slewreport {text} {
+    set lines [split $text \n]
+    set marks [lmap mark {violators verbose end} {lsearch -all -exact $lines "selvo $mark"}]
+    if {[lmap found $marks {llength $found}] ne {1 1 1} || [lsort -integer [concat {*}$marks]] ne [concat {*}$marks]} {
+        error "slew report: the markers are missing, repeated or out of order"
+    }
+    lassign [concat {*}$marks] first second third
+    foreach line [concat [lrange $lines 0 $first-1] [lrange $lines $third+1 end]] {
+        if {[string trim $line] ne ""} {
+            error "slew report: a line outside the reports: $line"
+        }
+    }
+    set violators {}
+    foreach line [lrange $lines $first+1 $second-1] {
+        set line [string trim $line]
+        if {$line eq "" || $line eq "max slew" || [regexp {^Pin\s+Limit\s+Slew\s+Slack$} $line]
+                || [regexp {^-+$} $line]} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S+)\s+(\S+)\s+(\S+) \((VIOLATED|MET)\)$} $line -> pin limit slew slack status]} {
+            error "slew report: cannot parse line: $line"
+        }
+        foreach value [list $limit $slew $slack] {
+            figure $value $line
+        }
+        lappend violators $pin $status
+    }
+    set verbose {}
+    foreach line [lrange $lines $second+1 $third-1] {
+        set line [string trim $line]
+        if {$line eq "" || $line eq "max slew" || [regexp {^-+$} $line]} {
+            continue
+        }
+        if {[regexp {^Pin (\S+) ([v^])$} $line -> pin edge]} {
+            set found [list pin $pin edge [expr {$edge eq "^" ? "rise" : "fall"}]]
+        } elseif {[regexp {^max slew\s+(\S+)$} $line -> value]} {
+            set found [list limit [figure $value $line]]
+        } elseif {[regexp {^slew\s+(\S+)$} $line -> value]} {
+            set found [list slew [figure $value $line]]
+        } elseif {[regexp {^Slack\s+(\S+) \((MET|VIOLATED)\)$} $line -> value status]} {
+            set found [list slack [figure $value $line] status $status]
+        } else {
+            error "slew report: cannot parse line: $line"
+        }
+        foreach {key value} $found {
+            if {[dict exists $verbose $key]} {
+                error "slew report: a second $key in line: $line"
+            }
+            dict set verbose $key $value
+        }
+    }
+    foreach key {pin edge limit slew slack status} {
+        if {![dict exists $verbose $key]} {
+            error "slew report: the verbose report has no $key"
+        }
+    }
+    dict create violators $violators verbose $verbose
+}
+
+# one dfxtp_1 with Q on an output port, clocked at SLEW and loaded with LOAD
+proc slewcheck {library slew load folder} {
+    ::selvo::sta::program
+    file mkdir $folder
+    set netlist [file join $folder top.v]
+    set script [file join $folder check.tcl]
+    set log [file join $folder check.log]
+    ::selvo::writefile $netlist [join {
+        "module top (clk, d, q);" "  input clk, d;" "  output q;"
+        "  sky130_fd_sc_hd__dfxtp_1 flop (.CLK(clk), .D(d), .Q(q));" endmodule} \n]\n
+    ::selvo::writefile $script [join [list "read_liberty [list $library]" "read_verilog [list $netlist]" \
+        "link_design top" {create_clock -name clk -period 20 [get_ports clk]} \
+        "set_clock_transition $slew \[get_clocks clk\]" "set_load $load \[get_ports q\]" \
+        {puts "selvo violators"} "report_check_types -max_slew -violators -digits 6" \
+        {puts "selvo verbose"} "report_check_types -max_slew -verbose -digits 6" {puts "selvo end"}] \n]\n
+    exec sta -no_init -no_splash -exit $script < /dev/null >& $log
+    set text [::selvo::readfile $log]
+    ::selvo::sta::quiet $text $log
+    slewreport $text
+}
+
+test sta-load-limit {OpenSTA finds no slew violation at dfxtp_1 Q just below its written max_capacitance and one just above it} -body {
+    set tables [transitions $model dfxtp_1 Q]
+    set pin [dict get [::selvo::liberty::pins $model dfxtp_1] Q]
+    ::selvo::liberty::loadlimit $tables [dict get $pin max_transition] worst
+    set limit [dict get $pin max_capacitance]
+    set edge [expr {[string match *rise_transition* [dict get $worst table]] ? "rise" : "fall"}]
+    set table [dict get $tables [dict get $worst table]]
+    set results {}
+    # 0.01 fF either side moves the slew by about 0.1 ps, far above OpenSTA's single precision
+    foreach side {below above} load [list [expr {$limit - 1e-5}] [expr {$limit + 1e-5}]] {
+        set report [slewcheck $model [dict get $worst slew] $load [file join $scratch limit $side]]
+        set verbose [dict get $report verbose]
+        set expected [::selvo::liberty::lookup $table [dict get $worst slew] $load]
+        lappend results $side [dict get $report violators] [dict get $verbose pin] \
+            [expr {[dict get $verbose edge] eq $edge}] [dict get $verbose limit] [dict get $verbose status] \
+            [expr {abs([dict get $verbose slew] - $expected) < 2e-6}]
+    }
+    set results
+} -result {below {} flop/Q 1 1.500000 MET 1 above {flop/Q VIOLATED} flop/Q 1 1.500000 VIOLATED 1}
+
+test sta-report-garbled {a slew report with a line it cannot read, a marker missing or a figure left out fails} -body {
+    set clean "selvo violators\nselvo verbose\nmax slew\n\nPin flop/Q ^\nmax slew    1.500000\nslew        1.499932\n--------------------\nSlack       0.000068 (MET)\n\nselvo end\n"
+    list [dict get [slewreport $clean] verbose status] \
+        [catch {slewreport [string map {{slew        1.499932} {slew        1.4999}} $clean]} message] $message \
+        [catch {slewreport [string map {{Pin flop/Q ^} {Pin flop/Q}} $clean]} message] $message \
+        [catch {slewreport [string map {"selvo verbose" "flop/Q 1.500000 1.500036 -0.000037\nselvo verbose"} $clean]} message] $message \
+        [catch {slewreport [string map {"selvo end\n" ""} $clean]} message] $message \
+        [catch {slewreport [string map {{Slack       0.000068 (MET)} {}} $clean]} message] $message
+} -result {MET 1 {slew report: '1.4999' is not a figure of six decimals in line: slew        1.4999} 1 {slew report: cannot parse line: Pin flop/Q} 1 {slew report: cannot parse line: flop/Q 1.500000 1.500036 -0.000037} 1 {slew report: the markers are missing, repeated or out of order} 1 {slew report: the verbose report has no slack}}
+
+test sta-model-load-limit {each committed model carries the max_capacitance its transition tables give} -body {
+    set differences {}
+    foreach cell {dfxtp_1 dlxtp_1 inv_2 buf_2} {
+        set path [file join $root models sky130_fd_sc_hd__$cell.lib]
+        dict for {pin attributes} [::selvo::liberty::pins $path $cell] {
+            if {[dict get $attributes direction] ne "output"} {
+                continue
+            }
+            set limit [::selvo::liberty::loadlimit [transitions $path $cell $pin] [dict get $attributes max_transition]]
+            if {![dict exists $attributes max_capacitance] || [dict get $attributes max_capacitance] != $limit} {
+                lappend differences "$cell $pin carries\
+                    [expr {[dict exists $attributes max_capacitance] ? [dict get $attributes max_capacitance] : "none"}],\
+                    the tables give $limit"
+            }
+        }
+    }
+    set differences
+} -result {}
+
 file delete -force $scratch
 cleanupTests

@@ -386,7 +386,6 @@ proc ::selvo::fit::StudySpread {grid basis family table chosen candidates} {
 
 proc ::selvo::fit::study {pointsbytable bases budgets select} {
     variable pickbudget
-    variable tie
     if {$pickbudget ni $budgets} {
         ::selvo::fail "the basis study picks at budget $pickbudget, which is not among $budgets"
     }
@@ -445,23 +444,43 @@ proc ::selvo::fit::study {pointsbytable bases budgets select} {
         }
     }
 
-    # pick: smallest worst leave-one-out at the pick budget, then fewer terms, then name
+    lassign [pick $results $bases $pickbudget [Table [lindex [dict keys $pointsbytable] 0]]] pick best
+    return [dict create tables [dict keys $pointsbytable] bases $bases budgets $budgets \
+        results $results pickbudget $pickbudget pick $pick pickerror $best]
+}
+
+# Each basis is judged by the larger of its worst leave-one-out error and its worst
+# error at the grid points its fit did not see. Leave-one-out alone picked cubic_slew
+# for the latch's D-to-Q tables, which missed an unseen point of rise_transition by 123%
+# of the bound (doc/basis-latch.md at commit 666ddef).
+proc ::selvo::fit::pick {results bases budget family} {
+    variable tie
     set pick {}
     set best {}
     foreach basis [lsort $bases] {
+        if {![dict exists $results $basis $budget]} {
+            ::selvo::fail "the study has no results of $basis at budget $budget"
+        }
         set worst 0.0
         set refused 0
-        dict for {table entry} [dict get $results $basis $pickbudget] {
+        dict for {table entry} [dict get $results $basis $budget] {
+            foreach key {loo unseen refused} {
+                if {![dict exists $entry $key]} {
+                    ::selvo::fail "the study result of $basis at budget $budget for $table lacks $key"
+                }
+            }
             if {[dict get $entry refused] ne ""} {
                 set refused 1
-            } else {
-                set worst [expr {max($worst, [dict get $entry loo])}]
+                continue
+            }
+            foreach key {loo unseen} {
+                set worst [expr {max($worst, [Number [dict get $entry $key] "$key of $basis at budget $budget for $table"])}]
             }
         }
         if {$refused} {
             continue
         }
-        set size [llength [Terms [Table [lindex [dict keys $pointsbytable] 0]] $basis]]
+        set size [llength [Terms $family $basis]]
         if {$pick eq "" || $worst < $best - $tie
             || (abs($worst - $best) <= $tie && $size < $pickterms)} {
             set pick $basis
@@ -469,8 +488,7 @@ proc ::selvo::fit::study {pointsbytable bases budgets select} {
             set pickterms $size
         }
     }
-    return [dict create tables [dict keys $pointsbytable] bases $bases budgets $budgets \
-        results $results pickbudget $pickbudget pick $pick pickloo $best]
+    list $pick $best
 }
 
 proc ::selvo::fit::studyreport {result} {
@@ -503,8 +521,8 @@ proc ::selvo::fit::studyreport {result} {
     if {[dict get $result pick] eq ""} {
         lappend lines "No basis was accepted for every table at budget [dict get $result pickbudget]."
     } else {
-        lappend lines [format "The pick is %s, whose worst leave-one-out error at budget %d is %.1f%% of the bound." \
-            [dict get $result pick] [dict get $result pickbudget] [expr {100 * [dict get $result pickloo]}]]
+        lappend lines [format "The pick is %s, whose worst error at budget %d, leave-one-out or at an unseen grid point, is %.1f%% of the bound." \
+            [dict get $result pick] [dict get $result pickbudget] [expr {100 * [dict get $result pickerror]}]]
     }
     return [join $lines \n]
 }
@@ -513,7 +531,7 @@ proc ::selvo::fit::studyreport {result} {
 # clock-to-Q tables in doc/basis-delay.md and a latch's D-to-Q tables in
 # doc/basis-latch.md. The constraint family is not fitted by a basis.
 namespace eval ::selvo::fit {
-    variable chosen {delay root_load data_to_q cubic_slew}
+    variable chosen {delay root_load data_to_q root_cubic}
 }
 
 proc ::selvo::fit::chosen {family} {

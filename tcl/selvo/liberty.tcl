@@ -1243,3 +1243,81 @@ proc ::selvo::liberty::Interval {axis value} {
     set high [lindex $axis $i+1]
     return [list $i [expr {($value - $low) / double($high - $low)}]]
 }
+
+# The largest load an output may drive, from the transition tables of its arcs. Between
+# rows the lookup is linear in slew, so the slowest transition at a load lies on a row.
+proc ::selvo::liberty::loadlimit {tables maxtransition {worst ""}} {
+    if {$worst ne ""} {
+        upvar 1 $worst setter
+    }
+    if {![IsNumber $maxtransition] || $maxtransition <= 0} {
+        ::selvo::fail "load limit: max_transition '$maxtransition' is not a positive number"
+    }
+    if {[catch {dict size $tables} size] || $size == 0} {
+        ::selvo::fail "load limit: no transition tables"
+    }
+    set least ""
+    dict for {name table} $tables {
+        if {[catch {dict size $table}]} {
+            ::selvo::fail "$name: not a table"
+        }
+        foreach key {index_1 index_2 values} {
+            if {![dict exists $table $key]} {
+                ::selvo::fail "$name: no $key"
+            }
+        }
+        set slews [dict get $table index_1]
+        set loads [dict get $table index_2]
+        set rows [dict get $table values]
+        Axis $slews "$name index_1"
+        Axis $loads "$name index_2"
+        if {[lindex $loads 0] < 0} {
+            ::selvo::fail "$name index_2: negative load [lindex $loads 0]"
+        }
+        if {[llength $rows] != [llength $slews]} {
+            ::selvo::fail "$name: [llength $rows] rows for [llength $slews] index_1 points"
+        }
+        foreach slew $slews row $rows {
+            if {[llength $row] != [llength $loads]} {
+                ::selvo::fail "$name: a row of [llength $row] values for [llength $loads] index_2 points"
+            }
+            foreach value $row {
+                if {![IsNumber $value]} {
+                    ::selvo::fail "$name values: '$value' is not a number"
+                }
+            }
+            if {[lindex $row 0] >= $maxtransition} {
+                ::selvo::fail "$name: transition [lindex $row 0] ns at slew $slew ns reaches max_transition\
+                    $maxtransition ns at the first load [lindex $loads 0] pF"
+            }
+            set crossing [lindex $loads end]
+            for {set j 1} {$j < [llength $loads]} {incr j} {
+                set high [lindex $row $j]
+                if {$high == $maxtransition} {
+                    set crossing [lindex $loads $j]
+                    break
+                } elseif {$high > $maxtransition} {
+                    set low [lindex $row $j-1]
+                    set from [lindex $loads $j-1]
+                    set crossing [expr {$from + ($maxtransition - $low) / double($high - $low)
+                        * ([lindex $loads $j] - $from)}]
+                    break
+                }
+            }
+            if {$least eq "" || $crossing < $least} {
+                set least $crossing
+                set setter [dict create table $name slew $slew load $crossing]
+            }
+        }
+    }
+    return [Down $least]
+}
+
+# rounded down to six significant figures, so that a load at the limit stays within it
+proc ::selvo::liberty::Down {value} {
+    set text [format %.6g $value]
+    if {$text > $value} {
+        set text [format %.6g [expr {$text - 10.0 ** (floor(log10($value)) - 5)}]]
+    }
+    return $text
+}

@@ -261,7 +261,6 @@ proc ::selvo::predict::celldict {description tables capacitance comment} {
         }
     }
     set slews [dict get $tables cell_rise index_1]
-    set loads [dict get $tables cell_rise index_2]
     set pins {}
     dict for {pin attributes} [dict get $description pins] {
         set entry [dict create direction [dict get $attributes direction]]
@@ -298,9 +297,9 @@ proc ::selvo::predict::celldict {description tables capacitance comment} {
             }
         } else {
             dict set entry function [dict get $attributes function]
-            dict set entry max_capacitance [lindex $loads end]
             dict set entry max_transition [lindex $slews end]
             set timing {}
+            set transitions {}
             foreach arc [dict get $description arcs] {
                 if {[dict get $arc to] ne $pin} {
                     continue
@@ -309,9 +308,13 @@ proc ::selvo::predict::celldict {description tables capacitance comment} {
                 foreach table {cell_rise rise_transition cell_fall fall_transition} {
                     dict set written $table [dict get $tables [Prefix $description $arc]$table]
                 }
+                foreach table {rise_transition fall_transition} {
+                    dict set transitions "$cell pin $pin $table from [dict get $arc from]" [dict get $written $table]
+                }
                 lappend timing [dict create related_pin [dict get $arc from] \
                     timing_type [dict get $arc type] timing_sense [dict get $arc sense] tables $written]
             }
+            dict set entry max_capacitance [::selvo::liberty::loadlimit $transitions [lindex $slews end]]
             dict set entry timing $timing
         }
         dict set entry related_power_pin VPWR

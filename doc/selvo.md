@@ -326,11 +326,11 @@ The delay family has these candidate bases, in x = ln(slew), s = slew (ns) and c
 | root_cubic | 1, x, x², x³, c, √c, x·c, c² |
 | root_cross | 1, x, x², c, √c, x·c, x·√c, c² |
 
-`selvo study dfxtp_1` reads the direct characterisation of all 49 grid points. For each basis and each budget of 8, 12 and 16, it chooses points by the sampler's own rule, with the direct results standing in for ngspice, fits the four tables, and records the worst leave-one-out error and the worst error at the grid points the fit did not see, both as shares of the bound. A basis whose selection or fit is refused at a budget is recorded as refused there. The pick is the basis with the smallest worst leave-one-out error over the four tables at budget 12, among those refused at none of them. Worst errors that differ by less than 1e-6 of the bound are a tie, settled by fewer terms and then by name. The report, `doc/basis-delay.md`, gives the whole table, names the direct run and its source hash, and closes with the pick.
+`selvo study dfxtp_1` reads the direct characterisation of all 49 grid points. For each basis and each budget of 8, 12 and 16, it chooses points by the sampler's own rule, with the direct results standing in for ngspice, fits the four tables, and records the worst leave-one-out error and the worst error at the grid points the fit did not see, both as shares of the bound. A basis whose selection or fit is refused at a budget is recorded as refused there. Each basis is judged at budget 12 by the larger of its worst leave-one-out error and its worst error at the unseen grid points over the four tables, and the pick is the basis judged best among those refused at none of them. A leave-one-out error alone can pass a basis that misses the grid between its training points, which is how cubic_slew was once picked for the latch's D-to-Q tables (see [The latch](#the-latch)). Worst errors that differ by less than 1e-6 of the bound are a tie, settled by fewer terms and then by name. The report, `doc/basis-delay.md`, gives the whole table, names the direct run and its source hash, and closes with the pick.
 
 `selvo study dlxtp_1` makes the same study of the latch's direct run, once for the four GATE-to-Q tables and once for the four D-to-Q tables, each arc alone, and writes `doc/basis-latch.md`. The latch's sample picks its points for all eight tables together, so the study's points for one arc are not quite those of the sample.
 
-The basis kept is the one the study picks. It is named in `::selvo::fit::chosen` in `tcl/selvo/fit.tcl`, which holds root_load for the delay family, picked on dfxtp_1, and cubic_slew for the D-to-Q tables of the latch (`data_to_q`), picked on dlxtp_1. `::selvo::fit::basis` gives each table its basis, and the sampler and the fit both read it from there. A study whose pick differs is followed by a change of that line, and then by `make lib` and a new commit of `models/`, since the source hash changes with it.
+The basis kept is the one the study picks. It is named in `::selvo::fit::chosen` in `tcl/selvo/fit.tcl`, which holds root_load for the delay family, picked on dfxtp_1, and root_cubic for the D-to-Q tables of the latch (`data_to_q`), picked on dlxtp_1. `::selvo::fit::basis` gives each table its basis, and the sampler and the fit both read it from there. A study whose pick differs is followed by a change of that line, and then by `make lib` and a new commit of `models/`, since the source hash changes with it.
 
 ### Constraint tables
 
@@ -444,6 +444,8 @@ On the clock-to-Q bench D moves while GATE is low, and each rising edge of GATE 
 
 The clock-to-Q basis did not hold the D-to-Q fall delay. With root_load, the fit of `data_cell_fall` left a residual of 29.1 ps at slew 1.5 ns and load 0.5 fF, 98.4% of its bound against the fit's share of 60%, and the fit was refused. The D-to-Q tables therefore have a basis of their own, picked by the basis study of the latch's direct run in `doc/basis-latch.md` (see [Basis study](#basis-study)).
 
+That basis is root_cubic, the terms of cubic_slew with the root of the load added. The study first picked cubic_slew by its leave-one-out error alone, although its own table showed cubic_slew missing the unseen grid points of `data_rise_transition` by 123.4% of the bound at budget 12. The D-to-Q rise slew hardly moves with the input slew at light loads, and the slew terms of a basis are shared by every load. At heavy loads a few ps along the slew are a small part of the bound, so the cubic in log slew is held by the training points at light loads, and the cubic_slew sample had those at 0.5 fF only at the two end slews. Between them the written table swung by 2 ps while the bench stayed flat. The study now judges a basis by the larger of its leave-one-out and unseen errors, and the test `latch-data-untrained` in `tests/latch.test` runs the D-to-Q bench at slew 0.0531 ns and 0.5 fF, where no sample trained, and compares all four D-to-Q tables of the committed model with it.
+
 ### Setup and hold
 
 The latch's setup and hold are taken against the falling edge of GATE, its sampling edge, on the constraint bench with the branch that `let latch = 1` selects. The search, its brackets, the cross approximation and the written grid are those of the flip-flop (see [Setup and hold](#setup-and-hold) and [Constraint tables](#constraint-tables)). Only the probe differs.
@@ -465,7 +467,7 @@ A latch's hold probe has no output edge when it passes, so pushout does not appl
 
 ### Figures
 
-These figures come from the `.ci/run` of commit a89e85e on a clean clone with an empty cache, where `make -j4 lib` built dlxtp_1 beside dfxtp_1, inv_2 and buf_2 on 8 cores, unless a row says otherwise. The tables it wrote equal `models/sky130_fd_sc_hd__dlxtp_1.lib`.
+These figures come from the `.ci/run` of commit a89e85e on a clean clone with an empty cache, where `make -j4 lib` built dlxtp_1 beside dfxtp_1, inv_2 and buf_2 on 8 cores, unless a row says otherwise. Its D-to-Q tables were fitted with cubic_slew, and the committed model has since been made with root_cubic, whose sample placed three of its twelve points elsewhere.
 
 | figure | dlxtp_1 |
 |---|---|
@@ -478,20 +480,20 @@ These figures come from the `.ci/run` of commit a89e85e on a clean clone with an
 | constraint grid | 17 related by 13 constrained values after 6 rounds, 1076 searches where a direct characterisation of the same grid makes 884 |
 | probes a search | 8.0 on average, 19 at most |
 
-The fit of each delay and slew table, with the worst residual at a training point and the worst leave-one-out error, each as a share of its bound and in ps:
+The fit of each delay and slew table, with the worst residual at a training point and the worst leave-one-out error, each as a share of its bound and in ps, and the worst error of the written table at the 37 template points that no sample trained on, against `selvo sample dlxtp_1 -direct`. The first columns are the fit that wrote the committed model (source hash cf84ae32), and the last column also gives the model of commit 666ddef, fitted with cubic_slew. The unseen errors were read by a script outside the repository, which looked the written tables up as OpenSTA does.
 
-| table | basis | worst residual | worst leave-one-out error |
-|---|---|---|---|
-| `cell_rise` | root_load | 13.8% (2.69 ps) | 31.7% (25.92 ps) |
-| `cell_fall` | root_load | 20.8% (4.84 ps) | 73.2% (17.15 ps) |
-| `rise_transition` | root_load | 5.3% (0.11 ps) | 10.6% (0.21 ps) |
-| `fall_transition` | root_load | 16.2% (2.16 ps) | 49.3% (6.57 ps) |
-| `data_cell_rise` | cubic_slew | 16.2% (4.58 ps) | 61.0% (48.31 ps) |
-| `data_cell_fall` | cubic_slew | 16.6% (2.48 ps) | 37.0% (7.79 ps) |
-| `data_rise_transition` | cubic_slew | 41.8% (1.12 ps) | 106.1% (2.12 ps) |
-| `data_fall_transition` | cubic_slew | 21.0% (0.42 ps) | 57.6% (1.15 ps) |
+| table | basis | worst residual | worst leave-one-out error | worst unseen error | with cubic_slew (666ddef) |
+|---|---|---|---|---|---|
+| `cell_rise` | root_load | 13.4% (2.61 ps) | 26.5% (4.83 ps) | 22% | 21% |
+| `cell_fall` | root_load | 22.7% (5.30 ps) | 41.4% (7.02 ps) | 35% | 34% |
+| `rise_transition` | root_load | 3.6% (0.47 ps) | 11.7% (9.89 ps) | 10% | 8% |
+| `fall_transition` | root_load | 15.1% (0.83 ps) | 55.3% (18.93 ps) | 29% | 33% |
+| `data_cell_rise` | root_cubic | 14.4% (2.95 ps) | 110.3% (17.12 ps) | 28% | 30% |
+| `data_cell_fall` | root_cubic | 9.0% (1.34 ps) | 75.9% (8.01 ps) | 24% | 62% |
+| `data_rise_transition` | root_cubic | 3.3% (0.18 ps) | 28.5% (0.57 ps) | 8% | 110% (23.50 ps against 25.70 ps at 0.0531 ns, 0.5 fF) |
+| `data_fall_transition` | root_cubic | 15.2% (0.30 ps) | 77.0% (1.54 ps) | 28% | 39% |
 
-The leave-one-out error of `data_rise_transition` is over its bound. It is recorded and does not refuse the fit, and holdout, which would judge the written table at unseen points, is not built yet.
+The leave-one-out error of `data_cell_rise` is over its bound at the corner of 10 ps and 0.5 fF, where the fit without that point extrapolates. It is recorded and does not refuse the fit, and the unseen points show no such miss. Holdout, which would judge the written tables off the grid on every build, is not built yet.
 
 All four constraint tables were accepted at rank 2, with worst check errors of 0.45 ps (setup_rise), -0.42 ps (setup_fall), 0.22 ps (hold_rise) and 0.36 ps (hold_fall), and spreading factors of 3.84, 4.19, 3.95 and 4.19. Linear interpolation missed the searched mid-points by at most 0.72 ps along the related slew and 0.80 ps along the constrained slew.
 
@@ -560,7 +562,9 @@ Each per-cell file is a complete library named `selvo_sky130_fd_sc_hd__CELL`. It
 | comment | the number of simulated points, budget and seed, the constraint criterion and fraction, rounds, searches, probes a search, stop width and time step, extraction, source hash, the interpolation share, the constraint grid with its skeleton and misses, the rank, worst check error and spreading factor of each constraint table, and each constraint table left out with its reason; for a plain cell the direct runs, rounds, grid and worst interpolation miss |
 | cell | `area` from the kit LEF, `cell_footprint`, the `ff` group with `clocked_on` and `next_state` or the `latch` group with `enable` and `data_in` (none for a plain cell), and the pg_pin groups VGND, VNB, VPB and VPWR with their voltage names, types and bias pins |
 | input pins | direction, `clock` where it applies, `capacitance`, `rise_capacitance`, `fall_capacitance`, `max_transition` (the largest slew index), related power and ground pins; on D, a `setup_rising` and a `hold_rising` timing group against CLK (for the latch `setup_falling` and `hold_falling` against GATE) with `rise_constraint` and `fall_constraint`, each where both its tables are accepted |
-| output pin | direction, `function`, `max_capacitance` (the largest load index), `max_transition`, related power and ground pins, and a timing group with `related_pin`, `timing_type rising_edge`, `timing_sense non_unate`, `cell_rise`, `rise_transition`, `cell_fall` and `fall_transition`; for the latch a second group from D, `combinational` and `positive_unate`, with the D-to-Q tables; for a plain cell `timing_type combinational` and the sense of its description |
+| output pin | direction, `function`, `max_capacitance` (the least load at which a written transition to the pin reaches `max_transition`), `max_transition`, related power and ground pins, and a timing group with `related_pin`, `timing_type rising_edge`, `timing_sense non_unate`, `cell_rise`, `rise_transition`, `cell_fall` and `fall_transition`; for the latch a second group from D, `combinational` and `positive_unate`, with the D-to-Q tables; for a plain cell `timing_type combinational` and the sense of its description |
+
+An output's `max_capacitance` is the largest load at which its transition stays within `max_transition`, the last slew index, so that a load within it never drives the next stage off the tables. OpenSTA interpolates linearly, so at any load the slowest transition lies on a row of a table, and selvo takes the least load at which a row of any `rise_transition` or `fall_transition` table of the pin first reaches `max_transition`, or the last load where none does. The limit is written rounded down to six significant figures, and a table that already reaches `max_transition` at its first load stops `selvo predict` naming the table.
 
 The header leaves out the shipped templates and the wire-load groups with their defaults. It also leaves out the driver waveform with every attribute naming it, since the benches drive straight ramps, which is what a library without one declares.
 
@@ -658,6 +662,7 @@ A failing command prints `selvo: ` and the cause on standard error and exits wit
 | samples or fit made under another criterion or fraction | the file, both rules, and the options that make it again |
 | fit made from other sources | the cell |
 | interpolation not within its share with 13 points an axis | the remaining error and the grid size |
+| written transition table reaching `max_transition` at its first load, or garbled where the load limit reads it | the cell, pin, table and arc, and the slew and value |
 | plain cell without one input, one output and one unate combinational arc | the cell |
 | plain cell given to `predict -direct` or `study` | the cell |
 | plain table whose interpolation still misses its share with 25 points an axis | the table, the miss, the point and the grid size |
