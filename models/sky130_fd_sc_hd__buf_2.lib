@@ -70,7 +70,7 @@ library ("selvo_sky130_fd_sc_hd__buf_2") {
        and one pin-capacitance run, on the netlist selvo extract made from the kit layout, C only.
        The grid is 10 by 9. Linear interpolation between written points misses the bench at
        the mid-point of every interval by at most 25% of the bound.
-       Source hash c3621693f3a78415315c374c73aa92e07c027910bae1a8eff746ed3e166c1e72. */
+       Source hash 9e73686ab1983a857971819ebdff88e17d4bf4c71d1e438d2091b36770db1ec3. */
     cell ("sky130_fd_sc_hd__buf_2") {
         area : 5.0048;
         cell_footprint : "sky130_fd_sc_hd__buf";

@@ -77,7 +77,7 @@ library ("selvo_sky130_fd_sc_hd__dlxtp_1") {
        (1076 searches, 8.0 probes a search on average, stop width 0.0200 ps, time step 4 ps),
        and one pin-capacitance run per input pin and side state, on the netlist selvo extract made
        from the kit layout, C only.
-       Source hash cf84ae32a88e271d5a2cc1a74ea6f2ca7fc423a9b796e28f3d738a77fb18dc93.
+       Source hash 90e2c8b2bfb983efd2b3d79345534a31a2945319bc88a588a4c3b4308d22b057.
        Linear interpolation between written delay and slew points is within 30% of the bound.
        Setup and hold are a cross approximation on 17 by 13 values, skeleton rows at related slews 0.01, 0.0707107, 0.5, 0.866025, 1.5 ns and columns at constrained slews 0.01, 0.0707107, 0.5, 0.866025, 1.5 ns; linear interpolation misses the searched mid-points by at most 0.72 ps along the related slew and 0.80 ps along the constrained slew.
        setup_rise: rank 2, worst check error 0.45 ps, spreading factor 3.84.

@@ -70,7 +70,7 @@ library ("selvo_sky130_fd_sc_hd__inv_2") {
        and one pin-capacitance run, on the netlist selvo extract made from the kit layout, C only.
        The grid is 14 by 16. Linear interpolation between written points misses the bench at
        the mid-point of every interval by at most 29% of the bound.
-       Source hash 8c58380986e8cd22f365606c4dab12ea0b40f77b77064f81b971de44139e087c. */
+       Source hash 9fee8bb1ae94ac816844534613e36acd84c787e59e3348b0e00c43db8e40b4b4. */
     cell ("sky130_fd_sc_hd__inv_2") {
         area : 3.7536;
         cell_footprint : "sky130_fd_sc_hd__inv";

@@ -1282,9 +1282,7 @@ proc ::selvo::liberty::loadlimit {tables maxtransition {worst ""}} {
                 ::selvo::fail "$name: a row of [llength $row] values for [llength $loads] index_2 points"
             }
             foreach value $row {
-                if {![IsNumber $value]} {
-                    ::selvo::fail "$name values: '$value' is not a number"
-                }
+                Number $value "$name values"
             }
             if {[lindex $row 0] >= $maxtransition} {
                 ::selvo::fail "$name: transition [lindex $row 0] ns at slew $slew ns reaches max_transition\

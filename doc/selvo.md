@@ -480,7 +480,7 @@ These figures come from the `.ci/run` of commit a89e85e on a clean clone with an
 | constraint grid | 17 related by 13 constrained values after 6 rounds, 1076 searches where a direct characterisation of the same grid makes 884 |
 | probes a search | 8.0 on average, 19 at most |
 
-The fit of each delay and slew table, with the worst residual at a training point and the worst leave-one-out error, each as a share of its bound and in ps, and the worst error of the written table at the 37 template points that no sample trained on, against `selvo sample dlxtp_1 -direct`. The first columns are the fit that wrote the committed model (source hash cf84ae32), and the last column also gives the model of commit 666ddef, fitted with cubic_slew. The unseen errors were read by a script outside the repository, which looked the written tables up as OpenSTA does.
+The fit of each delay and slew table, with the worst residual at a training point and the worst leave-one-out error, each as a share of its bound and in ps, and the worst error of the written table at the 37 template points that no sample trained on, against `selvo sample dlxtp_1 -direct`. The first columns are the fit of `make lib` in the `.ci/run` of commit 26be4e5, which wrote the committed tables byte for byte, and the last column also gives the model of commit 666ddef, fitted with cubic_slew. The unseen errors were read by a script outside the repository, which looked the written tables up as OpenSTA does.
 
 | table | basis | worst residual | worst leave-one-out error | worst unseen error | with cubic_slew (666ddef) |
 |---|---|---|---|---|---|
