@@ -1,17 +1,19 @@
 Design review
 =============
 
-These tables answer the findings R1 to R20 of the design review of the plan in
-``architecture.md``. Each row gives the failing case the review found, its
-severity, the fix, and the test or run that covers it. Where the part is not
-built yet, the row names the issue that will build it and says which part of it
-exists now. Issue 2 builds dfxtp_1 from extraction to a CLK-to-Q library judged
-by signoff, and answers R4, R6, R7 and R8. Issue 3 adds the setup and hold
-searches, their fit and their basis study, and answers R2, R4, R6 and R8 for
-them. Issue 10 builds the ring cells and the ring check, and answers R11 and
+These tables answer the findings R1 to R20, R23 and R24 of the design review of
+the plan in ``architecture.md``. Each row gives the failing case the review
+found, its severity, the fix, and the test or run that covers it. Where the part
+is not built yet, the row names the issue that will build it and says which part
+of it exists now. Issue 2 builds dfxtp_1 from extraction to a CLK-to-Q library
+judged by signoff, and answers R4, R6, R7 and R8. Issue 3 adds the setup and
+hold searches, their fit and their basis study, and answers R2, R4, R6 and R8
+for them. Issue 10 builds the ring cells and the ring check, and answers R11 and
 R15. Issue 16 answers the cache part of R19, and issue 17 answers R16 to R19
-with the cross approximation of the constraint tables. Issue 4 builds the latch and
-answers R1. Holdout follows in issue 5, as ``signoff/pending`` lists it.
+with the cross approximation of the constraint tables. Issue 4 builds the latch
+and answers R1. Holdout follows in issue 5, as ``signoff/pending`` lists it.
+Issue 23 moves the setup and hold search rule into Tcl, runs its probes on
+persistent ngspice processes, and answers R23 and R24.
 
 Findings of the design review
 -----------------------------
@@ -61,8 +63,8 @@ Findings of the design review
        the ramp plus five measured tpcq. The constraint bench judges each
        probe by Q's level first and reads pushout only where Q switched.
        ``tests/constraint.test`` (constraint-three-probes) runs three probes
-       of one deck on the extracted dfxtp_1, captured, pushed out and not
-       captured, and the search tests try a bracket just inside and just past
+       on one probe process of the extracted dfxtp_1, captured, pushed out
+       and not captured, and the search tests try a bracket just inside and just past
        8 widenings and a search one probe short of what it needs. The latch's
        hold passes when Q's farthest excursion after the closing edge begins
        stays within 10% of the swing. ``tests/latch.test`` tries 0.17 V and
@@ -79,10 +81,10 @@ Findings of the design review
      - Part built. dfxtp_1 has no side states on its CLK-to-Q arc. Pin
        capacitance is measured in every combination of the other inputs and
        the largest is taken for each edge (``tests/measure.test``, unequal
-       values in both orders). The constraint searches take the largest of
-       each table over a point's side states (``tests/constraint.test``,
-       constraint-largest, unequal values in both orders), and dfxtp_1 has one
-       side state. The enumeration of sensitising states from the cell's
+       values in both orders). The constraint bench takes a parameter for
+       each side pin (``tests/constraint.test``), and dfxtp_1 and dlxtp_1
+       have none. The largest over side states of a constraint, and the
+       enumeration of sensitising states from the cell's
        function is not built, and sdfxtp_1 and edfxtp_1 stand on the pending
        list until it is.
    * - R4
@@ -136,7 +138,8 @@ Findings of the design review
        searches share one reference per Q edge between the setup and the
        hold that capture that edge, start from the neighbouring point's
        result, close pushout by the Illinois secant to 0.1 ps and pass-fail by
-       bisection to 0.25 ps, and run every search of a chain in one deck.
+       bisection to 0.25 ps, and run every search of a chain in one task on
+       the persistent probe processes of issue 23.
        ``selvo sample`` prints the ngspice CPU time of each family and the
        probes a search takes, in figures that ``doc/selvo.md`` (Sampling)
        gives with their runs. With dlxtp_1 the CI sample holds two constraint
@@ -338,7 +341,8 @@ hold on 15 by 16 values after 6 rounds.
      - high
      - Cache keys that do not depend on where the project lies. Skeleton lines
        as chains of their own, run in parallel, with brackets extrapolated
-       along the chain, and the mid-points of each round in decks of three.
+       along the chain, and each mid-point search of a round as a task of its
+       own (decks of three before issue 23).
      - Built, and the cost is not met. The cache part is issue 16's, whose
        tests and runs are these. ``tests/deck.test`` gives one deck of each
        bench the same key in two copies of the project at other paths and
@@ -365,6 +369,80 @@ hold on 15 by 16 values after 6 rounds.
      - high
      - Only side states in which a correct capture changes Q are sensitising.
      - Not built. edfxtp_1 stands on the pending list.
+
+Findings of the review of the search pipeline
+---------------------------------------------
+
+Issue 23 replaces the control-language program of the constraint bench with a
+circuit with parameters, runs the search rule in Tcl as one coroutine a task,
+and sends each probe to a persistent ``ngspice -p`` process of its worker. The
+rows below give the tests that cover R23 and R24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 31 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - Where a bracket is centred on whatever lines have been searched so far,
+       the offsets that a build sends depend on the order in which its probes
+       finish. A rerun over a full cache, a restarted run or a planted-fault
+       copy then asks for other offsets, misses the cache and searches again,
+       at up to 44 CPU-minutes, and an offset moved by a few thousandths of a
+       picosecond can add a value to a written axis and fail the rebuilt
+       comparison.
+     - high
+     - Each chain of a table is a task that searches its nodes in order,
+       and every other search is a task of its own. A chained bracket is
+       centred on earlier results of the same task and every other bracket
+       on results of earlier rounds, so the
+       probes a task sends follow from its own results and those of earlier
+       rounds alone. Offsets are rounded to 0.001 ps before they enter the
+       command and so the cache key, and each probe is cached by itself.
+     - ``tests/search.test``, whose search-* tests run the search rule
+       against a synthetic probe, a runner in Tcl that reads each probe's
+       command and answers as an analytic flip-flop, with no ngspice.
+       search-sample-order runs two cross samples of a two by two grid with
+       random answer delays in pools of three and four workers, and checks
+       that the probes arrive in other orders, that both samples ask for the
+       same probes and that their results are equal. ``tests/probe.test``
+       (probe-cache-rerun) searches again over the cache of a search on the
+       extracted dfxtp_1 and checks that every probe comes from the cache
+       and that no ngspice process starts beyond the query of its version.
+   * - R24
+     - The setup and hold probes that capture one edge of Q share a process,
+       and ngspice keeps a value set by ``alterparam`` across ``reset``. A
+       setup probe sent after a hold probe keeps D's return at the hold
+       offset, so at 10 ps slews a setup probe near 72.7 ps sees a data pulse
+       of 39 ps instead of a held level, and its wrong result is cached.
+       A probe process killed from outside fails the whole command, and the
+       step too small at the stop time, which the run check lets pass, fails
+       a probe.
+     - high
+     - Every probe sets every parameter of its bench from one fixed list, and
+       its cache key holds the whole command. A process that ends, or answers
+       with the sentinel of another exchange, is replaced and its probe run
+       once more on the new one, and a second failure fails the point with a
+       message naming the cell, the point and the probe. The probe check lets
+       the step too small pass within half a picosecond of the probe's own
+       stop time, as the run check does.
+     - ``tests/probe.test`` on the extracted dfxtp_1 at 10 ps slews.
+       probe-after-hold runs a setup probe at 72.7 ps on one process once
+       after a hold probe and once after a setup probe, and compares Q's
+       levels, its crossing and the outcome. probe-kill kills the process
+       that the next probe has just been handed to, by its id, after three
+       probes of a search, and checks one replacement, two model loads and
+       the undisturbed result. probe-second-failure has a stand-in ngspice
+       end during the probe on both processes and checks the message, with
+       the cell, the point and the probe, and the folder kept with
+       ``probe.log``. probe-second-failure-load does the same while the
+       circuit loads, and probe-sentinel answers with another exchange's
+       sentinel. probe-stop-time tries the message just inside and just past
+       half a picosecond before and after the stop time.
 
 Cases of the second review
 --------------------------

@@ -77,13 +77,13 @@ library ("selvo_sky130_fd_sc_hd__dfxtp_1") {
        (1116 searches, 5.9 probes a search on average, stop width 0.0200 ps, time step 4 ps),
        and one pin-capacitance run per input pin and side state, on the netlist selvo extract made
        from the kit layout, C only.
-       Source hash 6c14223869f130314172d9c43c90a4d72aef909a12aff00638e4df486321d591.
+       Source hash 8ad39409f6df1e8c720efeb30f6726a8a84d149cea12f0e0dd247ae16b87440d.
        Linear interpolation between written delay and slew points is within 30% of the bound.
-       Setup and hold are a cross approximation on 15 by 16 values, skeleton rows at related slews 0.01, 0.0707107, 0.5, 0.866025, 1.5 ns and columns at constrained slews 0.01, 0.0707107, 0.5, 0.866025, 1.5 ns; linear interpolation misses the searched mid-points by at most 0.79 ps along the related slew and 0.68 ps along the constrained slew.
-       setup_rise: rank 2, worst check error -0.36 ps, spreading factor 3.87.
+       Setup and hold are a cross approximation on 15 by 16 values, skeleton rows at related slews 0.01, 0.0707107, 0.5, 0.866025, 1.5 ns and columns at constrained slews 0.01, 0.0707107, 0.5, 0.866025, 1.5 ns; linear interpolation misses the searched mid-points by at most 0.79 ps along the related slew and 0.70 ps along the constrained slew.
+       setup_rise: rank 2, worst check error -0.35 ps, spreading factor 3.87.
        setup_fall: rank 2, worst check error 0.35 ps, spreading factor 4.18.
        hold_rise: rank 2, worst check error 0.49 ps, spreading factor 3.85.
-       hold_fall: rank 3, worst check error 0.26 ps, spreading factor 7.91. */
+       hold_fall: rank 3, worst check error 0.25 ps, spreading factor 8.02. */
     cell ("sky130_fd_sc_hd__dfxtp_1") {
         area : 20.0192;
         cell_footprint : "sky130_fd_sc_hd__dfxtp";
@@ -135,40 +135,40 @@ library ("selvo_sky130_fd_sc_hd__dfxtp_1") {
                 rise_constraint ("selvo_constraint_15x16") {
                     index_1 ("0.01, 0.0265915, 0.0707107, 0.115307, 0.147245, 0.18803, 0.240112, 0.306619, 0.391548, 0.5, 0.658037, 0.866025, 1.13975, 1.30753, 1.5");
                     index_2 ("0.01, 0.0707107, 0.115307, 0.18803, 0.240112, 0.306619, 0.391548, 0.5, 0.573601, 0.658037, 0.754902, 0.866025, 0.993505, 1.13975, 1.30753, 1.5");
-                    values ("0.0726724, 0.0939894, 0.107632, 0.12745, 0.139464, 0.152719, 0.167235, 0.183003, 0.192233, 0.201665, 0.211111, 0.220582, 0.2298, 0.238713, 0.247055, 0.254523", \
-                        "0.0657575, 0.0870843, 0.100674, 0.120719, 0.132721, 0.145996, 0.160717, 0.176456, 0.185507, 0.194956, 0.204426, 0.213923, 0.223129, 0.232059, 0.240408, 0.247788", \
-                        "0.04917, 0.0705644, 0.0843384, 0.104114, 0.115998, 0.129169, 0.143572, 0.15904, 0.168081, 0.177385, 0.186706, 0.195959, 0.205034, 0.213771, 0.221906, 0.229241", \
-                        "0.0369235, 0.0585036, 0.0722428, 0.0917087, 0.103424, 0.116271, 0.130205, 0.144187, 0.153805, 0.162677, 0.171541, 0.179923, 0.188901, 0.197076, 0.20462, 0.212219", \
-                        "0.0303878, 0.0519801, 0.0654565, 0.0846064, 0.0961222, 0.108727, 0.122369, 0.135945, 0.145405, 0.154052, 0.162684, 0.170774, 0.179559, 0.187481, 0.194767, 0.202173", \
-                        "0.0239512, 0.0454951, 0.0587081, 0.077502, 0.0887948, 0.101133, 0.114455, 0.127753, 0.136885, 0.145291, 0.153677, 0.161499, 0.170038, 0.177693, 0.184711, 0.191787", \
-                        "0.0176549, 0.0390837, 0.0521015, 0.0705514, 0.0816286, 0.0937077, 0.106721, 0.119854, 0.128562, 0.136733, 0.14488, 0.152509, 0.160741, 0.168137, 0.174894, 0.181533", \
-                        "0.0115192, 0.0328191, 0.0456868, 0.0638184, 0.0746955, 0.0865336, 0.099257, 0.112257, 0.120543, 0.128494, 0.136414, 0.143954, 0.151802, 0.158951, 0.16546, 0.171594", \
-                        "0.00562178, 0.0267515, 0.0398998, 0.0574093, 0.0681182, 0.0797504, 0.0919125, 0.105044, 0.11302, 0.120775, 0.128495, 0.135915, 0.143459, 0.150385, 0.156667, 0.162424", \
-                        "0.000144563, 0.021066, 0.0340287, 0.0516055, 0.0620489, 0.0733146, 0.0854217, 0.0982937, 0.105763, 0.113347, 0.120936, 0.128421, 0.135658, 0.142477, 0.148659, 0.153969", \
-                        "-0.00510942, 0.0155375, 0.0282465, 0.0456108, 0.0560026, 0.0672478, 0.0792493, 0.0916318, 0.0991347, 0.106524, 0.113869, 0.120993, 0.128044, 0.134556, 0.140417, 0.145612", \
-                        "-0.00867363, 0.0116542, 0.024208, 0.0412817, 0.0515034, 0.0625361, 0.0742965, 0.0866164, 0.0937794, 0.101012, 0.108201, 0.115258, 0.122066, 0.128434, 0.134173, 0.139012", \
-                        "-0.00949395, 0.0105083, 0.0229477, 0.0397242, 0.0497572, 0.0605959, 0.0721399, 0.0843465, 0.0912121, 0.0982886, 0.105317, 0.11228, 0.118855, 0.125053, 0.130612, 0.13519", \
-                        "-0.00845921, 0.0113988, 0.0236686, 0.0402646, 0.0501912, 0.0609191, 0.0723503, 0.0846443, 0.0912485, 0.0982629, 0.105231, 0.112212, 0.118658, 0.12481, 0.130333, 0.134692", \
-                        "-0.00614471, 0.0135285, 0.0255984, 0.042095, 0.0520504, 0.0628551, 0.0743001, 0.086186, 0.093, 0.0999092, 0.106721, 0.113427, 0.119801, 0.125736, 0.131016, 0.135445");
+                    values ("0.072674, 0.094017, 0.107636, 0.12746, 0.139468, 0.152733, 0.16723, 0.183013, 0.192224, 0.201662, 0.211113, 0.220583, 0.229798, 0.238727, 0.247044, 0.254521", \
+                        "0.065774, 0.087078, 0.100669, 0.120729, 0.132724, 0.146006, 0.1607, 0.176462, 0.185503, 0.194956, 0.204419, 0.21393, 0.223125, 0.232052, 0.240402, 0.247785", \
+                        "0.049147, 0.070567, 0.084339, 0.104119, 0.115992, 0.129167, 0.143561, 0.159042, 0.168082, 0.177384, 0.186683, 0.195954, 0.205024, 0.213733, 0.221903, 0.229236", \
+                        "0.036928, 0.058537, 0.0722583, 0.0917229, 0.103432, 0.116282, 0.130203, 0.144189, 0.153805, 0.162675, 0.171535, 0.179923, 0.188896, 0.197068, 0.204612, 0.212216", \
+                        "0.030382, 0.051984, 0.0654581, 0.084609, 0.0961214, 0.108731, 0.122363, 0.135939, 0.145404, 0.154049, 0.16268, 0.170773, 0.179556, 0.187476, 0.194764, 0.202181", \
+                        "0.023963, 0.04549, 0.0587153, 0.0775078, 0.0887971, 0.101138, 0.114451, 0.127757, 0.136884, 0.145287, 0.153671, 0.161499, 0.170033, 0.177686, 0.184705, 0.191785", \
+                        "0.017659, 0.039089, 0.0521103, 0.0705584, 0.0816331, 0.0937152, 0.10672, 0.119857, 0.128565, 0.136733, 0.144879, 0.152519, 0.160741, 0.168135, 0.174894, 0.181533", \
+                        "0.011514, 0.032803, 0.0456842, 0.0638142, 0.0746903, 0.0865315, 0.0992476, 0.112257, 0.12054, 0.128487, 0.136407, 0.143952, 0.151796, 0.158944, 0.165454, 0.171591", \
+                        "0.005621, 0.026753, 0.0399, 0.0574138, 0.0681219, 0.0797562, 0.091912, 0.105056, 0.113025, 0.120775, 0.128495, 0.135916, 0.14346, 0.150385, 0.156669, 0.162428", \
+                        "0.000142, 0.021054, 0.03403, 0.051604, 0.062056, 0.073317, 0.085421, 0.098294, 0.105762, 0.113342, 0.120937, 0.128419, 0.135656, 0.142476, 0.148662, 0.15397", \
+                        "-0.005099, 0.015535, 0.0282563, 0.0456149, 0.0560064, 0.0672522, 0.0792475, 0.091631, 0.0991382, 0.106521, 0.113867, 0.120988, 0.128041, 0.134552, 0.140416, 0.145621", \
+                        "-0.008686, 0.011662, 0.024208, 0.041283, 0.051502, 0.06254, 0.074289, 0.08662, 0.093792, 0.101012, 0.108201, 0.115263, 0.122066, 0.128445, 0.134172, 0.13902", \
+                        "-0.009489, 0.010509, 0.0229584, 0.0397289, 0.0497623, 0.0606014, 0.07214, 0.084357, 0.0912181, 0.0982878, 0.105318, 0.112284, 0.118855, 0.125053, 0.130614, 0.13519", \
+                        "-0.008462, 0.011406, 0.0236779, 0.0402683, 0.0501954, 0.0609238, 0.0723497, 0.084653, 0.0912539, 0.0982618, 0.105232, 0.112215, 0.118658, 0.12481, 0.130334, 0.134692", \
+                        "-0.006145, 0.013531, 0.025609, 0.042094, 0.052048, 0.062857, 0.0743, 0.086188, 0.092996, 0.099906, 0.106724, 0.113424, 0.119803, 0.125733, 0.131016, 0.135454");
                 }
                 fall_constraint ("selvo_constraint_15x16") {
                     index_1 ("0.01, 0.0265915, 0.0707107, 0.115307, 0.147245, 0.18803, 0.240112, 0.306619, 0.391548, 0.5, 0.658037, 0.866025, 1.13975, 1.30753, 1.5");
                     index_2 ("0.01, 0.0707107, 0.115307, 0.18803, 0.240112, 0.306619, 0.391548, 0.5, 0.573601, 0.658037, 0.754902, 0.866025, 0.993505, 1.13975, 1.30753, 1.5");
-                    values ("0.113465, 0.139494, 0.16014, 0.194363, 0.218829, 0.24962, 0.28834, 0.335199, 0.365404, 0.398307, 0.434149, 0.47324, 0.515786, 0.562034, 0.612183, 0.666422", \
-                        "0.106794, 0.132846, 0.153497, 0.187786, 0.212378, 0.243375, 0.281808, 0.328662, 0.358814, 0.391663, 0.427481, 0.466691, 0.509098, 0.555382, 0.605608, 0.659895", \
-                        "0.0921964, 0.118243, 0.138936, 0.173294, 0.197949, 0.229016, 0.267191, 0.31358, 0.343503, 0.376124, 0.411732, 0.450568, 0.492919, 0.539025, 0.589094, 0.643357", \
-                        "0.0788082, 0.104768, 0.125709, 0.159916, 0.184352, 0.215019, 0.253018, 0.299578, 0.329008, 0.361578, 0.397105, 0.435973, 0.478175, 0.524231, 0.574287, 0.628384", \
-                        "0.0701043, 0.095864, 0.11692, 0.151117, 0.175516, 0.206093, 0.243935, 0.29022, 0.319675, 0.352173, 0.387624, 0.426369, 0.46856, 0.514565, 0.564592, 0.618773", \
-                        "0.0599853, 0.0857825, 0.106818, 0.141012, 0.165374, 0.195854, 0.233525, 0.27943, 0.308997, 0.341418, 0.376791, 0.415396, 0.457592, 0.503551, 0.553556, 0.607875", \
-                        "0.0486592, 0.0744583, 0.0954918, 0.129682, 0.154002, 0.184372, 0.221851, 0.267333, 0.297019, 0.329354, 0.364638, 0.40309, 0.445285, 0.491191, 0.541169, 0.595637", \
-                        "0.0361742, 0.0620404, 0.0830536, 0.117236, 0.141507, 0.171755, 0.209018, 0.254113, 0.283846, 0.316083, 0.351267, 0.389511, 0.431738, 0.47758, 0.527525, 0.582141", \
-                        "0.0224846, 0.0485551, 0.0691647, 0.103683, 0.127898, 0.15801, 0.19471, 0.239792, 0.269487, 0.301615, 0.336686, 0.374748, 0.416959, 0.462728, 0.512633, 0.567339", \
-                        "0.00752018, 0.0339179, 0.0546239, 0.0886057, 0.112729, 0.142749, 0.179453, 0.224291, 0.253511, 0.285581, 0.320597, 0.358922, 0.400822, 0.446612, 0.496634, 0.55125", \
-                        "-0.0105136, 0.0163384, 0.0371586, 0.0713334, 0.0954382, 0.125252, 0.161743, 0.205955, 0.235359, 0.267255, 0.302088, 0.340006, 0.381957, 0.427594, 0.477447, 0.532158", \
-                        "-0.0291392, -0.00191528, 0.0191758, 0.0532974, 0.0773409, 0.106931, 0.143056, 0.187261, 0.216102, 0.247856, 0.28255, 0.320588, 0.362241, 0.40786, 0.457755, 0.512301", \
-                        "-0.0471484, -0.0197303, 0.00130709, 0.0354787, 0.0594559, 0.0889326, 0.124824, 0.16899, 0.197499, 0.229131, 0.263693, 0.301674, 0.343098, 0.388579, 0.438363, 0.492712", \
-                        "-0.0554274, -0.0280002, -0.00688088, 0.0272734, 0.0512098, 0.0805952, 0.116332, 0.160416, 0.188757, 0.220313, 0.254797, 0.29279, 0.334057, 0.37948, 0.429225, 0.483476", \
-                        "-0.0628696, -0.0354733, -0.0143484, 0.0199181, 0.0438116, 0.0730878, 0.108776, 0.152485, 0.181038, 0.212498, 0.246871, 0.284565, 0.325853, 0.371111, 0.420658, 0.474895");
+                    values ("0.113465, 0.13949, 0.160143, 0.194366, 0.218831, 0.249633, 0.28833, 0.335201, 0.365395, 0.398304, 0.43415, 0.473247, 0.515784, 0.562035, 0.612183, 0.666423", \
+                        "0.106789, 0.132855, 0.153498, 0.187789, 0.212379, 0.243385, 0.281799, 0.328664, 0.358808, 0.391661, 0.427483, 0.466685, 0.509101, 0.555384, 0.605612, 0.659907", \
+                        "0.092189, 0.118242, 0.13894, 0.173288, 0.19794, 0.229016, 0.267189, 0.313577, 0.343496, 0.376113, 0.411729, 0.450567, 0.49292, 0.53902, 0.589091, 0.643356", \
+                        "0.078805, 0.104762, 0.125709, 0.159914, 0.184349, 0.215024, 0.253013, 0.299581, 0.329001, 0.361573, 0.397105, 0.435963, 0.478177, 0.524232, 0.574289, 0.628394", \
+                        "0.070106, 0.095863, 0.116926, 0.15112, 0.175517, 0.206101, 0.243934, 0.290222, 0.31967, 0.352168, 0.387625, 0.426366, 0.46856, 0.514564, 0.56459, 0.618774", \
+                        "0.059983, 0.085783, 0.106822, 0.141013, 0.165373, 0.19586, 0.233523, 0.279432, 0.308991, 0.341412, 0.376791, 0.415388, 0.45759, 0.503548, 0.553552, 0.607875", \
+                        "0.04866, 0.074463, 0.0955, 0.129687, 0.154004, 0.184382, 0.221853, 0.267336, 0.297017, 0.32935, 0.364641, 0.40309, 0.445286, 0.49119, 0.541168, 0.595636", \
+                        "0.03618, 0.062043, 0.0830624, 0.117242, 0.14151, 0.171764, 0.209022, 0.254112, 0.283844, 0.316079, 0.35127, 0.389511, 0.431738, 0.477578, 0.527522, 0.58214", \
+                        "0.022484, 0.048556, 0.069165, 0.103686, 0.127899, 0.158017, 0.19471, 0.239793, 0.269486, 0.301611, 0.336691, 0.374751, 0.41696, 0.462729, 0.512632, 0.567338", \
+                        "0.007525, 0.033907, 0.054623, 0.088612, 0.112732, 0.142749, 0.179461, 0.224281, 0.253506, 0.285578, 0.3206, 0.358919, 0.400822, 0.446612, 0.496639, 0.551251", \
+                        "-0.010516, 0.016338, 0.0371638, 0.0713356, 0.0954382, 0.125257, 0.161748, 0.205955, 0.235359, 0.26725, 0.302093, 0.340004, 0.381958, 0.427594, 0.477445, 0.532158", \
+                        "-0.029143, -0.001902, 0.019179, 0.053301, 0.077341, 0.106944, 0.143058, 0.187244, 0.216103, 0.247856, 0.28255, 0.320591, 0.362242, 0.407859, 0.457744, 0.5123", \
+                        "-0.047157, -0.019729, 0.00131245, 0.0354814, 0.0594568, 0.0889374, 0.124833, 0.168991, 0.197505, 0.229129, 0.263703, 0.301685, 0.343104, 0.388584, 0.438367, 0.492713", \
+                        "-0.055429, -0.028002, -0.00687466, 0.0272765, 0.0512108, 0.0805995, 0.116341, 0.160417, 0.188762, 0.220309, 0.254805, 0.292791, 0.33406, 0.379482, 0.429224, 0.483476", \
+                        "-0.062871, -0.035472, -0.014337, 0.019918, 0.043811, 0.073088, 0.108785, 0.152486, 0.181044, 0.212487, 0.246883, 0.284563, 0.325853, 0.371111, 0.420657, 0.474896");
                 }
             }
             timing () {
@@ -177,40 +177,40 @@ library ("selvo_sky130_fd_sc_hd__dfxtp_1") {
                 rise_constraint ("selvo_constraint_15x16") {
                     index_1 ("0.01, 0.0265915, 0.0707107, 0.115307, 0.147245, 0.18803, 0.240112, 0.306619, 0.391548, 0.5, 0.658037, 0.866025, 1.13975, 1.30753, 1.5");
                     index_2 ("0.01, 0.0707107, 0.115307, 0.18803, 0.240112, 0.306619, 0.391548, 0.5, 0.573601, 0.658037, 0.754902, 0.866025, 0.993505, 1.13975, 1.30753, 1.5");
-                    values ("-0.0313716, -0.0526572, -0.0661664, -0.0832324, -0.0930429, -0.103629, -0.11481, -0.12628, -0.132729, -0.139012, -0.145069, -0.150696, -0.155725, -0.159938, -0.163037, -0.164731", \
-                        "-0.026162, -0.0475094, -0.0609159, -0.0779604, -0.0876507, -0.0981276, -0.109186, -0.120673, -0.127032, -0.133301, -0.139342, -0.145044, -0.150029, -0.154278, -0.15743, -0.159108", \
-                        "-0.0143755, -0.0359973, -0.0492074, -0.0657472, -0.0752131, -0.0854597, -0.096333, -0.107541, -0.113863, -0.120063, -0.126034, -0.13166, -0.136694, -0.140979, -0.144208, -0.146075", \
-                        "-0.0057671, -0.0272284, -0.0397337, -0.056266, -0.0657707, -0.0759977, -0.0867992, -0.0978071, -0.104144, -0.110258, -0.116153, -0.121588, -0.12665, -0.13088, -0.134095, -0.136098", \
-                        "-0.000972294, -0.0223097, -0.0346752, -0.0511255, -0.0605888, -0.0707592, -0.0814957, -0.0925151, -0.0987329, -0.104812, -0.110674, -0.116066, -0.121128, -0.125356, -0.128587, -0.130586", \
-                        "0.00404934, -0.017125, -0.0293739, -0.0457491, -0.0551753, -0.0652931, -0.0759684, -0.0869687, -0.0931044, -0.0991503, -0.104982, -0.110377, -0.115399, -0.119626, -0.122876, -0.124864", \
-                        "0.00926457, -0.0117043, -0.0238656, -0.0401749, -0.0495694, -0.0596401, -0.0702597, -0.0812303, -0.0873032, -0.0933196, -0.0991238, -0.104524, -0.10951, -0.113739, -0.117012, -0.119008", \
-                        "0.0145636, -0.00618019, -0.018271, -0.0345185, -0.0438839, -0.05391, -0.0644764, -0.0754411, -0.0814311, -0.0874194, -0.0931974, -0.0985891, -0.103555, -0.107789, -0.111085, -0.113092", \
-                        "0.0197373, -0.000758987, -0.0132775, -0.0289734, -0.0383087, -0.0482892, -0.0590492, -0.0697441, -0.0756666, -0.0816263, -0.0873778, -0.0927657, -0.0977059, -0.101943, -0.105262, -0.107286", \
-                        "0.0244947, 0.00425116, -0.00812721, -0.0244263, -0.0336201, -0.0434617, -0.0538133, -0.0644707, -0.0704583, -0.0763521, -0.0820569, -0.0874229, -0.0923148, -0.096528, -0.0998255, -0.101962", \
-                        "0.0288025, 0.00885121, -0.00310964, -0.0191748, -0.0284527, -0.0383484, -0.0487609, -0.0595901, -0.0654598, -0.0713663, -0.0770682, -0.0824644, -0.0873397, -0.0915805, -0.0949381, -0.0970318", \
-                        "0.0312296, 0.0115528, -0.000443627, -0.0164973, -0.0257767, -0.0356253, -0.0459946, -0.0566266, -0.0625904, -0.0684624, -0.0741257, -0.0794627, -0.0843215, -0.088538, -0.0918768, -0.0940634", \
-                        "0.0305825, 0.0111573, -0.000844635, -0.0167888, -0.0259996, -0.0358181, -0.0461469, -0.0567364, -0.0627102, -0.0685701, -0.0742274, -0.0795824, -0.0844261, -0.0886431, -0.0919901, -0.0942247", \
-                        "0.0285966, 0.00930288, -0.00274218, -0.0186499, -0.0278374, -0.0376358, -0.0479455, -0.0584334, -0.0644794, -0.0703277, -0.0759735, -0.0812985, -0.0861451, -0.0903456, -0.0936725, -0.0959637", \
-                        "0.0252292, 0.00604212, -0.00552752, -0.0212267, -0.0305053, -0.04042, -0.0508423, -0.0615388, -0.0675348, -0.0734203, -0.0790937, -0.0844332, -0.0893068, -0.093521, -0.0968764, -0.0991287");
+                    values ("-0.03137, -0.052654, -0.066165, -0.083227, -0.093043, -0.10362, -0.114811, -0.126272, -0.132729, -0.139013, -0.145069, -0.150698, -0.155741, -0.159937, -0.163037, -0.164742", \
+                        "-0.026144, -0.047506, -0.060915, -0.0779516, -0.0876462, -0.0981194, -0.109186, -0.120672, -0.127034, -0.133304, -0.139351, -0.145045, -0.150043, -0.154284, -0.157436, -0.159125", \
+                        "-0.014376, -0.036006, -0.049198, -0.065748, -0.075213, -0.08546, -0.096333, -0.107548, -0.113863, -0.120063, -0.126047, -0.131661, -0.136693, -0.14098, -0.144208, -0.146076", \
+                        "-0.005764, -0.027221, -0.0397281, -0.0562615, -0.0657694, -0.0759935, -0.086798, -0.097819, -0.104146, -0.110258, -0.116157, -0.121587, -0.126654, -0.130881, -0.134096, -0.136098", \
+                        "-0.000972, -0.022312, -0.0346729, -0.051123, -0.0605889, -0.0707563, -0.0814942, -0.092515, -0.098735, -0.104811, -0.110676, -0.116066, -0.121129, -0.125355, -0.128584, -0.130587", \
+                        "0.004049, -0.017112, -0.0293668, -0.0457422, -0.0551714, -0.0652872, -0.0759635, -0.086968, -0.093105, -0.0991479, -0.104983, -0.110376, -0.115397, -0.119624, -0.122872, -0.124864", \
+                        "0.009264, -0.011705, -0.023864, -0.0401723, -0.0495694, -0.0596382, -0.0702573, -0.08123, -0.0873066, -0.0933189, -0.0991253, -0.104525, -0.109507, -0.113738, -0.117008, -0.119007", \
+                        "0.014564, -0.006179, -0.0182688, -0.0345152, -0.0438833, -0.0539081, -0.0644732, -0.075441, -0.0814352, -0.0874188, -0.0931988, -0.098589, -0.103552, -0.107788, -0.111082, -0.113092", \
+                        "0.019746, -0.000759, -0.013277, -0.0289703, -0.0383093, -0.0482902, -0.059049, -0.069744, -0.0756765, -0.0816314, -0.087385, -0.092784, -0.0977083, -0.10195, -0.105266, -0.107286", \
+                        "0.024499, 0.004251, -0.008127, -0.024419, -0.03362, -0.043461, -0.053813, -0.06447, -0.070468, -0.076352, -0.082057, -0.087424, -0.092296, -0.096528, -0.099826, -0.101962", \
+                        "0.028802, 0.008851, -0.0031097, -0.0191726, -0.0284532, -0.0383491, -0.0487576, -0.05959, -0.0654669, -0.0713667, -0.0770695, -0.082465, -0.0873332, -0.0915809, -0.0949347, -0.097032", \
+                        "0.03123, 0.011553, -0.000444, -0.016495, -0.025777, -0.035625, -0.045985, -0.056626, -0.0626, -0.068463, -0.074126, -0.079462, -0.084322, -0.088538, -0.091867, -0.094063", \
+                        "0.030582, 0.011163, -0.000842701, -0.0167848, -0.0259984, -0.0358176, -0.0461422, -0.056736, -0.0627167, -0.0685698, -0.0742279, -0.079582, -0.0844186, -0.0886432, -0.0919865, -0.094225", \
+                        "0.028596, 0.009321, -0.00273496, -0.018641, -0.0278315, -0.0376305, -0.0479365, -0.058433, -0.0644813, -0.0703232, -0.07597, -0.081288, -0.0861342, -0.0903418, -0.0936651, -0.095964", \
+                        "0.025229, 0.006042, -0.005527, -0.021227, -0.030505, -0.04042, -0.050842, -0.061538, -0.067535, -0.07342, -0.079094, -0.084434, -0.089307, -0.093521, -0.096876, -0.099129");
                 }
                 fall_constraint ("selvo_constraint_15x16") {
                     index_1 ("0.01, 0.0265915, 0.0707107, 0.115307, 0.147245, 0.18803, 0.240112, 0.306619, 0.391548, 0.5, 0.658037, 0.866025, 1.13975, 1.30753, 1.5");
                     index_2 ("0.01, 0.0707107, 0.115307, 0.18803, 0.240112, 0.306619, 0.391548, 0.5, 0.573601, 0.658037, 0.754902, 0.866025, 0.993505, 1.13975, 1.30753, 1.5");
-                    values ("-0.0335311, -0.0596051, -0.0804497, -0.113991, -0.137122, -0.16529, -0.198439, -0.237081, -0.261454, -0.287823, -0.316616, -0.347624, -0.381235, -0.417486, -0.456574, -0.498571", \
-                        "-0.028088, -0.0540633, -0.0748776, -0.10813, -0.13131, -0.159555, -0.192937, -0.231688, -0.256109, -0.282604, -0.31149, -0.342631, -0.376401, -0.412808, -0.452124, -0.494413", \
-                        "-0.0150205, -0.0403913, -0.0608315, -0.0941725, -0.117358, -0.145674, -0.179179, -0.218298, -0.243038, -0.269898, -0.299087, -0.330772, -0.365088, -0.402126, -0.442289, -0.485682", \
-                        "-0.00261965, -0.0282105, -0.0494804, -0.0826925, -0.105703, -0.133829, -0.167319, -0.206071, -0.231236, -0.258314, -0.287765, -0.320099, -0.354854, -0.392655, -0.43373, -0.478246", \
-                        "0.00576306, -0.0201215, -0.0414143, -0.0745473, -0.097513, -0.125607, -0.159167, -0.197979, -0.223284, -0.250538, -0.280161, -0.312815, -0.347896, -0.386113, -0.427711, -0.472865", \
-                        "0.015625, -0.0107504, -0.0319647, -0.0650736, -0.0880213, -0.116109, -0.149754, -0.188677, -0.214119, -0.241547, -0.271354, -0.304335, -0.339702, -0.378321, -0.420414, -0.466142", \
-                        "0.0268337, -0.000133679, -0.0212097, -0.0543553, -0.0773133, -0.105416, -0.139156, -0.178366, -0.203797, -0.231381, -0.261369, -0.294501, -0.330236, -0.369206, -0.411722, -0.457956", \
-                        "0.0391579, 0.0116599, -0.00929885, -0.0425509, -0.0655553, -0.0937081, -0.127564, -0.167081, -0.192539, -0.220277, -0.250458, -0.283751, -0.319798, -0.359095, -0.401993, -0.448668", \
-                        "0.052717, 0.0247727, 0.00382912, -0.029458, -0.05252, -0.080726, -0.114564, -0.154481, -0.179987, -0.207851, -0.238207, -0.271648, -0.307909, -0.347474, -0.390673, -0.437683", \
-                        "0.0670854, 0.0389221, 0.0177874, -0.0157547, -0.0388216, -0.0670031, -0.10099, -0.14097, -0.166488, -0.194433, -0.224957, -0.25844, -0.294982, -0.334825, -0.378307, -0.425672", \
-                        "0.083812, 0.055631, 0.0347801, 0.0010952, -0.0220689, -0.050351, -0.0844773, -0.124915, -0.150385, -0.178454, -0.209133, -0.242619, -0.27941, -0.319442, -0.363159, -0.410835", \
-                        "0.100433, 0.0724656, 0.051279, 0.0174561, -0.00571334, -0.0339628, -0.0680813, -0.10837, -0.134003, -0.162053, -0.192758, -0.226389, -0.263111, -0.303313, -0.347245, -0.395224", \
-                        "0.116018, 0.0884005, 0.0673879, 0.0336747, 0.0105868, -0.0175609, -0.0516282, -0.0920527, -0.117727, -0.145848, -0.176678, -0.21038, -0.247208, -0.287537, -0.331604, -0.379749", \
-                        "0.12297, 0.0955639, 0.0745147, 0.040909, 0.0179069, -0.0101362, -0.0441233, -0.0844184, -0.110132, -0.138236, -0.169055, -0.202813, -0.239619, -0.280004, -0.324155, -0.372428", \
-                        "0.129089, 0.101902, 0.0811627, 0.0477594, 0.0248529, -0.00309242, -0.0370129, -0.0773896, -0.103045, -0.131179, -0.162026, -0.195772, -0.232655, -0.273061, -0.317253, -0.365592");
+                    values ("-0.033526, -0.05962, -0.08045, -0.113979, -0.137131, -0.165297, -0.19844, -0.237079, -0.261452, -0.287821, -0.316621, -0.347639, -0.381255, -0.417446, -0.45657, -0.498629", \
+                        "-0.028115, -0.054091, -0.074872, -0.108134, -0.131331, -0.159568, -0.192936, -0.231685, -0.256106, -0.282593, -0.311488, -0.342613, -0.376387, -0.412762, -0.452066, -0.494391", \
+                        "-0.015032, -0.040392, -0.060819, -0.094169, -0.117358, -0.145665, -0.179185, -0.218297, -0.243044, -0.269898, -0.299107, -0.330769, -0.36509, -0.402183, -0.442278, -0.485682", \
+                        "-0.002623, -0.028176, -0.0494569, -0.0826726, -0.105665, -0.133794, -0.167303, -0.206056, -0.231217, -0.258296, -0.287754, -0.320098, -0.354832, -0.392672, -0.433712, -0.478245", \
+                        "0.005769, -0.020123, -0.0414064, -0.0745459, -0.0974826, -0.125583, -0.159166, -0.198, -0.223281, -0.250535, -0.280162, -0.312817, -0.34788, -0.386152, -0.427704, -0.472862", \
+                        "0.015629, -0.010743, -0.0319561, -0.0650654, -0.0879725, -0.116064, -0.149735, -0.18868, -0.214094, -0.241524, -0.271334, -0.304317, -0.339672, -0.378363, -0.420413, -0.466153", \
+                        "0.026844, -0.00013, -0.021199, -0.0543487, -0.0772663, -0.105376, -0.139142, -0.178365, -0.20378, -0.231366, -0.261356, -0.294502, -0.330211, -0.369252, -0.411722, -0.457955", \
+                        "0.039154, 0.011649, -0.0093031, -0.0425529, -0.065516, -0.0936725, -0.127551, -0.167071, -0.192518, -0.220258, -0.250441, -0.283751, -0.319774, -0.35914, -0.401998, -0.448676", \
+                        "0.052714, 0.024787, 0.003828, -0.0294531, -0.0524852, -0.0806981, -0.114565, -0.154481, -0.179976, -0.207842, -0.238202, -0.271646, -0.307893, -0.347508, -0.39067, -0.437679", \
+                        "0.067083, 0.038923, 0.017787, -0.015753, -0.038799, -0.066991, -0.10099, -0.140967, -0.166487, -0.194434, -0.224957, -0.258466, -0.29498, -0.334826, -0.378308, -0.425674", \
+                        "0.083791, 0.055632, 0.0347696, 0.0010915, -0.02206, -0.0503439, -0.0844752, -0.124904, -0.150379, -0.178449, -0.209134, -0.24262, -0.279414, -0.319462, -0.363168, -0.410852", \
+                        "0.100436, 0.072477, 0.051274, 0.017458, -0.005713, -0.033971, -0.068081, -0.108366, -0.134, -0.162052, -0.192769, -0.226377, -0.263119, -0.303325, -0.347233, -0.395223", \
+                        "0.116009, 0.088401, 0.0673774, 0.033677, 0.0105857, -0.0175611, -0.0516213, -0.092037, -0.117717, -0.145838, -0.176678, -0.210369, -0.247221, -0.287534, -0.331612, -0.379766", \
+                        "0.122965, 0.095567, 0.0745073, 0.0409119, 0.0179053, -0.0101387, -0.0441188, -0.084406, -0.110126, -0.138229, -0.169057, -0.202804, -0.23963, -0.279996, -0.324154, -0.372428", \
+                        "0.129087, 0.101899, 0.08116, 0.047761, 0.024851, -0.003091, -0.037013, -0.077387, -0.103048, -0.131179, -0.162035, -0.195771, -0.232674, -0.273065, -0.317267, -0.365592");
                 }
             }
         }

@@ -77,11 +77,11 @@ library ("selvo_sky130_fd_sc_hd__dlxtp_1") {
        (1076 searches, 8.0 probes a search on average, stop width 0.0200 ps, time step 4 ps),
        and one pin-capacitance run per input pin and side state, on the netlist selvo extract made
        from the kit layout, C only.
-       Source hash 90e2c8b2bfb983efd2b3d79345534a31a2945319bc88a588a4c3b4308d22b057.
+       Source hash 2c8d343c4590cd3906d5eb8c65710a7c828f3da9d4a15a6dc924064d470bca9a.
        Linear interpolation between written delay and slew points is within 30% of the bound.
        Setup and hold are a cross approximation on 17 by 13 values, skeleton rows at related slews 0.01, 0.0707107, 0.5, 0.866025, 1.5 ns and columns at constrained slews 0.01, 0.0707107, 0.5, 0.866025, 1.5 ns; linear interpolation misses the searched mid-points by at most 0.72 ps along the related slew and 0.80 ps along the constrained slew.
-       setup_rise: rank 2, worst check error 0.45 ps, spreading factor 3.84.
-       setup_fall: rank 2, worst check error -0.42 ps, spreading factor 4.19.
+       setup_rise: rank 2, worst check error 0.44 ps, spreading factor 3.84.
+       setup_fall: rank 2, worst check error -0.43 ps, spreading factor 4.19.
        hold_rise: rank 2, worst check error 0.22 ps, spreading factor 3.95.
        hold_fall: rank 2, worst check error 0.36 ps, spreading factor 4.19. */
     cell ("sky130_fd_sc_hd__dlxtp_1") {
@@ -125,44 +125,44 @@ library ("selvo_sky130_fd_sc_hd__dlxtp_1") {
                 rise_constraint ("selvo_constraint_17x13") {
                     index_1 ("0.01, 0.0265915, 0.0707107, 0.115307, 0.147245, 0.18803, 0.240112, 0.306619, 0.391548, 0.5, 0.658037, 0.754902, 0.866025, 0.993505, 1.13975, 1.30753, 1.5");
                     index_2 ("0.01, 0.0265915, 0.0707107, 0.115307, 0.18803, 0.240112, 0.306619, 0.391548, 0.5, 0.658037, 0.866025, 1.13975, 1.5");
-                    values ("0.203266, 0.208742, 0.223204, 0.23448, 0.247712, 0.254971, 0.262509, 0.270043, 0.277264, 0.284557, 0.290207, 0.293173, 0.291955", \
-                        "0.19643, 0.201894, 0.216356, 0.227624, 0.240803, 0.248059, 0.255606, 0.263264, 0.270484, 0.277697, 0.283407, 0.286394, 0.285168", \
-                        "0.178768, 0.184245, 0.198708, 0.209978, 0.223234, 0.230513, 0.2381, 0.245624, 0.252856, 0.260145, 0.265782, 0.268752, 0.267551", \
-                        "0.163189, 0.16856, 0.183059, 0.194519, 0.207937, 0.215292, 0.222883, 0.230375, 0.237138, 0.244668, 0.250044, 0.25291, 0.251842", \
-                        "0.153841, 0.159181, 0.173687, 0.185161, 0.198617, 0.205985, 0.213573, 0.22104, 0.227653, 0.235234, 0.240515, 0.243335, 0.242283", \
-                        "0.144019, 0.149295, 0.163727, 0.175183, 0.188618, 0.195966, 0.203519, 0.210929, 0.217411, 0.224963, 0.230138, 0.232892, 0.231813", \
-                        "0.13372, 0.138931, 0.153259, 0.164631, 0.177995, 0.185296, 0.192785, 0.200111, 0.206467, 0.213933, 0.218998, 0.221662, 0.220516", \
-                        "0.123111, 0.128256, 0.142442, 0.153673, 0.166918, 0.174146, 0.181544, 0.188759, 0.195045, 0.202323, 0.207273, 0.209826, 0.208533", \
-                        "0.112298, 0.11751, 0.131392, 0.142412, 0.155482, 0.162606, 0.169883, 0.176513, 0.183205, 0.190214, 0.195046, 0.197465, 0.195966", \
-                        "0.10121, 0.106288, 0.120009, 0.130739, 0.143426, 0.15042, 0.157539, 0.164462, 0.170926, 0.17743, 0.182317, 0.184602, 0.182812", \
-                        "0.0879734, 0.0928545, 0.106348, 0.116867, 0.129463, 0.136311, 0.143273, 0.149997, 0.156196, 0.16248, 0.167069, 0.169132, 0.167075", \
-                        "0.0808764, 0.0856602, 0.0989508, 0.109367, 0.12182, 0.128585, 0.135453, 0.142072, 0.14823, 0.154325, 0.158834, 0.1608, 0.158623", \
-                        "0.0732473, 0.0779276, 0.0910483, 0.101487, 0.113808, 0.120504, 0.127241, 0.133707, 0.139711, 0.145675, 0.150061, 0.151844, 0.14961", \
-                        "0.0651236, 0.0696928, 0.0825481, 0.0927398, 0.104885, 0.111471, 0.118135, 0.124525, 0.130527, 0.136278, 0.140615, 0.142364, 0.139974", \
-                        "0.0563096, 0.0607273, 0.073302, 0.0834039, 0.0953771, 0.101863, 0.108412, 0.114674, 0.120542, 0.126145, 0.130384, 0.132013, 0.129556", \
-                        "0.0466974, 0.0509357, 0.0631874, 0.0732035, 0.0849862, 0.0913612, 0.0977845, 0.103905, 0.109595, 0.115067, 0.119195, 0.120695, 0.118199", \
-                        "0.0361633, 0.0401528, 0.0520765, 0.0619311, 0.0736145, 0.0798621, 0.0861807, 0.0921725, 0.0975417, 0.102967, 0.106875, 0.108267, 0.105709");
+                    values ("0.203265, 0.208742, 0.223204, 0.234481, 0.247712, 0.254975, 0.26251, 0.270043, 0.277264, 0.284558, 0.290208, 0.293171, 0.291956", \
+                        "0.196429, 0.201896, 0.216363, 0.227626, 0.240806, 0.248064, 0.255612, 0.263264, 0.270495, 0.277701, 0.283408, 0.286397, 0.285168", \
+                        "0.178767, 0.184242, 0.198713, 0.209976, 0.22323, 0.230513, 0.238104, 0.245627, 0.252856, 0.260145, 0.265782, 0.268752, 0.267551", \
+                        "0.163188, 0.168566, 0.183076, 0.194522, 0.207933, 0.21529, 0.222887, 0.23037, 0.23712, 0.244664, 0.250043, 0.252902, 0.251842", \
+                        "0.153842, 0.159176, 0.173679, 0.18516, 0.198611, 0.205983, 0.21358, 0.221038, 0.227644, 0.235236, 0.240515, 0.243335, 0.242297", \
+                        "0.144018, 0.149295, 0.163732, 0.175184, 0.188613, 0.195965, 0.203527, 0.210927, 0.217412, 0.224964, 0.230139, 0.232891, 0.231814", \
+                        "0.13372, 0.138931, 0.153262, 0.164632, 0.177989, 0.185294, 0.192794, 0.200108, 0.206469, 0.213935, 0.219, 0.221661, 0.220516", \
+                        "0.123106, 0.128252, 0.142442, 0.153673, 0.166909, 0.174141, 0.181552, 0.188756, 0.195045, 0.202325, 0.207275, 0.209825, 0.208535", \
+                        "0.112295, 0.117502, 0.131396, 0.142412, 0.155472, 0.1626, 0.169892, 0.176513, 0.183208, 0.190213, 0.195048, 0.197461, 0.195958", \
+                        "0.101204, 0.106285, 0.120019, 0.130739, 0.143424, 0.150412, 0.157549, 0.164447, 0.170917, 0.17743, 0.182318, 0.184599, 0.182813", \
+                        "0.087963, 0.0928463, 0.106346, 0.116863, 0.129446, 0.136299, 0.143278, 0.149987, 0.156194, 0.162475, 0.167069, 0.169124, 0.167061", \
+                        "0.08087, 0.0856546, 0.098951, 0.109364, 0.121802, 0.128572, 0.135458, 0.14206, 0.148211, 0.154318, 0.158833, 0.16079, 0.158619", \
+                        "0.07325, 0.077944, 0.091056, 0.101495, 0.113801, 0.120505, 0.127268, 0.133712, 0.13972, 0.145686, 0.150079, 0.15185, 0.149607", \
+                        "0.065109, 0.0696846, 0.082554, 0.0927372, 0.104869, 0.111461, 0.118145, 0.124518, 0.130516, 0.136278, 0.140623, 0.14236, 0.139973", \
+                        "0.056294, 0.0607197, 0.07331, 0.0834036, 0.0953629, 0.101855, 0.108426, 0.114671, 0.120545, 0.126151, 0.130391, 0.132015, 0.129558", \
+                        "0.04669, 0.0509301, 0.063189, 0.0732048, 0.0849722, 0.0913537, 0.0977994, 0.103902, 0.1096, 0.115073, 0.119203, 0.120697, 0.1182", \
+                        "0.036154, 0.04014, 0.052084, 0.061934, 0.073595, 0.079854, 0.086188, 0.092172, 0.097545, 0.102969, 0.106883, 0.108266, 0.105709");
                 }
                 fall_constraint ("selvo_constraint_17x13") {
                     index_1 ("0.01, 0.0265915, 0.0707107, 0.115307, 0.147245, 0.18803, 0.240112, 0.306619, 0.391548, 0.5, 0.658037, 0.754902, 0.866025, 0.993505, 1.13975, 1.30753, 1.5");
                     index_2 ("0.01, 0.0265915, 0.0707107, 0.115307, 0.18803, 0.240112, 0.306619, 0.391548, 0.5, 0.658037, 0.866025, 1.13975, 1.5");
-                    values ("0.0329811, 0.0389634, 0.0578192, 0.0777982, 0.108398, 0.12771, 0.149954, 0.175594, 0.205154, 0.243826, 0.289271, 0.342845, 0.406345", \
-                        "0.0271364, 0.03308, 0.0517437, 0.0719137, 0.102563, 0.121884, 0.144085, 0.169405, 0.198963, 0.237716, 0.283013, 0.336512, 0.400048", \
-                        "0.00794583, 0.013997, 0.0330059, 0.053043, 0.0835944, 0.102864, 0.12505, 0.15063, 0.180103, 0.218662, 0.263984, 0.317439, 0.380875", \
-                        "-0.0126581, -0.00644158, 0.0127539, 0.0326339, 0.0633263, 0.0826667, 0.104896, 0.130499, 0.159993, 0.198508, 0.243741, 0.297157, 0.360486", \
-                        "-0.0273719, -0.0211508, -0.00196522, 0.0179427, 0.048639, 0.067979, 0.09021, 0.11581, 0.145333, 0.183777, 0.228971, 0.282333, 0.345583", \
-                        "-0.0456303, -0.0394574, -0.0203601, -0.000358099, 0.03033, 0.0496613, 0.071885, 0.097471, 0.127035, 0.165357, 0.21049, 0.263754, 0.326871", \
-                        "-0.0675879, -0.0614614, -0.0424666, -0.0223708, 0.00829525, 0.0276084, 0.0498143, 0.0753731, 0.104988, 0.143135, 0.188165, 0.241302, 0.304234", \
-                        "-0.0930313, -0.0869359, -0.0680242, -0.0478549, -0.0172141, 0.00207813, 0.0242636, 0.0497912, 0.07942, 0.117411, 0.162366, 0.215312, 0.278018", \
-                        "-0.122241, -0.116295, -0.0972953, -0.0770965, -0.0464837, -0.0272148, -0.00505192, 0.0208618, 0.0500174, 0.0878983, 0.132764, 0.185498, 0.24798", \
-                        "-0.155587, -0.149661, -0.130679, -0.110374, -0.0795233, -0.0601844, -0.0380799, -0.0126766, 0.0164212, 0.0543955, 0.098905, 0.151379, 0.213713", \
-                        "-0.198689, -0.192676, -0.173812, -0.153629, -0.123089, -0.10388, -0.0817762, -0.0563746, -0.0270297, 0.0106615, 0.0551695, 0.107475, 0.169495", \
-                        "-0.222815, -0.216817, -0.197943, -0.177767, -0.14724, -0.128045, -0.105953, -0.0805729, -0.0513003, -0.0136503, 0.0307591, 0.0829431, 0.144838", \
-                        "-0.248809, -0.242898, -0.223939, -0.203765, -0.173161, -0.153905, -0.131787, -0.106449, -0.077469, -0.0397451, 0.00443218, 0.0564848, 0.118301", \
-                        "-0.2768, -0.270874, -0.251975, -0.231813, -0.201315, -0.182149, -0.160082, -0.134748, -0.105691, -0.0680735, -0.0239205, 0.028036, 0.0897087", \
-                        "-0.307072, -0.301199, -0.282282, -0.262123, -0.231635, -0.212481, -0.190424, -0.165109, -0.136188, -0.0985603, -0.0545492, -0.00270148, 0.0588745", \
-                        "-0.339877, -0.334046, -0.315092, -0.294942, -0.264454, -0.245306, -0.223252, -0.197951, -0.16917, -0.131514, -0.0876259, -0.0358936, 0.0255894", \
-                        "-0.375417, -0.36956, -0.350682, -0.330583, -0.300276, -0.281228, -0.259186, -0.233862, -0.204932, -0.167387, -0.123486, -0.0718131, -0.0104642");
+                    values ("0.032989, 0.038965, 0.057824, 0.077805, 0.108399, 0.12771, 0.149955, 0.175595, 0.205155, 0.243826, 0.289271, 0.342845, 0.406345", \
+                        "0.027134, 0.03308, 0.051744, 0.0719149, 0.102559, 0.121879, 0.144084, 0.169404, 0.19896, 0.237712, 0.283014, 0.336506, 0.400037", \
+                        "0.007954, 0.013993, 0.032996, 0.053048, 0.083593, 0.102863, 0.125057, 0.150618, 0.180114, 0.218665, 0.263985, 0.317439, 0.380875", \
+                        "-0.012662, -0.00644664, 0.012755, 0.0326356, 0.0633237, 0.0826632, 0.104897, 0.130493, 0.159994, 0.198508, 0.243742, 0.297157, 0.360486", \
+                        "-0.027374, -0.0211501, -0.001953, 0.0179492, 0.0486405, 0.0679792, 0.090214, 0.115807, 0.145333, 0.183778, 0.228971, 0.282332, 0.345583", \
+                        "-0.045626, -0.0394578, -0.020359, -0.000352644, 0.0303307, 0.0496609, 0.0718882, 0.0974674, 0.127036, 0.165358, 0.210491, 0.263754, 0.326871", \
+                        "-0.067597, -0.0614669, -0.042465, -0.0223693, 0.00829294, 0.0276056, 0.0498155, 0.0753688, 0.104989, 0.143137, 0.188176, 0.241306, 0.304234", \
+                        "-0.093036, -0.0869405, -0.068024, -0.0478537, -0.0172175, 0.00207383, 0.0242626, 0.0497846, 0.07942, 0.117408, 0.162357, 0.215308, 0.278018", \
+                        "-0.122253, -0.116294, -0.097284, -0.0770936, -0.0464854, -0.0272174, -0.00505163, 0.020862, 0.050018, 0.0878967, 0.132756, 0.185495, 0.24798", \
+                        "-0.155593, -0.149663, -0.130679, -0.110372, -0.079521, -0.060186, -0.038079, -0.012677, 0.016421, 0.054396, 0.098905, 0.151379, 0.213713", \
+                        "-0.198693, -0.192678, -0.173812, -0.153626, -0.12309, -0.103882, -0.0817751, -0.0563766, -0.02703, 0.0106616, 0.05517, 0.107474, 0.169496", \
+                        "-0.222812, -0.216815, -0.197945, -0.17776, -0.147239, -0.128045, -0.105951, -0.0805733, -0.051301, -0.01365, 0.030759, 0.082941, 0.144838", \
+                        "-0.24881, -0.242896, -0.223937, -0.20376, -0.17316, -0.153905, -0.131785, -0.106448, -0.077467, -0.039744, 0.004433, 0.056485, 0.118301", \
+                        "-0.276804, -0.270872, -0.251974, -0.231807, -0.201314, -0.182149, -0.160081, -0.134749, -0.105691, -0.0680761, -0.02392, 0.0280294, 0.089699", \
+                        "-0.307072, -0.301193, -0.28228, -0.262114, -0.23163, -0.212477, -0.190419, -0.165105, -0.136178, -0.0985576, -0.054549, -0.00270179, 0.058874", \
+                        "-0.339882, -0.334043, -0.315088, -0.294934, -0.264451, -0.245304, -0.223249, -0.197948, -0.16917, -0.131513, -0.087625, -0.0358957, 0.025589", \
+                        "-0.375435, -0.369561, -0.350678, -0.330578, -0.300277, -0.281227, -0.259185, -0.233861, -0.20493, -0.167386, -0.123476, -0.071813, -0.010465");
                 }
             }
             timing () {
@@ -171,44 +171,44 @@ library ("selvo_sky130_fd_sc_hd__dlxtp_1") {
                 rise_constraint ("selvo_constraint_17x13") {
                     index_1 ("0.01, 0.0265915, 0.0707107, 0.115307, 0.147245, 0.18803, 0.240112, 0.306619, 0.391548, 0.5, 0.658037, 0.754902, 0.866025, 0.993505, 1.13975, 1.30753, 1.5");
                     index_2 ("0.01, 0.0265915, 0.0707107, 0.115307, 0.18803, 0.240112, 0.306619, 0.391548, 0.5, 0.658037, 0.866025, 1.13975, 1.5");
-                    values ("-0.192236, -0.197863, -0.212666, -0.224119, -0.237564, -0.244927, -0.252498, -0.260155, -0.267393, -0.274708, -0.280398, -0.283416, -0.282154", \
-                        "-0.185589, -0.191183, -0.206034, -0.217631, -0.231121, -0.238502, -0.246096, -0.253494, -0.260719, -0.268139, -0.273764, -0.276696, -0.275513", \
-                        "-0.167871, -0.173507, -0.18832, -0.199772, -0.213213, -0.220589, -0.228252, -0.235849, -0.243066, -0.250412, -0.256097, -0.259089, -0.257858", \
-                        "-0.151675, -0.157222, -0.172102, -0.183738, -0.19732, -0.204743, -0.212374, -0.219972, -0.226882, -0.234412, -0.239955, -0.24287, -0.241747", \
-                        "-0.141544, -0.147103, -0.162009, -0.173642, -0.187254, -0.194689, -0.202332, -0.209935, -0.216901, -0.224371, -0.229866, -0.232801, -0.231636", \
-                        "-0.130226, -0.135795, -0.150719, -0.162303, -0.175918, -0.183353, -0.190993, -0.198584, -0.205534, -0.212987, -0.218473, -0.221367, -0.220154", \
-                        "-0.117612, -0.123182, -0.138093, -0.149642, -0.163252, -0.170682, -0.178313, -0.185889, -0.192912, -0.200245, -0.205725, -0.208567, -0.207219", \
-                        "-0.10362, -0.10923, -0.124161, -0.135603, -0.149191, -0.156605, -0.164219, -0.171766, -0.178887, -0.186055, -0.191515, -0.194302, -0.192778", \
-                        "-0.0879829, -0.0935889, -0.108552, -0.119903, -0.133471, -0.14087, -0.148464, -0.156202, -0.163232, -0.170199, -0.175652, -0.178364, -0.176622", \
-                        "-0.0701294, -0.0757102, -0.0907544, -0.102405, -0.1161, -0.123555, -0.131107, -0.138506, -0.145501, -0.15244, -0.157711, -0.160206, -0.158378", \
-                        "-0.0465084, -0.0521666, -0.067133, -0.0784616, -0.0921054, -0.0995349, -0.107154, -0.114667, -0.122176, -0.128824, -0.134281, -0.136848, -0.134688", \
-                        "-0.0328822, -0.0385047, -0.0534661, -0.0648807, -0.0785896, -0.0860512, -0.0937, -0.101234, -0.108764, -0.115413, -0.120864, -0.123413, -0.121218", \
-                        "-0.0178101, -0.023251, -0.0383179, -0.050215, -0.064188, -0.0717126, -0.0793818, -0.0868716, -0.0939038, -0.100844, -0.106076, -0.108443, -0.106413", \
-                        "-0.00112043, -0.00659311, -0.0215008, -0.0332041, -0.0470894, -0.0546388, -0.0623716, -0.0699665, -0.0773924, -0.084221, -0.0896513, -0.0921788, -0.0900723", \
-                        "0.0174213, 0.0120472, -0.00282744, -0.0146929, -0.028677, -0.0362753, -0.0440548, -0.0516827, -0.0589641, -0.0659771, -0.0713868, -0.073908, -0.0719294", \
-                        "0.0380056, 0.0327477, 0.0179274, 0.00590145, -0.00817289, -0.015815, -0.0236356, -0.0312896, -0.0383884, -0.0456083, -0.0509754, -0.0534982, -0.0516859", \
-                        "0.0609009, 0.0556355, 0.040979, 0.0292344, 0.0152538, 0.00761484, -0.000264325, -0.00803192, -0.0153687, -0.0226142, -0.0281459, -0.0308387, -0.0290676");
+                    values ("-0.19225, -0.19786, -0.21268, -0.224128, -0.237559, -0.244928, -0.252483, -0.260149, -0.267407, -0.27471, -0.280394, -0.283399, -0.28216", \
+                        "-0.18558, -0.191173, -0.206008, -0.21762, -0.231102, -0.238483, -0.246077, -0.253501, -0.260717, -0.268138, -0.27376, -0.276686, -0.275516", \
+                        "-0.167872, -0.173507, -0.188322, -0.19977, -0.213203, -0.220582, -0.228249, -0.235846, -0.243079, -0.250415, -0.256093, -0.259099, -0.257857", \
+                        "-0.151654, -0.157213, -0.172124, -0.18374, -0.197314, -0.204739, -0.212369, -0.219975, -0.226897, -0.234422, -0.239957, -0.242873, -0.241753", \
+                        "-0.141541, -0.147093, -0.162006, -0.173641, -0.187243, -0.194681, -0.202322, -0.209931, -0.216899, -0.224373, -0.229872, -0.232796, -0.231637", \
+                        "-0.130214, -0.135777, -0.150708, -0.162297, -0.175904, -0.183342, -0.190982, -0.19858, -0.205544, -0.212989, -0.218482, -0.221366, -0.220145", \
+                        "-0.117612, -0.123177, -0.138094, -0.149642, -0.163242, -0.170673, -0.178303, -0.185883, -0.192906, -0.200243, -0.205721, -0.20856, -0.207221", \
+                        "-0.103624, -0.109228, -0.124165, -0.135608, -0.149187, -0.156605, -0.164217, -0.171769, -0.178892, -0.186061, -0.191527, -0.194305, -0.192784", \
+                        "-0.087973, -0.093584, -0.108563, -0.119903, -0.133461, -0.140864, -0.148458, -0.156199, -0.163226, -0.170198, -0.175658, -0.178361, -0.176621", \
+                        "-0.070118, -0.0757, -0.090743, -0.102415, -0.116103, -0.123542, -0.131106, -0.138514, -0.14549, -0.152444, -0.157721, -0.160198, -0.158371", \
+                        "-0.046506, -0.0521621, -0.06713, -0.0784614, -0.0920972, -0.0995337, -0.107152, -0.114668, -0.122186, -0.128827, -0.134288, -0.136852, -0.134688", \
+                        "-0.032882, -0.0385033, -0.053466, -0.0648815, -0.0785818, -0.0860508, -0.0936991, -0.101234, -0.108769, -0.115414, -0.120868, -0.123416, -0.121221", \
+                        "-0.017811, -0.023253, -0.038319, -0.05021, -0.064171, -0.071703, -0.079377, -0.086871, -0.093905, -0.100846, -0.106078, -0.108445, -0.106416", \
+                        "-0.001107, -0.00658657, -0.021503, -0.0331992, -0.0470769, -0.0546359, -0.0623687, -0.0699633, -0.077393, -0.0842182, -0.089654, -0.0921815, -0.090071", \
+                        "0.01742, 0.0120436, -0.00283, -0.0146934, -0.028668, -0.0362759, -0.0440544, -0.0516801, -0.058967, -0.0659722, -0.071391, -0.0739089, -0.071921", \
+                        "0.038021, 0.0327548, 0.017927, 0.00590658, -0.0081617, -0.0158164, -0.0236379, -0.0312905, -0.03839, -0.0456094, -0.050982, -0.0535087, -0.051695", \
+                        "0.060902, 0.055638, 0.040981, 0.029241, 0.015267, 0.007605, -0.000264, -0.008023, -0.015366, -0.022604, -0.028154, -0.030845, -0.029067");
                 }
                 fall_constraint ("selvo_constraint_17x13") {
                     index_1 ("0.01, 0.0265915, 0.0707107, 0.115307, 0.147245, 0.18803, 0.240112, 0.306619, 0.391548, 0.5, 0.658037, 0.754902, 0.866025, 0.993505, 1.13975, 1.30753, 1.5");
                     index_2 ("0.01, 0.0265915, 0.0707107, 0.115307, 0.18803, 0.240112, 0.306619, 0.391548, 0.5, 0.658037, 0.866025, 1.13975, 1.5");
-                    values ("-0.0228271, -0.0288967, -0.048042, -0.0684311, -0.0993851, -0.118952, -0.14138, -0.167172, -0.196948, -0.235867, -0.281539, -0.335299, -0.39906", \
-                        "-0.0166613, -0.022752, -0.041978, -0.0625328, -0.0935733, -0.11314, -0.135541, -0.161017, -0.190757, -0.229768, -0.275272, -0.328983, -0.39277", \
-                        "0.00314941, -0.0031733, -0.0228857, -0.0434465, -0.074463, -0.0940256, -0.11643, -0.142197, -0.17189, -0.210701, -0.256273, -0.309959, -0.373626", \
-                        "0.0236633, 0.017239, -0.00241735, -0.0228092, -0.0539578, -0.0735793, -0.0960573, -0.121876, -0.151756, -0.190458, -0.236034, -0.289697, -0.353269", \
-                        "0.0383414, 0.0319748, 0.0123869, -0.00809385, -0.0392528, -0.0588761, -0.081361, -0.107184, -0.137077, -0.175736, -0.221292, -0.27489, -0.338386", \
-                        "0.0565923, 0.0502828, 0.0307797, 0.0102108, -0.0209439, -0.0405586, -0.0630399, -0.0888538, -0.118782, -0.157331, -0.202801, -0.256325, -0.319699", \
-                        "0.0785325, 0.0722895, 0.0528738, 0.0322321, 0.00109701, -0.0184983, -0.0409647, -0.0667556, -0.0966726, -0.135112, -0.18047, -0.233866, -0.297072", \
-                        "0.103982, 0.0977668, 0.0783981, 0.0577206, 0.0266037, 0.00702809, -0.0154243, -0.0411922, -0.0710894, -0.109418, -0.154674, -0.207909, -0.270917", \
-                        "0.133257, 0.127133, 0.1077, 0.0870156, 0.0559149, 0.0363588, 0.0139191, -0.0121857, -0.0416716, -0.0799125, -0.125061, -0.178117, -0.240918", \
-                        "0.166785, 0.1607, 0.141238, 0.120522, 0.0891259, 0.0695732, 0.0471388, 0.0214516, -0.00800053, -0.0463116, -0.0911805, -0.143994, -0.206646", \
-                        "0.210291, 0.204114, 0.184717, 0.164053, 0.132965, 0.113441, 0.0910132, 0.0653018, 0.0356288, -0.00248374, -0.0473386, -0.10003, -0.162413", \
-                        "0.234632, 0.228475, 0.209062, 0.188394, 0.157299, 0.137779, 0.115347, 0.0896377, 0.0600275, 0.0219242, -0.0228522, -0.0754478, -0.137729", \
-                        "0.260901, 0.254823, 0.235334, 0.214671, 0.183531, 0.163906, 0.141415, 0.115709, 0.0863305, 0.0481534, 0.00352888, -0.04896, -0.111168", \
-                        "0.289285, 0.283171, 0.263706, 0.243021, 0.211892, 0.192369, 0.169914, 0.144194, 0.11471, 0.0766014, 0.031992, -0.0204379, -0.082543", \
-                        "0.319972, 0.313901, 0.294411, 0.273699, 0.242542, 0.22301, 0.200536, 0.174802, 0.145399, 0.107255, 0.0627246, 0.0103704, -0.0516664", \
-                        "0.353241, 0.347191, 0.327641, 0.306925, 0.27573, 0.256186, 0.233686, 0.207931, 0.178616, 0.140419, 0.0959682, 0.043683, -0.0182948", \
-                        "0.389331, 0.383246, 0.363745, 0.343013, 0.31193, 0.292445, 0.269947, 0.244142, 0.214663, 0.176508, 0.132015, 0.0797545, 0.0178632");
+                    values ("-0.022829, -0.028899, -0.048045, -0.06842, -0.09939, -0.118944, -0.141389, -0.167183, -0.196953, -0.235841, -0.281545, -0.335306, -0.399067", \
+                        "-0.016672, -0.022739, -0.04196, -0.0625103, -0.0935755, -0.113135, -0.135542, -0.161017, -0.190765, -0.229761, -0.27526, -0.32899, -0.392797", \
+                        "0.003162, -0.003178, -0.022854, -0.043405, -0.074462, -0.094019, -0.116423, -0.142185, -0.171897, -0.210703, -0.256272, -0.309961, -0.373636", \
+                        "0.023663, 0.017234, -0.002409, -0.0227901, -0.0539588, -0.0735736, -0.0960545, -0.121871, -0.151757, -0.190444, -0.236038, -0.28969, -0.353259", \
+                        "0.038343, 0.0319707, 0.012391, -0.00807613, -0.0392551, -0.0588725, -0.0813606, -0.107183, -0.137089, -0.175728, -0.221282, -0.27489, -0.338396", \
+                        "0.056599, 0.0502856, 0.030785, 0.010233, -0.020941, -0.0405505, -0.063035, -0.0888488, -0.118771, -0.157321, -0.202806, -0.256324, -0.319707", \
+                        "0.078523, 0.0722789, 0.052869, 0.0322409, 0.00108956, -0.0185001, -0.040968, -0.0667581, -0.096667, -0.135106, -0.180482, -0.233864, -0.297073", \
+                        "0.103986, 0.0977679, 0.078405, 0.0577376, 0.0266051, 0.00703395, -0.0154202, -0.0411887, -0.071086, -0.109409, -0.154684, -0.207906, -0.270916", \
+                        "0.133259, 0.127144, 0.107697, 0.0870254, 0.0559124, 0.036361, 0.0139211, -0.012185, -0.04168, -0.0799036, -0.125056, -0.178109, -0.240912", \
+                        "0.166786, 0.160706, 0.141221, 0.120527, 0.089134, 0.06957, 0.047151, 0.021466, -0.007997, -0.046319, -0.091172, -0.14399, -0.206652", \
+                        "0.210292, 0.20412, 0.184728, 0.164067, 0.132971, 0.11345, 0.0910226, 0.0653084, 0.035636, -0.00247297, -0.047337, -0.100018, -0.162406", \
+                        "0.234633, 0.228472, 0.209054, 0.188396, 0.157295, 0.137778, 0.115347, 0.0896347, 0.060018, 0.021925, -0.022853, -0.0754442, -0.137731", \
+                        "0.260902, 0.254826, 0.235336, 0.214671, 0.183527, 0.163911, 0.141419, 0.115704, 0.086314, 0.048162, 0.003527, -0.048947, -0.111175", \
+                        "0.289287, 0.283175, 0.263702, 0.243025, 0.211893, 0.192371, 0.169919, 0.144194, 0.114714, 0.0766017, 0.03199, -0.0204343, -0.082551", \
+                        "0.319973, 0.313902, 0.2944, 0.273698, 0.242541, 0.22301, 0.200539, 0.1748, 0.145403, 0.107254, 0.062723, 0.0103769, -0.05167", \
+                        "0.353242, 0.347202, 0.327649, 0.30693, 0.275737, 0.256192, 0.233696, 0.207934, 0.178623, 0.140423, 0.095969, 0.043693, -0.018295", \
+                        "0.389332, 0.383248, 0.363746, 0.343015, 0.311931, 0.292447, 0.269949, 0.244138, 0.214665, 0.17651, 0.132018, 0.079759, 0.017868");
                 }
             }
         }

@@ -70,7 +70,7 @@ library ("selvo_sky130_fd_sc_hd__inv_2") {
        and one pin-capacitance run, on the netlist selvo extract made from the kit layout, C only.
        The grid is 14 by 16. Linear interpolation between written points misses the bench at
        the mid-point of every interval by at most 29% of the bound.
-       Source hash 9fee8bb1ae94ac816844534613e36acd84c787e59e3348b0e00c43db8e40b4b4. */
+       Source hash 46645095ebc6529af393ac9615fa1513f8bbe9afeae2b07d0fbbc3a0816ec5f6. */
     cell ("sky130_fd_sc_hd__inv_2") {
         area : 3.7536;
         cell_footprint : "sky130_fd_sc_hd__inv";

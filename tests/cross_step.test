@@ -18,49 +18,52 @@ unset -nocomplain env(SELVO_LAUNCH)
 set description [::selvo::cell::load dfxtp_1]
 ::selvo::extract::cell dfxtp_1
 set facts [::selvo::measure::thresholds]
-set rule [::selvo::measure::criterion pushout 0.1]
+set rule [::selvo::constraint::criterion pushout 0.1]
 set width [::selvo::cross::width]
-set step $::selvo::measure::constraintstep
+set step $::selvo::constraint::step
 set nodes {{0.01 0.01} {0.01 1.5} {1.5 0.01} {1.5 1.5}}
 
 # The fine run's brackets are centred on the coarse results, 2 ps either side, since
-# its probes take four times as long.
-proc decks {step centres} {
-    global description facts rule width nodes
-    set decks {}
+# its probes take four times as long. Each node and edge of Q is a line of its own, so
+# that its searches run beside the others'.
+proc lines {centres} {
+    global nodes
+    set lines {}
     set index 0
     foreach node $nodes {
         lassign $node related constrained
-        foreach edge {rise fall} {
-            set point [dict create related $related constrained $constrained]
-            foreach task {setup hold} {
+        foreach edge {rise fall} tables {{setup_rise hold_fall} {setup_fall hold_rise}} {
+            set brackets [dict create]
+            foreach table $tables {
                 if {[llength $centres]} {
-                    set search [dict create guess [lindex $centres $index] half 2.0 width $width]
+                    dict set brackets $table [dict create guess [lindex $centres $index] half 2.0 chain 0]
                 } else {
-                    set search [dict create guess 0 half $::selvo::measure::firsthalf width $width]
+                    dict set brackets $table [dict create guess 0 half $::selvo::constraint::firsthalf chain 0]
                 }
-                dict set point $task $search
                 incr index
             }
-            set deck [::selvo::measure::constraint_deck $description $edge [list $point] $facts $rule {reference setup hold} $step]
-            lappend decks [dict create label "$edge at $related, $constrained, step $step ps" \
-                text [dict get $deck text] expected [dict get $deck expected]]
+            lappend lines [dict create edge $edge tables $tables \
+                nodes [list [dict create related $related constrained $constrained along 0.0 brackets $brackets]]]
         }
     }
-    return $decks
+    return $lines
 }
 
 # setup and hold of each node and edge, in ps
 proc searched {step {centres {}}} {
-    global rule width nodes
-    set results [::selvo::deck::run dfxtp_1 [decks $step $centres]]
+    global description facts rule width nodes
+    try {
+        set results [::selvo::constraint::lines dfxtp_1 $description [lines $centres] $facts $rule $width $step]
+    } finally {
+        ::selvo::probe::finish dfxtp_1
+    }
     set out {}
     set index 0
     foreach node $nodes {
-        foreach edge {rise fall} {
-            set values [lindex $results $index]
-            foreach task {setup hold} n {1 2} {
-                lappend out [dict get [::selvo::measure::search $values $n $rule "$node $edge $task" $width] value]
+        foreach edge {rise fall} tables {{setup_rise hold_fall} {setup_fall hold_rise}} {
+            set point [dict get [lindex $results $index] [::selvo::cross::key {*}$node]]
+            foreach table $tables {
+                lappend out [dict get $point $table]
             }
             incr index
         }

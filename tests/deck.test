@@ -229,34 +229,6 @@ test deck-check-messages {each known message in the log fails} -body {
     {ngspice said: meas tran never when v(out)=2 rise=1 failed!} \
     {ngspice said: Error: measure  never  when(WHEN) : out of interval}]
 
-# The constraint bench prints the stop time of each transient, in ps, and a step too
-# small at that time, after every measured instant, does not fail the run.
-proc stopped {stop failed} {
-    set line "doAnalyses: TRAN:  Timestep too small; time = $failed, timestep = 5e-24: trouble with node \"vdata#branch\""
-    if {[catch {::selvo::deck::check "stoptime = $stop\n$line\ndelay = 1.25e-10\n" 0 delay} message]} {
-        return $message
-    }
-    return $message
-}
-
-test deck-check-at-stop {a step too small within half a picosecond of the printed stop time passes} -body {
-    list [stopped 13551.2 1.3551e-08] [stopped 13551.0 1.35515e-08] [stopped 13551.0 1.35505e-08]
-} -result {{delay 1.25e-10} {delay 1.25e-10} {delay 1.25e-10}}
-
-test deck-check-before-stop {a step too small just over half a picosecond from the stop time fails, before or after it} -body {
-    list [stopped 13551.0 1.35504e-08] [stopped 13551.0 1.35516e-08] [stopped 13552.0 1.3551e-08]
-} -match glob -result {{ngspice said: *time = 1.35504e-08*} {ngspice said: *time = 1.35516e-08*} {ngspice said: *time = 1.3551e-08*}}
-
-test deck-check-no-stop {a step too small with no stop time printed, or a garbled one, fails} -body {
-    list [catch {::selvo::deck::check "doAnalyses: TRAN:  Timestep too small; time = 1.3551e-08, timestep = 5e-24: trouble with node \"vdata#branch\"\ndelay = 1.25e-10\n" 0 delay}] \
-        [stopped nan 1.3551e-08]
-} -match glob -result {1 {ngspice said: *}}
-
-test deck-check-stop-other {another failure at the stop time still fails} -body {
-    catch {::selvo::deck::check "stoptime = 13551.0\nWarning: singular matrix:  check node xdut.a_1#\ndelay = 1.25e-10\n" 0 delay} message
-    set message
-} -result {ngspice said: Warning: singular matrix:  check node xdut.a_1#}
-
 # pool and cache
 
 test deck-pool-order {four decks on two workers give their results in order, and their folders go} -setup {
@@ -385,7 +357,7 @@ proc corrupt {resistance json} {
 
 test deck-cache-garbled {a cache entry of garbled JSON fails naming the entry} -body {
     lassign [corrupt 2100 {{"status": 0, "results": {"delay": }}}] message path
-    expr {$message eq "corrupt cache entry $path; remove it to run the deck again"}
+    expr {$message eq "corrupt cache entry $path; remove it to run it again"}
 } -result 1
 
 test deck-cache-missing-result {a cache entry without the expected result fails naming the entry} -body {
@@ -406,12 +378,12 @@ test deck-results-optional {an optional result may be absent, an expected one ma
 
 test deck-cache-status {a cache entry with a non-zero status fails naming the entry} -body {
     lassign [corrupt 2300 {{"status": 1, "results": {"delay": 1.6e-09}}}] message path
-    expr {$message eq "corrupt cache entry $path; remove it to run the deck again"}
+    expr {$message eq "corrupt cache entry $path; remove it to run it again"}
 } -result 1
 
 test deck-cache-no-status {a cache entry without a status fails naming the entry} -body {
     lassign [corrupt 2400 {{"results": {"delay": 1.6e-09}}}] message path
-    expr {$message eq "corrupt cache entry $path; remove it to run the deck again"}
+    expr {$message eq "corrupt cache entry $path; remove it to run it again"}
 } -result 1
 
 test deck-cache-edited {an entry edited to another plausible value fails on its checksum, in results and in cpu} -body {
@@ -544,7 +516,7 @@ test deck-cache-copy-garbled {a garbled entry in a copy stops the run, naming th
     ::selvo::writefile $path [string range $text 0 end-20]
     set caught [catch {placed $moved run} message]
     ::selvo::writefile $path $text
-    list $caught [expr {[string first "corrupt cache entry $path; remove it to run the deck again" $message] >= 0}] \
+    list $caught [expr {[string first "corrupt cache entry $path; remove it to run it again" $message] >= 0}] \
         [lrange [placed $moved run] 0 1]
 } -result {1 1 {0 1}}
 

@@ -353,7 +353,7 @@ proc samplesfile {noise {method cross}} {
     set extra {}
     if {$method eq "cross"} {
         set extra [::selvo::sample::CrossFields [dict create rows $::crossrows columns $::crossrows \
-            checks $checks rounds 3 cpu null width [::selvo::cross::width] step $::selvo::measure::constraintstep \
+            checks $checks rounds 3 cpu null width [::selvo::cross::width] step $::selvo::constraint::step \
             misses {0.52 0.61} left {0.0 0.0}]]
     }
     set template {index_1 {0.01 0.5 1.5} index_2 {0.01 0.5 1.5}}
@@ -361,7 +361,7 @@ proc samplesfile {noise {method cross}} {
     set capacitance {CLK {capacitance 0.002 rise_capacitance 0.002 fall_capacitance 0.002}}
     ::selvo::writefile [::selvo::build samples sky130_fd_sc_hd__dfxtp_1.json] [::selvo::sample::encode \
         sky130_fd_sc_hd__dfxtp_1 12 1 [dict create index_1 $::slews index_2 $::loads] $delays $capacitance \
-        [::selvo::measure::criterion pushout 0.1] $template $grid [dict values $found] $extra]
+        [::selvo::constraint::criterion pushout 0.1] $template $grid [dict values $found] $extra]
     return $scratch
 }
 
@@ -393,7 +393,7 @@ test fit-run-left-out {a constraint table that no rank holds is left out, and fi
 
 test fit-run-criterion {samples of another criterion are not fitted} -body {
     set scratch [samplesfile 0.0]
-    catch {::selvo::fit::run dfxtp_1 [::selvo::measure::criterion passfail 0.1]} message
+    catch {::selvo::fit::run dfxtp_1 [::selvo::constraint::criterion passfail 0.1]} message
     set message
 } -cleanup {
     file delete -force $scratch

@@ -38,7 +38,7 @@ proc facts {} {
     return $facts
 }
 
-set pushout [::selvo::measure::criterion pushout 0.1]
+set pushout [::selvo::constraint::criterion pushout 0.1]
 set latch [::selvo::cell::load dlxtp_1]
 set flop [::selvo::cell::load dfxtp_1]
 set inverter [::selvo::cell::load inv_2]
@@ -71,7 +71,7 @@ test latch-tables {a latch adds the four D-to-Q tables to those of the flip-flop
 
 test latch-timing {a latch estimates its flat delay at the constrained slew, a flip-flop at the related one} -body {
     lmap {related constrained kind} {1.5 0.01 1 0.01 1.5 1 1.5 0.01 0 0.01 1.5 0} {
-        set timing [::selvo::measure::constraint_timing $related $constrained [facts] $kind]
+        set timing [::selvo::constraint::timing $related $constrained [facts] $kind]
         list [format %.2f [dict get $timing big]] [format %.2f [dict get $timing window]]
     }
 } -result {{1790.00 4290.00} {4025.00 4041.67} {4025.00 6525.00} {1790.00 1806.67}}
@@ -130,7 +130,7 @@ test latch-data-garbled {a missing delay or level and a result that is no number
         [failure {judge transition_2_0 17.5x}] [failure {judge delay_2_0 nan}]
 } -result {{point: result delay_1_0 missing or not a number} {point: result start_1_0 missing or not a number} {point: result early_2_0 missing or not a number} {point: result transition_2_0 missing or not a number} {point: result delay_2_0 missing or not a number}}
 
-# deck text
+# bench and deck text
 
 set extracted {}
 proc extracted {cell} {
@@ -148,21 +148,23 @@ proc deckline {text name} {
 test latch-deck-gate {the latch's gate is open from the operating point and closes at t1, a flip-flop's clock rises at t1} -body {
     extracted dlxtp_1
     extracted dfxtp_1
-    set latchtext [dict get [::selvo::measure::constraint_deck $latch rise {{related 0.01 constrained 0.01}} \
-        [::selvo::measure::thresholds] $pushout {reference}] text]
-    set floptext [dict get [::selvo::measure::constraint_deck $flop rise {{related 0.01 constrained 0.01}} \
-        [::selvo::measure::thresholds] $pushout {reference}] text]
-    list [deckline $latchtext vclk] [deckline $latchtext {let latch =}] \
-        [deckline $floptext vclk] [deckline $floptext {let latch =}]
-} -result {{vclk gate 0 pwl(0 1.8000000000  {(t1-rc/2)*1e-12} 1.8000000000 {(t1+rc/2)*1e-12} 0)} {let latch = 1} {vclk clk 0 pwl(0 0 50p 0 66.6667p 1.8000000000 400p 1.8000000000 416.667p 0 {(t1-rc/2)*1e-12} 0 {(t1+rc/2)*1e-12} 1.8000000000)} {let latch = 0}}
+    set facts [::selvo::measure::thresholds]
+    set latchbench [::selvo::constraint::bench $latch rise $facts $pushout]
+    set flopbench [::selvo::constraint::bench $flop rise $facts $pushout]
+    list [deckline [dict get $latchbench circuit] vclk] [dict get $latchbench latch] \
+        [deckline [dict get $flopbench circuit] vclk] [dict get $flopbench latch]
+} -result {{vclk gate 0 pwl(0 1.8000000000  {(t1-rc/2)*1e-12} 1.8000000000 {(t1+rc/2)*1e-12} 0)} 1 {vclk clk 0 pwl(0 0 50p 0 66.6667p 1.8000000000 400p 1.8000000000 416.667p 0 {(t1-rc/2)*1e-12} 0 {(t1+rc/2)*1e-12} 1.8000000000)} 0}
 
 test latch-deck-farthest {a hold probe reads the lowest Q when capturing a 1 and the highest when capturing a 0} -body {
     extracted dlxtp_1
+    set facts [::selvo::measure::thresholds]
+    set point [dict create related 0.01 constrained 0.01 timing [::selvo::constraint::timing 0.01 0.01 $facts 1]]
     lmap edge {rise fall} {
-        string trim [deckline [dict get [::selvo::measure::constraint_deck $latch $edge {{related 0.01 constrained 0.01}} \
-            [::selvo::measure::thresholds] $pushout {reference}] text] {\s+meas tran qkept}]
+        set bench [::selvo::constraint::bench $latch $edge $facts $pushout]
+        set request [::selvo::constraint::request $bench $point hold 300 1800 hold "dlxtp_1 hold"]
+        lindex [regexp -inline -line {^meas tran qkept \S+ v\(q\)} [join [dict get $request lines] \n]] 0
     }
-} -result {{meas tran qkept min v(q) from=$&startat to=$&endat} {meas tran qkept max v(q) from=$&startat to=$&endat}}
+} -result {{meas tran qkept min v(q)} {meas tran qkept max v(q)}}
 
 test latch-deck-data {the D-to-Q deck holds GATE high beside the bench and drives D} -body {
     extracted dlxtp_1
@@ -294,29 +296,43 @@ test latch-opensta-arcs {OpenSTA looks up D to Q in the data_ tables, GATE to Q 
 
 # The stand-in keeps its level when GATE falls, and once D has moved back, Q sits 0.17 V
 # (inside) or 0.19 V (outside) from the captured rail, 10% of the swing being 0.18 V. It
-# holds no kit device, so its decks leave the models out.
+# holds no kit device, so its benches leave the models out. The hold probes have no
+# reference before them, so they run in the estimated window with no limit on the delay.
+proc Excursions {benches point window} {
+    lmap bench $benches {
+        lmap x {300 -500} {
+            set rise [expr {[dict get $bench edge] eq "rise"}]
+            lindex [::selvo::constraint::probe $bench $point hold $x $window 1e9 hold_[expr {$rise ? "fall" : "rise"}] \
+                "[dict get $bench cell] capturing $rise"] 0
+        }
+    }
+}
+
 proc excursions {} {
     global latch pushout root
-    set decks {}
+    set facts [::selvo::measure::thresholds]
+    set timing [::selvo::constraint::timing 0.01 0.01 $facts 1]
+    set point [dict create related 0.01 constrained 0.01 timing $timing]
+    set benches {}
     foreach name {excursion_inside excursion_outside} {
         ::selvo::writefile [::selvo::build extracted $name.spice] \
             [::selvo::readfile [file join $root tests cases latch_excursion.spice]]
         set description [dict replace $latch name $name]
         foreach edge {rise fall} {
-            set deck [::selvo::measure::constraint_deck $description $edge {{related 0.01 constrained 0.01 offsets {300 -500}}} \
-                [::selvo::measure::thresholds] $pushout {listhold}]
-            if {![regsub -line {^\.lib .*$} [dict get $deck text] {} text]} {
-                error "the constraint deck has no .lib line to leave out"
+            set bench [::selvo::constraint::bench $description $edge $facts $pushout]
+            if {![regsub -line {^\.lib .*$} [dict get $bench circuit] {} circuit]} {
+                error "the constraint bench has no .lib line to leave out"
             }
-            lappend decks [dict create label "$name capturing [expr {$edge eq "rise"}]" text $text \
-                expected [dict get $deck expected]]
+            lappend benches [dict replace $bench circuit $circuit]
         }
     }
-    set out {}
-    foreach result [::selvo::deck::run latch $decks] {
-        lappend out [list [dict get $result outcome_0] [dict get $result outcome_1]]
+    try {
+        set results [::selvo::probe::run latch [dict create excursions \
+            [list Excursions $benches $point [dict get $timing window]]]]
+    } finally {
+        ::selvo::probe::finish latch
     }
-    return $out
+    dict get $results excursions
 }
 
 test latch-hold-level {Q held 0.17 V from its level passes and 0.19 V fails, capturing a 1 and a 0; D back while open fails} -body {
@@ -330,41 +346,122 @@ proc searched {} {
     global searched latch pushout
     if {$searched eq ""} {
         extracted dlxtp_1
-        set searched [lindex [::selvo::sample::constraint_points $latch {{{0.01 0.01}}} {} \
-            {index_1 {0.01 1.5} index_2 {0.01 1.5}} [::selvo::measure::thresholds] $pushout] 0]
+        try {
+            set found [::selvo::sample::Measure $latch [::selvo::sample::Jobs row {0.01} {0.01} chain] {} \
+                [::selvo::measure::thresholds] $pushout [::selvo::cross::width]]
+        } finally {
+            ::selvo::probe::finish dlxtp_1
+        }
+        set searched [dict get $found [::selvo::cross::key 0.01 0.01]]
     }
     return $searched
 }
 
-# Each listed deck probes D well inside the transparent phase, D in the opaque phase,
-# and 0.25 ps either side of selvo's own search. A setup probe moves D 1 ns before the
-# gate's fall or 50 ps after it; a hold probe moves D back 300 ps after the fall or
-# 500 ps before it.
+# The listed probes run in tests/cases/latch_probes.sp, a bench written for this test
+# with a stimulus of its own, one ngspice -b run for each edge of Q. Each table's probes
+# move D well inside the transparent phase, in the opaque phase, and 0.25 ps either side
+# of selvo's own search. A setup probe moves D 1 ns before the gate's fall or 50 ps after
+# it; a hold probe moves D back 300 ps after the fall or 500 ps before it. Each run starts
+# with its own reference, D moved the large offset of selvo's reference before the fall.
 set margin 0.25
 set listed {
-    {rise listsetup setup_rise 1000 -50}
-    {fall listsetup setup_fall 1000 -50}
-    {rise listhold hold_fall 300 -500}
-    {fall listhold hold_rise 300 -500}
+    rise {setup_rise {0 1000 -50} hold_fall {1 300 -500}}
+    fall {setup_fall {0 1000 -50} hold_rise {1 300 -500}}
 }
+
+# Each line "probe k kind offset start final low high delay": offsets in ns, Q's level
+# where D starts to move, 2 ns after the gate's fall and its extremes from the fall on in
+# V, the delay from D's first edge in ps. The log must hold COUNT probes in order, each a
+# number, and no error from ngspice.
+proc listedprobes {log count} {
+    if {[regexp -line -nocase {^.*(error|warning).*$} $log line]} {
+        error "the listed probes' log reports: [string trim $line]"
+    }
+    set out {}
+    set k 0
+    foreach line [split $log \n] {
+        if {![string match "probe*" $line]} {
+            continue
+        }
+        set fields [lassign [string trim $line] word index]
+        if {[llength $fields] != 7 || $index != $k || [lsearch -not -regexp $fields {^[-+0-9.eE]+$}] >= 0
+                || [lsearch -exact [lmap field $fields {string is double -strict $field}] 0] >= 0} {
+            error "garbled or misplaced probe line in the listed probes' log: $line"
+        }
+        lappend out $fields
+        incr k
+    }
+    if {$k != $count} {
+        error "the listed probes' log holds $k probes, not $count"
+    }
+    return $out
+}
+
+# The outcome of one probe as selvo judges it: Q not at its old level when D moved (-2),
+# not at the new level (-1), from the fall on for a hold probe, a delay past LIMIT (0),
+# or passed (1)
+proc outcome {probe before after limit} {
+    lassign $probe kind offset start final low high delay
+    if {abs($start - $before) > 0.18} {
+        return -2
+    }
+    set level $final
+    if {$kind == 1} {
+        set level [expr {$after > $before ? $low : $high}]
+    }
+    if {abs($level - $after) >= 0.18} {
+        return -1
+    }
+    expr {$delay > $limit ? 0 : 1}
+}
+
 set probed {}
 proc probed {table} {
-    global probed listed latch pushout margin
+    global probed listed margin root scratch
     if {$probed eq ""} {
-        set decks {}
-        foreach entry $listed {
-            lassign $entry edge task name inside outside
-            set value [expr {1000.0 * [dict get [searched] $name]}]
-            set offsets [list $inside $outside [expr {$value + $margin}] [expr {$value - $margin}]]
-            set deck [::selvo::measure::constraint_deck $latch $edge [list [dict create related 0.01 constrained 0.01 \
-                offsets $offsets]] [::selvo::measure::thresholds] $pushout [list reference $task]]
-            lappend decks [dict create label "$name probes" text [dict get $deck text] expected [dict get $deck expected]]
+        set facts [::selvo::measure::thresholds]
+        set big [dict get [::selvo::constraint::timing 0.01 0.01 $facts 1] big]
+        set template [string map [list MODELS [::selvo::kit::file models] NETLIST [extracted dlxtp_1]] \
+            [::selvo::readfile [file join $root tests cases latch_probes.sp]]]
+        set channels {}
+        set runs {}
+        dict for {edge tables} $listed {
+            set kinds {0}
+            set offsets [list $big]
+            dict for {name entry} $tables {
+                lassign $entry kind inside outside
+                set value [expr {1000.0 * [dict get [searched] $name]}]
+                foreach offset [list $inside $outside [expr {$value + $margin}] [expr {$value - $margin}]] {
+                    lappend kinds $kind
+                    lappend offsets $offset
+                }
+            }
+            lassign [expr {$edge eq "rise" ? {0 1.8} : {1.8 0}}] before after
+            set text [string map [list BEFORE $before AFTER $after COUNT [llength $kinds] \
+                KINDS [join [lmap kind $kinds {format (%d) $kind}]] \
+                OFFSETS [join [lmap offset $offsets {format (%.7g) [expr {$offset / 1000.0}]}]]] $template]
+            set path [file join $scratch latch_probes_$edge.sp]
+            ::selvo::writefile $path $text
+            lappend channels [open |[list ngspice -b $path 2>@1] r]
+            lappend runs [list $edge $before $after [llength $kinds]]
         }
-        foreach entry $listed results [::selvo::deck::run latch $decks] {
-            set outcomes [lmap j {4 5 6 7} {dict get $results outcome_$j}]
-            set delays [lmap j {4 5 6 7} {dict get $results delay_$j}]
-            dict set probed [lindex $entry 2] [dict create reference [dict get $results reference_0] \
-                outcomes $outcomes delays $delays]
+        foreach channel $channels run $runs {
+            lassign $run edge before after count
+            set log [read $channel]
+            close $channel
+            set probes [lassign [listedprobes $log $count] reference]
+            set reference [lindex $reference 6]
+            if {$reference <= 0} {
+                error "the reference probe capturing a [expr {$after > 0}] did not switch Q"
+            }
+            set limit [expr {1.1 * $reference}]
+            foreach name [dict keys [dict get $listed $edge]] {
+                set mine [lrange $probes 0 3]
+                set probes [lrange $probes 4 end]
+                dict set probed $name [dict create reference $reference \
+                    outcomes [lmap probe $mine {outcome $probe $before $after $limit}] \
+                    delays [lmap probe $mine {lindex $probe 6}]]
+            }
         }
     }
     dict get $probed $table
@@ -396,6 +493,15 @@ test latch-hold-rise {capturing a 0: D back in the opaque phase holds, in the tr
     dict get [probed hold_rise] outcomes
 } -result {1 -1 1 -1}
 
+# The listed probes' bench takes its own reference, at a finer time step than selvo's
+# probes; the two should agree within the 0.5 ps to which tests/sweep.test holds the
+# flip-flop's reference.
+test latch-probes-reference {the listed probes' reference lies within 0.5 ps of selvo's, on each edge} -body {
+    lmap {table edge} {setup_rise rise setup_fall fall} {
+        expr {abs([dict get [probed $table] reference] - 1000.0 * [dict get [searched] reference_$edge]) <= 0.5}
+    }
+} -result {1 1}
+
 # A setup and hold of one D edge summing below zero would have some D edge both
 # captured by the setup probe and kept out by the hold probe.
 test latch-window {the setup and hold of each D edge leave a window of positive width} -body {
@@ -404,7 +510,7 @@ test latch-window {the setup and hold of each D edge leave a window of positive 
         [expr {[dict get $point setup_fall] + [dict get $point hold_fall] > 0}]
 } -result {1 1}
 
-# The reference of the constraint decks is the delay from D with the gate open. It
+# The reference of the constraint probes is the delay from D with the gate open. It
 # should be the D-to-Q delay of the latch's own tables at the same slew and load, within
 # the 0.5 ps to which tests/sweep.test holds the flip-flop's reference.
 # The fall misses: the D-to-Q bench's falling D follows a rise one window earlier, and

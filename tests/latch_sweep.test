@@ -245,29 +245,25 @@ if {[catch {sweeps} found]} {
 set sweepseconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
 # selvo's searches and its data_to_q at the same point, run inside the tests so that a
-# failed search fails them rather than this file: a constraint deck for each Q edge with
-# the reference and a setup search bracketed as a first node's, 200 ps either side of 0
+# failed search fails them rather than this file: the reference and a setup search of
+# each Q edge, bracketed as a first node's, 200 ps either side of 0, values in ps
 set description [::selvo::cell::load dlxtp_1]
 set facts [::selvo::measure::thresholds]
-set rule [::selvo::measure::criterion pushout $fraction]
+set rule [::selvo::constraint::criterion pushout $fraction]
 set searched {}
 proc searched {} {
     global searched description facts rule
     if {![llength $searched]} {
-        set point [dict create related 0.01 constrained 0.01 \
-            setup [dict create guess 0 half $::selvo::measure::firsthalf]]
-        set decks {}
-        foreach edge {rise fall} {
-            set deck [::selvo::measure::constraint_deck $description $edge [list $point] $facts $rule {reference setup}]
-            lappend decks [dict create label "dlxtp_1 setup capturing a [expr {$edge eq "rise"}]" \
-                text [dict get $deck text] expected [dict get $deck expected]]
+        try {
+            set found [::selvo::sample::Measure $description [::selvo::sample::Jobs row {0.01} {0.01} chain] {} \
+                $facts $rule [::selvo::cross::width] {setup_rise setup_fall}]
+        } finally {
+            ::selvo::probe::finish dlxtp_1
         }
-        set timing [::selvo::measure::constraint_timing 0.01 0.01 $facts 1]
+        set point [dict get $found [::selvo::cross::key 0.01 0.01]]
         set out {}
-        foreach edge {rise fall} values [::selvo::deck::run dlxtp_1 $decks] {
-            set label "dlxtp_1 at 10 ps slews, Q $edge"
-            dict set out reference_$edge [lindex [::selvo::measure::reference $values 0 $timing $label] 0]
-            dict set out setup_$edge [dict get [::selvo::measure::search $values 1 $rule $label] value]
+        foreach name {reference_rise reference_fall setup_rise setup_fall} {
+            dict set out $name [expr {1000.0 * [dict get $point $name]}]
         }
         set searched $out
     }

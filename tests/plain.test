@@ -265,7 +265,7 @@ test plain-fit-refused {a plain record whose interpolation misses is refused, an
 } -match glob -result {{sky130_fd_sc_hd__inv_2: cell_fall: linear interpolation misses the bench by 30.5% of the bound at slew 0.2 ns, load 0.01 pF * (recorded in *)} {}}
 
 test plain-direct {a plain cell has no direct samples apart from its own, nor a basis study} -body {
-    list [failure {::selvo::predict::direct inv_2 [file join $scratch lib] [::selvo::measure::criterion pushout 0.1]}] \
+    list [failure {::selvo::predict::direct inv_2 [file join $scratch lib] [::selvo::constraint::criterion pushout 0.1]}] \
         [failure {::selvo::predict::study buf_2 ""}]
 } -result {{sky130_fd_sc_hd__inv_2 is a plain cell: its samples are direct runs already, and it has no -direct samples or basis study} {sky130_fd_sc_hd__buf_2 is a plain cell: its samples are direct runs already, and it has no -direct samples or basis study}}
 

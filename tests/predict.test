@@ -178,7 +178,7 @@ test predict-constraint-left-out {a refused hold table leaves the hold arc out a
 
 test predict-criterion {a fit made under another criterion is not predicted} -body {
     fitfile sky130_fd_sc_hd__dfxtp_1 [::selvo::source_hash dfxtp_1] {} {*}[planes ""] passfail
-    ::selvo::predict::run dfxtp_1 [file join $scratch lib] [::selvo::measure::criterion pushout 0.1]
+    ::selvo::predict::run dfxtp_1 [file join $scratch lib] [::selvo::constraint::criterion pushout 0.1]
 } -returnCodes error -match glob -result {*was made under pass-fail, not pushout 0.1*}
 
 test predict-refused {a refused fit is not predicted} -body {
@@ -221,7 +221,7 @@ proc directfile {tag rule} {
 }
 
 test predict-direct {the direct file's tables are the simulated values themselves} -body {
-    set rule [::selvo::measure::criterion passfail 0.1]
+    set rule [::selvo::constraint::criterion passfail 0.1]
     directfile -passfail $rule
     set path [::selvo::predict::direct dfxtp_1 [file join $scratch direct] $rule]
     set tables [::selvo::liberty::tables $path dfxtp_1]
@@ -255,7 +255,7 @@ proc latchfile {rule} {
 }
 
 test predict-direct-latch {the latch's direct file writes GATE to Q and D to Q from their own results} -body {
-    set rule [::selvo::measure::criterion pushout 0.1]
+    set rule [::selvo::constraint::criterion pushout 0.1]
     latchfile $rule
     set path [::selvo::predict::direct dlxtp_1 [file join $scratch direct] $rule]
     set tables [::selvo::liberty::tables $path dlxtp_1]
@@ -266,8 +266,8 @@ test predict-direct-latch {the latch's direct file writes GATE to Q and D to Q f
 
 test predict-direct-other-rule {direct samples are looked up under the rule asked for, and a missing file names the command that makes it} -body {
     file delete [::selvo::build samples sky130_fd_sc_hd__dfxtp_1.direct.json]
-    directfile "" [::selvo::measure::criterion pushout 0.1]
-    list [catch {::selvo::predict::direct dfxtp_1 [file join $scratch direct] [::selvo::measure::criterion pushout 0.2]} message] $message
+    directfile "" [::selvo::constraint::criterion pushout 0.1]
+    list [catch {::selvo::predict::direct dfxtp_1 [file join $scratch direct] [::selvo::constraint::criterion pushout 0.2]} message] $message
 } -match glob -result {1 {*no samples */sky130_fd_sc_hd__dfxtp_1.direct-pushout0.2.json; run selvo sample dfxtp_1 -direct -criterion pushout -pushout 0.2 first}}
 
 # finding R10: the merge takes only cells with a file and an accepted fit

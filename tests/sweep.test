@@ -138,13 +138,17 @@ foreach entry $fine log [sweep $decks] {
 # fails them rather than this file
 set description [::selvo::cell::load dfxtp_1]
 set facts [::selvo::measure::thresholds]
-set grid {index_1 {0.01 1.5} index_2 {0.01 1.5}}
 set searched {}
 proc searched {rule} {
-    global searched description grid facts
+    global searched description facts
     if {![dict exists $searched $rule]} {
-        dict set searched $rule [lindex [::selvo::sample::constraint_points $description {{{0.01 0.01}}} {} \
-            $grid $facts [::selvo::measure::criterion $rule 0.1]] 0]
+        try {
+            set found [::selvo::sample::Measure $description [::selvo::sample::Jobs row {0.01} {0.01} chain] {} \
+                $facts [::selvo::constraint::criterion $rule 0.1] [::selvo::cross::width]]
+        } finally {
+            ::selvo::probe::finish dfxtp_1
+        }
+        dict set searched $rule [dict get $found [::selvo::cross::key 0.01 0.01]]
     }
     dict get $searched $rule
 }

@@ -126,14 +126,9 @@ proc ::selvo::deck::check {log status expected {optional {}}} {
     if {$status != 0} {
         return -code error "ngspice exited with status $status"
     }
-    set stop {}
     foreach line [split $log \n] {
-        if {[regexp {^stoptime = (\S+)$} $line -> value] && [finite $value]} {
-            set stop $value
-            continue
-        }
         foreach pattern $failures {
-            if {[string match -nocase *$pattern* $line] && ![AtStop $line $stop]} {
+            if {[string match -nocase *$pattern* $line]} {
                 return -code error "ngspice said: [string trim $line]"
             }
         }
@@ -141,8 +136,8 @@ proc ::selvo::deck::check {log status expected {optional {}}} {
     results $log $expected $optional
 }
 
-# A step too small at the stop time that the deck printed before its transient, within
-# half a picosecond, which is after every instant the deck measures.
+# A step too small at a constraint probe's stop time STOP, in ps, within half a
+# picosecond, which is after every instant the probe measures.
 proc ::selvo::deck::AtStop {line stop} {
     expr {$stop ne "" && [regexp -nocase {timestep too small; time = ([-+0-9.eE]+), timestep = [-+0-9.eE]+: trouble with node} $line -> time]
         && [finite $time] && abs($time * 1e12 - $stop) <= 0.5}
@@ -157,7 +152,7 @@ proc ::selvo::deck::cached {key expected} {
     if {[catch {::selvo::readjson $path} data]
         || ![dict exists $data results] || ![dict exists $data status]
         || [dict get $data status] != 0} {
-        ::selvo::fail "corrupt cache entry $path; remove it to run the deck again"
+        ::selvo::fail "corrupt cache entry $path; remove it to run it again"
     }
     if {![dict exists $data checksum] || [dict get $data checksum] ne [Checksum $data]} {
         ::selvo::fail "corrupt cache entry $path: its checksum does not match its contents"

@@ -595,14 +595,14 @@ proc ::selvo::fit::Encode {fit} {
 # then stops the command, and a refused constraint fit only leaves its arc out.
 proc ::selvo::fit::run {name {rule {}}} {
     if {$rule eq ""} {
-        set rule [::selvo::measure::criterion pushout 0.1]
+        set rule [::selvo::constraint::criterion pushout 0.1]
     }
     set samples [::selvo::sample::load $name]
     set cell [dict get $samples cell]
     if {[dict exists $samples kind] && [dict get $samples kind] eq "plain"} {
         return [plain $samples]
     }
-    ::selvo::measure::same $rule [dict get $samples constraint] "$cell: samples [::selvo::build samples $cell.json]"
+    ::selvo::constraint::same $rule [dict get $samples constraint] "$cell: samples [::selvo::build samples $cell.json]"
     set tables {}
     set refusals {}
     set measured [dict get $samples delay points]

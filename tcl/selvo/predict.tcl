@@ -162,7 +162,7 @@ proc ::selvo::predict::table {fit slews loads} {
 }
 
 proc ::selvo::predict::describe {record} {
-    set rule [::selvo::measure::criterion [dict get $record constraint criterion] [dict get $record constraint fraction]]
+    set rule [::selvo::constraint::criterion [dict get $record constraint criterion] [dict get $record constraint fraction]]
     lassign [dict get $record constraint probes] searches mean most
     set constraint [dict get $record constraint]
     set runs "[dict get $record runs] clock-to-Q runs of ngspice"
@@ -171,7 +171,7 @@ proc ::selvo::predict::describe {record} {
     }
     set lines [list "Written by selvo predict (make lib) from $runs" \
         "(budget [dict get $record budget], seed [dict get $record seed]), [dict get $constraint runs] points of setup and hold" \
-        "searches under the [::selvo::measure::describe $rule] criterion in [dict get $constraint rounds] rounds" \
+        "searches under the [::selvo::constraint::describe $rule] criterion in [dict get $constraint rounds] rounds" \
         [format "(%d searches, %.1f probes a search on average, stop width %.4f ps, time step %g ps)," \
             $searches $mean [dict get $constraint width] [dict get $constraint step]] \
         "and one pin-capacitance run per input pin and side state, on the netlist selvo extract made" \
@@ -344,7 +344,7 @@ proc ::selvo::predict::Prefix {description arc} {
 
 proc ::selvo::predict::run {name folder {rule {}}} {
     if {$rule eq ""} {
-        set rule [::selvo::measure::criterion pushout 0.1]
+        set rule [::selvo::constraint::criterion pushout 0.1]
     }
     set description [::selvo::cell::load $name]
     set cell [dict get $description name]
@@ -356,7 +356,7 @@ proc ::selvo::predict::run {name folder {rule {}}} {
         set cellgroup [celldict $description [plain_tables $record] \
             [dict get $record capacitance] [plain_comment $record]]
     } else {
-        ::selvo::measure::same $rule [dict get $record constraint] "$cell: fit [::selvo::build fit $cell.json]"
+        ::selvo::constraint::same $rule [dict get $record constraint] "$cell: fit [::selvo::build fit $cell.json]"
         set cellgroup [celldict $description [surrogate_tables $cell $record] \
             [dict get $record capacitance] [describe $record]]
     }
@@ -373,7 +373,7 @@ proc ::selvo::predict::direct {name folder rule} {
     set description [::selvo::cell::load $name]
     set cell [dict get $description name]
     set samples [::selvo::sample::load $cell $rule]
-    ::selvo::measure::same $rule [dict get $samples constraint] "$cell: direct samples"
+    ::selvo::constraint::same $rule [dict get $samples constraint] "$cell: direct samples"
     set tables {}
     foreach {family names axes} [list \
         delay [::selvo::sample::tables $description] {slew load} \
@@ -400,7 +400,7 @@ proc ::selvo::predict::direct {name folder rule} {
         }
     }
     set comment [join [list "Written by selvo predict -direct from the direct runs of every grid point," \
-        "setup and hold under the [::selvo::measure::describe $rule] criterion, with no fit." \
+        "setup and hold under the [::selvo::constraint::describe $rule] criterion, with no fit." \
         "Source hash [dict get $samples source]."] \n]
     set text [::selvo::liberty::library [::selvo::liberty::libraryname $cell] [::selvo::liberty::header] \
         [list [celldict $description $tables [dict get $samples capacitance] $comment]]]
@@ -450,7 +450,7 @@ proc ::selvo::predict::study {name output {family delay} {rule {}}} {
     if {$family ne "delay"} {
         ::selvo::fail "study: family must be delay, constraint or cross, not $family"
     }
-    set direct [::selvo::sample::load $name [::selvo::measure::criterion pushout 0.1]]
+    set direct [::selvo::sample::load $name [::selvo::constraint::criterion pushout 0.1]]
     set measured [dict get $direct delay points]
     set indices [dict create index_1 [dict get $direct delay index_1] index_2 [dict get $direct delay index_2]]
     set bases [dict keys [dict get $::selvo::fit::bases delay]]
@@ -494,7 +494,7 @@ proc ::selvo::predict::study {name output {family delay} {rule {}}} {
 # sampler's own rule over its four tables, and picks the basis whose worst leave-one-out
 # error at the pick budget is least over both.
 proc ::selvo::predict::constraint_study {name output} {
-    set rules [list [::selvo::measure::criterion pushout 0.1] [::selvo::measure::criterion passfail 0.1]]
+    set rules [list [::selvo::constraint::criterion pushout 0.1] [::selvo::constraint::criterion passfail 0.1]]
     set bases [dict keys [dict get $::selvo::fit::bases constraint]]
     set text "# Basis study of the constraint family\n\n"
     set worst {}
@@ -502,7 +502,7 @@ proc ::selvo::predict::constraint_study {name output} {
     set sources {}
     foreach rule $rules {
         set direct [::selvo::sample::load $name $rule]
-        ::selvo::measure::same $rule [dict get $direct constraint] "$name: direct samples"
+        ::selvo::constraint::same $rule [dict get $direct constraint] "$name: direct samples"
         set measured [dict get $direct constraint points]
         set tables {}
         foreach {table search} $::selvo::sample::constrainttables {
@@ -532,7 +532,7 @@ proc ::selvo::predict::constraint_study {name output} {
         (doc/selvo.md, Constraint tables), and this study stays as the record of why.\n"
     foreach source $sources {
         lassign $source rule direct measured result
-        append text "\n## [string totitle [::selvo::measure::describe $rule]]\n\n"
+        append text "\n## [string totitle [::selvo::constraint::describe $rule]]\n\n"
         append text [::selvo::fit::studyreport $result] \n
         lassign [::selvo::sample::probes $measured] searches mean most
         append text [format "\nThe %d direct searches took %.1f probes on average and %d at most.\n" $searches $mean $most]
@@ -603,7 +603,7 @@ proc ::selvo::predict::choose {indices family basis budget callbacks} {
 # written grid, with the same stop width and time step, under the rule of the build.
 proc ::selvo::predict::cross_study {name output rule} {
     if {$rule eq ""} {
-        set rule [::selvo::measure::criterion pushout 0.1]
+        set rule [::selvo::constraint::criterion pushout 0.1]
     }
     set description [::selvo::cell::load $name]
     set cell [dict get $description name]
@@ -615,7 +615,7 @@ proc ::selvo::predict::cross_study {name output rule} {
         ::selvo::fail "$cell: the fit was made from other sources; run selvo sample and fit again"
     }
     set constraint [dict get $record constraint]
-    ::selvo::measure::same $rule $constraint "$cell: fit [::selvo::build fit $cell.json]"
+    ::selvo::constraint::same $rule $constraint "$cell: fit [::selvo::build fit $cell.json]"
     set table setup_rise
     set entry [dict get $constraint tables $table]
     if {[dict get $entry refused] ne ""} {
@@ -649,7 +649,7 @@ proc ::selvo::predict::cross_study {name output rule} {
     set count [llength [dict get $errors all]]
     set text "# Cross approximation against direct searches\n\n"
     append text "This file is generated by `selvo study $cell -family cross -criterion [dict get $rule criterion]`.\
-        It compares the written $table table of $cell under the [::selvo::measure::describe $rule] criterion, a cross\
+        It compares the written $table table of $cell under the [::selvo::constraint::describe $rule] criterion, a cross\
         approximation of rank [dict get $entry rank] on [llength $index1] by [llength $index2] values (source hash\
         [dict get $record source]), with a direct search at each of its $count nodes, made by the same bench\
         with the same stop width ([format %.4f [dict get $constraint width]] ps) and time step\

@@ -302,6 +302,17 @@ proc ::selvo::sample::Tally {family} {
     }
 }
 
+# The ngspice CPU time of the probes and model loads since the last call: the
+# constraint family's, and each table's, reference edge's and the loads' by name
+proc ::selvo::sample::Probes {} {
+    dict for {name entry} $::selvo::probe::cpu {
+        set seconds [expr {[dict get $entry unknown] ? "" : [dict get $entry seconds]}]
+        Account constraint $seconds
+        Account $name $seconds
+    }
+    set ::selvo::probe::cpu {}
+}
+
 proc ::selvo::sample::Account {name seconds} {
     variable familycpu
     if {![dict exists $familycpu $name]} {
@@ -342,7 +353,7 @@ proc ::selvo::sample::run {name budget {mode sample} {rule {}}} {
     variable seed
     variable familycpu
     if {$rule eq ""} {
-        set rule [::selvo::measure::criterion pushout 0.1]
+        set rule [::selvo::constraint::criterion pushout 0.1]
     }
     set familycpu {}
     foreach family {delay capacitance constraint} {
@@ -365,12 +376,13 @@ proc ::selvo::sample::run {name budget {mode sample} {rule {}}} {
         set measured [delay_points $description [candidates $delayindices] $facts]
         Tally delay
         set constrained [constraint_direct $description $grid $facts $rule]
-        Tally constraint
-        set path [::selvo::build samples $cell.direct[::selvo::measure::tag $rule].json]
+        ::selvo::probe::finish [dict get $description short]
+        set path [::selvo::build samples $cell.direct[::selvo::constraint::tag $rule].json]
     } else {
         budget $cell $budget $delayindices [tables $description]
         set measured [delays $description $budget $delayindices $facts]
         set cross [cross $description $grid $facts $rule]
+        ::selvo::probe::finish [dict get $description short]
         set grid [dict create index_1 [dict get $cross index_1] index_2 [dict get $cross index_2]]
         set constrained [dict get $cross points]
         set path [::selvo::build samples $cell.json]
@@ -385,11 +397,14 @@ proc ::selvo::sample::run {name budget {mode sample} {rule {}}} {
     ::selvo::writefile $path [encode $cell $budget $seed $delayindices $measured $capacitance \
         $rule [dict get $indices constraint] $grid $constrained $extra]
     lassign [probes $constrained] searches mean most
+    set probes $::selvo::probe::tally
     puts stderr [format "selvo sample: %s, %d clock-to-Q points, %d constraint points under %s\
-        (%d searches, %.1f probes a search on average, %d at most), %d ngspice runs,\
-        %d results from the cache; ngspice CPU: clock-to-Q %s, capacitance %s, constraints %s" \
-        $cell [llength $measured] [llength $constrained] [::selvo::measure::describe $rule] \
+        (%d searches, %.1f probes a search on average, %d at most), %d ngspice decks run,\
+        %d deck results from the cache, %d probes run, %d probes from the cache, %d model loads for\
+        the probes, %d probe processes replaced; ngspice CPU: clock-to-Q %s, capacitance %s, constraints %s" \
+        $cell [llength $measured] [llength $constrained] [::selvo::constraint::describe $rule] \
         $searches $mean $most [dict get $::selvo::deck::tally ran] [dict get $::selvo::deck::tally cached] \
+        [dict get $probes ran] [dict get $probes cached] [dict get $probes loads] [dict get $probes replaced] \
         [Seconds delay] [Seconds capacitance] [Seconds constraint]]
     if {$mode ne "direct"} {
         set m [llength [dict get $grid index_1]]
@@ -398,11 +413,15 @@ proc ::selvo::sample::run {name budget {mode sample} {rule {}}} {
             %d searches made, where a direct characterisation of the same grid makes %d" \
             $cell $m $n [dict get $cross rounds] $searches [expr {4 * $m * $n}]]
     }
-    # the two tables of each constraint deck share its reference and its time
-    dict for {name entry} $familycpu {
-        if {[string match "* and *" $name]} {
-            puts stderr "selvo sample: ngspice CPU of the decks of $name: [Seconds $name]"
+    # the probes of each table and of each edge's references, and the model loads
+    set parts {}
+    foreach name {reference_rise reference_fall setup_rise setup_fall hold_rise hold_fall load} {
+        if {[dict exists $familycpu $name]} {
+            lappend parts "$name [Seconds $name]"
         }
+    }
+    if {[llength $parts]} {
+        puts stderr "selvo sample: $cell, ngspice CPU of the constraint probes by table: [join $parts {, }]"
     }
     return $path
 }
@@ -499,7 +518,7 @@ proc ::selvo::sample::load {name {rule {}}} {
         if {[::selvo::plain::is [::selvo::cell::load $cell]]} {
             ::selvo::fail "$cell is a plain cell: its samples are direct runs already, and it has no -direct samples or basis study"
         }
-        set path [::selvo::build samples $cell.direct[::selvo::measure::tag $rule].json]
+        set path [::selvo::build samples $cell.direct[::selvo::constraint::tag $rule].json]
         set command "selvo sample [::selvo::kit::cell $cell] -direct -criterion [dict get $rule criterion]"
         if {[dict get $rule criterion] eq "pushout"} {
             append command " -pushout [format %g [dict get $rule fraction]]"
@@ -544,150 +563,6 @@ proc ::selvo::sample::constraint_grid {indices} {
     dict create index_1 [midpoints [dict get $indices index_1]] index_2 [midpoints [dict get $indices index_2]]
 }
 
-# the measured point nearest in log coordinates, or nothing
-proc ::selvo::sample::nearest {point measured indices} {
-    set best {}
-    set distance Inf
-    set here [coordinates $point $indices]
-    foreach other $measured {
-        set there [coordinates [list [dict get $other related] [dict get $other constrained]] $indices]
-        set d [distance $here $there]
-        if {$d < $distance} {
-            set distance $d
-            set best $other
-        }
-    }
-    return $best
-}
-
-# A chain through the points, each followed by the nearest one left, starting from
-# the one nearest to a measured point, so that every bracket starts from a neighbour.
-proc ::selvo::sample::chain {points measured indices} {
-    set left $points
-    set start 0
-    if {[llength $measured]} {
-        set distance Inf
-        set index 0
-        foreach point $left {
-            set near [nearest $point $measured $indices]
-            set d [distance [coordinates $point $indices] \
-                [coordinates [list [dict get $near related] [dict get $near constrained]] $indices]]
-            if {$d < $distance} {
-                set distance $d
-                set start $index
-            }
-            incr index
-        }
-    }
-    set ordered [list [lindex $left $start]]
-    set left [lreplace $left $start $start]
-    while {[llength $left]} {
-        set here [coordinates [lindex $ordered end] $indices]
-        set best 0
-        set distance Inf
-        set index 0
-        foreach point $left {
-            set d [distance $here [coordinates $point $indices]]
-            if {$d < $distance} {
-                set distance $d
-                set best $index
-            }
-            incr index
-        }
-        lappend ordered [lindex $left $best]
-        set left [lreplace $left $best $best]
-    }
-    return $ordered
-}
-
-proc ::selvo::sample::constraint_label {cell related constrained} {
-    format "%s at related slew %.4g ns, constrained slew %.4g ns" $cell $related $constrained
-}
-
-# Each group of points is one chain, measured by two decks: one for the searches that
-# capture a 1 (setup of a rising D, hold of a falling D) and one for those that
-# capture a 0, each with the reference of its Q edge. Values come back in ns.
-proc ::selvo::sample::constraint_points {description groups measured indices facts rule} {
-    variable constrainttables
-    set cell [dict get $description name]
-    set decks {}
-    set layout {}
-    foreach group $groups {
-        set ordered [chain $group $measured $indices]
-        foreach edge {rise fall} {
-            set tables {}
-            foreach {table search} $constrainttables {
-                if {[::selvo::measure::output_edge {*}$search] eq $edge} {
-                    lappend tables $table
-                }
-            }
-            set points {}
-            set first 1
-            foreach point $ordered {
-                lassign $point related constrained
-                set entry [dict create related $related constrained $constrained]
-                set near [nearest $point $measured $indices]
-                foreach task {setup hold} table $tables {
-                    set width [::selvo::cross::width]
-                    if {$near ne ""} {
-                        set search [dict create guess [expr {1000.0 * [dict get $near $table]}] \
-                            half $::selvo::measure::neighbourhalf chain [expr {!$first}]]
-                    } elseif {$first} {
-                        set search [dict create guess 0 half $::selvo::measure::firsthalf chain 0]
-                    } else {
-                        set search [dict create guess 0 half $::selvo::measure::neighbourhalf chain 1]
-                    }
-                    dict set search width $width
-                    dict set entry $task $search
-                }
-                lappend points $entry
-                set first 0
-            }
-            set deck [::selvo::measure::constraint_deck $description $edge $points $facts $rule {reference setup hold}]
-            lappend decks [dict create label "$cell constraints capturing a [expr {$edge eq "rise"}]\
-                at [llength $points] points from [constraint_label $cell {*}[lindex $ordered 0]]" \
-                text [dict get $deck text] expected [dict get $deck expected]]
-            lappend layout [list $edge $tables $ordered]
-        }
-    }
-    set results [::selvo::deck::run [dict get $description short] $decks]
-    foreach entry $layout seconds $::selvo::deck::cpu {
-        Account [join [lindex $entry 1] " and "] $seconds
-    }
-    set byposition [dict create]
-    foreach entry $layout values $results {
-        lassign $entry edge tables ordered
-        set n 0
-        foreach point $ordered {
-            lassign $point related constrained
-            set label [constraint_label $cell $related $constrained]
-            set timing [::selvo::measure::constraint_timing $related $constrained $facts \
-                [::selvo::cell::is_latch $description]]
-            lassign [::selvo::measure::reference $values $n $timing "$label, reference of Q $edge"] first second
-            dict set byposition $point reference_$edge [expr {$first / 1000.0}]
-            dict set byposition $point confirm_$edge [expr {$second / 1000.0}]
-            incr n
-            foreach table $tables {
-                set found [::selvo::measure::search $values $n $rule "$label, $table" [::selvo::cross::width]]
-                # each point is measured in one side state, which is all that dfxtp_1 has
-                set state [dict create $table [expr {[dict get $found value] / 1000.0}]]
-                dict set byposition $point $table [dict get [::selvo::measure::largest [list $state]] $table]
-                dict set byposition $point probes_$table [dict get $found probes]
-                dict set byposition $point widenings_$table [dict get $found widenings]
-                incr n
-            }
-        }
-    }
-    set out {}
-    foreach group $groups {
-        foreach point $group {
-            lassign $point related constrained
-            lappend out [dict merge [dict create related $related constrained $constrained] [dict get $byposition $point]]
-        }
-    }
-    return $out
-}
-
 proc ::selvo::sample::constraint_training {measured table} {
     set points {}
     foreach point $measured {
@@ -699,11 +574,15 @@ proc ::selvo::sample::constraint_training {measured table} {
 
 # every point of the grid, a chain along the constrained slew for each related slew
 proc ::selvo::sample::constraint_direct {description grid facts rule} {
-    set groups {}
+    set found [Measure $description [Jobs row [dict get $grid index_1] [dict get $grid index_2] chain] \
+        [dict create] $facts $rule [::selvo::cross::width]]
+    set out {}
     foreach related [dict get $grid index_1] {
-        lappend groups [lmap constrained [dict get $grid index_2] {list $related $constrained}]
+        foreach constrained [dict get $grid index_2] {
+            lappend out [dict get $found [::selvo::cross::key $related $constrained]]
+        }
     }
-    constraint_points $description $groups {} $grid $facts $rule
+    return $out
 }
 
 namespace eval ::selvo::sample {
@@ -711,9 +590,8 @@ namespace eval ::selvo::sample {
     # the least one of a search whose guess is interpolated between searched neighbours.
     variable chainhalf 10.0
     variable leasthalf 1.0
-    # the most points of a skeleton chain, and of a deck of interpolated guesses
+    # the most points of a skeleton chain
     variable chainpoints 5
-    variable deckpoints 3
 }
 
 proc ::selvo::sample::Sorted {values} {
@@ -774,31 +652,27 @@ proc ::selvo::sample::Along {found table kind at} {
     return $out
 }
 
-# The decks of a list of line jobs. A chain job searches its points in order along the
-# line, its first bracket around zero, its second around the first result and the
-# others around the line through the two results before. A guessed job has a guess
-# and half width for every search.
-proc ::selvo::sample::Decks {description jobs found facts rule width only} {
+# The lines of a list of jobs, one for each edge of Q. A chain job searches its nodes
+# in order along the line, its first bracket around zero, its second around the first
+# result and the others around the line through the two results before. A guessed job
+# has a guess and half width for every search.
+proc ::selvo::sample::Lines {jobs found only} {
     variable constrainttables
     variable chainhalf
-    set cell [dict get $description name]
-    set decks {}
-    set layout {}
+    set lines {}
     foreach job $jobs {
         lassign $job kind at nodes mode
         foreach edge {rise fall} {
             set tables {}
-            set tasks {}
             foreach {table search} $constrainttables {
-                if {[::selvo::measure::output_edge {*}$search] eq $edge && $table in $only} {
+                if {[::selvo::constraint::output_edge {*}$search] eq $edge && $table in $only} {
                     lappend tables $table
-                    lappend tasks [lindex $search 0]
                 }
             }
             if {![llength $tables]} {
                 continue
             }
-            set points {}
+            set entries {}
             set position 0
             foreach node $nodes {
                 lassign $node related constrained
@@ -806,68 +680,45 @@ proc ::selvo::sample::Decks {description jobs found facts rule width only} {
                 if {$kind eq "check"} {
                     set varying 1.0
                 }
-                set entry [dict create related $related constrained $constrained along [expr {log($varying)}]]
-                foreach task $tasks table $tables {
+                set brackets [dict create]
+                foreach table $tables {
                     if {$kind eq "check"} {
                         lassign [dict get $at $table] guess half
-                        set search [dict create guess $guess half $half chain 0]
+                        set bracket [dict create guess $guess half $half chain 0]
                     } elseif {$mode eq "chain"} {
-                        set search [switch -- $position {
-                            0 {dict create guess 0 half $::selvo::measure::firsthalf chain 0}
-                            1 {dict create guess 0 half $::selvo::measure::neighbourhalf chain 1}
+                        set bracket [switch -- $position {
+                            0 {dict create guess 0 half $::selvo::constraint::firsthalf chain 0}
+                            1 {dict create guess 0 half $::selvo::constraint::neighbourhalf chain 1}
                             default {dict create guess 0 half $chainhalf chain 1}
                         }]
                     } else {
                         lassign [Guess [Along $found $table $kind $at] $varying] guess half
-                        set search [dict create guess $guess half $half chain 0]
+                        set bracket [dict create guess $guess half $half chain 0]
                     }
-                    dict set search width $width
-                    dict set entry $task $search
+                    dict set brackets $table $bracket
                 }
-                lappend points $entry
+                lappend entries [dict create related $related constrained $constrained \
+                    along [expr {log($varying)}] brackets $brackets]
                 incr position
             }
-            set deck [::selvo::measure::constraint_deck $description $edge $points $facts $rule [list reference {*}$tasks]]
-            set where [expr {$kind eq "check" ? "check node" : "$kind at [expr {$kind eq "row" ? "related" : "constrained"}] slew $at from"}]
-            lappend decks [dict create label "$cell constraints capturing a [expr {$edge eq "rise"}] on the\
-                $where [constraint_label $cell {*}[lindex $nodes 0]]" \
-                text [dict get $deck text] expected [dict get $deck expected]]
-            lappend layout [list $edge $tables $nodes]
+            lappend lines [dict create edge $edge tables $tables nodes $entries]
         }
     }
-    list $decks $layout
+    return $lines
 }
 
-# runs the jobs and adds each node's reference pair and searches to FOUND
-proc ::selvo::sample::Measure {description jobs found facts rule width {only {setup_rise setup_fall hold_rise hold_fall}}} {
-    set cell [dict get $description name]
-    lassign [Decks $description $jobs $found $facts $rule $width $only] decks layout
-    set results [::selvo::deck::run [dict get $description short] $decks]
-    foreach entry $layout seconds $::selvo::deck::cpu {
-        Account [join [lindex $entry 1] " and "] $seconds
-    }
-    Tally constraint
-    foreach entry $layout values $results {
-        lassign $entry edge tables nodes
-        set n 0
-        foreach node $nodes {
-            lassign $node related constrained
-            set key [::selvo::cross::key $related $constrained]
-            set label [constraint_label $cell $related $constrained]
-            set timing [::selvo::measure::constraint_timing $related $constrained $facts \
-                [::selvo::cell::is_latch $description]]
-            lassign [::selvo::measure::reference $values $n $timing "$label, reference of Q $edge"] first second
-            dict set found $key related $related
-            dict set found $key constrained $constrained
-            dict set found $key reference_$edge [expr {$first / 1000.0}]
-            dict set found $key confirm_$edge [expr {$second / 1000.0}]
-            incr n
-            foreach table $tables {
-                set search [::selvo::measure::search $values $n $rule "$label, $table" $width]
-                dict set found $key $table [expr {[dict get $search value] / 1000.0}]
-                dict set found $key probes_$table [dict get $search probes]
-                dict set found $key widenings_$table [dict get $search widenings]
-                incr n
+# Searches the jobs and adds each node's reference pair and searches to FOUND, in ns
+proc ::selvo::sample::Measure {description jobs found facts rule width {only {setup_rise setup_fall hold_rise hold_fall}} {step {}}} {
+    set lines [Lines $jobs $found $only]
+    set results [::selvo::constraint::lines [dict get $description short] $description $lines $facts $rule $width $step]
+    Probes
+    foreach line $results {
+        dict for {key point} $line {
+            dict for {name value} $point {
+                if {[regexp {^(reference|confirm|setup|hold)_} $name]} {
+                    set value [expr {$value / 1000.0}]
+                }
+                dict set found $key $name $value
             }
         }
     }
@@ -905,11 +756,10 @@ proc ::selvo::sample::Misses {axis lines kind found} {
 }
 
 # The jobs that search VALUES on every line of one kind: chains of consecutive values
-# in the first round, decks of a few guessed values afterwards.
+# in the first round, and all values of a line, each from its own guess, afterwards.
 proc ::selvo::sample::Jobs {kind lines values mode} {
     variable chainpoints
-    variable deckpoints
-    set size [expr {$mode eq "chain" ? $chainpoints : $deckpoints}]
+    set size [expr {$mode eq "chain" ? $chainpoints : max(1, [llength $values])}]
     set jobs {}
     foreach at $lines {
         for {set i 0} {$i < [llength $values]} {incr i $size} {
@@ -965,7 +815,7 @@ proc ::selvo::sample::cross {description grid facts rule} {
     set found [Measure $description [CheckJobs $checks $rows $columns $found] $found $facts $rule $width]
     incr rounds
     dict create index_1 $axis1 index_2 $axis2 rows $rows columns $columns checks $checks \
-        rounds $rounds cpu [Total constraint] width $width step $::selvo::measure::constraintstep \
+        rounds $rounds cpu [Total constraint] width $width step $::selvo::constraint::step \
         misses [list [Largest $misses1] [Largest $misses2]] left [list $left1 $left2] \
         points [dict values $found]
 }
@@ -977,7 +827,7 @@ namespace eval ::selvo::sample {
 }
 
 # One job a check node, its brackets centred on the cross approximation of the skeleton
-# searched so far, so that each check deck runs on its own worker.
+# searched so far.
 proc ::selvo::sample::CheckJobs {checks rows columns found} {
     variable constrainttables
     variable checkrank
@@ -1040,12 +890,13 @@ proc ::selvo::sample::Total {family} {
 
 # Direct searches of the tables in ONLY at every node of a grid, in chains along the
 # constrained slew for each related slew, with the family's stop width; returns the
-# searched points and the ngspice CPU seconds of their decks.
+# searched points and the ngspice CPU seconds of their probes and model loads.
 proc ::selvo::sample::direct_grid {description index1 index2 facts rule width only} {
     variable familycpu
     set familycpu [dict create constraint {seconds 0.0 unknown 0}]
     set jobs [Jobs row $index1 $index2 chain]
     set found [Measure $description $jobs [dict create] $facts $rule $width $only]
+    ::selvo::probe::finish [dict get $description short]
     list $found [Total constraint]
 }
 
@@ -1053,6 +904,6 @@ proc ::selvo::sample::direct_grid {description index1 index2 facts rule width on
 # stamp results made by the old ones with the new hash.
 proc ::selvo::sample::Unchanged {cell source} {
     if {[::selvo::source_hash $cell] ne $source} {
-        ::selvo::fail "$cell: the sources changed while it was sampled; run selvo sample again (the cache keeps every finished deck)"
+        ::selvo::fail "$cell: the sources changed while it was sampled; run selvo sample again (the cache keeps every finished deck and probe)"
     }
 }

@@ -99,7 +99,7 @@ proc ::selvo::source_hash {cell} {
     return [::sha2::sha256 -hex [encoding convertto utf-8 [join $material \n]]]
 }
 
-foreach part {kit cell extract deck measure cross sample fit liberty predict plain ring sta} {
+foreach part {kit cell extract deck measure probe constraint cross sample fit liberty predict plain ring sta} {
     set file [file join $::selvo::dir $part.tcl]
     if {[file exists $file]} {
         source $file

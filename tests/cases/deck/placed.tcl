@@ -20,19 +20,22 @@ proc placed {} {
     dict create label placed text $text expected delay
 }
 
-# one deck of each bench, on stand-in netlists with the ports of the kit's schematic
+# one deck of each bench, and the text a constraint probe is keyed by, on stand-in
+# netlists with the ports of the kit's schematic
 proc benches {} {
     netlist sky130_fd_sc_hd__dfxtp_1 {CLK D VGND VNB VPB VPWR Q}
     netlist sky130_fd_sc_hd__inv_2 {A VGND VNB VPB VPWR Y}
     set flop [::selvo::cell::load dfxtp_1]
     set inverter [::selvo::cell::load inv_2]
     set facts [::selvo::measure::thresholds]
-    set rule [::selvo::measure::criterion pushout 0.1]
-    set point [dict create related 0.01 constrained 0.01 setup {guess 0 half 200 chain 0} hold {guess 0 half 200 chain 0}]
+    set rule [::selvo::constraint::criterion pushout 0.1]
+    set bench [::selvo::constraint::bench $flop rise $facts $rule]
+    set point [dict create related 0.01 constrained 0.01 timing [::selvo::constraint::timing 0.01 0.01 $facts]]
     dict create \
         clock_to_q [::selvo::measure::clock_to_q_deck $flop 0.01 0.0005 $facts] \
         capacitance [::selvo::measure::capacitance_deck $flop D {} $facts] \
-        constraint [::selvo::measure::constraint_deck $flop rise [list $point] $facts $rule {reference setup hold}] \
+        constraint [dict create text [::selvo::probe::text [::selvo::constraint::request $bench $point setup 100 2000 \
+            setup_rise "dfxtp_1 setup"]]] \
         combinational [::selvo::plain::deck $inverter {{0.01 0.0005}} $facts] \
         ring [::selvo::ring::deck [lrepeat 3 sky130_fd_sc_hd__inv_2] 0.1 $facts] \
         placed [placed]

@@ -53,8 +53,8 @@ Cells may be named short (`dfxtp_1`) or in full (`sky130_fd_sc_hd__dfxtp_1`). `s
 | `build/fit/CELL.json` | coefficients, residuals, leave-one-out errors, refusals |
 | `lib/CELL.lib` | per-cell Liberty |
 | `build/lib/tt/` | the merged library |
-| `build/cache/` | one entry per ngspice deck, keyed by SHA-256 of the deck with the project's and the build folder's paths replaced by tokens, so that a copy of the project elsewhere finds its entries |
-| `build/run/` | decks and logs of failed runs, one folder per selvo process and worker |
+| `build/cache/` | one entry per ngspice deck and per constraint probe, keyed by SHA-256 of the deck, or of the probe's circuit and command, with the project's and the build folder's paths replaced by tokens, so that a copy of the project elsewhere finds its entries |
+| `build/run/` | decks and logs of failed runs, and under `build/run/probes/` the circuit and last exchange of a failed probe, one folder per selvo process and worker |
 | `build/ring/` | ring reports, and OpenSTA's netlist, script and log for each ring |
 | `build/signoff/` | signoff's reports |
 | `doc/basis-delay.md`, `doc/basis-constraint.md`, `doc/basis-latch.md` | the basis studies, written by `make study` |

@@ -29,7 +29,7 @@ Magic writes the capacitors in an order that changes from one extraction to the 
 
 ### Benches
 
-Each measurement is a deck template in `benches/` with named placeholders. selvo fills every placeholder and fails if one is left without a value. A deck loads the kit's combined models at section tt, includes the extracted netlist, sets `num_threads=1`, runs one transient and prints each result as `name = value`. The benches are described in [Benches](#benches-1).
+Each measurement other than setup and hold is a deck template in `benches/` with named placeholders. selvo fills every placeholder and fails if one is left without a value. A deck loads the kit's combined models at section tt, includes the extracted netlist, sets `num_threads=1`, runs one transient and prints each result as `name = value`. The constraint bench is a circuit with parameters instead, filled in the same way. A persistent ngspice process loads it once and then runs one probe after another on it, each a transient that selvo sets up and judges from Tcl. The benches are described in [Benches](#benches-1).
 
 ### Sampling
 
@@ -39,7 +39,7 @@ The remaining points are placed one at a time. For each grid point not yet simul
 
 The constraint family starts from the shipped 3×3 pair of index vectors (related and constrained pin slew) of the cell's `setup_rising` table with the log mid-point of each interval added, five values an axis. The budget does not apply to it. Its searches follow from the skeleton lines and the refinement of the written axes (see [Constraint tables](#constraint-tables)).
 
-Pin capacitance is measured at every input pin in each side state (see [Pin capacitance](#pin-capacitance)). `-direct` simulates all 49 points of the delay grid and all 25 of the constraint grid instead, and writes `build/samples/CELL.direct.json`, or `CELL.direct-passfail.json` under the pass-fail criterion, for the basis studies. `-criterion pushout|passfail` and `-pushout FRACTION` (default pushout and 0.10) set the failure criterion of the constraint searches. The criterion and fraction are written into every constraint deck, and so into its cache key, and into the samples.
+Pin capacitance is measured at every input pin in each side state (see [Pin capacitance](#pin-capacitance)). `-direct` simulates all 49 points of the delay grid and all 25 of the constraint grid instead, and writes `build/samples/CELL.direct.json`, or `CELL.direct-passfail.json` under the pass-fail criterion, for the basis studies. `-criterion pushout|passfail` and `-pushout FRACTION` (default pushout and 0.10) set the failure criterion of the constraint searches. The criterion and fraction are written into the samples. The criterion decides which measurements a search probe asks for, and so enters its command and cache key, while the fraction is applied in Tcl when a probe is judged (see [Setup and hold](#setup-and-hold)).
 
 The cost on dfxtp_1 of the clock-to-Q family alone was measured at commit 3bb6a11, each command alone on the machine in a fresh clone with an empty cache and `SELVO_JOBS=2`, under GNU time.
 
@@ -50,7 +50,7 @@ The cost on dfxtp_1 of the clock-to-Q family alone was measured at commit 3bb6a1
 
 Each count of runs includes the four pin-capacitance decks. The same budget-12 sample took 107.9 s of CPU time in an earlier run at commit 5f14de5 with `SELVO_JOBS=4`, beside another build, so CPU time on this machine varies by half between runs of the same decks.
 
-`selvo sample` also prints the ngspice CPU time of each family, summed from the shell's `times` after every run (see [Pool](#pool)), the time of the decks of each pair of constraint tables that share a reference, the mean and largest number of probes a constraint search took, and the searches made beside those of a direct characterisation of the written grid. These figures of the constraint family were printed by the runs named.
+`selvo sample` also prints the ngspice CPU time of each family and of the probes of each constraint table, the mean and largest number of probes a constraint search took, and the searches made beside those of a direct characterisation of the written grid (see [Output of selvo sample](#output-of-selvo-sample)). These figures of the constraint family were printed by the runs named. Those runs searched each chain of one edge of Q in one ngspice deck that ran the search rule in ngspice's control language, the pipeline that the probe processes replaced. The CPU time of their decks is the shell's `times` of each deck, and the two tables that share a reference shared a deck.
 
 | run | written grid | rounds | searches (direct on the same grid) | probes a search, mean and largest | ngspice CPU time of the constraint decks |
 |---|---|---|---|---|---|
@@ -79,7 +79,7 @@ predict refuses a fit record whose source hash differs from the hash of the curr
 
 ## Commands
 
-Every command takes short (`dfxtp_1`) or full (`sky130_fd_sc_hd__dfxtp_1`) cell names, and several cells where it says `CELL...`. An unknown name fails with the list of cells selvo knows. A command prints the path it wrote on standard output. `selvo sample` also prints on standard error the number of clock-to-Q points, of ngspice runs and of results taken from the cache.
+Every command takes short (`dfxtp_1`) or full (`sky130_fd_sc_hd__dfxtp_1`) cell names, and several cells where it says `CELL...`. An unknown name fails with the list of cells selvo knows. A command prints the path it wrote on standard output. `selvo sample` also prints its progress and a summary of its runs, probes and CPU time on standard error (see [Output of selvo sample](#output-of-selvo-sample)).
 
 | command | options | writes |
 |---|---|---|
@@ -106,6 +106,18 @@ Every command takes short (`dfxtp_1`) or full (`sky130_fd_sc_hd__dfxtp_1`) cell 
 | `build/fit/CELL.json` of a plain cell | the written index vectors and tables, the worst interpolation miss with its table and point, the pin capacitance, and the refusal if any |
 | `build/ring/CELL-N.json` | the loop, the library, the simulated period with its measured periods, spread, run length and ngspice CPU time, the predicted period with its passes, converged slews and every stage's slew, load, delay and output slew, OpenSTA's delay of the opened loop, and the ratio of the periods |
 
+### Output of selvo sample
+
+`selvo sample` prints its progress and, at the end, a summary of each cell on standard error. The progress lines of the constraint family are described in [Probe processes](#probe-processes).
+
+| line | holds |
+|---|---|
+| summary | the clock-to-Q points and the constraint points with their criterion, the searches with the mean and largest number of probes a search, the ngspice decks run and those taken from the cache, the probes run and those taken from the cache, the model loads of the probes, that is the probe processes started, the probe processes replaced, and the ngspice CPU time of the clock-to-Q, capacitance and constraint families |
+| grid, without `-direct` | the written constraint grid, the rounds, and the searches made beside the 4·m·n of a direct characterisation of the same m×n grid |
+| by table | the ngspice CPU time of the constraint probes of `reference_rise`, `reference_fall`, `setup_rise`, `setup_fall`, `hold_rise` and `hold_fall`, and of the model loads as `load` |
+
+The CPU time of the constraint family is the sum of its probes and model loads, each counted as it first ran where it came from the cache, and it is printed as unknown where one of them is. The counts of decks, probes, loads and replaced processes are those of the whole command, over every cell it samples.
+
 ### Make targets
 
 | target | runs |
@@ -120,7 +132,7 @@ Every command takes short (`dfxtp_1`) or full (`sky130_fd_sc_hd__dfxtp_1`) cell 
 | `make test-sweep` | the second simulation of setup and hold alone, for the planted fault of the pushout reference |
 | `make clean` | removes `build/` and `lib/` |
 
-Each step of `make lib` and `make study` runs under GNU time and prints its user and system CPU time and its wall time. ngspice and Magic are counted, since selvo waits for them. A step is out of date when its output is missing or its input or any of `bin/selvo`, `tcl/selvo/*.tcl` and `benches/*.sp` is newer, and sample also when the cell's description is. Extraction is redone when the netlist is missing or `tcl/selvo/extract.tcl` or `tcl/selvo/kit.tcl` changes. Since the cache is keyed by the netlist's contents, a netlist extracted again reruns sample, fit, predict and merge, but no ngspice deck.
+Each step of `make lib` and `make study` runs under GNU time and prints its user and system CPU time and its wall time. ngspice and Magic are counted, since selvo waits for them. A step is out of date when its output is missing or its input or any of `bin/selvo`, `tcl/selvo/*.tcl` and `benches/*.sp` is newer, and sample also when the cell's description is. Extraction is redone when the netlist is missing or `tcl/selvo/extract.tcl` or `tcl/selvo/kit.tcl` changes. Since the cache is keyed by the netlist's contents, a netlist extracted again reruns sample, fit, predict and merge, but no ngspice deck or probe.
 
 | variable | meaning | default |
 |---|---|---|
@@ -183,42 +195,81 @@ These are the values of dfxtp_1 in the run of `make lib` at commit 3bb6a11, whic
 
 ### Setup and hold
 
-`benches/constraint.sp` holds every probe that captures one edge of Q at a chain of grid points, in one ngspice process. A probe is one transient. A priming clock edge at 50 ps, with a 10 ps slew, stores the level D starts at, and the clock falls again at 400 ps. D then moves to the level to be captured at the offset `lead` before the capture edge's 50% time t1, and moves back at the offset `back` after it. t1 moves out with the offset, so that the capture edge's ramp starts at 1 ns at the earliest and D's first ramp at 500 ps at the earliest. The capture edge has the related pin's slew and D the constrained pin's. Q carries 0.5 fF, the lightest load of the delay template. Between probes the control block changes the parameters with `alterparam`, reloads the circuit with `reset` and runs `tran` again, so the models load once a deck. Times are in ps. The maximum time step is 4 ps, with `reltol=1e-5` and `trtol=1`, and `tests/cross_step.test` shows its part (see below).
+`benches/constraint.sp` is a circuit with parameters and no control block. `::selvo::constraint::bench` fills it for one cell and one edge of Q, and a persistent ngspice process loads it once and runs every probe of that circuit on it (see [Probe processes](#probe-processes)). A probe is one transient, set up, sent and judged from Tcl. The circuit holds the cell with its supplies, the clock and data sources and the load on Q, and its sources take their times, ramps and levels from these parameters.
+
+| parameter | meaning |
+|---|---|
+| `lead` | D moves to the level to be captured at t1 − `lead`, in ps |
+| `back` | D moves back to its old level at t1 + `back`, in ps; 1e6 in a setup probe, which has no return |
+| `t1` | the 50% time of the sampling edge, the clock's rise or the latch's closing edge, in ps |
+| `rc`, `rd` | the full ramps of the clock and of D, slew × derate / (0.8 − 0.2), in ps |
+| `old`, `new` | D's old level and the level it moves to, in V |
+| `load` | the capacitance on Q, in fF |
+| `side_PIN` | the level of a side pin, in V, a parameter for each side pin where a cell has them |
+
+A priming clock edge at 50 ps, with a 10 ps slew, stores the level D starts at, and the clock falls again at 400 ps. D then moves to the level to be captured at the offset `lead` before the sampling edge's 50% time t1, and moves back at the offset `back` after it. t1 moves out with the offset, so that the sampling edge's ramp starts at 1 ns at the earliest and D's first ramp at 500 ps at the earliest. The sampling edge has the related pin's slew and D the constrained pin's. Q carries 0.5 fF, the lightest load of the delay template. Times are in ps. The circuit integrates with Gear, `reltol=1e-5` and `trtol=1`, each probe's transient has a largest step of 4 ps, and `tests/cross_step.test` shows its part (see below).
 
 A setup probe at offset s has lead s and no return. A hold probe at offset h has lead equal to the reference's large offset plus D's own ramp, and back h, so that D returns h after the clock. Negative offsets are allowed. A hold offset is never taken below one ps past the point where D's two ramps would meet.
 
-| deck | reference edge of Q | searches |
+| bench circuit | reference edge of Q | searches |
 |---|---|---|
 | capturing a 1 | rise | setup of a rising D (`setup_rise`), hold of a falling D (`hold_fall`) |
 | capturing a 0 | fall | setup of a falling D (`setup_fall`), hold of a rising D (`hold_rise`) |
 
-The hold searches capture the level D held at the clock, so the hold of a falling D captures a 1 and shares its reference with the setup of a rising D. This is how one reference serves the setup and the hold of a grid point. dfxtp_1 has no pin beside D that its next state reads, so it has one side state, and `::selvo::measure::largest` takes the largest value of each table over the side states that a cell has.
+The hold searches capture the level D held at the clock, so the hold of a falling D captures a 1 and shares its reference and its circuit with the setup of a rising D. This is how one reference serves the setup and the hold of a grid point. A side pin gets a voltage source of its own whose level is its parameter. dfxtp_1 and dlxtp_1 have no pin beside D that their next state reads, so their circuits have no side parameter and each point is searched in one side state.
 
-Each probe is judged first by Q's level at the end of its window, before any crossing is read. Q must start within 10% of the supply of its old rail when the capture edge begins, or the probe fails the point. A probe in which Q ends more than 10% of the supply from its new rail did not capture. Under pass-fail a probe passes when it captured. Under pushout a probe that captured has its delay read, clock 50% to the last crossing of Q through 50%, and passes when that delay is at most the reference times one plus the fraction. A probe that did not capture is a failed capture and not a failed run, and ngspice never looks for its crossing. These are the constant, variable and failure regions of the D-to-Q curve in "Lecture 6: Clocked Elements", slides 16 and 17.
+A probe sends `destroy all`, which drops the vectors of the probes before it, and then `alterparam` for every parameter of the bench's fixed list, `lead`, `back`, `t1`, `rc`, `rd`, `old`, `new`, `load` and each side parameter. Every probe sets all of them, since ngspice keeps an altered value across `reset` and a probe must not inherit a value of the probe before it. It then sends `reset`, `tran` and its `meas` lines, and last an `echo` of a sentinel, a word naming the exchange, which selvo matches as a whole line of the output since ngspice echoes every command it reads. Offsets are rounded to 0.001 ps before they enter the command, and the instants that the measurements read follow from the rounded offset.
 
-At each point the deck first takes the reference pair, setup probes with D the large offset and then twice it before the clock. The large offset is 1 ns or five times the estimate of the delay, whichever is larger. The reference is accepted when both probes captured and their delays agree within 0.1% of the second. The reference probes run in a window of the ramp plus five estimated delays, and the searches in a window of the ramp plus six measured reference delays. selvo checks that both windows last at least the ramp plus five measured delays.
-
-Each search then brackets its threshold and closes the bracket.
-
-1. Each search is given a centre and a half width. A point whose search is chained starts from the result of the point before it in the deck or, where the two points before it both closed, from the line through those two results in the coordinate along the chain that the deck is given for each point. The centres and half widths of the constraint family are set as in [Constraint tables](#constraint-tables). The direct mode of `selvo sample` starts each chain from its nearest point measured in an earlier batch, 20 ps either side of that point's result, or, with none measured, 200 ps either side of zero, and every later point 20 ps either side of the result before it.
-2. Both ends are probed. Where both pass, the lower end becomes the upper one and a new lower end is placed twice the bracket's width below it. Where both fail, the same is done upward. At most 8 such widenings are made.
-3. Inside the bracket, pass-fail bisects until the ends lie within the search's stop width. Pushout takes the secant of the Illinois method on the delay's excess over its limit wherever the failing end captured, and bisects where it did not. Its next probe is kept at least half the stop width inside each end, and it stops when the ends lie within the stop width. Every search of selvo sample, in both modes, has the stop width of the constraint family, 0.02 ps. A deck built without one takes 0.1 ps under pushout and 0.25 ps under pass-fail.
-4. A search stops after at most 30 probes. Its result is the passing end.
-
-A search that finds no bracket, that is not closed within 30 probes, whose lower end passes where its upper end fails, or whose Q was not at its old level fails the point. The message names both ends and their outcomes. No value is put in its place.
-
-| result, for the n-th task of the deck | meaning |
+| result | measured |
 |---|---|
-| `reference_n`, `confirm_n` | clock-to-Q at the large offset and at twice it, in ps |
-| `window_n` | the window of the searches, in ps |
-| `status_n` | 0 closed, 1 no bracket within 8 widenings, 2 not closed within 30 probes, 3 passing below where it fails, 4 Q not at its old level, 5 no flat reference, 6 a reference probe that did not capture |
-| `probes_n`, `widenings_n` | the probes and widenings a search took |
-| `low_n`, `high_n` | the failing and the passing end, in ps |
-| `lowoutcome_n`, `highoutcome_n` | 1 passed, 0 captured and pushed out, -1 not captured, -2 Q not at its old level |
+| `qstart` | Q where its old level is read, at the start of the sampling edge's ramp, or for the latch at the start of D's first ramp |
+| `qend` | Q at the end of the window |
+| `qkept` | for the latch's hold probe only, Q's farthest value towards its old level from the start of the closing edge to the end of the window |
+| `crossing` | the time of the last crossing of Q through 50% in the window, sent only where Q switched and the criterion needs a delay |
 
-The same deck also takes listed offsets with no search, which the tests use to judge single probes. `tests/constraint.test` runs it on the extracted cell at 10 ps slews. It shows a probe 1790 ps out that captures at the reference delay, one 60 ps out that captures more than 10% late, and one 20 ps after the clock that does not capture. It also tries a bracket that needs eight widenings and one that needs nine, a search held to one probe fewer than it needs, and a deck asked for a flatness that it cannot meet.
+Each probe is judged first by Q's level, before any crossing is read. Q must start within 10% of the supply of its old rail, or the probe's outcome is that Q was not at its old level, which fails the point. A probe in which Q ends more than 10% of the supply from its new rail, or for the latch's hold strays that far from it, did not capture. Under pass-fail a probe passes when it captured. Under pushout, and for every reference probe, a probe in which Q switched is followed on the same process by one more exchange with the `crossing` measurement. Its delay runs from the clock's 50% time, or for the latch from D's, to that crossing, and the probe passes when the delay is at most the reference times one plus the fraction. A probe that did not capture is a failed capture and not a failed run, and ngspice is never asked for its crossing. These are the constant, variable and failure regions of the D-to-Q curve in "Lecture 6: Clocked Elements", slides 16 and 17.
 
-The transient of each probe stops 2 ps after the end of its window, and the deck prints that stop time in ps before it runs. Some stop times end the run with "timestep too small" at the stop time itself, since ngspice is left a last step below its least one there. The run check lets that message pass only within half a picosecond of the stop time printed before it, after every instant the deck measures, and any other failure message still fails the run (see [Checks on a run](#checks-on-a-run)).
+| outcome | meaning |
+|---|---|
+| 1 | passed |
+| 0 | captured and pushed out |
+| −1 | not captured |
+| −2 | Q not at its old level |
+
+The criterion therefore enters a search probe's command only through the `crossing` line that it asks for, and the fraction not at all. A probe's cache entry holds what ngspice measured, and Tcl applies the limit when it judges the probe.
+
+At each point the reference pair is taken first, setup probes with D the large offset and then twice it before the clock. The large offset is 1 ns or five times the estimate of the delay, whichever is larger. The reference is accepted when both probes captured and their delays agree within 0.1% of the second. The reference probes run in a window of the ramp plus five estimated delays, and the searches in a window of the ramp plus six measured reference delays. selvo checks that both windows last at least the ramp plus five measured delays.
+
+The search rule is Tcl, `::selvo::constraint::search`, and ngspice only runs its probes. Each search brackets its threshold and closes the bracket.
+
+1. Each search is given a centre and a half width. A chained search is centred on the result of the node before it in its chain or, from the third node of the chain on, on the line through the two results before it in ln(slew) along the chain. The centres and half widths of the constraint family are set as in [Constraint tables](#constraint-tables). The direct mode of `selvo sample` and the direct searches of `selvo study -family cross` search each row of their grid in chains of at most five consecutive constrained slews, each chain's first bracket 200 ps either side of zero, its second 20 ps either side of the first result and every later one 10 ps either side of the line through the two results before it.
+2. Both ends are probed. Where both pass, the lower end becomes the upper one, a new lower end is placed twice the bracket's width below it, and only the new end is probed. Where both fail, the same is done upward. At most 8 such widenings are made. A hold bracket is not widened below its floor.
+3. Inside the bracket, pass-fail bisects. Pushout takes the secant of the Illinois method on the delay's excess over its limit wherever the failing end captured and was pushed out, halving the excess of the end that stays while the other end moves twice in a row, and bisects where the failing end did not capture. A failing hold probe of the latch has Q leave its stored level and is never pushed out, so its search bisects under either criterion. Each next probe is kept at least half the stop width inside each end and rounded to 0.001 ps, and the search closes when the ends lie within the stop width. Every search of `selvo sample`, in both modes, and of `selvo study -family cross` has the stop width of the constraint family, 0.02 ps.
+4. A search stops after at most 30 probes, those of the widenings included. Its result is the passing end.
+
+A reference pair or a search ends in one of these statuses. Every status but closed fails the point with the message given, after the cell, the point and the table or Q's edge, as in `sky130_fd_sc_hd__dfxtp_1 at related slew 0.01 ns, constrained slew 0.01 ns, setup_rise`. Where a message names the ends, it gives each in ps with its outcome in words, passed, pushed out, not captured, or Q not at its old level. No value is put in the place of a failed search.
+
+| status | of | when | message |
+|---|---|---|---|
+| closed | reference | both probes captured and their delays agree within 0.1% | none |
+| unflat | reference | both probes captured and their delays differ by more | no flat region, clock-to-Q is A ps with data B ps before the clock and C ps at 2B ps |
+| noreference | reference | a probe did not capture, or found Q off its old level | Q did not capture with data B or 2B ps before the clock |
+| closed | search | the ends lie within the stop width, the upper one passing and the lower one not | none; the result is the upper end |
+| nobracket | search | both ends still agree after 8 widenings, or both pass with the lower end at the hold floor | no bracket after N widenings, ends … |
+| probelimit | search | 30 probes were taken before the bracket closed | not closed within 30 probes, ends … |
+| inverted | search | the lower end passes where the upper end fails | passes below where it fails, ends … |
+| notold | search | a probe found Q not at its old level | Q was not at its old level when the clock rose, ends … |
+| noreference | search | its point's reference pair is not flat | searched without a flat reference |
+
+A search reported closed whose ends do not lie within the stop width with the upper one passing, or that took more than 30 probes or 8 widenings, also fails the point. A table's task waits at each node for that node's reference pair, so a failed reference ends the tasks waiting on it, which print no message of their own.
+
+The searches of one call run as Tcl coroutines through `::selvo::probe::run`. The reference pair of each node of a line is a task. Each chain of a table is a task that searches the chain's nodes in order, and every search whose bracket is not chained is a task of its own. A search waits for its node's reference pair, which the search of the other table capturing the same edge of Q waits for too. A task yields at each probe, and the probe goes to the cache or to an idle worker, so the searches of many lines share the workers. A chained bracket is centred on earlier results of its own task, and every other bracket on results of earlier rounds, so each probe that a task asks for follows from the results of its own probes and of earlier rounds alone. The probes of a build, and so their cache keys, therefore do not depend on which probe finishes first.
+
+The transient of each probe stops 2 ps after the end of its window. Some stop times end the run with "timestep too small" at the stop time itself, since ngspice is left a last step below its least one there. The probe check lets that message pass only within half a picosecond of the probe's own stop time, after every instant the probe measures, and any other message of [Checks on a run](#checks-on-a-run) in the exchange fails the probe.
+
+`tests/search.test` runs the search rule against a synthetic probe, a runner in Tcl that reads each probe's command and answers as a flip-flop whose clock-to-Q grows as d0 + τ·ln(1 + a/(x − edge)) past the edge of its offset, so that the searches run without ngspice. It tries a bracket that closes without widening, one widened down and one widened up, searches that need eight widenings and nine in each direction, a bisection that needs 30 probes and one that needs 31, the Illinois secant and bisection against the analytic threshold at two stop widths each, an inverted bracket, a probe whose runner fails, results garbled or missing, Q not at its old level, and reference pairs that are flat, past the flatness in both orders, with a delay just inside and just past a fifth of the window, and without a switch. search-sample-order runs two cross samples of a two by two grid with random answer delays in pools of three and four workers, and compares the probes they asked for and their results.
+
+`tests/probe.test` runs the probe processes on the extracted dfxtp_1 at 10 ps slews. probe-kill kills a process by its id in mid-search and expects one replacement and the undisturbed result. probe-second-failure and probe-second-failure-load have a stand-in ngspice end during a probe or while the circuit loads on both processes, and probe-sentinel has it answer with the sentinel of another exchange. probe-after-hold runs a setup probe near the pushout region on one process after a hold probe and after a setup probe and compares the two. probe-cache-rerun reruns a search over its cache with no ngspice started, and probe-cache-edited and probe-cache-truncated stop a rerun at an edited and at a truncated entry. probe-stop-time and probe-stop-time-other try the step too small just inside and just past half a picosecond either side of the stop time and beside another error line, and probe-echoed-command an echoed command holding the word error. probe-interrupt kills a selvo command searching on two workers with SIGKILL, expects no ngspice left running, and reruns it over the probes it had cached.
 
 `tests/cross_step.test` searches the four corners of the template, 0.01 and 1.5 ns on each axis, under pushout with the family's stop width, once at the bench's step of 4 ps and once at 1 ps, the fine run's brackets centred on the coarse results. Every one of the 16 searches must move by no more than the time step's part of the resolution share, 0.2 ps. In the `.ci/run` of commit 905619c, the largest move was 0.180 ps. With `reltol=1e-4` alone, a 5 ps step moved the searches at the corners (1.5 ns, 0.01 ns) and (0.01 ns, 1.5 ns) by up to 0.77 ps against a 0.625 ps step, and a 2.5 ps step by up to 0.24 ps at 1.5 times the CPU time. Those two comparisons were made with scripts outside the repository.
 
@@ -254,11 +305,13 @@ A run counts only if ngspice exits with status 0, its log holds none of the mess
 | `out of interval`, `no such vector`, `is not available` | a measurement found no crossing or no vector |
 | `error` | any other error ngspice reports |
 
-One case is let pass. A line `stoptime = S` in the log gives the stop time, in ps, of the transient that follows it, and a "timestep too small ... trouble with node" message whose time lies within 0.5 ps of S does not fail the run. The constraint bench prints it, and measures nothing in the last 2 ps before S. `tests/deck.test` tries the message at, just inside and just past half a picosecond from S, with no stop time and with a garbled one.
+A constraint probe knows the stop time of its transient, and one message is let pass there. A "timestep too small ... trouble with node" message whose time lies within 0.5 ps of the probe's stop time does not fail the probe, since the probe measures nothing in the last 2 ps before it. `tests/probe.test` tries the message just inside and just past half a picosecond on either side of the stop time, with no stop time and beside another error line. In a deck, which has no such stop time, the message fails the run.
 
 ### Cache
 
 Each deck's results are kept in `build/cache/KK/KEY.json`, where KEY is the SHA-256 of the deck text, the ngspice version string, and the path and SHA-256 of every file the deck includes (the kit's models and the extracted netlist), and KK its first two digits. Before the key is taken, the build folder and the project's folder are replaced in the deck text and in these paths by the fixed tokens `<build>` and `<project>`. Where one folder holds the other, the longer path is replaced first, so the default `build/` inside the project becomes `<build>`. The key therefore does not depend on where the project lies, and a copy of the project with its build folder, such as the one signoff makes for each planted fault, finds the entries of the original. The same holds for a build folder moved elsewhere with `SELVO_BUILD`. The kit's files keep their paths under `$PDK_ROOT`. The contents of each file that the deck's own `.lib` and `.include` lines name still count, wherever it lies, but the files that the kit's model file includes in turn are not read for the key. A process reads an included file again only when its size or modification time has changed. An entry holds the key, the ngspice version, the exit status, the ngspice CPU time, the parsed results, the deck as it ran with its own paths, and a checksum, the SHA-256 of all the other fields as they read back from the file. It is written to a temporary name and renamed when complete, so an interrupted run leaves whole entries or none. A deck whose entry exists is not run again. An entry that cannot be parsed, that records a non-zero status, whose checksum does not match its contents, whose expected results are missing, or that holds a result that is not a finite number stops the command with its path. An entry edited to another plausible value therefore fails like a garbled one. Removing the entry lets the deck run again. A netlist extracted again with the same contents keeps the keys of its decks, and a changed netlist changes them.
+
+A constraint probe is cached on its own, in the same folder and with the same fields, its text standing in the place of the deck. Its key is taken over the circuit with its comment lines removed and the probe's full command, every `alterparam`, `reset`, `tran` and `meas` line and the `crossing` measurement whether or not it is sent, with the build folder and the project's folder replaced by their tokens as in a deck, together with the ngspice version and the contents of the files that the circuit includes. Every probe sets every parameter of its bench, so its results do not depend on the probes that ran before it on the same process, and its entry serves any later run. A rerun whose probes are all cached starts no probe process, and ngspice is only asked for its version, which the key holds. A garbled probe entry stops the command with its path, as a deck's does, and so does an entry that lacks the crossing that its judgement needs.
 
 ### Pool
 
@@ -270,8 +323,8 @@ The worker's shell runs ngspice as its child and writes the shell's `times` into
 
 | variable | effect | default |
 |---|---|---|
-| `SELVO_JOBS` | the largest number of ngspice processes at once; it must be a whole number of at least 1 | the count that `nproc` gives, or 1 if that cannot be read. `nproc` follows the CPU affinity, `OMP_NUM_THREADS` and `OMP_THREAD_LIMIT`, so it is the number of cores only where none of them limits it |
-| `SELVO_LAUNCH` | words placed before `ngspice -b deck.sp`, for a batch scheduler's launcher; the deck runs in the worker's folder, which must then lie on a file system the other hosts share | none |
+| `SELVO_JOBS` | the number of workers, and so the largest number of decks or probes that run at once; it must be a whole number of at least 1 | the count that `nproc` gives, or 1 if that cannot be read. `nproc` follows the CPU affinity, `OMP_NUM_THREADS` and `OMP_THREAD_LIMIT`, so it is the number of cores only where none of them limits it |
+| `SELVO_LAUNCH` | words placed before `ngspice -b deck.sp` and before `ngspice -p` of a probe process, for a batch scheduler's launcher; the deck or process runs in the worker's folder, which must then lie on a file system the other hosts share | none |
 | `SELVO_BUILD` | the folder that takes the place of `build/` for everything selvo writes there | `build/` in the repository |
 | `SELVO_KIT` | the kit folder under PDK_ROOT | `sky130A` |
 | `SELVO_LIBRARY` | the kit's standard-cell library; selvo has descriptions for `sky130_fd_sc_hd` alone | `sky130_fd_sc_hd` |
@@ -279,6 +332,42 @@ The worker's shell runs ngspice as its child and writes the shell's `times` into
 | `SELVO_TEST_JOBS` | the number of test files `tests/all.tcl` runs at once, each in a tclsh of its own; a whole number of at least 1 | 4, or fewer where `nproc` gives fewer |
 
 The Makefile names its targets under `build/`, so `SELVO_BUILD` serves commands run directly, such as the tests. `lib/` is the default of `predict -o` and `merge -lib` and is relative to the working folder.
+
+### Probe processes
+
+Constraint probes do not run as decks. Each worker keeps one `ngspice -p` process for each bench circuit it serves, that is for a cell, its bench and the edge of Q captured, which loads the models and the netlist once, when it starts. The circuit is written into the worker's folder, `build/run/probes/SHORT/PID/wN/`, where SHORT is the cell's short name and PID the process number of the selvo command, and ngspice runs there with one thread (`OMP_NUM_THREADS=1` in its environment and `set num_threads=1` as its first command). A worker runs one probe at a time, so at most `SELVO_JOBS` probes run at once, while a worker that has served both edges of Q keeps two processes loaded. The processes serve every round of a cell's sample, or the direct searches of `selvo study -family cross`, and when those end without a failure the processes are told to quit and their folders are removed.
+
+The tasks of a run hand their probes to the pool (see [Setup and hold](#setup-and-hold)). A probe whose cache entry exists resumes its task at once and starts no process, and the others wait for an idle worker in the order they were asked for. A probe exchanges lines with its process as described there, and its results are read from the lines before the sentinel, with the checks of [Checks on a run](#checks-on-a-run). Its results are cached before its task sees them.
+
+A process that ends, or that prints the sentinel of another exchange, is stopped and replaced by a new one, which loads the circuit again, and the probe is run once more on it. A second failure of the same probe fails it, and so does any message of the run check in the exchange, or in the first exchange of the process, other than a step too small at the probe's stop time, or a result that is missing, printed twice or not a finite number. The message names the cell, the point, the table or Q's edge, the probe's kind and offset, the cause and the worker's folder. After the first failure no probe is handed out. The probes under way finish and are cached, and the command fails listing every failed probe. The folders stay, and a failed worker's folder holds its circuit and `probe.log`, the lines of the last exchange followed by what ngspice printed.
+
+Each process is started through `setpriv --pdeathsig KILL` and a shell that hands its own process to ngspice by `exec`, which keeps the signal setting, so that the kernel kills every ngspice process when selvo dies. An interrupted or killed selvo command therefore leaves no probe process running, and its cached probes are reused by the next run.
+
+The ngspice CPU time of a probe is the user and system time of its process, read from `/proc` before and after the probe, and that of a model load is the process's time after its first exchange. The cache entry keeps a probe's time, so that a probe taken from the cache still counts the time it first took. Under `SELVO_LAUNCH` the process that selvo starts is the launcher, and the times are unknown.
+
+`selvo sample` prints, at every tenth of a run of at least 20 tasks, a line `selvo: CELL constraints, D of T references and search lines done (R probes run, C from the cache)` on standard error, with the probes counted since the command began.
+
+### Results of the probe processes
+
+These runs compare the probe processes with the decks of the control-language search that they replaced. Run P is `make -j2 lib` with `SELVO_JOBS=4` in a clone of commit bef3d1b, whose searches are those of commit 666ddef, from an empty cache. Run Q samples dfxtp_1 and dlxtp_1 with `selvo sample CELL -budget 12` and `SELVO_JOBS=4` in a copy of this pipeline's work tree, from an empty cache, beside run P on the same 8-core machine. Its sources differ from the committed ones only in how the searches are split into tasks and in messages, which change no probe's command, and a `make -j4 lib` at the committed sources took all 7666 probes of dfxtp_1 and all 9722 of dlxtp_1 from run Q's cache and ran none. The model loads of run P are its constraint decks.
+
+| figure | dfxtp_1, run P | dfxtp_1, run Q | dlxtp_1, run P | dlxtp_1, run Q |
+|---|---|---|---|---|
+| ngspice CPU of the constraint family | 6628.2 s | 5333.5 s | 6190.2 s | 5026.3 s |
+| of which model loads | not recorded apart | 55.1 s | not recorded apart | 82.9 s |
+| model loads | 208 | 8 | 218 | 8 |
+| searches | 1116 | 1116 | 1076 | 1076 |
+| probes a search, mean and largest | 5.9 and 15 | 5.9 and 16 | 8.0 and 19 | 8.0 and 19 |
+| wall time of the sample step | 3579 s | 3211 s | 3266 s | 2921 s |
+
+The written constraint tables of the `make -j4 lib` above keep the axes of commit 666ddef, 15 by 16 values for dfxtp_1 and 17 by 13 for dlxtp_1. Run P wrote tables equal to those of 666ddef. The largest difference of each table from 666ddef, in ps, is this.
+
+| cell | setup, rising D | setup, falling D | hold, rising D | hold, falling D |
+|---|---|---|---|---|
+| dfxtp_1 | −0.038 | −0.017 | +0.019 | −0.058 |
+| dlxtp_1 | +0.027 | −0.018 | +0.026 | +0.042 |
+
+Of the 1116 searches of dfxtp_1, 37 moved by more than the stop width of 0.02 ps, and 14 of the 1076 of dlxtp_1, the most 0.058 ps, the hold of a falling D of dfxtp_1 at related slew 0.01 ns and constrained slew 1.5 ns. The cause is the probe itself. At that node a scan of single probes every 0.005 ps through the probe processes, run as a script outside the project, found the delay 0.3 ps longer for each ps that D returns earlier, and scattered by about 0.01 ps about that line. Its outcome changed between pushed out and passing five times between −498.635 ps and −498.585 ps, so a search may close anywhere in that band. The old searches themselves put the node 0.028 ps apart, at −498.571 ps in run P and at −498.599 ps when searched alone from a bracket of ±200 ps, and the probe processes put it at −498.629 ps and −498.582 ps in the same two cases. The scatter belongs to the time step's part of the resolution share (see [Constraint tables](#constraint-tables)), which `tests/cross_step.test` bounds.
 
 ## Fit
 
@@ -349,8 +438,8 @@ The bound of a constraint is 2 ps, shared out as follows.
 | resolution and time step | 20% (0.4 ps) | the stop width of every search, and the spreading factor of the chosen core |
 
 1. **Skeleton.** The rows and columns lie at the five candidate values of each axis, the template's 0.01, 0.5 and 1.5 ns and their log mid-points 0.0707107 and 0.866025 ns.
-2. **Crossings.** The first round searches the 25 crossings, each row as one chain along t at the five candidate values, in one deck of each Q edge. The first bracket of a chain is centred on zero, 200 ps either side, the second on the first result, 20 ps either side, and every later one on the line through the two results before it in ln(slew), 10 ps either side.
-3. **Written axes.** The miss of an interval is the largest difference, over the skeleton lines that cross it and the four tables, between the value searched at its log mid-point and linear interpolation in slew between its ends, as OpenSTA reads a table. The second round searches the mid-points of the four intervals of each axis on every skeleton line that crosses them. Every interval that then misses by more than 0.8 ps is split at its mid-point, the worst first, while the axis holds fewer than 25 values, and the next round searches the mid-points of the two new intervals of each split on every crossing line. A search at a mid-point has its bracket centred on the quadratic through the three nearest searched values of its line in ln(slew), and half as wide as that quadratic lies from the straight line through the two nearest, 1 ps either side at the least. The points of a line go three to a deck, and the decks of a round run in parallel over the workers. Rounds go on until no interval misses or the axes are full. Both axes are refined for all four tables together, so the four tables share one written grid.
+2. **Crossings.** The first round searches the 25 crossings, each row as one chain along t at the five candidate values, for each edge of Q. The first bracket of a chain is centred on zero, 200 ps either side, the second on the first result, 20 ps either side, and every later one on the line through the two results before it in ln(slew), 10 ps either side.
+3. **Written axes.** The miss of an interval is the largest difference, over the skeleton lines that cross it and the four tables, between the value searched at its log mid-point and linear interpolation in slew between its ends, as OpenSTA reads a table. The second round searches the mid-points of the four intervals of each axis on every skeleton line that crosses them. Every interval that then misses by more than 0.8 ps is split at its mid-point, the worst first, while the axis holds fewer than 25 values, and the next round searches the mid-points of the two new intervals of each split on every crossing line. A search at a mid-point has its bracket centred on the quadratic through the three nearest searched values of its line in ln(slew), and half as wide as that quadratic lies from the straight line through the two nearest, 1 ps either side at the least. Each of these searches is a task of its own, and the searches of a round share the workers. Rounds go on until no interval misses or the axes are full. Both axes are refined for all four tables together, so the four tables share one written grid.
 4. **Checks.** Four check nodes are searched last, the written nodes off every skeleton line that lie nearest the log centres of the four quadrants. Their brackets are centred on the rank-2 approximation of the skeleton, 2 ps either side. They are kept out of W.
 5. **Rank.** For k from 1 to 4, the check nodes are predicted at rank k. k is the least rank at which every check error is within 0.8 ps and the resolution part, the largest spreading factor over the nodes taken from the core times the stop width plus the time step's part, stays within 0.4 ps. A table that no rank brings there is refused. Its setup or hold arc is left out of the written cell, and the comment and `left_out` name its worst check error at the last rank tried.
 6. **Written table.** A node that was searched is written as searched, and every other node from the cross approximation at the chosen rank.
@@ -448,7 +537,7 @@ That basis is root_cubic, the terms of cubic_slew with the root of the load adde
 
 ### Setup and hold
 
-The latch's setup and hold are taken against the falling edge of GATE, its sampling edge, on the constraint bench with the branch that `let latch = 1` selects. The search, its brackets, the cross approximation and the written grid are those of the flip-flop (see [Setup and hold](#setup-and-hold) and [Constraint tables](#constraint-tables)). Only the probe differs.
+The latch's setup and hold are taken against the falling edge of GATE, its sampling edge, on the constraint bench, which `::selvo::constraint::bench` fills for a latch with GATE high from the operating point, falling at t1, and no priming pulse. The search, its brackets, the cross approximation, the written grid and the probe processes are those of the flip-flop (see [Setup and hold](#setup-and-hold) and [Constraint tables](#constraint-tables)). Only the clock source and the probe's measurements differ.
 
 | | flip-flop | latch |
 |---|---|---|
@@ -606,7 +695,7 @@ The planted faults are patches in `tests/faults/`, each opening with the words t
 | pushout_reference | the reference pair taken with the data 120 ps before the clock, where clock-to-Q is already pushed out | `tests/sweep.test` (`make test-sweep`), whose test sweep-1 then fails |
 | latch_rising_gate | the latch's setup and hold written against the rising edge of GATE, which opens it, while the benches search them against the falling edge | signoff's arcs check after `make lib` |
 
-signoff plants each fault in a copy of the project and its build folder under `/var/tmp`, and runs its build there. Since the cache keys do not depend on where the project lies (see [Cache](#cache)), the `make lib` of swapped_rise_fall takes every deck from the copied cache. The table gives the faults step and the whole of `.ci/run` in a clean clone, run on one 8-core machine before and after that change.
+signoff plants each fault in a copy of the project and its build folder under `/var/tmp`, and runs its build there. Since the cache keys do not depend on where the project lies (see [Cache](#cache)), the `make lib` of swapped_rise_fall takes every deck and probe from the copied cache. The table gives the faults step and the whole of `.ci/run` in a clean clone, run on one 8-core machine before and after that change.
 
 | commit | ngspice runs in the build of swapped_rise_fall | results from the cache | faults step | `.ci/run` |
 |---|---|---|---|---|
@@ -634,7 +723,7 @@ These rules come from the cases of a second review of the plan, and bind the par
 
 ## Errors
 
-A failing command prints `selvo: ` and the cause on standard error and exits with status 1. The message names the cell and, where there is one, the grid point. An error that selvo did not raise itself is printed as an internal error with its stack. A wrong command, or a command without a cell, prints the usage and exits with status 2. Nothing is written in place of a failed result, and completed cache entries are kept, also when the command is interrupted (see [Pool](#pool)).
+A failing command prints `selvo: ` and the cause on standard error and exits with status 1. The message names the cell and, where there is one, the grid point. An error that selvo did not raise itself is printed as an internal error with its stack. A wrong command, or a command without a cell, prints the usage and exits with status 2. Nothing is written in place of a failed result, and completed cache entries are kept, also when the command is interrupted (see [Pool](#pool) and [Probe processes](#probe-processes)). Where several runs or probes failed, the message lists each on a line of its own.
 
 | cause | message names |
 |---|---|
@@ -652,12 +741,18 @@ A failing command prints `selvo: ` and the cause on standard error and exits wit
 | budget below the basis's terms plus one, or above the grid | the budget, the basis and its terms, or the grid size |
 | garbled Liberty header, or a header lacking a fact | the file, line and fact |
 | run failing its checks | the cell and grid point, the cause, and the folder with the deck and log |
-| corrupt cache entry, including one edited to a plausible value, whose checksum no longer matches | its path |
+| constraint probe whose exchange holds a message of the run check other than a step too small at its stop time, or whose result is missing, printed twice or not a finite number | the cell, the point, the table or Q's edge, the probe's kind and offset, the cause, and the worker's folder with the circuit and `probe.log` |
+| probe process ending, or printing the sentinel of another exchange, on a second process for the same probe | the same, with the step it ended in, while it loaded the circuit or during the probe |
+| corrupt cache entry, including one edited to a plausible value, whose checksum no longer matches, and a probe entry without the crossing that its judgement needs | its path |
 | setpriv missing from PATH | the tool |
 | Q not reaching its new rail, a time not positive, a window too short | the cell and grid point and the values |
 | unknown criterion, or a pushout fraction outside 0 to 1 | the value given |
-| no flat reference, a reference probe that did not capture, a search window too short | the cell, the point and Q's edge, with both reference delays or the window |
+| no flat reference, a reference probe that did not capture or found Q off its old level, reference delays not positive, a reference or search window too short | the cell, the point and Q's edge, with both reference delays, both offsets, or the window and the least it needs |
 | no bracket within 8 widenings, a search not closed within 30 probes, a search passing below where it fails, Q not at its old level | the cell, the point and the table, with both ends and their outcomes |
+| search without a flat reference, search ending in an unknown status, or search reported closed with its ends apart or its upper end failing, or past 30 probes or 8 widenings | the cell, the point and the table, and for a search reported closed both ends with the probes and widenings |
+| constraint probe's time step not a positive number of ps | the value |
+| constraint table that selvo does not know, or a table on a line of the other edge of Q | the table |
+| constraint tasks waiting on each other, or on a task that does not exist | the number of tasks, or the task |
 | refused fit | the table and the reason; a refused constraint table is named on standard error and its arc left out |
 | samples or fit made under another criterion or fraction | the file, both rules, and the options that make it again |
 | fit made from other sources | the cell |
