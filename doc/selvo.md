@@ -360,6 +360,8 @@ These runs compare the probe processes with the decks of the control-language se
 | probes a search, mean and largest | 5.9 and 15 | 5.9 and 16 | 8.0 and 19 | 8.0 and 19 |
 | wall time of the sample step | 3579 s | 3211 s | 3266 s | 2921 s |
 
+In the `.ci/run` of commit 539c298 on a clean clone of this 8-core machine, with dfxtp_1 and dlxtp_1 sampled side by side at 8 workers each from an empty cache, the constraint family took 6002.2 s of ngspice CPU for dfxtp_1 and 5534.2 s for dlxtp_1, with 16 model loads each and the same searches and probes as run Q. Its sample steps took 1717 s and 1651 s of wall time, and the whole run 2433 s. signoff's rebuilt check found the four cells it built equal to the committed models, which were made from run Q's cache.
+
 The written constraint tables of the `make -j4 lib` above keep the axes of commit 666ddef, 15 by 16 values for dfxtp_1 and 17 by 13 for dlxtp_1. Run P wrote tables equal to those of 666ddef. The largest difference of each table from 666ddef, in ps, is this.
 
 | cell | setup, rising D | setup, falling D | hold, rising D | hold, falling D |
