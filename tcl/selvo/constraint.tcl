@@ -241,7 +241,7 @@ proc ::selvo::constraint::judge {bench request results kind limit} {
     if {abs([dict get $results qstart] - [dict get $bench old]) > [dict get $bench settle]} {
         return [list -2 $delay $f]
     }
-    if {abs([dict get $results $level] - [dict get $bench new]) >= [dict get $bench settle]} {
+    if {![switched [dict get $bench old] [dict get $bench new] [dict get $bench settle] $level $results]} {
         return [list -1 $delay $f]
     }
     set outcome 1

@@ -122,25 +122,26 @@ proc ::selvo::deck::finite {value} {
 }
 
 proc ::selvo::deck::check {log status expected {optional {}}} {
-    variable failures
     if {$status != 0} {
         return -code error "ngspice exited with status $status"
     }
     foreach line [split $log \n] {
-        foreach pattern $failures {
-            if {[string match -nocase *$pattern* $line]} {
-                return -code error "ngspice said: [string trim $line]"
-            }
+        if {[failure $line]} {
+            return -code error "ngspice said: [string trim $line]"
         }
     }
     results $log $expected $optional
 }
 
-# A step too small at a constraint probe's stop time STOP, in ps, within half a
-# picosecond, which is after every instant the probe measures.
-proc ::selvo::deck::AtStop {line stop} {
-    expr {$stop ne "" && [regexp -nocase {timestep too small; time = ([-+0-9.eE]+), timestep = [-+0-9.eE]+: trouble with node} $line -> time]
-        && [finite $time] && abs($time * 1e12 - $stop) <= 0.5}
+# a line holding one of the messages of a run that must not count
+proc ::selvo::deck::failure {line} {
+    variable failures
+    foreach pattern $failures {
+        if {[string match -nocase *$pattern* $line]} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # the results of a cached deck with the CPU time it first took, or nothing

@@ -34,7 +34,7 @@ proc ::selvo::probe::text {request} {
 # by id. A task's probes go to the cache and then to idle workers. After the first
 # failure no probe is handed out, the probes running finish and are cached, and the
 # run fails with every message.
-proc ::selvo::probe::run {pool tasks {account {}}} {
+proc ::selvo::probe::run {pool tasks} {
     variable state
     variable counter
     array unset state
@@ -89,8 +89,6 @@ proc ::selvo::probe::Resume {} {
         set name [dict get $state(names) $id]
         if {$how eq "start"} {
             set script [list coroutine $name {*}$value]
-        } elseif {$how eq "error"} {
-            set script [list $name -code error $value]
         } else {
             set script [list $name $value]
         }
@@ -168,7 +166,8 @@ proc ::selvo::probe::Request {id request} {
     variable state
     variable tally
     if {[catch {
-        set key [::selvo::deck::key [text $request]]
+        set text [text $request]
+        set key [::selvo::deck::key $text]
         set expected [dict get $request expected]
         set entry [::selvo::deck::cached $key $expected]
     } message options]} {
@@ -186,7 +185,7 @@ proc ::selvo::probe::Request {id request} {
         lappend state(resume) [list $id value $results]
         return
     }
-    lappend state(queue) [list $id [dict replace $request key $key]]
+    lappend state(queue) [list $id [dict replace $request key $key text $text]]
 }
 
 proc ::selvo::probe::Wanted {request results} {
@@ -197,9 +196,8 @@ proc ::selvo::probe::Account {request seconds} {
     variable cpu
     set name [dict get $request account]
     if {![dict exists $cpu $name]} {
-        dict set cpu $name {seconds 0.0 unknown 0 probes 0}
+        dict set cpu $name {seconds 0.0 unknown 0}
     }
-    dict set cpu $name probes [expr {[dict get $cpu $name probes] + 1}]
     if {$seconds eq ""} {
         dict set cpu $name unknown 1
     } else {
@@ -251,7 +249,7 @@ proc ::selvo::probe::Done {worker id request outcome value seconds} {
     if {$outcome eq "ok"} {
         dict incr tally ran
         Account $request $seconds
-        ::selvo::deck::store [dict get $request key] [text $request] 0 $value $seconds
+        ::selvo::deck::store [dict get $request key] [dict get $request text] 0 $value $seconds
         lappend state(resume) [list $id value $value]
     } else {
         Failed $id "[dict get $request label]: $value" {}
@@ -336,7 +334,7 @@ proc ::selvo::probe::Attempt {worker request callback attempt} {
     if {![info exists processes]} {
         set processes {}
     }
-    set key [list $state(pool) $worker [::sha2::sha256 -hex [encoding convertto utf-8 [dict get $request circuit]]]]
+    set key [list $state(pool) $worker [Circuit [dict get $request circuit]]]
     set probe [list $worker $request $callback $attempt $key]
     if {[dict exists $processes $key]} {
         Begin $probe
@@ -349,6 +347,18 @@ proc ::selvo::probe::Attempt {worker request callback attempt} {
     dict set processes $key $process
     dict incr tally loads
     Send $key [list ::selvo::probe::Loaded $probe] {{set num_threads=1}}
+}
+
+# a short name for each circuit text, by which the processes that load it are found
+proc ::selvo::probe::Circuit {text} {
+    variable circuits
+    if {![info exists circuits]} {
+        set circuits {}
+    }
+    if {![dict exists $circuits $text]} {
+        dict set circuits $text [dict size $circuits]
+    }
+    dict get $circuits $text
 }
 
 proc ::selvo::probe::Launch {pool worker circuit} {
@@ -536,10 +546,8 @@ proc ::selvo::probe::Errors {lines stop} {
         if {[regexp {^ngspice [0-9]+ -> } $line]} {
             continue
         }
-        foreach pattern $::selvo::deck::failures {
-            if {[string match -nocase *$pattern* $line] && ![::selvo::deck::AtStop $line $stop]} {
-                return "ngspice said: [string trim $line]"
-            }
+        if {[::selvo::deck::failure $line] && ![AtStop $line $stop]} {
+            return "ngspice said: [string trim $line]"
         }
     }
     return ""
@@ -568,4 +576,11 @@ proc ::selvo::probe::Fail {probe message} {
     dict unset busy $worker
     dict set workers $state(pool),$worker,failed 1
     {*}$callback error "$message (circuit and exchange in [folder $state(pool) $worker])" {}
+}
+
+# A step too small at the probe's stop time STOP, in ps, within half a picosecond,
+# which is after every instant the probe measures.
+proc ::selvo::probe::AtStop {line stop} {
+    expr {$stop ne "" && [regexp -nocase {timestep too small; time = ([-+0-9.eE]+), timestep = [-+0-9.eE]+: trouble with node} $line -> time]
+        && [::selvo::deck::finite $time] && abs($time * 1e12 - $stop) <= 0.5}
 }

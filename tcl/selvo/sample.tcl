@@ -304,7 +304,7 @@ proc ::selvo::sample::Tally {family} {
 
 # The ngspice CPU time of the probes and model loads since the last call: the
 # constraint family's, and each table's, reference edge's and the loads' by name
-proc ::selvo::sample::Probes {} {
+proc ::selvo::sample::TallyProbes {} {
     dict for {name entry} $::selvo::probe::cpu {
         set seconds [expr {[dict get $entry unknown] ? "" : [dict get $entry seconds]}]
         Account constraint $seconds
@@ -711,7 +711,7 @@ proc ::selvo::sample::Lines {jobs found only} {
 proc ::selvo::sample::Measure {description jobs found facts rule width {only {setup_rise setup_fall hold_rise hold_fall}} {step {}}} {
     set lines [Lines $jobs $found $only]
     set results [::selvo::constraint::lines [dict get $description short] $description $lines $facts $rule $width $step]
-    Probes
+    TallyProbes
     foreach line $results {
         dict for {key point} $line {
             dict for {name value} $point {
