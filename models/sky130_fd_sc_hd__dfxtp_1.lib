@@ -77,7 +77,7 @@ library ("selvo_sky130_fd_sc_hd__dfxtp_1") {
        (1116 searches, 5.9 probes a search on average, stop width 0.0200 ps, time step 4 ps),
        and one pin-capacitance run per input pin and side state, on the netlist selvo extract made
        from the kit layout, C only.
-       Source hash 3cd0680e4b86f32e0a7f573b95519a93cd25964cd16f62c71e3225760f2ca93a.
+       Source hash 57f3fa7c6c0ee7afb6dc129932a0333667ee1951d32fede11c2da287f7876859.
        Linear interpolation between written delay and slew points is within 30% of the bound.
        Setup and hold are a cross approximation on 15 by 16 values, skeleton rows at related slews 0.01, 0.0707107, 0.5, 0.866025, 1.5 ns and columns at constrained slews 0.01, 0.0707107, 0.5, 0.866025, 1.5 ns; linear interpolation misses the searched mid-points by at most 0.79 ps along the related slew and 0.70 ps along the constrained slew.
        setup_rise: rank 2, worst check error -0.35 ps, spreading factor 3.87.

@@ -77,7 +77,7 @@ library ("selvo_sky130_fd_sc_hd__dlxtp_1") {
        (1076 searches, 8.0 probes a search on average, stop width 0.0200 ps, time step 4 ps),
        and one pin-capacitance run per input pin and side state, on the netlist selvo extract made
        from the kit layout, C only.
-       Source hash 95b1d8bbbbcb239519c6e5433e5115433a983b390b0d3e4e075061606bc8b126.
+       Source hash 1f7a02cbfd59a641d76c02f86314c6ab8c691aa3f88fd2de3e4e12ecd653543d.
        Linear interpolation between written delay and slew points is within 30% of the bound.
        Setup and hold are a cross approximation on 17 by 13 values, skeleton rows at related slews 0.01, 0.0707107, 0.5, 0.866025, 1.5 ns and columns at constrained slews 0.01, 0.0707107, 0.5, 0.866025, 1.5 ns; linear interpolation misses the searched mid-points by at most 0.72 ps along the related slew and 0.80 ps along the constrained slew.
        setup_rise: rank 2, worst check error 0.44 ps, spreading factor 3.84.

@@ -70,7 +70,7 @@ library ("selvo_sky130_fd_sc_hd__inv_2") {
        and one pin-capacitance run, on the netlist selvo extract made from the kit layout, C only.
        The grid is 14 by 16. Linear interpolation between written points misses the bench at
        the mid-point of every interval by at most 29% of the bound.
-       Source hash 6a19c7932907b906fd94e148fa2c53e8827566de900a0afa81b52aeb7727574e. */
+       Source hash cd2d8955b0bb47562f14bbe8b01a9f07cef87f00dae6d07d9a890aa9867eb832. */
     cell ("sky130_fd_sc_hd__inv_2") {
         area : 3.7536;
         cell_footprint : "sky130_fd_sc_hd__inv";

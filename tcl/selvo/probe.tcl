@@ -1,6 +1,6 @@
 namespace eval ::selvo::probe {
     variable tally {ran 0 cached 0 loads 0 replaced 0}
-    # ngspice CPU seconds of the probes and model loads of the last run, by account
+    # the account and ngspice CPU seconds of each probe and model load, empty where unknown
     variable cpu {}
     # the command that runs one probe: ngspice processes, or a stand-in in the tests
     variable runner ::selvo::probe::Ngspice
@@ -194,15 +194,7 @@ proc ::selvo::probe::Wanted {request results} {
 
 proc ::selvo::probe::Account {request seconds} {
     variable cpu
-    set name [dict get $request account]
-    if {![dict exists $cpu $name]} {
-        dict set cpu $name {seconds 0.0 unknown 0}
-    }
-    if {$seconds eq ""} {
-        dict set cpu $name unknown 1
-    } else {
-        dict set cpu $name seconds [expr {[dict get $cpu $name seconds] + $seconds}]
-    }
+    lappend cpu [dict get $request account] $seconds
 }
 
 # hands queued probes to idle workers, in the order they were asked for

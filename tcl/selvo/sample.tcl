@@ -305,8 +305,7 @@ proc ::selvo::sample::Tally {family} {
 # The ngspice CPU time of the probes and model loads since the last call: the
 # constraint family's, and each table's, reference edge's and the loads' by name
 proc ::selvo::sample::TallyProbes {} {
-    dict for {name entry} $::selvo::probe::cpu {
-        set seconds [expr {[dict get $entry unknown] ? "" : [dict get $entry seconds]}]
+    foreach {name seconds} $::selvo::probe::cpu {
         Account constraint $seconds
         Account $name $seconds
     }
