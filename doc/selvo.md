@@ -349,7 +349,7 @@ The ngspice CPU time of a probe is the user and system time of its process, read
 
 ### Results of the probe processes
 
-These runs compare the probe processes with the decks of the control-language search that they replaced. Run P is `make -j2 lib` with `SELVO_JOBS=4` in a clone of commit bef3d1b, whose searches are those of commit 666ddef, from an empty cache. Run Q samples dfxtp_1 and dlxtp_1 with `selvo sample CELL -budget 12` and `SELVO_JOBS=4` in a copy of this pipeline's work tree, from an empty cache, beside run P on the same 8-core machine. Its sources differ from the committed ones only in how the searches are split into tasks and in messages, which change no probe's command, and a `make -j4 lib` at the committed sources took all 7666 probes of dfxtp_1 and all 9722 of dlxtp_1 from run Q's cache and ran none. The model loads of run P are its constraint decks.
+These runs compare the probe processes with the decks of the control-language search that they replaced. Run P is `make -j2 lib` with `SELVO_JOBS=4` in a clone of commit bef3d1b, whose searches are those of commit 666ddef, from an empty cache. Run Q samples dfxtp_1 and dlxtp_1 with `selvo sample CELL -budget 12` and `SELVO_JOBS=4` in a copy of this pipeline's work tree, from an empty cache, beside run P on the same 8-core machine. Its sources differ from the committed ones in how the searches are split into tasks, in messages and in the pool's bookkeeping, none of which changes a probe's command, and each `make -j4 lib` at later sources, the committed ones included, took all 7666 probes of dfxtp_1 and all 9722 of dlxtp_1 from run Q's cache and ran none. The model loads of run P are its constraint decks.
 
 | figure | dfxtp_1, run P | dfxtp_1, run Q | dlxtp_1, run P | dlxtp_1, run Q |
 |---|---|---|---|---|
