@@ -15,7 +15,7 @@ SOURCES := bin/selvo $(wildcard tcl/selvo/*.tcl) $(wildcard benches/*.sp)
 # CPU time of each step, ngspice and Magic included, since both are waited for
 TIME = /usr/bin/time -f "cpu %U s user %S s system, wall %e s: $@"
 
-.PHONY: lib check ring test test-crossing test-sweep study study-cross signoff clean
+.PHONY: lib check ring test test-crossing test-sweep study study-cross axes signoff clean
 
 lib: $(MERGED)
 
@@ -35,7 +35,7 @@ $(LIBS): lib/$(KIT)__%.lib: build/fit/$(KIT)__%.json $(SOURCES) | check
 $(FITS): build/fit/$(KIT)__%.json: build/samples/$(KIT)__%.json $(SOURCES) | check
 	$(TIME) $(SELVO) fit $*
 
-$(SAMPLES): build/samples/$(KIT)__%.json: build/extracted/$(KIT)__%.spice cells/%.tcl $(SOURCES) | check
+$(SAMPLES): build/samples/$(KIT)__%.json: build/extracted/$(KIT)__%.spice cells/%.tcl $(wildcard cells/*.axes) $(SOURCES) | check
 	$(TIME) $(SELVO) sample $* -budget $(BUDGET)
 
 $(sort $(EXTRACTED) build/extracted/$(KIT)__dfxtp_1.spice): build/extracted/$(KIT)__%.spice: tcl/selvo/extract.tcl tcl/selvo/kit.tcl | check
@@ -54,6 +54,13 @@ study: $(DIRECT)
 	$(TIME) $(SELVO) study dfxtp_1 -o doc/basis-delay.md
 	$(TIME) $(SELVO) study dfxtp_1 -family constraint -o doc/basis-constraint.md
 	$(TIME) $(SELVO) study dlxtp_1 -o doc/basis-latch.md
+
+# The committed constraint axes of the flip-flop under both criteria and of the latch.
+# Each study runs about as long as a constraint family searched without axes.
+axes: | check
+	$(TIME) $(SELVO) study dfxtp_1 -family axes -o cells/dfxtp_1.axes
+	$(TIME) $(SELVO) study dfxtp_1 -family axes -criterion passfail -o cells/dfxtp_1-passfail.axes
+	$(TIME) $(SELVO) study dlxtp_1 -family axes -o cells/dlxtp_1.axes
 
 # The cross approximation of setup_rise against direct searches at every written node,
 # under each criterion. The pass-fail build has a build folder of its own, since the

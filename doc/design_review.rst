@@ -1,7 +1,7 @@
 Design review
 =============
 
-These tables answer the findings R1 to R20, R23 and R24 of the design review of
+These tables answer the findings R1 to R25 of the design review of
 the plan in ``architecture.md``. Each row gives the failing case the review
 found, its severity, the fix, and the test or run that covers it. Where the part
 is not built yet, the row names the issue that will build it and says which part
@@ -13,7 +13,9 @@ R15. Issue 16 answers the cache part of R19, and issue 17 answers R16 to R19
 with the cross approximation of the constraint tables. Issue 4 builds the latch
 and answers R1. Holdout follows in issue 5, as ``signoff/pending`` lists it.
 Issue 23 moves the setup and hold search rule into Tcl, runs its probes on
-persistent ngspice processes, and answers R23 and R24.
+persistent ngspice processes, and answers R23 and R24. Issue 24 commits the
+constraint axes of each cell, searches a four-line skeleton and eight checks,
+and answers R21, R22 and R25.
 
 Findings of the design review
 -----------------------------
@@ -312,7 +314,9 @@ hold on 15 by 16 values after 6 rounds.
      - Each axis is split at the log mid-point of every interval that misses
        by more than 0.8 ps, judged by linear interpolation in slew on every
        skeleton line that crosses it and over the four tables, the worst
-       first, up to 25 values.
+       first, up to 25 values. Since issue 24 the axes study judges every
+       written line through the cross approximation instead (R25), and a
+       build reads the committed axes.
      - cross-split-share splits an interval 1e-3 ps past the share and not
        one 1e-3 ps inside it, and cross-split-cap adds only the worse of two
        failing intervals to an axis of 24 values and none to one of 25. In
@@ -358,11 +362,10 @@ hold on 15 by 16 values after 6 rounds.
        dfxtp_1 took 8612.9 s of ngspice CPU time for 1116 searches at 5.9
        probes a search on average, and the sample step 1437.8 s of wall time,
        in the ``.ci/run`` of commit 905619c, which took 2825 s in all with a
-       faults step of 409 s. The constraint family is over the 45
-       CPU-minutes allowed, and it stands on
-       ``signoff/pending`` as ``own:constraint_cpu``. The mid-points that
-       judge every interval on the ten skeleton lines make more searches than
-       a direct characterisation of the written grid.
+       faults step of 409 s. The mid-points that judged every interval on
+       the ten skeleton lines made more searches than a direct
+       characterisation of the written grid. Issue 24 moved them into the
+       committed axes study and counts the budget in transients (R22).
    * - R20
      - edfxtp_1 with DE=1, IQ=1 and a rising D never moves Q, so no bracket is
        found.
@@ -443,6 +446,90 @@ rows below give the tests that cover R23 and R24.
        circuit loads, and probe-sentinel answers with another exchange's
        sentinel. probe-stop-time tries the message just inside and just past
        half a picosecond before and after the stop time.
+
+Findings of the review of the constraint budget
+-----------------------------------------------
+
+Issue 24 moves the refinement of the written axes into a study whose axes file
+is committed per cell, searches four skeleton rows and columns and eight
+checks, and centres each skeleton bracket on the axes file's value. Runs S, T
+and U are those of "Results of the constraint family" in ``doc/selvo.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 31 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - With three lines at 0.01, 0.5 and 1.5 ns, the third singular value of
+       the crossings is 0.39 to 0.88 ps, so rank 3 truncates nothing.
+       hold_fall of dfxtp_1 misses a check by 1.08 ps at rank 2, passes its
+       four checks at rank 3, and the written table then misses searched
+       values by up to 2.93 ps with a spreading of 16.1.
+     - high
+     - Four lines at 0.01, 0.0707107, 0.5 and 1.5 ns. The rank runs from 1 to
+       3 and stays below the number of lines, and a core that spreads more
+       than the stop width was planned for is refused. Eight checks, chosen
+       by farthest-point selection from the skeleton lines, replace the four.
+       The core must also reproduce every searched skeleton value within the
+       model's share, since the written table holds those values next to
+       nodes from the core. In run T the eight checks found the hold of a
+       falling D of dfxtp_1 0.96 ps from its search at rank 3 at related and
+       constrained slew 0.188 ns, so the table is refused and its hold arc
+       left out. A search of that node from ±200 ps gave −64.090 ps, and the
+       five-line table committed before wrote −65.065 ps there, about 1 ps
+       off over its neighbours too, which its four checks did not see.
+     - ``tests/cross.test``. cross-r21-three-lines runs the rank step on the
+       searched values of commit 905619c, ``tests/cases/cross_905619c.tcl``,
+       with three lines and requires hold_fall to be refused (rank 2 misses a
+       check by 1.39 ps and rank 3 is not allowed). cross-r21-four-lines
+       requires the four-line skeleton to accept it (rank 3, checks within
+       0.43 ps, spreading 9.27). cross-rank-lines, cross-residual,
+       cross-spreading and the cross-checks tests cover the rank limit, the
+       residual, the spreading and the choice of checks with ties in both
+       orders. ``signoff/pending`` lists the refused table as
+       ``own:dfxtp_1_hold``.
+   * - R22
+     - From a ±1 ps bracket Illinois takes 5.4 probes whatever the centre,
+       first-round chains 10.5, pass-fail 8 to 10, and each search also costs
+       a reference run. With three lines the families come to 26 to 60
+       CPU-minutes.
+     - high
+     - The budget counts transients: at most 55% of the searches of a direct
+       characterisation of the written grid and at most 40% of the transients
+       of the family at commit 666ddef. The axes come from a committed study,
+       so a build searches no mid-points, and each skeleton bracket is
+       centred on the axes file's value of the same node, 0.1 ps either side.
+       Under pass-fail the search follows the growth of clock-to-Q once three
+       probes passed. The probe pool hands out the probes of the earliest
+       task first, so that tasks finish in turn.
+     - ``selvo sample`` prints the searches beside those of a direct
+       characterisation, the probes of secant and bisected searches apart,
+       the reference runs and the model loads. In run T dfxtp_1 took 528
+       searches against 1224 (43%) and 2728 transients against 7673 (36%),
+       and dlxtp_1 528 against 1216 (43%) and 3261 against 9722 (34%). Under
+       pass-fail in run U dfxtp_1 took 496 against 1088 (46%) and 3565
+       transients against about 10956 (33%). search-growth, search-sample-axes
+       and search-task-order in ``tests/search.test`` cover the growth step,
+       the centred and chained builds and the order of the pool.
+   * - R25
+     - The cubic judge of the draft put the constrained interval 0.5 to
+       0.658 ns at 0.73 ps and left it unsplit, while on every written row it
+       misses by 1.03 ps against the 0.8 ps share.
+     - medium
+     - No cubic judge. The axes study searches every mid-point on the
+       candidate lines, judges each interval on every written line through
+       the cross approximation, and splits above 85% of the share (0.68 ps).
+     - cross-split-between-lines in ``tests/cross.test`` puts the worst miss
+       of a made-up table on a written row between skeleton rows, and splits
+       at 0.685 ps but not at 0.675 ps. cross-misses-hand compares the judge
+       with a hand calculation. ``make study-cross`` in run U compared every
+       written node of setup_rise with a direct search. Holdout at the centres
+       of written cells is not built yet and stands on the pending list.
 
 Cases of the second review
 --------------------------

@@ -59,11 +59,11 @@ library ("selvo_sky130_fd_sc_hd__dlxtp_1") {
     slew_upper_threshold_pct_fall : 80.00000000;
     slew_upper_threshold_pct_rise : 80.00000000;
     switching_power_split_model : "true";
-    lu_table_template ("selvo_constraint_17x13") {
+    lu_table_template ("selvo_constraint_19x16") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
-        index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17");
-        index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");
+        index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19");
+        index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16");
     }
     lu_table_template ("selvo_delay_8x7") {
         variable_1 : "input_net_transition";
@@ -72,18 +72,18 @@ library ("selvo_sky130_fd_sc_hd__dlxtp_1") {
         index_2 ("1, 2, 3, 4, 5, 6, 7");
     }
     /* Written by selvo predict (make lib) from 12 GATE-to-Q and 12 D-to-Q runs of ngspice
-       (budget 12, seed 1), 269 points of setup and hold
-       searches under the pushout 0.1 criterion in 6 rounds
-       (1076 searches, 8.0 probes a search on average, stop width 0.0200 ps, time step 4 ps),
+       (budget 12, seed 1), 132 points of setup and hold
+       searches under the pushout 0.1 criterion in 2 rounds
+       (528 searches, 5.2 probes a search on average, stop width 0.0200 ps, time step 4 ps),
        and one pin-capacitance run per input pin and side state, on the netlist selvo extract made
        from the kit layout, C only.
-       Source hash 1f7a02cbfd59a641d76c02f86314c6ab8c691aa3f88fd2de3e4e12ecd653543d.
+       Source hash 69735c3a4a90a9aae63f9f927042a0293857121f321f4affc8d02166a38db356.
        Linear interpolation between written delay and slew points is within 30% of the bound.
-       Setup and hold are a cross approximation on 17 by 13 values, skeleton rows at related slews 0.01, 0.0707107, 0.5, 0.866025, 1.5 ns and columns at constrained slews 0.01, 0.0707107, 0.5, 0.866025, 1.5 ns; linear interpolation misses the searched mid-points by at most 0.72 ps along the related slew and 0.80 ps along the constrained slew.
-       setup_rise: rank 2, worst check error 0.44 ps, spreading factor 3.84.
-       setup_fall: rank 2, worst check error -0.43 ps, spreading factor 4.19.
-       hold_rise: rank 2, worst check error 0.22 ps, spreading factor 3.95.
-       hold_fall: rank 2, worst check error 0.36 ps, spreading factor 4.19. */
+       Setup and hold are a cross approximation on 19 by 16 values, skeleton rows at related slews 0.01, 0.0707107, 0.5, 1.5 ns and columns at constrained slews 0.01, 0.0707107, 0.5, 1.5 ns, with 8 check nodes. The axes come from cells/dlxtp_1.axes. Their study found linear interpolation within 0.44 ps along the related slew and 0.67 ps along the constrained slew on every written line.
+       setup_rise: rank 2, worst check error 0.62 ps, skeleton residual 0.59 ps, spreading factor 3.99.
+       setup_fall: rank 2, worst check error -0.44 ps, skeleton residual -0.54 ps, spreading factor 3.81.
+       hold_rise: rank 2, worst check error 0.75 ps, skeleton residual 0.73 ps, spreading factor 3.99.
+       hold_fall: rank 2, worst check error 0.42 ps, skeleton residual 0.42 ps, spreading factor 3.80. */
     cell ("sky130_fd_sc_hd__dlxtp_1") {
         area : 15.0144;
         cell_footprint : "sky130_fd_sc_hd__dlxtp";
@@ -122,93 +122,101 @@ library ("selvo_sky130_fd_sc_hd__dlxtp_1") {
             timing () {
                 related_pin : "GATE";
                 timing_type : "setup_falling";
-                rise_constraint ("selvo_constraint_17x13") {
-                    index_1 ("0.01, 0.0265915, 0.0707107, 0.115307, 0.147245, 0.18803, 0.240112, 0.306619, 0.391548, 0.5, 0.658037, 0.754902, 0.866025, 0.993505, 1.13975, 1.30753, 1.5");
-                    index_2 ("0.01, 0.0265915, 0.0707107, 0.115307, 0.18803, 0.240112, 0.306619, 0.391548, 0.5, 0.658037, 0.866025, 1.13975, 1.5");
-                    values ("0.203265, 0.208742, 0.223204, 0.234481, 0.247712, 0.254975, 0.26251, 0.270043, 0.277264, 0.284558, 0.290208, 0.293171, 0.291956", \
-                        "0.196429, 0.201896, 0.216363, 0.227626, 0.240806, 0.248064, 0.255612, 0.263264, 0.270495, 0.277701, 0.283408, 0.286397, 0.285168", \
-                        "0.178767, 0.184242, 0.198713, 0.209976, 0.22323, 0.230513, 0.238104, 0.245627, 0.252856, 0.260145, 0.265782, 0.268752, 0.267551", \
-                        "0.163188, 0.168566, 0.183076, 0.194522, 0.207933, 0.21529, 0.222887, 0.23037, 0.23712, 0.244664, 0.250043, 0.252902, 0.251842", \
-                        "0.153842, 0.159176, 0.173679, 0.18516, 0.198611, 0.205983, 0.21358, 0.221038, 0.227644, 0.235236, 0.240515, 0.243335, 0.242297", \
-                        "0.144018, 0.149295, 0.163732, 0.175184, 0.188613, 0.195965, 0.203527, 0.210927, 0.217412, 0.224964, 0.230139, 0.232891, 0.231814", \
-                        "0.13372, 0.138931, 0.153262, 0.164632, 0.177989, 0.185294, 0.192794, 0.200108, 0.206469, 0.213935, 0.219, 0.221661, 0.220516", \
-                        "0.123106, 0.128252, 0.142442, 0.153673, 0.166909, 0.174141, 0.181552, 0.188756, 0.195045, 0.202325, 0.207275, 0.209825, 0.208535", \
-                        "0.112295, 0.117502, 0.131396, 0.142412, 0.155472, 0.1626, 0.169892, 0.176513, 0.183208, 0.190213, 0.195048, 0.197461, 0.195958", \
-                        "0.101204, 0.106285, 0.120019, 0.130739, 0.143424, 0.150412, 0.157549, 0.164447, 0.170917, 0.17743, 0.182318, 0.184599, 0.182813", \
-                        "0.087963, 0.0928463, 0.106346, 0.116863, 0.129446, 0.136299, 0.143278, 0.149987, 0.156194, 0.162475, 0.167069, 0.169124, 0.167061", \
-                        "0.08087, 0.0856546, 0.098951, 0.109364, 0.121802, 0.128572, 0.135458, 0.14206, 0.148211, 0.154318, 0.158833, 0.16079, 0.158619", \
-                        "0.07325, 0.077944, 0.091056, 0.101495, 0.113801, 0.120505, 0.127268, 0.133712, 0.13972, 0.145686, 0.150079, 0.15185, 0.149607", \
-                        "0.065109, 0.0696846, 0.082554, 0.0927372, 0.104869, 0.111461, 0.118145, 0.124518, 0.130516, 0.136278, 0.140623, 0.14236, 0.139973", \
-                        "0.056294, 0.0607197, 0.07331, 0.0834036, 0.0953629, 0.101855, 0.108426, 0.114671, 0.120545, 0.126151, 0.130391, 0.132015, 0.129558", \
-                        "0.04669, 0.0509301, 0.063189, 0.0732048, 0.0849722, 0.0913537, 0.0977994, 0.103902, 0.1096, 0.115073, 0.119203, 0.120697, 0.1182", \
-                        "0.036154, 0.04014, 0.052084, 0.061934, 0.073595, 0.079854, 0.086188, 0.092172, 0.097545, 0.102969, 0.106883, 0.108266, 0.105709");
+                rise_constraint ("selvo_constraint_19x16") {
+                    index_1 ("0.01, 0.0265915, 0.0707107, 0.115307, 0.147245, 0.18803, 0.240112, 0.306619, 0.391548, 0.442464, 0.5, 0.573601, 0.658037, 0.754902, 0.866025, 0.993505, 1.13975, 1.30753, 1.5");
+                    index_2 ("0.01, 0.0265915, 0.0707107, 0.115307, 0.18803, 0.240112, 0.306619, 0.391548, 0.5, 0.573601, 0.658037, 0.866025, 0.993505, 1.13975, 1.30753, 1.5");
+                    values ("0.203264, 0.208739, 0.223196, 0.234476, 0.247704, 0.254973, 0.262507, 0.270045, 0.277264, 0.281056, 0.284553, 0.290208, 0.29211, 0.293171, 0.293188, 0.291958", \
+                        "0.196426, 0.201896, 0.216367, 0.227619, 0.240883, 0.248049, 0.255591, 0.263124, 0.270485, 0.274158, 0.277673, 0.283409, 0.285277, 0.286374, 0.286439, 0.285166", \
+                        "0.178766, 0.184243, 0.198703, 0.20998, 0.223221, 0.230514, 0.238101, 0.245631, 0.252852, 0.256638, 0.260144, 0.265779, 0.267684, 0.26875, 0.268784, 0.267552", \
+                        "0.163181, 0.168546, 0.183059, 0.194509, 0.207928, 0.215296, 0.222905, 0.230407, 0.23712, 0.241277, 0.244716, 0.250222, 0.252036, 0.252986, 0.252872, 0.251851", \
+                        "0.153834, 0.159163, 0.173683, 0.185149, 0.19861, 0.205992, 0.213603, 0.221083, 0.227644, 0.231886, 0.235297, 0.240523, 0.242525, 0.243434, 0.243272, 0.242284", \
+                        "0.144018, 0.149447, 0.163736, 0.175176, 0.188, 0.195978, 0.203557, 0.210981, 0.217409, 0.221671, 0.225039, 0.230407, 0.232145, 0.233008, 0.232801, 0.231812", \
+                        "0.133717, 0.138913, 0.153259, 0.164615, 0.177985, 0.1853, 0.192819, 0.200159, 0.206464, 0.210696, 0.214009, 0.219278, 0.220967, 0.221783, 0.22153, 0.220512", \
+                        "0.123105, 0.128237, 0.142445, 0.153656, 0.166907, 0.174147, 0.18158, 0.18881, 0.195052, 0.199158, 0.202405, 0.207556, 0.209192, 0.209958, 0.209662, 0.208541", \
+                        "0.112294, 0.117363, 0.131395, 0.142387, 0.155459, 0.162593, 0.169907, 0.176996, 0.183216, 0.187112, 0.19028, 0.195293, 0.19687, 0.197585, 0.197248, 0.195967", \
+                        "0.106821, 0.111849, 0.125764, 0.136634, 0.149596, 0.156666, 0.163907, 0.170915, 0.177137, 0.1809, 0.184024, 0.188961, 0.190506, 0.191194, 0.190838, 0.189462", \
+                        "0.101203, 0.106277, 0.120003, 0.130739, 0.143423, 0.150414, 0.157549, 0.16445, 0.170925, 0.174319, 0.17742, 0.182315, 0.183877, 0.184607, 0.184315, 0.182815", \
+                        "0.094713, 0.0996572, 0.11333, 0.123924, 0.136645, 0.143574, 0.150659, 0.15749, 0.163706, 0.167187, 0.170213, 0.174982, 0.176458, 0.177088, 0.17669, 0.175108", \
+                        "0.087956, 0.0928327, 0.10634, 0.116807, 0.129391, 0.13624, 0.143237, 0.149967, 0.156192, 0.159502, 0.162474, 0.167149, 0.168585, 0.169182, 0.168761, 0.16706", \
+                        "0.080872, 0.085649, 0.098948, 0.109307, 0.121743, 0.128506, 0.135408, 0.142031, 0.148211, 0.151392, 0.154305, 0.15888, 0.160274, 0.160837, 0.160391, 0.158619", \
+                        "0.073249, 0.077953, 0.091064, 0.101283, 0.113814, 0.120247, 0.127053, 0.133565, 0.139707, 0.142747, 0.145599, 0.150069, 0.151419, 0.151946, 0.151473, 0.14961", \
+                        "0.065109, 0.069686, 0.082563, 0.0926703, 0.104794, 0.111374, 0.118074, 0.124466, 0.130516, 0.133452, 0.136239, 0.140595, 0.141898, 0.142385, 0.141883, 0.139978", \
+                        "0.056294, 0.0607193, 0.073313, 0.0833271, 0.0952763, 0.101754, 0.108341, 0.114603, 0.120538, 0.12338, 0.126095, 0.130329, 0.131581, 0.132025, 0.131492, 0.129561", \
+                        "0.046696, 0.0509315, 0.063184, 0.0731205, 0.0848749, 0.0912391, 0.0977001, 0.103819, 0.109604, 0.112364, 0.115, 0.1191, 0.120296, 0.120693, 0.120126, 0.118193", \
+                        "0.036156, 0.040131, 0.052086, 0.061934, 0.073599, 0.079852, 0.086196, 0.092171, 0.097549, 0.100437, 0.102966, 0.106883, 0.107976, 0.108265, 0.107592, 0.105714");
                 }
-                fall_constraint ("selvo_constraint_17x13") {
-                    index_1 ("0.01, 0.0265915, 0.0707107, 0.115307, 0.147245, 0.18803, 0.240112, 0.306619, 0.391548, 0.5, 0.658037, 0.754902, 0.866025, 0.993505, 1.13975, 1.30753, 1.5");
-                    index_2 ("0.01, 0.0265915, 0.0707107, 0.115307, 0.18803, 0.240112, 0.306619, 0.391548, 0.5, 0.658037, 0.866025, 1.13975, 1.5");
-                    values ("0.032989, 0.038965, 0.057824, 0.077805, 0.108399, 0.12771, 0.149955, 0.175595, 0.205155, 0.243826, 0.289271, 0.342845, 0.406345", \
-                        "0.027134, 0.03308, 0.051744, 0.0719149, 0.102559, 0.121879, 0.144084, 0.169404, 0.19896, 0.237712, 0.283014, 0.336506, 0.400037", \
-                        "0.007954, 0.013993, 0.032996, 0.053048, 0.083593, 0.102863, 0.125057, 0.150618, 0.180114, 0.218665, 0.263985, 0.317439, 0.380875", \
-                        "-0.012662, -0.00644664, 0.012755, 0.0326356, 0.0633237, 0.0826632, 0.104897, 0.130493, 0.159994, 0.198508, 0.243742, 0.297157, 0.360486", \
-                        "-0.027374, -0.0211501, -0.001953, 0.0179492, 0.0486405, 0.0679792, 0.090214, 0.115807, 0.145333, 0.183778, 0.228971, 0.282332, 0.345583", \
-                        "-0.045626, -0.0394578, -0.020359, -0.000352644, 0.0303307, 0.0496609, 0.0718882, 0.0974674, 0.127036, 0.165358, 0.210491, 0.263754, 0.326871", \
-                        "-0.067597, -0.0614669, -0.042465, -0.0223693, 0.00829294, 0.0276056, 0.0498155, 0.0753688, 0.104989, 0.143137, 0.188176, 0.241306, 0.304234", \
-                        "-0.093036, -0.0869405, -0.068024, -0.0478537, -0.0172175, 0.00207383, 0.0242626, 0.0497846, 0.07942, 0.117408, 0.162357, 0.215308, 0.278018", \
-                        "-0.122253, -0.116294, -0.097284, -0.0770936, -0.0464854, -0.0272174, -0.00505163, 0.020862, 0.050018, 0.0878967, 0.132756, 0.185495, 0.24798", \
-                        "-0.155593, -0.149663, -0.130679, -0.110372, -0.079521, -0.060186, -0.038079, -0.012677, 0.016421, 0.054396, 0.098905, 0.151379, 0.213713", \
-                        "-0.198693, -0.192678, -0.173812, -0.153626, -0.12309, -0.103882, -0.0817751, -0.0563766, -0.02703, 0.0106616, 0.05517, 0.107474, 0.169496", \
-                        "-0.222812, -0.216815, -0.197945, -0.17776, -0.147239, -0.128045, -0.105951, -0.0805733, -0.051301, -0.01365, 0.030759, 0.082941, 0.144838", \
-                        "-0.24881, -0.242896, -0.223937, -0.20376, -0.17316, -0.153905, -0.131785, -0.106448, -0.077467, -0.039744, 0.004433, 0.056485, 0.118301", \
-                        "-0.276804, -0.270872, -0.251974, -0.231807, -0.201314, -0.182149, -0.160081, -0.134749, -0.105691, -0.0680761, -0.02392, 0.0280294, 0.089699", \
-                        "-0.307072, -0.301193, -0.28228, -0.262114, -0.23163, -0.212477, -0.190419, -0.165105, -0.136178, -0.0985576, -0.054549, -0.00270179, 0.058874", \
-                        "-0.339882, -0.334043, -0.315088, -0.294934, -0.264451, -0.245304, -0.223249, -0.197948, -0.16917, -0.131513, -0.087625, -0.0358957, 0.025589", \
-                        "-0.375435, -0.369561, -0.350678, -0.330578, -0.300277, -0.281227, -0.259185, -0.233861, -0.20493, -0.167386, -0.123476, -0.071813, -0.010465");
+                fall_constraint ("selvo_constraint_19x16") {
+                    index_1 ("0.01, 0.0265915, 0.0707107, 0.115307, 0.147245, 0.18803, 0.240112, 0.306619, 0.391548, 0.442464, 0.5, 0.573601, 0.658037, 0.754902, 0.866025, 0.993505, 1.13975, 1.30753, 1.5");
+                    index_2 ("0.01, 0.0265915, 0.0707107, 0.115307, 0.18803, 0.240112, 0.306619, 0.391548, 0.5, 0.573601, 0.658037, 0.866025, 0.993505, 1.13975, 1.30753, 1.5");
+                    values ("0.032972, 0.038965, 0.057824, 0.077801, 0.108406, 0.127707, 0.149956, 0.175592, 0.205154, 0.22372, 0.24383, 0.28927, 0.314945, 0.342853, 0.373194, 0.406349", \
+                        "0.027134, 0.033084, 0.051744, 0.0719182, 0.102285, 0.12187, 0.144076, 0.169657, 0.198962, 0.217659, 0.237722, 0.283011, 0.308677, 0.336537, 0.366855, 0.400051", \
+                        "0.007944, 0.013998, 0.033005, 0.05304, 0.083605, 0.102853, 0.125049, 0.150621, 0.180103, 0.198613, 0.218666, 0.264003, 0.289585, 0.317446, 0.347774, 0.380877", \
+                        "-0.012663, -0.00643037, 0.012759, 0.0326377, 0.0633264, 0.0826446, 0.104877, 0.130477, 0.159988, 0.178465, 0.198507, 0.243789, 0.269362, 0.297179, 0.327455, 0.360486", \
+                        "-0.027379, -0.0211394, -0.001958, 0.0179454, 0.048636, 0.0679535, 0.0901863, 0.115784, 0.145326, 0.163748, 0.183774, 0.228971, 0.254565, 0.282354, 0.312603, 0.345585", \
+                        "-0.045626, -0.039658, -0.020359, -0.000351636, 0.03077, 0.0496351, 0.0718588, 0.0974416, 0.127042, 0.145353, 0.165352, 0.210521, 0.236029, 0.263772, 0.293973, 0.326869", \
+                        "-0.067604, -0.0614555, -0.042469, -0.0223774, 0.00827684, 0.0275662, 0.0497713, 0.0753273, 0.104981, 0.12316, 0.143117, 0.188185, 0.213634, 0.241312, 0.271445, 0.304226", \
+                        "-0.093027, -0.0869241, -0.06803, -0.0478604, -0.017237, 0.00202962, 0.0242116, 0.0497346, 0.079414, 0.0974718, 0.11738, 0.162327, 0.187706, 0.215306, 0.245358, 0.278019", \
+                        "-0.122255, -0.116156, -0.097282, -0.0771067, -0.046517, -0.0272755, -0.0051189, 0.0203676, 0.05002, 0.0679979, 0.0878503, 0.132661, 0.157962, 0.185474, 0.215434, 0.24798", \
+                        "-0.138371, -0.13229, -0.113433, -0.0932488, -0.0626777, -0.04345, -0.0213074, 0.00415903, 0.033776, 0.0517305, 0.0715523, 0.116288, 0.141545, 0.169009, 0.198918, 0.231411", \
+                        "-0.15559, -0.149663, -0.130677, -0.110368, -0.079522, -0.060187, -0.03808, -0.012682, 0.016421, 0.034661, 0.054393, 0.098899, 0.124051, 0.151381, 0.18119, 0.213713", \
+                        "-0.176365, -0.170303, -0.151451, -0.131277, -0.100747, -0.0815508, -0.0594394, -0.0340182, -0.004495, 0.0134183, 0.0331697, 0.0777321, 0.102888, 0.130241, 0.160033, 0.192406", \
+                        "-0.198708, -0.192668, -0.173814, -0.153649, -0.123141, -0.103961, -0.0818664, -0.05647, -0.027028, -0.0091093, 0.0106021, 0.0550658, 0.0801647, 0.107453, 0.137179, 0.169497", \
+                        "-0.222815, -0.216798, -0.19794, -0.177779, -0.14729, -0.128125, -0.106045, -0.0806707, -0.051308, -0.033384, -0.0137124, 0.0306521, 0.0556934, 0.0829177, 0.112577, 0.144839", \
+                        "-0.248805, -0.242893, -0.223929, -0.203782, -0.173156, -0.154161, -0.132095, -0.106743, -0.07747, -0.0595324, -0.0399021, 0.00435908, 0.0293403, 0.0564975, 0.0860872, 0.118294", \
+                        "-0.276817, -0.270857, -0.251979, -0.231829, -0.201374, -0.182238, -0.160185, -0.134855, -0.10569, -0.0877221, -0.0681347, -0.023981, 0.000937689, 0.0280251, 0.0575423, 0.0897", \
+                        "-0.307104, -0.301183, -0.282279, -0.26214, -0.231697, -0.212572, -0.190528, -0.165216, -0.136187, -0.118158, -0.0986126, -0.0545656, -0.0297094, -0.00269184, 0.0267534, 0.058875", \
+                        "-0.339881, -0.334011, -0.315085, -0.294944, -0.264507, -0.245391, -0.223352, -0.198055, -0.169169, -0.151067, -0.131564, -0.0876236, -0.0628298, -0.0358822, -0.00650877, 0.025582", \
+                        "-0.375433, -0.369564, -0.350682, -0.330586, -0.300281, -0.281223, -0.259176, -0.233868, -0.204924, -0.186872, -0.167384, -0.123484, -0.098726, -0.071813, -0.042493, -0.010466");
                 }
             }
             timing () {
                 related_pin : "GATE";
                 timing_type : "hold_falling";
-                rise_constraint ("selvo_constraint_17x13") {
-                    index_1 ("0.01, 0.0265915, 0.0707107, 0.115307, 0.147245, 0.18803, 0.240112, 0.306619, 0.391548, 0.5, 0.658037, 0.754902, 0.866025, 0.993505, 1.13975, 1.30753, 1.5");
-                    index_2 ("0.01, 0.0265915, 0.0707107, 0.115307, 0.18803, 0.240112, 0.306619, 0.391548, 0.5, 0.658037, 0.866025, 1.13975, 1.5");
-                    values ("-0.19225, -0.19786, -0.21268, -0.224128, -0.237559, -0.244928, -0.252483, -0.260149, -0.267407, -0.27471, -0.280394, -0.283399, -0.28216", \
-                        "-0.18558, -0.191173, -0.206008, -0.21762, -0.231102, -0.238483, -0.246077, -0.253501, -0.260717, -0.268138, -0.27376, -0.276686, -0.275516", \
-                        "-0.167872, -0.173507, -0.188322, -0.19977, -0.213203, -0.220582, -0.228249, -0.235846, -0.243079, -0.250415, -0.256093, -0.259099, -0.257857", \
-                        "-0.151654, -0.157213, -0.172124, -0.18374, -0.197314, -0.204739, -0.212369, -0.219975, -0.226897, -0.234422, -0.239957, -0.242873, -0.241753", \
-                        "-0.141541, -0.147093, -0.162006, -0.173641, -0.187243, -0.194681, -0.202322, -0.209931, -0.216899, -0.224373, -0.229872, -0.232796, -0.231637", \
-                        "-0.130214, -0.135777, -0.150708, -0.162297, -0.175904, -0.183342, -0.190982, -0.19858, -0.205544, -0.212989, -0.218482, -0.221366, -0.220145", \
-                        "-0.117612, -0.123177, -0.138094, -0.149642, -0.163242, -0.170673, -0.178303, -0.185883, -0.192906, -0.200243, -0.205721, -0.20856, -0.207221", \
-                        "-0.103624, -0.109228, -0.124165, -0.135608, -0.149187, -0.156605, -0.164217, -0.171769, -0.178892, -0.186061, -0.191527, -0.194305, -0.192784", \
-                        "-0.087973, -0.093584, -0.108563, -0.119903, -0.133461, -0.140864, -0.148458, -0.156199, -0.163226, -0.170198, -0.175658, -0.178361, -0.176621", \
-                        "-0.070118, -0.0757, -0.090743, -0.102415, -0.116103, -0.123542, -0.131106, -0.138514, -0.14549, -0.152444, -0.157721, -0.160198, -0.158371", \
-                        "-0.046506, -0.0521621, -0.06713, -0.0784614, -0.0920972, -0.0995337, -0.107152, -0.114668, -0.122186, -0.128827, -0.134288, -0.136852, -0.134688", \
-                        "-0.032882, -0.0385033, -0.053466, -0.0648815, -0.0785818, -0.0860508, -0.0936991, -0.101234, -0.108769, -0.115414, -0.120868, -0.123416, -0.121221", \
-                        "-0.017811, -0.023253, -0.038319, -0.05021, -0.064171, -0.071703, -0.079377, -0.086871, -0.093905, -0.100846, -0.106078, -0.108445, -0.106416", \
-                        "-0.001107, -0.00658657, -0.021503, -0.0331992, -0.0470769, -0.0546359, -0.0623687, -0.0699633, -0.077393, -0.0842182, -0.089654, -0.0921815, -0.090071", \
-                        "0.01742, 0.0120436, -0.00283, -0.0146934, -0.028668, -0.0362759, -0.0440544, -0.0516801, -0.058967, -0.0659722, -0.071391, -0.0739089, -0.071921", \
-                        "0.038021, 0.0327548, 0.017927, 0.00590658, -0.0081617, -0.0158164, -0.0236379, -0.0312905, -0.03839, -0.0456094, -0.050982, -0.0535087, -0.051695", \
-                        "0.060902, 0.055638, 0.040981, 0.029241, 0.015267, 0.007605, -0.000264, -0.008023, -0.015366, -0.022604, -0.028154, -0.030845, -0.029067");
+                rise_constraint ("selvo_constraint_19x16") {
+                    index_1 ("0.01, 0.0265915, 0.0707107, 0.115307, 0.147245, 0.18803, 0.240112, 0.306619, 0.391548, 0.442464, 0.5, 0.573601, 0.658037, 0.754902, 0.866025, 0.993505, 1.13975, 1.30753, 1.5");
+                    index_2 ("0.01, 0.0265915, 0.0707107, 0.115307, 0.18803, 0.240112, 0.306619, 0.391548, 0.5, 0.573601, 0.658037, 0.866025, 0.993505, 1.13975, 1.30753, 1.5");
+                    values ("-0.19225, -0.19786, -0.21268, -0.224128, -0.237559, -0.244928, -0.252496, -0.260149, -0.267407, -0.271215, -0.27471, -0.280407, -0.282309, -0.283412, -0.283435, -0.28216", \
+                        "-0.18558, -0.191183, -0.206021, -0.217592, -0.230894, -0.238443, -0.246042, -0.253639, -0.260717, -0.264632, -0.268118, -0.273764, -0.275645, -0.276702, -0.276694, -0.275516", \
+                        "-0.167872, -0.173507, -0.188335, -0.19977, -0.213216, -0.220582, -0.228249, -0.235859, -0.243079, -0.246892, -0.250415, -0.256106, -0.258024, -0.259099, -0.259119, -0.257857", \
+                        "-0.151654, -0.157223, -0.172124, -0.183694, -0.197253, -0.204675, -0.212313, -0.21993, -0.226897, -0.230932, -0.234411, -0.240034, -0.241895, -0.242924, -0.242881, -0.241753", \
+                        "-0.141554, -0.147112, -0.162006, -0.173597, -0.187182, -0.194617, -0.202266, -0.20989, -0.216899, -0.220894, -0.224371, -0.229878, -0.231843, -0.232863, -0.23281, -0.231637", \
+                        "-0.130226, -0.135848, -0.150708, -0.162244, -0.17561, -0.183262, -0.190908, -0.198522, -0.205544, -0.209506, -0.212973, -0.21857, -0.220416, -0.221425, -0.221361, -0.220145", \
+                        "-0.117612, -0.123202, -0.138106, -0.149579, -0.16315, -0.170576, -0.178212, -0.185809, -0.192906, -0.196761, -0.200214, -0.205786, -0.207618, -0.208614, -0.208537, -0.207221", \
+                        "-0.103624, -0.109255, -0.124165, -0.13553, -0.149074, -0.156484, -0.164101, -0.171671, -0.178892, -0.182578, -0.186012, -0.19155, -0.193366, -0.194347, -0.194257, -0.192784", \
+                        "-0.087973, -0.093648, -0.108563, -0.119811, -0.133325, -0.140717, -0.148313, -0.155854, -0.163226, -0.166709, -0.170123, -0.175623, -0.177421, -0.178384, -0.178279, -0.176621", \
+                        "-0.079366, -0.0850583, -0.099973, -0.111182, -0.12469, -0.132079, -0.139669, -0.1472, -0.154663, -0.158037, -0.161442, -0.166926, -0.168716, -0.16967, -0.169557, -0.167798", \
+                        "-0.070118, -0.0757, -0.090756, -0.102415, -0.116103, -0.123554, -0.131106, -0.138514, -0.14549, -0.14913, -0.152444, -0.157721, -0.159388, -0.160198, -0.159947, -0.158384", \
+                        "-0.058854, -0.0645702, -0.079493, -0.090667, -0.104199, -0.111599, -0.119197, -0.126725, -0.134364, -0.137545, -0.140938, -0.146397, -0.148172, -0.149107, -0.148973, -0.147026", \
+                        "-0.046506, -0.0522117, -0.06713, -0.0783368, -0.091906, -0.099326, -0.106942, -0.11448, -0.122186, -0.125308, -0.1287, -0.134153, -0.135922, -0.136847, -0.1367, -0.134688", \
+                        "-0.032882, -0.0385566, -0.053466, -0.0647485, -0.0783775, -0.0858292, -0.0934747, -0.101035, -0.108769, -0.111886, -0.115281, -0.120736, -0.1225, -0.123415, -0.123254, -0.121221", \
+                        "-0.017811, -0.023244, -0.038319, -0.0497181, -0.064175, -0.0709176, -0.0786023, -0.086193, -0.093918, -0.0970797, -0.100481, -0.105941, -0.107701, -0.108607, -0.108429, -0.106416", \
+                        "-0.001107, -0.00664738, -0.021503, -0.033048, -0.0468442, -0.0543851, -0.0621157, -0.0697423, -0.077393, -0.080671, -0.0840802, -0.0895482, -0.0913045, -0.0921991, -0.0920038, -0.090071", \
+                        "0.01742, 0.0119789, -0.00283, -0.0145319, -0.0284196, -0.0360093, -0.0437862, -0.0514483, -0.058967, -0.0624172, -0.0658331, -0.0713065, -0.0730578, -0.0739397, -0.0737247, -0.071921", \
+                        "0.038009, 0.0326802, 0.017927, 0.0060718, -0.00790469, -0.0155414, -0.0233625, -0.0310569, -0.03839, -0.0420602, -0.0454803, -0.0509546, -0.0526985, -0.0535656, -0.0533288, -0.051695", \
+                        "0.060902, 0.055626, 0.040981, 0.029229, 0.015255, 0.007605, -0.000264, -0.008035, -0.015378, -0.01915, -0.022604, -0.028154, -0.029936, -0.030845, -0.03064, -0.02908");
                 }
-                fall_constraint ("selvo_constraint_17x13") {
-                    index_1 ("0.01, 0.0265915, 0.0707107, 0.115307, 0.147245, 0.18803, 0.240112, 0.306619, 0.391548, 0.5, 0.658037, 0.754902, 0.866025, 0.993505, 1.13975, 1.30753, 1.5");
-                    index_2 ("0.01, 0.0265915, 0.0707107, 0.115307, 0.18803, 0.240112, 0.306619, 0.391548, 0.5, 0.658037, 0.866025, 1.13975, 1.5");
-                    values ("-0.022829, -0.028899, -0.048045, -0.06842, -0.09939, -0.118944, -0.141389, -0.167183, -0.196953, -0.235841, -0.281545, -0.335306, -0.399067", \
-                        "-0.016672, -0.022739, -0.04196, -0.0625103, -0.0935755, -0.113135, -0.135542, -0.161017, -0.190765, -0.229761, -0.27526, -0.32899, -0.392797", \
-                        "0.003162, -0.003178, -0.022854, -0.043405, -0.074462, -0.094019, -0.116423, -0.142185, -0.171897, -0.210703, -0.256272, -0.309961, -0.373636", \
-                        "0.023663, 0.017234, -0.002409, -0.0227901, -0.0539588, -0.0735736, -0.0960545, -0.121871, -0.151757, -0.190444, -0.236038, -0.28969, -0.353259", \
-                        "0.038343, 0.0319707, 0.012391, -0.00807613, -0.0392551, -0.0588725, -0.0813606, -0.107183, -0.137089, -0.175728, -0.221282, -0.27489, -0.338396", \
-                        "0.056599, 0.0502856, 0.030785, 0.010233, -0.020941, -0.0405505, -0.063035, -0.0888488, -0.118771, -0.157321, -0.202806, -0.256324, -0.319707", \
-                        "0.078523, 0.0722789, 0.052869, 0.0322409, 0.00108956, -0.0185001, -0.040968, -0.0667581, -0.096667, -0.135106, -0.180482, -0.233864, -0.297073", \
-                        "0.103986, 0.0977679, 0.078405, 0.0577376, 0.0266051, 0.00703395, -0.0154202, -0.0411887, -0.071086, -0.109409, -0.154684, -0.207906, -0.270916", \
-                        "0.133259, 0.127144, 0.107697, 0.0870254, 0.0559124, 0.036361, 0.0139211, -0.012185, -0.04168, -0.0799036, -0.125056, -0.178109, -0.240912", \
-                        "0.166786, 0.160706, 0.141221, 0.120527, 0.089134, 0.06957, 0.047151, 0.021466, -0.007997, -0.046319, -0.091172, -0.14399, -0.206652", \
-                        "0.210292, 0.20412, 0.184728, 0.164067, 0.132971, 0.11345, 0.0910226, 0.0653084, 0.035636, -0.00247297, -0.047337, -0.100018, -0.162406", \
-                        "0.234633, 0.228472, 0.209054, 0.188396, 0.157295, 0.137778, 0.115347, 0.0896347, 0.060018, 0.021925, -0.022853, -0.0754442, -0.137731", \
-                        "0.260902, 0.254826, 0.235336, 0.214671, 0.183527, 0.163911, 0.141419, 0.115704, 0.086314, 0.048162, 0.003527, -0.048947, -0.111175", \
-                        "0.289287, 0.283175, 0.263702, 0.243025, 0.211893, 0.192371, 0.169919, 0.144194, 0.114714, 0.0766017, 0.03199, -0.0204343, -0.082551", \
-                        "0.319973, 0.313902, 0.2944, 0.273698, 0.242541, 0.22301, 0.200539, 0.1748, 0.145403, 0.107254, 0.062723, 0.0103769, -0.05167", \
-                        "0.353242, 0.347202, 0.327649, 0.30693, 0.275737, 0.256192, 0.233696, 0.207934, 0.178623, 0.140423, 0.095969, 0.043693, -0.018295", \
-                        "0.389332, 0.383248, 0.363746, 0.343015, 0.311931, 0.292447, 0.269949, 0.244138, 0.214665, 0.17651, 0.132018, 0.079759, 0.017868");
+                fall_constraint ("selvo_constraint_19x16") {
+                    index_1 ("0.01, 0.0265915, 0.0707107, 0.115307, 0.147245, 0.18803, 0.240112, 0.306619, 0.391548, 0.442464, 0.5, 0.573601, 0.658037, 0.754902, 0.866025, 0.993505, 1.13975, 1.30753, 1.5");
+                    index_2 ("0.01, 0.0265915, 0.0707107, 0.115307, 0.18803, 0.240112, 0.306619, 0.391548, 0.5, 0.573601, 0.658037, 0.866025, 0.993505, 1.13975, 1.30753, 1.5");
+                    values ("-0.022829, -0.028912, -0.048058, -0.06842, -0.09939, -0.118944, -0.141389, -0.167183, -0.196953, -0.215621, -0.235841, -0.281545, -0.307293, -0.335306, -0.365797, -0.399067", \
+                        "-0.016672, -0.022735, -0.04196, -0.0625188, -0.093268, -0.113135, -0.135547, -0.161291, -0.190765, -0.209606, -0.229777, -0.275264, -0.301062, -0.329024, -0.359471, -0.392797", \
+                        "0.003162, -0.003178, -0.022879, -0.043418, -0.074462, -0.094019, -0.116435, -0.142198, -0.171897, -0.190534, -0.210703, -0.256272, -0.281992, -0.309961, -0.34041, -0.373636", \
+                        "0.023663, 0.0172225, -0.002422, -0.0227938, -0.0539544, -0.0735579, -0.0960401, -0.121858, -0.151757, -0.170251, -0.190437, -0.236027, -0.261736, -0.289695, -0.32014, -0.353272", \
+                        "0.038343, 0.0319622, 0.012391, -0.00807557, -0.0392457, -0.0588498, -0.0813378, -0.107161, -0.137089, -0.155539, -0.175713, -0.221283, -0.246955, -0.274889, -0.305305, -0.338396", \
+                        "0.056587, 0.050474, 0.030785, 0.0102286, -0.021358, -0.0405292, -0.0630117, -0.0888256, -0.118771, -0.137159, -0.157306, -0.202789, -0.228436, -0.256322, -0.286687, -0.319707", \
+                        "0.078523, 0.0722652, 0.052869, 0.0322387, 0.00109703, -0.0184747, -0.0409396, -0.0667303, -0.096679, -0.114986, -0.135091, -0.180467, -0.206052, -0.233866, -0.264154, -0.297073", \
+                        "0.103986, 0.097756, 0.078405, 0.0577395, 0.0266181, 0.00706825, -0.0153804, -0.041149, -0.071086, -0.0893232, -0.109384, -0.154643, -0.180161, -0.207899, -0.238102, -0.270916", \
+                        "0.133247, 0.127032, 0.107697, 0.0870231, 0.0559217, 0.036395, 0.0139627, -0.0117832, -0.04168, -0.0598691, -0.0798805, -0.12501, -0.150455, -0.178106, -0.208217, -0.240925", \
+                        "0.149441, 0.143234, 0.123896, 0.103226, 0.0721345, 0.0526195, 0.0301951, 0.00446039, -0.025399, -0.0435793, -0.0635645, -0.108626, -0.13403, -0.161636, -0.191697, -0.224355", \
+                        "0.166786, 0.160694, 0.141221, 0.120527, 0.089134, 0.06957, 0.047139, 0.021454, -0.007997, -0.026405, -0.046319, -0.091185, -0.116492, -0.14399, -0.173966, -0.206652", \
+                        "0.187714, 0.181513, 0.162154, 0.141495, 0.110414, 0.0909195, 0.0685053, 0.0427875, 0.013002, -0.00516074, -0.0250916, -0.0700067, -0.0953273, -0.122835, -0.152789, -0.18534", \
+                        "0.210292, 0.204094, 0.184716, 0.164062, 0.13298, 0.113493, 0.0910805, 0.0653672, 0.035624, 0.0174626, -0.00244057, -0.0472792, -0.0725556, -0.100011, -0.129909, -0.162406", \
+                        "0.234621, 0.228445, 0.209054, 0.188392, 0.157306, 0.137826, 0.115411, 0.0896993, 0.060018, 0.0418356, 0.0219599, -0.0228021, -0.0480342, -0.0754372, -0.105279, -0.137731", \
+                        "0.260902, 0.254825, 0.235336, 0.214659, 0.18353, 0.164082, 0.14166, 0.115943, 0.086314, 0.0681106, 0.0482592, 0.00356793, -0.0216229, -0.0489766, -0.0787645, -0.111175", \
+                        "0.289287, 0.283146, 0.263702, 0.24302, 0.211903, 0.192423, 0.16999, 0.144264, 0.114702, 0.09646, 0.0766322, 0.0320116, 0.00686189, -0.0204421, -0.0501761, -0.082551", \
+                        "0.319973, 0.31387, 0.2944, 0.273691, 0.242549, 0.223063, 0.200614, 0.174874, 0.14539, 0.127089, 0.107283, 0.0627291, 0.0376186, 0.0103626, -0.0193195, -0.05167", \
+                        "0.35323, 0.347161, 0.327649, 0.306916, 0.275739, 0.256244, 0.233771, 0.208009, 0.178611, 0.160235, 0.140448, 0.095956, 0.0708822, 0.0436719, 0.0140391, -0.018295", \
+                        "0.389332, 0.383248, 0.363746, 0.343015, 0.311931, 0.292447, 0.269949, 0.244138, 0.214665, 0.196303, 0.17651, 0.132018, 0.106953, 0.079759, 0.050158, 0.017868");
                 }
             }
         }

@@ -70,7 +70,7 @@ library ("selvo_sky130_fd_sc_hd__inv_2") {
        and one pin-capacitance run, on the netlist selvo extract made from the kit layout, C only.
        The grid is 14 by 16. Linear interpolation between written points misses the bench at
        the mid-point of every interval by at most 29% of the bound.
-       Source hash cd2d8955b0bb47562f14bbe8b01a9f07cef87f00dae6d07d9a890aa9867eb832. */
+       Source hash 797c7a89fb7463ce6f2e4d59e1e39442941a74ca0633121870bb956879ec2b2c. */
     cell ("sky130_fd_sc_hd__inv_2") {
         area : 3.7536;
         cell_footprint : "sky130_fd_sc_hd__inv";

@@ -300,17 +300,18 @@ proc crossvalue {table related constrained} {
     expr {$a + $b * sqrt($related) + $c * $constrained + $d * sqrt($related) * $constrained}
 }
 
-# The five candidates of each axis with a few log mid-points, as the sampler refines them.
-set crossrows {0.01 0.0707107 0.5 0.866025 1.5}
-set crossindex1 [lsort -real [concat $crossrows [::selvo::cross::midpoint 0.01 0.0707107] \
+# The four skeleton values of each axis, 0.866 ns and a few log mid-points, as the axes
+# study refines them.
+set crossrows [::selvo::cross::skeleton {0.01 0.5 1.5}]
+set crossindex1 [lsort -real [concat $crossrows 0.866025 [::selvo::cross::midpoint 0.01 0.0707107] \
     [::selvo::cross::midpoint 0.0707107 0.5] [::selvo::cross::midpoint 0.866025 1.5]]]
-set crossindex2 [lsort -real [concat $crossrows [::selvo::cross::midpoint 0.01 0.0707107] \
+set crossindex2 [lsort -real [concat $crossrows 0.866025 [::selvo::cross::midpoint 0.01 0.0707107] \
     [::selvo::cross::midpoint 0.866025 1.5]]]
 
 # selvo fit on samples written by the sampler's own encoder. The constraint record holds
-# searches on the skeleton lines and at the check nodes, and NOISE ps moves hold_rise at
-# the first check node; METHOD empty writes the record without the cross fields.
-proc samplesfile {noise {method cross}} {
+# searches on the skeleton lines and at COUNT check nodes, and NOISE ps moves hold_rise
+# at the first check node; METHOD empty writes the record without the cross fields.
+proc samplesfile {noise {method cross} {count {}}} {
     set scratch [file join /tmp selvo-fit-test-[pid]]
     set ::env(SELVO_BUILD) [file join $scratch build]
     set delays {}
@@ -321,7 +322,7 @@ proc samplesfile {noise {method cross}} {
                 tpcq_fall $y tccq_fall $y transition_fall [expr {$y / 4}]]
         }
     }
-    set checks [::selvo::cross::checks $::crossindex1 $::crossindex2 $::crossrows $::crossrows]
+    set checks [::selvo::cross::checks $::crossindex1 $::crossindex2 $::crossrows $::crossrows $count]
     set nodes $checks
     foreach r $::crossrows {
         foreach t $::crossindex2 {
@@ -354,7 +355,7 @@ proc samplesfile {noise {method cross}} {
     if {$method eq "cross"} {
         set extra [::selvo::sample::CrossFields [dict create rows $::crossrows columns $::crossrows \
             checks $checks rounds 3 cpu null width [::selvo::cross::width] step $::selvo::constraint::step \
-            misses {0.52 0.61} left {0.0 0.0}]]
+            misses {0.52 0.61} axes cells/dfxtp_1.axes centred 1]]
     }
     set template {index_1 {0.01 0.5 1.5} index_2 {0.01 0.5 1.5}}
     set grid [dict create index_1 $::crossindex1 index_2 $::crossindex2]
@@ -378,8 +379,9 @@ test fit-run-left-out {a constraint table that no rank holds is left out, and fi
         }
     }
     list [dict get $record refused] [llength [dict get $record left_out]] \
-        [string match "hold_rise: refused, worst check error -2.00 ps *" [lindex [dict get $record left_out] 0]] \
-        [dict get $record constraint criterion] [dict get $setup method] [dict get $setup refused] \
+        [string match "hold_rise: refused, worst check error -2.00 ps*" [lindex [dict get $record left_out] 0]] \
+        [dict get $record constraint criterion] [dict get $record constraint axes] \
+        [llength [dict get $record constraint checks]] [dict get $setup method] [dict get $setup refused] \
         [dict get $setup rank] [llength [dict get $setup values]] [llength [lindex [dict get $setup values] 0]] \
         [expr {$far < 0.01}] [dict get $hold method] [dict exists $hold values] \
         [lmap entry [dict get $hold tried] {dict get $entry rank}] \
@@ -388,8 +390,17 @@ test fit-run-left-out {a constraint table that no rank holds is left out, and fi
         }]]
 } -cleanup {
     file delete -force $scratch
-} -result {{} 1 1 pushout cross {} 2 8 7 1 cross 0 {1 2 3} {hold_fall setup_fall setup_rise}} \
+} -result {{} 1 1 pushout cells/dfxtp_1.axes 8 cross {} 2 8 7 1 cross 0 {1 2 3} {hold_fall setup_fall setup_rise}} \
   -errorOutput {selvo fit: sky130_fd_sc_hd__dfxtp_1: hold_rise: refused, worst check error *; its arc is left out *} -match glob
+
+test fit-run-checks {a record of seven or nine check nodes is not fitted} -body {
+    lmap count {7 9} {
+        set scratch [samplesfile 0.0 cross $count]
+        set caught [list [catch {::selvo::fit::run dfxtp_1} message options] [dict get $options -errorcode] $message]
+        file delete -force $scratch
+        set caught
+    }
+} -result {{1 SELVO {sky130_fd_sc_hd__dfxtp_1 setup_rise: 7 check nodes, not 8}} {1 SELVO {sky130_fd_sc_hd__dfxtp_1 setup_rise: 9 check nodes, not 8}}}
 
 test fit-run-criterion {samples of another criterion are not fitted} -body {
     set scratch [samplesfile 0.0]

@@ -89,7 +89,10 @@ proc fitfile {cell source refused {delay "{}"} {constraint "{}"} {criterion push
             probes {[244, 7.4, 15]} index_1 [::json::write array {*}$::crossindex1] \
             index_2 [::json::write array {*}$::crossindex2] \
             rows {[0.01, 0.0707107, 0.5, 0.866025, 1.5]} columns {[0.01, 0.0707107, 0.5, 0.866025, 1.5]} \
-            rounds 3 width 0.025 step 2.5 misses {[0.52, 0.61]} left {[0.0, 0.0]} tables $constraint] \
+            checks {[[0.0265915, 1.13975], [0.18803, 1.13975], [0.0265915, 0.866025], [0.18803, 0.866025],
+                [0.866025, 1.13975], [0.0265915, 0.0707107], [0.18803, 0.0707107], [0.866025, 0.866025]]} \
+            rounds 3 width 0.025 step 2.5 misses {[0.52, 0.61]} axes [::json::write string cells/dfxtp_1.axes] \
+            tables $constraint] \
         capacitance {{"CLK": {"capacitance": 0.002, "rise_capacitance": 0.002, "fall_capacitance": 0.002},
             "D": {"capacitance": 0.0018, "rise_capacitance": 0.0018, "fall_capacitance": 0.0018}}} \
         refused [::json::write array {*}[lmap reason $refused {::json::write string $reason}]] \
@@ -121,10 +124,10 @@ proc crossentry {coefficients {refused ""}} {
         return [::json::write object method [::json::write string cross] refused [::json::write string $refused] \
             tried [::json::write array {*}$tried]]
     }
-    lappend tried [::json::write object rank 2 errors {[0.12, -0.31, 0.05, 0.2]} worst -0.31 \
+    lappend tried [::json::write object rank 2 errors {[0.12, -0.31, 0.05, 0.2]} worst -0.31 residual 0.22 \
         spreading 3.85 resolution 0.346]
     ::json::write object method [::json::write string cross] refused [::json::write string ""] \
-        tried [::json::write array {*}$tried] rank 2 worst -0.31 spreading 3.85 resolution 0.346 \
+        tried [::json::write array {*}$tried] rank 2 worst -0.31 residual 0.22 spreading 3.85 resolution 0.346 \
         errors {[0.12, -0.31, 0.05, 0.2]} \
         values [::json::write array {*}[lmap row [crossvalues {*}$coefficients] {::json::write array {*}$row}]]
 }
@@ -163,7 +166,7 @@ test predict-constraint-written {accepted cross tables are written as setup_risi
         [expr {[dict get $setup index_1] eq $crossindex1 && [dict get $setup index_2] eq $crossindex2}] \
         [expr {abs([::selvo::liberty::lookup $setup 0.3 0.6] - $want) < 1e-12}] \
         [regexp {under the pushout 0.1\s+criterion} $text] \
-        [regexp {setup_rise: rank 2, worst check error -0.31 ps, spreading factor 3.85\.} $text] \
+        [regexp {setup_rise: rank 2, worst check error -0.31 ps, skeleton residual 0.22 ps, spreading factor 3.85\.} $text] \
         [regexp {Left out} $text]
 } -result {{setup_rising hold_rising} {fall_constraint rise_constraint} 4 1 1 1 1 0}
 

@@ -46,10 +46,11 @@ proc fresh {name} {
 # reaches 1.1 d0 at exactly a past the edge. INVERT captures below the edge with a
 # flat delay, NOTOLD starts Q at its new level, GARBLE replaces results (an empty value
 # removes one), FAIL is an error message for every probe, and WAIT the bound of the
-# random answer delay in ms.
+# random answer delay in ms. FLAT keeps clock-to-Q at d0 on the passing side, so that
+# a pass-fail search has no growth to follow and bisects.
 proc model {args} {
     set ::model [dict merge {d0 100.0 a 10.0 setup 31.7125 hold -18.3125 bend 0.0 invert 0 notold 0 garble {}
-        fail {} wait 1} $args]
+        fail {} wait 1 flat 0} $args]
 }
 
 proc edge {kind rc rd} {
@@ -104,7 +105,7 @@ proc answer {request} {
     }
     if {[::selvo::probe::Wanted $request $results]} {
         set delay $d0
-        if {![dict get $model invert]} {
+        if {![dict get $model invert] && ![dict get $model flat]} {
             set tau [expr {0.1 * $d0 / log(2.0)}]
             set delay [expr {$d0 + $tau * log(1.0 + [dict get $model a] / ($x - $at))}]
         }
@@ -194,6 +195,7 @@ test search-widen-up {a bracket that fails at both ends is widened up once} -set
 
 test search-widening-limit-down {a search down that needs eight widenings closes, one that needs nine has no bracket} -setup {
     synthetic_on
+    model flat 1
 } -body {
     set edge [dict get $model setup]
     set out {}
@@ -209,6 +211,7 @@ test search-widening-limit-down {a search down that needs eight widenings closes
 
 test search-widening-limit-up {a search up that needs eight widenings closes, one that needs nine has no bracket} -setup {
     synthetic_on
+    model flat 1
 } -body {
     set edge [dict get $model setup]
     set out {}
@@ -224,6 +227,7 @@ test search-widening-limit-up {a search up that needs eight widenings closes, on
 
 test search-probe-limit {pass-fail bisection that needs 30 probes closes, one that needs 31 stops at 30} -setup {
     synthetic_on
+    model flat 1
 } -body {
     set width 0.25
     set out {}
@@ -250,6 +254,7 @@ test search-illinois {the Illinois secant under pushout ends at most the stop wi
 
 test search-bisection {bisection under pass-fail ends at most the stop width above the capture edge} -setup {
     synthetic_on
+    model flat 1
 } -body {
     set out {}
     foreach width {0.25 0.02} {
@@ -258,6 +263,30 @@ test search-bisection {bisection under pass-fail ends at most the stop width abo
     }
     return $out
 } -cleanup synthetic_off -result {closed 0 13 1 0.1235 closed 0 17 1 0.0025}
+
+# A pass-fail search from a bracket of 1 ps either side of a centre near the capture
+# edge, which follows the growth of clock-to-Q once three probes passed, against the
+# same search with a flat clock-to-Q, which bisects.
+test search-growth {the growth step ends pass-fail searches within the stop width, in fewer probes than bisection} -setup {
+    synthetic_on
+} -body {
+    set edge [dict get $model setup]
+    set out {}
+    foreach flat {0 1} {
+        set probes 0
+        set placed 1
+        foreach offset {-0.6 -0.35 -0.1 0.15 0.4 0.65} {
+            fresh growth
+            model flat $flat
+            set found [search $passfail [expr {$edge + $offset}] 1.0 0.02]
+            incr probes [dict get $found probes]
+            set distance [expr {[dict get $found high] - $edge}]
+            set placed [expr {$placed && [dict get $found status] eq "closed" && $distance >= 0 && $distance <= 0.02}]
+        }
+        lappend out $placed $probes
+    }
+    return $out
+} -cleanup synthetic_off -result {1 52 1 54}
 
 test search-inverted {a lower end that passes where the upper fails is inverted} -setup {
     synthetic_on
@@ -361,13 +390,54 @@ test search-reference-no-switch {a reference whose Q does not switch is refused}
     reference
 } -cleanup synthetic_off -result {noreference 0 {here: Q did not capture with data 1790 or 3580 ps before the clock}}
 
+# the order of the pool
+
+test search-task-order {with one worker the probes of the earliest task go first, so tasks finish in turn} -setup {
+    synthetic_on
+    fresh task-order
+    set env(SELVO_JOBS) 1
+} -body {
+    set bench [::selvo::constraint::bench $::description rise $::facts $::pushout]
+    set reference [dict create status closed flat 1 limit 110.0 span 2000 reference 100.0 confirm 100.0]
+    set tasks [dict create]
+    foreach name {first second third} centre {30.0 45.0 60.0} {
+        dict set tasks $name [list ::selvo::constraint::search $bench [point] setup $centre 20.0 0.1 $reference setup_rise $name]
+    }
+    set results [::selvo::probe::run order $tasks]
+    set counts [lmap name {first second third} {dict get $results $name probes}]
+    set offsets [offsets]
+    lassign $counts one two
+    set three [expr {$one + $two}]
+    list [llength $offsets] [::tcl::mathop::+ {*}$counts] [lrange $offsets 0 1] [lrange $offsets $one $one+1] \
+        [lrange $offsets $three $three+1]
+} -cleanup {
+    synthetic_off
+    set env(SELVO_JOBS) 2
+} -result {25 25 {10.0 50.0} {25.0 65.0} {40.0 80.0}}
+
+# the centre of a column node
+
+test search-cubic {the cubic through four crossings reproduces a cubic in log slew between and past them} -body {
+    set curve {{x} {expr {3.0 - 2.0 * log($x) + 0.5 * log($x) ** 2 - 0.25 * log($x) ** 3}}}
+    set known [lmap r {0.01 0.0707107 0.5 1.5} {list $r [apply $curve $r]}]
+    lmap x {0.0265915 0.866025 1.3 0.01} {
+        expr {abs([::selvo::sample::Cubic [lreverse $known] $x] - [apply $curve $x]) < 1e-9}
+    }
+} -result {1 1 1 1}
+
 # a cross sample against the synthetic probe
 
 # One cross sample of a two by two grid. The setup and hold edges bend with the square
 # roots of the slews, so that two levels of mid-points miss their interpolation and the
 # check nodes find values off the skeleton lines.
-proc sample {seed jobs} {
+proc sample {seed jobs {rule {}} {axes {}}} {
     global env
+    if {$rule eq ""} {
+        set rule $::pushout
+    }
+    if {$axes eq ""} {
+        set axes [file join $::scratch noaxes]
+    }
     fresh sample
     set env(SELVO_JOBS) $jobs
     expr {srand($seed)}
@@ -375,15 +445,17 @@ proc sample {seed jobs} {
     set ::selvo::sample::familycpu {}
     set ::selvo::probe::cpu {}
     set cached [dict get $::selvo::probe::tally cached]
-    set cross [::selvo::sample::cross $::description {index_1 {0.01 1.0} index_2 {0.01 1.0}} $::facts $::pushout]
+    set ::selvo::axes::folder $axes
+    set cross [::selvo::sample::cross $::description {index_1 {0.01 0.1 1.0} index_2 {0.01 0.1 1.0}} $::facts $rule]
     list $::seen $cross [expr {[dict get $::selvo::probe::tally cached] - $cached}]
 }
 
 # the searched values of a sample that lie below their analytic threshold or more than
 # the stop width above it
-proc misplaced {cross} {
+proc misplaced {cross {rule {}}} {
     set d0 [dict get $::model d0]
     set tau [expr {0.1 * $d0 / log(2.0)}]
+    set pushout [expr {$rule eq "" || [dict get $rule criterion] eq "pushout"}]
     set out {}
     foreach point [dict get $cross points] {
         set rc [format %.6g [expr {1000.0 * [::selvo::measure::ramp [dict get $point related] $::facts]}]]
@@ -391,7 +463,10 @@ proc misplaced {cross} {
         foreach {table kind reference} {setup_rise setup reference_rise setup_fall setup reference_fall
                 hold_rise hold reference_fall hold_fall hold reference_rise} {
             set limit [expr {1.1 * 1000.0 * [dict get $point $reference]}]
-            set threshold [expr {[edge $kind $rc $rd] + [dict get $::model a] / (exp(($limit - $d0) / $tau) - 1.0)}]
+            set threshold [edge $kind $rc $rd]
+            if {$pushout} {
+                set threshold [expr {$threshold + [dict get $::model a] / (exp(($limit - $d0) / $tau) - 1.0)}]
+            }
             set distance [expr {1000.0 * [dict get $point $table] - $threshold}]
             if {$distance < -1e-9 || $distance > [dict get $cross width] + 1e-9} {
                 lappend out [list [dict get $point related] [dict get $point constrained] $table $distance]
@@ -403,7 +478,7 @@ proc misplaced {cross} {
 
 test search-sample-order {two cross samples with random answer delays in pools of 3 and 4 see the same probes and agree} -setup {
     synthetic_on
-    model bend 20.0 wait 3
+    model bend 60.0 wait 3
 } -body {
     lassign [sample 1 3] seen1 cross1 cached1
     lassign [sample 2 4] seen2 cross2 cached2
@@ -413,7 +488,32 @@ test search-sample-order {two cross samples with random answer delays in pools o
 } -cleanup {
     synthetic_off
     set env(SELVO_JOBS) 2
-} -result {1 1 1 0 0 824 5 {0.01 0.1 0.316228 1} {0.01 0.1 0.316228 1} 28 {}}
+} -result {1 1 1 0 0 3022 4 {0.01 0.0316228 0.1 0.177828 0.316228 0.562342 1} {0.01 0.0316228 0.1 0.177828 0.316228 0.562342 1} 48 {}}
+
+# A sample with the axes file of a refined one searches each skeleton node from a bracket
+# centred on the file's value, and a pass-fail sample with the same file searches the
+# rows as chains and centres the columns on their cubics.
+test search-sample-axes {samples with an axes file: centred on its values, or chained under another rule} -setup {
+    synthetic_on
+    model bend 60.0 wait 1
+} -body {
+    lassign [sample 1 3] - refined
+    set folder [file join $scratch axes]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [::selvo::build axes dfxtp_1.axes] $folder
+    lassign [sample 1 3 $pushout $folder] seen centred
+    set searches [expr {4 * [llength [dict get $centred points]]}]
+    set out [list [dict get $centred axes] [dict get $centred centred] [dict get $centred rounds] \
+        [expr {[dict get $centred index_1] eq [dict get $refined index_1]}] [llength [dict get $centred points]] \
+        [format %.2f [expr {double([llength $seen] - 2 * $searches / 2) / $searches}]] [misplaced $centred]]
+    lassign [sample 1 3 $passfail $folder] seen chained
+    lappend out [dict get $chained centred] [dict get $chained rounds] [llength [dict get $chained points]] \
+        [misplaced $chained $passfail]
+} -cleanup {
+    synthetic_off
+    set env(SELVO_JOBS) 2
+} -match glob -result {*/axes/dfxtp_1.axes 1 2 1 48 4.17 {} 0 3 48 {}}
 
 file delete -force $scratch
 unset -nocomplain env(SELVO_BUILD) env(SELVO_JOBS)

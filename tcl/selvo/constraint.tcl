@@ -204,7 +204,10 @@ proc ::selvo::constraint::request {bench point kind x span account label} {
     }
     set crossing ""
     set when {{results} {expr 0}}
-    if {[dict get $bench rule criterion] eq "pushout" || $kind eq "reference"} {
+    # Under pass-fail the delay of a passing probe guides the next one; a latch's
+    # passing hold keeps Q and has none.
+    if {[dict get $bench rule criterion] eq "pushout" || $kind eq "reference"
+            || !([dict get $bench latch] && $kind eq "hold")} {
         set crossing "meas tran crossing when v($output)=[dict get $bench vout] cross=last from=[Seconds $from] to=[Seconds $end]"
         set when [list {results} "::selvo::constraint::switched [dict get $bench old] [dict get $bench new]\
             [dict get $bench settle] [expr {"qkept" in $expected ? "qkept" : "qend"}] \$results"]
@@ -324,10 +327,22 @@ proc ::selvo::constraint::search {bench point kind centre half width reference a
     set highoutcome 0
     set lowf 0.0
     set highf 0.0
+    set passing {}
+    set growth [expr {!$pushout && !([dict get $bench latch] && $kind eq "hold")}]
+    set stepped 0
+    set after none
     set status searching
     while {$status eq "searching"} {
-        lassign [probe $bench $point $kind $x $span $limit $account $label] outcome - f
+        lassign [probe $bench $point $kind $x $span $limit $account $label] outcome delay f
         incr probes
+        if {$growth && $outcome == 1} {
+            lappend passing [list $x $delay]
+        }
+        # A growth step that passed is followed by a probe one stop width below it less
+        # the 0.001 ps that offsets are rounded to, so that it closes the bracket, and
+        # one that failed by bisection.
+        set after [expr {!$stepped ? "none" : $outcome == 1 ? "passed" : "failed"}]
+        set stepped 0
         # the end that saw Q away from its old level is reported with that outcome
         if {$outcome == -2} {
             set status notold
@@ -422,6 +437,11 @@ proc ::selvo::constraint::search {bench point kind centre half width reference a
                 set x [expr {($low + $high) / 2.0}]
                 if {$pushout && $lowoutcome == 0} {
                     set x [expr {$high - $highf * ($high - $low) / ($highf - $lowf)}]
+                } elseif {$growth && $after eq "passed"} {
+                    set x [expr {$high - $width + 0.001}]
+                } elseif {$growth && $after eq "none" && [llength $passing] >= 3} {
+                    set x [Growth $passing $low $high $width]
+                    set stepped [expr {$x != ($low + $high) / 2.0}]
                 }
                 if {$x < $low + $width / 2.0} {
                     set x [expr {$low + $width / 2.0}]
@@ -438,6 +458,43 @@ proc ::selvo::constraint::search {bench point kind centre half width reference a
     }
     dict create status $status probes $probes widenings $widenings low $low high $high \
         lowoutcome $lowoutcome highoutcome $highoutcome
+}
+
+# The next pass-fail probe from the growth of clock-to-Q near the boundary x0,
+# d = a - tau ln(x - x0), fitted through the three passing probes nearest it: half the
+# stop width above x0. It is the bisection instead wherever that step leaves the
+# bracket or the delays do not grow toward the boundary.
+proc ::selvo::constraint::Growth {passing low high width} {
+    set bisection [expr {($low + $high) / 2.0}]
+    lassign [lrange [lsort -real -index 0 $passing] 0 2] first second third
+    lassign $first x1 d1
+    lassign $second x2 d2
+    lassign $third x3 d3
+    if {!($x1 < $x2 && $x2 < $x3 && $d1 > $d2 && $d2 > $d3)} {
+        return $bisection
+    }
+    # the delays' ratio falls from infinity at x0 = x1 to the straight line's far below
+    set ratio [expr {($d1 - $d2) / ($d2 - $d3)}]
+    if {$ratio <= ($x2 - $x1) / ($x3 - $x2)} {
+        return $bisection
+    }
+    set near -12.0
+    set far 12.0
+    for {set i 0} {$i < 60} {incr i} {
+        set u [expr {($near + $far) / 2.0}]
+        set x0 [expr {$x1 - exp($u)}]
+        set shape [expr {log(($x2 - $x0) / ($x1 - $x0)) / log(($x3 - $x0) / ($x2 - $x0))}]
+        if {$shape > $ratio} {
+            set near $u
+        } else {
+            set far $u
+        }
+    }
+    set x [expr {$x1 - exp(($near + $far) / 2.0) + $width / 2.0}]
+    if {$x <= $low || $x >= $high} {
+        return $bisection
+    }
+    return $x
 }
 
 proc ::selvo::constraint::Outcome {code} {

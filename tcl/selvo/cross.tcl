@@ -13,8 +13,33 @@ namespace eval ::selvo::cross {
     # The stop width is planned for this spreading factor, and a core that spreads more
     # is accepted only while resolution and step still hold their share.
     variable spreading 10.0
-    variable mostrank 4
+    variable mostrank 3
     variable mostvalues 25
+    # an interval is split once its miss passes this part of the interpolation share
+    variable splitpart 0.85
+    variable checkcount 8
+}
+
+# The skeleton lines of an axis: the template's values and the log mid-point of each
+# interval but the last, where the tables bend least.
+proc ::selvo::cross::skeleton {template} {
+    set out {}
+    foreach low [lrange $template 0 end-1] high [lrange $template 1 end] {
+        lappend out [format %.6g $low]
+        if {$high != [lindex $template end]} {
+            lappend out [midpoint $low $high]
+        }
+    }
+    lappend out [format %.6g [lindex $template end]]
+}
+
+# the template's values with the log mid-point of each interval
+proc ::selvo::cross::candidates {template} {
+    set out {}
+    foreach low [lrange $template 0 end-1] high [lrange $template 1 end] {
+        lappend out [format %.6g $low] [midpoint $low $high]
+    }
+    lappend out [format %.6g [lindex $template end]]
 }
 
 # the stop width of every search of the family, in ps
@@ -148,8 +173,11 @@ proc ::selvo::cross::Value {searched related constrained what} {
 
 # The cross approximation of one table on its written axes. SEARCHED maps key to value
 # for every node of the skeleton rows and columns and the checks, in ps. Each rank from
-# 1 is tried until every check is within the model's share and the core's spreading
-# keeps resolution and step within theirs; a table that no rank brings there is refused.
+# 1, below the number of lines, is tried until every check is within the model's share,
+# the core spreads no more than the stop width was planned for, and the core reproduces
+# the skeleton's own values within the model's share, since the written table holds
+# them as searched beside nodes estimated by the core. A table that no rank brings
+# there is refused.
 proc ::selvo::cross::table {index1 index2 rows columns searched checks width {what table}} {
     variable model
     variable resolution
@@ -165,8 +193,8 @@ proc ::selvo::cross::table {index1 index2 rows columns searched checks width {wh
             ::selvo::fail "$what: skeleton column $value is not a written value"
         }
     }
-    if {[llength $checks] != 4} {
-        ::selvo::fail "$what: [llength $checks] check nodes, not 4"
+    if {![llength $checks]} {
+        ::selvo::fail "$what: no check nodes"
     }
     set crossings [lmap r $rows {lmap t $columns {Value $searched $r $t $what}}]
     set along [dict create]
@@ -177,15 +205,19 @@ proc ::selvo::cross::table {index1 index2 rows columns searched checks width {wh
     foreach t $index2 {
         dict set across $t [lmap r $rows {Value $searched $r $t $what}]
     }
+    set highest [expr {min($mostrank, [llength $rows] - 1, [llength $columns] - 1)}]
+    if {$highest < 1} {
+        ::selvo::fail "$what: a skeleton of [llength $rows] rows and [llength $columns] columns leaves no rank below the number of lines"
+    }
     set tried {}
     set result {}
-    for {set rank 1} {$rank <= min($mostrank, [llength $rows], [llength $columns])} {incr rank} {
+    for {set rank 1} {$rank <= $highest} {incr rank} {
         if {[catch {core $crossings $rank} inverse]} {
             set reason $inverse
             if {[llength $tried]} {
                 set last [lindex $tried end]
-                set reason [format "worst check error %.2f ps and resolution %.2f ps at rank %d, and %s" \
-                    [dict get $last worst] [dict get $last resolution] [dict get $last rank] $inverse]
+                set reason [format "worst check error %.2f ps, skeleton residual %.2f ps and spreading %.2f at rank %d, and %s" \
+                    [dict get $last worst] [dict get $last residual] [dict get $last spreading] [dict get $last rank] $inverse]
             }
             lappend tried [dict create rank $rank errors {} spreading {} reason $reason]
             break
@@ -193,10 +225,14 @@ proc ::selvo::cross::table {index1 index2 rows columns searched checks width {wh
         set errors {}
         foreach node $checks {
             lassign $node r t
+            if {![dict exists $along $r] || ![dict exists $across $t]} {
+                ::selvo::fail "$what: check node at related slew $r, constrained slew $t is not a written node"
+            }
             lassign [estimate [dict get $along $r] $inverse [dict get $across $t]] predicted
             lappend errors [expr {$predicted - [Value $searched $r $t $what]}]
         }
         set spreading 1.0
+        set residual 0.0
         set values {}
         foreach r $index1 {
             set row {}
@@ -204,6 +240,13 @@ proc ::selvo::cross::table {index1 index2 rows columns searched checks width {wh
                 set key [key $r $t]
                 if {[dict exists $searched $key]} {
                     lappend row [dict get $searched $key]
+                    if {[lsearch -real $rows $r] >= 0 || [lsearch -real $columns $t] >= 0} {
+                        lassign [estimate [dict get $along $r] $inverse [dict get $across $t]] value
+                        set miss [expr {$value - [dict get $searched $key]}]
+                        if {abs($miss) > abs($residual)} {
+                            set residual $miss
+                        }
+                    }
                 } else {
                     lassign [estimate [dict get $along $r] $inverse [dict get $across $t]] value factor
                     lappend row $value
@@ -214,62 +257,143 @@ proc ::selvo::cross::table {index1 index2 rows columns searched checks width {wh
         }
         set worst [lindex $errors [worst $errors]]
         set part [expr {$spreading * $width + $steppart}]
-        set entry [dict create rank $rank errors $errors worst $worst spreading $spreading resolution $part]
+        set entry [dict create rank $rank errors $errors worst $worst residual $residual \
+            spreading $spreading resolution $part]
         lappend tried $entry
-        if {abs($worst) <= $model && $part <= $resolution} {
-            set result [dict merge $entry [dict create values $values]]
+        if {abs($worst) <= $model && abs($residual) <= $model && $part <= $resolution} {
+            set result [dict merge $entry [dict create values $values core $inverse]]
             break
         }
     }
     if {![llength $result]} {
         set last [lindex $tried end]
         set reason [expr {[dict exists $last reason] ? [dict get $last reason]
-            : [format "worst check error %.2f ps and resolution %.2f ps at rank %d" \
-                [dict get $last worst] [dict get $last resolution] [dict get $last rank]]}]
+            : [format "worst check error %.2f ps, skeleton residual %.2f ps and spreading %.2f at rank %d" \
+                [dict get $last worst] [dict get $last residual] [dict get $last spreading] [dict get $last rank]]}]
         return [dict create refused $reason tried $tried]
     }
     dict merge $result [dict create refused "" tried $tried]
 }
 
-# The written nodes nearest the log centres of the four quadrants that lie on no
-# skeleton line, one a quadrant
-proc ::selvo::cross::checks {index1 index2 rows columns} {
-    set centres {}
-    foreach axis [list $index1 $index2] {
-        set low [lindex $axis 0]
-        set high [lindex $axis end]
-        set middle [expr {sqrt($low * $high)}]
-        lappend centres [list [expr {sqrt($low * $middle)}] [expr {sqrt($middle * $high)}]]
+# Every table value that the written table would hold at node R, T, or that the cross
+# approximation of CORE estimates there: searched on a skeleton line, estimated elsewhere.
+proc ::selvo::cross::written {searched rows columns core r t what} {
+    set key [key $r $t]
+    if {([lsearch -real $rows $r] >= 0 || [lsearch -real $columns $t] >= 0) && [dict exists $searched $key]} {
+        return [Value $searched $r $t $what]
     }
-    set span1 [expr {log([lindex $index1 end] / [lindex $index1 0])}]
-    set span2 [expr {log([lindex $index2 end] / [lindex $index2 0])}]
+    set along [lmap c $columns {Value $searched $r $c $what}]
+    set across [lmap row $rows {Value $searched $row $t $what}]
+    lindex [estimate $along $core $across] 0
+}
+
+# The miss of linear interpolation in slew over each interval of both axes, judged at
+# its log mid-point on every written line of the other axis through the cross
+# approximation. An interval is judged once its mid-point is searched on every skeleton
+# line across it. Returns the misses of the related axis and of the constrained axis,
+# by the index of each interval's lower value.
+proc ::selvo::cross::misses {index1 index2 rows columns searched core {what table}} {
     set out {}
-    foreach c1 [lindex $centres 0] {
-        foreach c2 [lindex $centres 1] {
-            set best {}
-            set distance Inf
-            foreach r $index1 {
-                if {[lsearch -real $rows $r] >= 0} {
-                    continue
-                }
-                foreach t $index2 {
-                    if {[lsearch -real $columns $t] >= 0} {
-                        continue
-                    }
-                    set d [expr {hypot(log($r / $c1) / $span1, log($t / $c2) / $span2)}]
-                    if {$d < $distance - 1e-12} {
-                        set distance $d
-                        set best [list $r $t]
-                    }
+    foreach axis [list $index1 $index2] other [list $index2 $index1] lines [list $columns $rows] kind {related constrained} {
+        set judged [dict create]
+        set index 0
+        foreach low [lrange $axis 0 end-1] high [lrange $axis 1 end] {
+            set middle [midpoint $low $high]
+            set ready 1
+            foreach line $lines {
+                set key [expr {$kind eq "related" ? [key $middle $line] : [key $line $middle]}]
+                if {![dict exists $searched $key]} {
+                    set ready 0
                 }
             }
-            if {![llength $best]} {
-                ::selvo::fail "no written node off the skeleton near related slew [format %.3g $c1], constrained slew [format %.3g $c2]"
+            if {$ready} {
+                set worst 0.0
+                foreach at $other {
+                    set values [lmap x [list $low $high $middle] {
+                        if {$kind eq "related"} {
+                            written $searched $rows $columns $core $x $at $what
+                        } else {
+                            written $searched $rows $columns $core $at $x $what
+                        }
+                    }]
+                    set worst [expr {max($worst, [miss $low $high $middle {*}$values])}]
+                }
+                dict set judged $index $worst
             }
-            if {$best in $out} {
-                ::selvo::fail "two quadrants share the check node [join $best {, }]"
+            incr index
+        }
+        lappend out $judged
+    }
+    return $out
+}
+
+# The check nodes: COUNT written nodes off every skeleton line, each the farthest in log
+# slew from the skeleton lines and the checks chosen before it. Ties go to the lower
+# related and then constrained slew, whatever the order of AMONG, which may limit the
+# choice to nodes already searched.
+proc ::selvo::cross::checks {index1 index2 rows columns {count {}} {among {}}} {
+    variable checkcount
+    if {$count eq ""} {
+        set count $checkcount
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        ::selvo::fail "the number of checks must be a whole number of at least 1, not $count"
+    }
+    if {![llength $among]} {
+        foreach r $index1 {
+            foreach t $index2 {
+                lappend among [list $r $t]
             }
-            lappend out $best
+        }
+    }
+    set nodes {}
+    foreach node $among {
+        lassign $node r t
+        if {[llength $node] != 2 || ![string is double -strict $r] || ![string is double -strict $t] || $r <= 0 || $t <= 0} {
+            ::selvo::fail "check candidate is not a pair of slews: $node"
+        }
+        if {[lsearch -real $index1 $r] < 0 || [lsearch -real $index2 $t] < 0} {
+            ::selvo::fail "check candidate at related slew $r, constrained slew $t is not a written node"
+        }
+        if {[lsearch -real $rows $r] < 0 && [lsearch -real $columns $t] < 0} {
+            lappend nodes [list $r $t]
+        }
+    }
+    set nodes [lsort -real -index 0 [lsort -real -index 1 [lsort -unique $nodes]]]
+    if {[llength $nodes] < $count} {
+        ::selvo::fail "[llength $nodes] written nodes lie off the skeleton lines, fewer than the $count checks"
+    }
+    set reach [dict create]
+    foreach node $nodes {
+        lassign $node r t
+        set d Inf
+        foreach line $rows {
+            set d [expr {min($d, abs(log($r / $line)))}]
+        }
+        foreach line $columns {
+            set d [expr {min($d, abs(log($t / $line)))}]
+        }
+        dict set reach $node $d
+    }
+    set out {}
+    while {[llength $out] < $count} {
+        set best {}
+        set distance -1.0
+        foreach node $nodes {
+            if {$node in $out} {
+                continue
+            }
+            set d [dict get $reach $node]
+            if {$d > $distance + 1e-9} {
+                set distance $d
+                set best $node
+            }
+        }
+        lappend out $best
+        lassign $best r0 t0
+        foreach node $nodes {
+            lassign $node r t
+            dict set reach $node [expr {min([dict get $reach $node], hypot(log($r / $r0), log($t / $t0)))}]
         }
     }
     return $out

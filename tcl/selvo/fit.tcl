@@ -617,6 +617,11 @@ proc ::selvo::fit::run {name {rule {}}} {
     if {![dict exists $record method] || [dict get $record method] ne "cross"} {
         ::selvo::fail "$cell: samples [::selvo::build samples $cell.json] hold no cross approximation; run selvo sample again"
     }
+    foreach key {index_1 index_2 rows columns checks rounds width step misses axes points} {
+        if {![dict exists $record $key]} {
+            ::selvo::fail "$cell: the constraint record of samples [::selvo::build samples $cell.json] lacks $key; run selvo sample again"
+        }
+    }
     set constrained [dict get $record points]
     set constraints {}
     set left {}
@@ -653,7 +658,7 @@ proc ::selvo::fit::run {name {rule {}}} {
             width [dict get $record width] \
             step [dict get $record step] \
             misses [Numbers [dict get $record misses]] \
-            left [Numbers [dict get $record left]] \
+            axes [::json::write string [dict get $record axes]] \
             tables [::json::write object {*}$constraints]] \
         capacitance [::json::write object {*}$pins] \
         refused [::json::write array {*}[lmap reason $refusals {::json::write string $reason}]] \
@@ -762,6 +767,9 @@ proc ::selvo::fit::cross {record table what} {
         dict set searched [::selvo::cross::key [dict get $point related] [dict get $point constrained]] \
             [expr {1000.0 * $value}]
     }
+    if {[llength [dict get $record checks]] != $::selvo::cross::checkcount} {
+        ::selvo::fail "$what: [llength [dict get $record checks]] check nodes, not $::selvo::cross::checkcount"
+    }
     set result [::selvo::cross::table [dict get $record index_1] [dict get $record index_2] \
         [dict get $record rows] [dict get $record columns] $searched [dict get $record checks] \
         [dict get $record width] $what]
@@ -775,7 +783,7 @@ proc ::selvo::fit::EncodeCross {cross} {
     set tried {}
     foreach entry [dict get $cross tried] {
         set fields [list rank [dict get $entry rank] errors [Numbers [dict get $entry errors]]]
-        foreach key {worst spreading resolution} {
+        foreach key {worst residual spreading resolution} {
             if {[dict exists $entry $key]} {
                 lappend fields $key [Scalar [dict get $entry $key]]
             }
@@ -788,7 +796,7 @@ proc ::selvo::fit::EncodeCross {cross} {
     set fields [list method [::json::write string cross] refused [::json::write string [dict get $cross refused]] \
         tried [::json::write array {*}$tried]]
     if {[dict get $cross refused] eq ""} {
-        foreach key {rank worst spreading resolution} {
+        foreach key {rank worst residual spreading resolution} {
             lappend fields $key [Scalar [dict get $cross $key]]
         }
         lappend fields errors [Numbers [dict get $cross errors]] \

@@ -180,15 +180,17 @@ proc ::selvo::predict::describe {record} {
         [format "Linear interpolation between written delay and slew points is within %.0f%% of the bound." \
             [expr {100 * [::selvo::fit::share interpolation]}]] \
         [format "Setup and hold are a cross approximation on %d by %d values, skeleton rows at related slews %s ns\
-            and columns at constrained slews %s ns; linear interpolation misses the searched mid-points by at most\
-            %.2f ps along the related slew and %.2f ps along the constrained slew." \
+            and columns at constrained slews %s ns, with %d check nodes. The axes come from %s. Their study found\
+            linear interpolation within %.2f ps along the related slew and %.2f ps along the constrained slew\
+            on every written line." \
             [llength [dict get $constraint index_1]] [llength [dict get $constraint index_2]] \
             [join [dict get $constraint rows] ", "] [join [dict get $constraint columns] ", "] \
+            [llength [dict get $constraint checks]] [dict get $constraint axes] \
             {*}[dict get $constraint misses]]]
     dict for {table entry} [dict get $constraint tables] {
         if {[dict get $entry refused] eq ""} {
-            lappend lines [format "%s: rank %d, worst check error %.2f ps, spreading factor %.2f." \
-                $table [dict get $entry rank] [dict get $entry worst] [dict get $entry spreading]]
+            lappend lines [format "%s: rank %d, worst check error %.2f ps, skeleton residual %.2f ps, spreading factor %.2f." \
+                $table [dict get $entry rank] [dict get $entry worst] [dict get $entry residual] [dict get $entry spreading]]
         }
     }
     set misses [misses $record]
@@ -447,8 +449,11 @@ proc ::selvo::predict::study {name output {family delay} {rule {}}} {
     if {$family eq "cross"} {
         return [cross_study $name $output $rule]
     }
+    if {$family eq "axes"} {
+        return [::selvo::axes::run $name $output $rule]
+    }
     if {$family ne "delay"} {
-        ::selvo::fail "study: family must be delay, constraint or cross, not $family"
+        ::selvo::fail "study: family must be delay, constraint, cross or axes, not $family"
     }
     set direct [::selvo::sample::load $name [::selvo::constraint::criterion pushout 0.1]]
     set measured [dict get $direct delay points]

@@ -51,9 +51,11 @@ proc ::selvo::probe::run {pool tasks} {
     set state(total) [dict size $tasks]
     set state(done) 0
     set state(shown) 0
+    set state(order) {}
     dict for {id command} $tasks {
         set name ::selvo::probe::task[incr counter]
         dict set state(names) $id $name
+        dict set state(order) $id [dict size $state(order)]
         incr state(open)
         lappend state(resume) [list $id start $command]
     }
@@ -185,7 +187,7 @@ proc ::selvo::probe::Request {id request} {
         lappend state(resume) [list $id value $results]
         return
     }
-    lappend state(queue) [list $id [dict replace $request key $key text $text]]
+    lappend state(queue) [list [dict get $state(order) $id] $id [dict replace $request key $key text $text]]
 }
 
 proc ::selvo::probe::Wanted {request results} {
@@ -197,7 +199,8 @@ proc ::selvo::probe::Account {request seconds} {
     lappend cpu [dict get $request account] $seconds
 }
 
-# hands queued probes to idle workers, in the order they were asked for
+# Hands queued probes to idle workers, those of the earliest task first, so that tasks
+# finish one after another rather than all at the end.
 proc ::selvo::probe::Dispatch {} {
     variable state
     variable runner
@@ -210,8 +213,16 @@ proc ::selvo::probe::Dispatch {} {
         if {$worker eq ""} {
             return
         }
-        set state(queue) [lassign $state(queue) entry]
-        lassign $entry id request
+        set first 0
+        set index 0
+        foreach entry $state(queue) {
+            if {[lindex $entry 0] < [lindex $state(queue) $first 0]} {
+                set first $index
+            }
+            incr index
+        }
+        lassign [lindex $state(queue) $first] - id request
+        set state(queue) [lreplace $state(queue) $first $first]
         incr state(running)
         {*}$runner $worker $request [list ::selvo::probe::Done $worker $id $request]
     }

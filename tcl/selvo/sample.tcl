@@ -332,6 +332,37 @@ proc ::selvo::sample::Seconds {family} {
     format "%.1f s" [dict get $familycpu $family seconds]
 }
 
+# The probe counts of the searches that follow the secant on pushout and of those that
+# bisect, under pass-fail or for a latch's hold
+proc ::selvo::sample::Kinds {measured rule latch} {
+    variable constrainttables
+    set secant {}
+    set bisected {}
+    foreach point $measured {
+        foreach {table search} $constrainttables {
+            if {[dict get $rule criterion] eq "passfail" || ($latch && [lindex $search 0] eq "hold")} {
+                lappend bisected [dict get $point probes_$table]
+            } else {
+                lappend secant [dict get $point probes_$table]
+            }
+        }
+    }
+    list secant $secant bisected $bisected
+}
+
+# the reference runs of the points: a pair for each edge of Q at each node
+proc ::selvo::sample::References {measured} {
+    set count 0
+    foreach point $measured {
+        foreach edge {rise fall} {
+            if {[dict exists $point reference_$edge]} {
+                incr count 2
+            }
+        }
+    }
+    return $count
+}
+
 # the probes of every search: mean and largest
 proc ::selvo::sample::probes {measured} {
     variable constrainttables
@@ -370,8 +401,8 @@ proc ::selvo::sample::run {name budget {mode sample} {rule {}}} {
     if {![dict exists $indices constraint]} {
         ::selvo::fail "$cell: the shipped Liberty has no setup table to take the constraint index from"
     }
-    set grid [constraint_grid [dict get $indices constraint]]
     if {$mode eq "direct"} {
+        set grid [constraint_grid [dict get $indices constraint]]
         set measured [delay_points $description [candidates $delayindices] $facts]
         Tally delay
         set constrained [constraint_direct $description $grid $facts $rule]
@@ -380,7 +411,7 @@ proc ::selvo::sample::run {name budget {mode sample} {rule {}}} {
     } else {
         budget $cell $budget $delayindices [tables $description]
         set measured [delays $description $budget $delayindices $facts]
-        set cross [cross $description $grid $facts $rule]
+        set cross [cross $description [dict get $indices constraint] $facts $rule]
         ::selvo::probe::finish [dict get $description short]
         set grid [dict create index_1 [dict get $cross index_1] index_2 [dict get $cross index_2]]
         set constrained [dict get $cross points]
@@ -408,9 +439,20 @@ proc ::selvo::sample::run {name budget {mode sample} {rule {}}} {
     if {$mode ne "direct"} {
         set m [llength [dict get $grid index_1]]
         set n [llength [dict get $grid index_2]]
-        puts stderr [format "selvo sample: %s, constraint tables written on %d by %d values after %d rounds;\
-            %d searches made, where a direct characterisation of the same grid makes %d" \
-            $cell $m $n [dict get $cross rounds] $searches [expr {4 * $m * $n}]]
+        set direct [expr {4 * $m * $n}]
+        set parts {}
+        foreach {kind counts} [Kinds $constrained $rule [::selvo::cell::is_latch $description]] {
+            if {[llength $counts]} {
+                lappend parts [format "%d %s searches of %.1f probes on average and %d at most" [llength $counts] \
+                    $kind [expr {double([::tcl::mathop::+ {*}$counts]) / [llength $counts]}] [::tcl::mathfunc::max {*}$counts]]
+            }
+        }
+        puts stderr [format "selvo sample: %s, constraint tables written on %d by %d values (axes %s) after %d rounds;\
+            %d searches, where a direct characterisation of the same grid makes %d (%.0f%%); %s; %d reference runs;\
+            %d probes and %d model loads in all; ngspice CPU of the family %s" \
+            $cell $m $n [dict get $cross axes] [dict get $cross rounds] $searches $direct \
+            [expr {100.0 * $searches / $direct}] [join $parts {, }] [References $constrained] \
+            [expr {[dict get $probes ran] + [dict get $probes cached]}] [dict get $probes loads] [Seconds constraint]]
     }
     # the probes of each table and of each edge's references, and the model loads
     set parts {}
@@ -590,7 +632,7 @@ namespace eval ::selvo::sample {
     variable chainhalf 10.0
     variable leasthalf 1.0
     # the most points of a skeleton chain
-    variable chainpoints 5
+    variable chainpoints 8
 }
 
 proc ::selvo::sample::Sorted {values} {
@@ -654,7 +696,8 @@ proc ::selvo::sample::Along {found table kind at} {
 # The lines of a list of jobs, one for each edge of Q. A chain job searches its nodes
 # in order along the line, its first bracket around zero, its second around the first
 # result and the others around the line through the two results before. A guessed job
-# has a guess and half width for every search.
+# guesses each search from the values searched along its line, and a given job carries
+# a guess and half width for every table at each node.
 proc ::selvo::sample::Lines {jobs found only} {
     variable constrainttables
     variable chainhalf
@@ -674,15 +717,12 @@ proc ::selvo::sample::Lines {jobs found only} {
             set entries {}
             set position 0
             foreach node $nodes {
-                lassign $node related constrained
+                lassign $node related constrained given
                 set varying [expr {$kind eq "row" ? $constrained : $related}]
-                if {$kind eq "check"} {
-                    set varying 1.0
-                }
                 set brackets [dict create]
                 foreach table $tables {
-                    if {$kind eq "check"} {
-                        lassign [dict get $at $table] guess half
+                    if {$mode eq "given"} {
+                        lassign [dict get $given $table] guess half
                         set bracket [dict create guess $guess half $half chain 0]
                     } elseif {$mode eq "chain"} {
                         set bracket [switch -- $position {
@@ -724,36 +764,6 @@ proc ::selvo::sample::Measure {description jobs found facts rule width {only {se
     return $found
 }
 
-# the worst miss of each interval of an axis whose mid-point is searched, over the
-# skeleton lines that cross it and the four tables
-proc ::selvo::sample::Misses {axis lines kind found} {
-    variable constrainttables
-    set misses [dict create]
-    set index 0
-    foreach low [lrange $axis 0 end-1] high [lrange $axis 1 end] {
-        set middle [::selvo::cross::midpoint $low $high]
-        set worst -1
-        foreach at $lines {
-            set keys [lmap x [list $low $high $middle] {
-                expr {$kind eq "row" ? [::selvo::cross::key $at $x] : [::selvo::cross::key $x $at]}
-            }]
-            if {![dict exists $found [lindex $keys 2]]} {
-                set worst -1
-                break
-            }
-            foreach {table search} $constrainttables {
-                set values [lmap key $keys {expr {1000.0 * [dict get $found $key $table]}}]
-                set worst [expr {max($worst, [::selvo::cross::miss $low $high $middle {*}$values])}]
-            }
-        }
-        if {$worst >= 0} {
-            dict set misses $index $worst
-        }
-        incr index
-    }
-    return $misses
-}
-
 # The jobs that search VALUES on every line of one kind: chains of consecutive values
 # in the first round, and all values of a line, each from its own guess, afterwards.
 proc ::selvo::sample::Jobs {kind lines values mode} {
@@ -770,63 +780,138 @@ proc ::selvo::sample::Jobs {kind lines values mode} {
     return $jobs
 }
 
-# The constraint family as a cross approximation. The skeleton rows and columns lie at
-# the five candidate values of each axis. Each written axis starts from them and is split
-# at the log mid-point of every interval whose linear interpolation misses, judged on
-# every skeleton line that crosses it, until no interval misses its share or the axis
-# holds its most values. Four check nodes off the skeleton are searched last.
-proc ::selvo::sample::cross {description grid facts rule} {
-    set share $::selvo::cross::interpolation
-    set most $::selvo::cross::mostvalues
+# The constraint family as a cross approximation on the cell's written axes. The
+# skeleton rows and columns are searched at every written value, and then the check
+# nodes. Where the axes file was searched under the same rule, every skeleton bracket is
+# centred on its value there. Otherwise the rows are searched first as chains, and each
+# column node is centred on the cubic through its column's crossings. Each check is
+# centred on the cross approximation of the lines. A cell without an axes file is
+# refined first, and its skeleton values are those of the refinement.
+proc ::selvo::sample::cross {description template facts rule} {
+    variable checkhalf
+    variable committedhalf
+    set cell [dict get $description name]
     set width [::selvo::cross::width]
-    set rows [Sorted [dict get $grid index_1]]
-    set columns [Sorted [dict get $grid index_2]]
-    set axis1 $rows
-    set axis2 $columns
-    set found [Measure $description [Jobs row $rows $columns chain] [dict create] $facts $rule $width]
-    set rounds 1
-    set jobs [concat [Jobs column $columns [Midpoints $axis1] guess] [Jobs row $rows [Midpoints $axis2] guess]]
-    set left1 0.0
-    set left2 0.0
-    while {[llength $jobs]} {
-        set found [Measure $description $jobs $found $facts $rule $width]
-        incr rounds
-        lassign [::selvo::cross::split $axis1 [Misses $axis1 $columns column $found] $share $most] added1 left1
-        lassign [::selvo::cross::split $axis2 [Misses $axis2 $rows row $found] $share $most] added2 left2
-        set axis1 [Sorted [concat $axis1 $added1]]
-        set axis2 [Sorted [concat $axis2 $added2]]
-        set jobs {}
-        foreach kind {column row} added [list $added1 $added2] axis [list $axis1 $axis2] lines [list $columns $rows] {
-            set values {}
-            foreach value $added {
-                set index [lsearch -real $axis $value]
-                lappend values [::selvo::cross::midpoint [lindex $axis $index-1] $value] \
-                    [::selvo::cross::midpoint $value [lindex $axis $index+1]]
-            }
-            if {[llength $values]} {
-                lappend jobs {*}[Jobs $kind $lines [Sorted $values] guess]
+    set rows [::selvo::cross::skeleton [dict get $template index_1]]
+    set columns [::selvo::cross::skeleton [dict get $template index_2]]
+    set axes [::selvo::axes::load $cell $rule]
+    if {![dict size $axes]} {
+        set study [::selvo::axes::refine $description $template $facts $rule]
+        set output [::selvo::axes::written $cell $rule]
+        ::selvo::writefile $output [::selvo::axes::Text $study $cell $rule "selvo sample $cell"]
+        puts stderr "selvo sample: $cell has no axes file [::selvo::axes::path $cell]; its refined axes are in $output for committing"
+        set index1 [dict get $study index_1]
+        set index2 [dict get $study index_2]
+        set found [dict create]
+        foreach node [::selvo::axes::nodes $index1 $index2 $rows $columns] {
+            set key [::selvo::cross::key {*}$node]
+            dict set found $key [dict get $study found $key]
+        }
+        set rounds [dict get $study rounds]
+        set misses [dict get $study misses]
+        set refined [dict get $study found]
+        set source "this sample's refinement"
+        set centred 0
+    } else {
+        foreach key {template_1 template_2} name {index_1 index_2} {
+            if {[dict get $axes $key] ne [dict get $template $name]} {
+                ::selvo::fail "$cell: [dict get $axes path] was refined from the template\
+                    [join [dict get $axes $key] {, }], not the shipped [join [dict get $template $name] {, }]"
             }
         }
+        foreach key {rows columns} lines [list $rows $columns] {
+            if {[dict get $axes $key] ne $lines} {
+                ::selvo::fail "$cell: [dict get $axes path] has skeleton $key [join [dict get $axes $key] {, }], not [join $lines {, }]"
+            }
+        }
+        set index1 [dict get $axes index_1]
+        set index2 [dict get $axes index_2]
+        set misses [dict get $axes misses]
+        set refined [dict create]
+        set source [dict get $axes path]
+        if {[string first $::selvo::root/ $source] == 0} {
+            set source [string range $source [string length $::selvo::root/] end]
+        }
+        set made [::selvo::constraint::criterion [dict get $axes criterion] [dict get $axes fraction]]
+        set centred [expr {$made eq $rule && [dict get $axes width] == $width}]
+        if {$centred} {
+            set jobs {}
+            foreach node [::selvo::axes::nodes $index1 $index2 $rows $columns] {
+                set given [dict create]
+                dict for {table value} [dict get $axes nodes [::selvo::cross::key {*}$node]] {
+                    dict set given $table [list $value $committedhalf]
+                }
+                lappend jobs [list given {} [list [list {*}$node $given]] given]
+            }
+            set found [Measure $description $jobs [dict create] $facts $rule $width]
+            set rounds 1
+        } else {
+            set found [Measure $description [Jobs row $rows $index2 chain] [dict create] $facts $rule $width]
+            set jobs {}
+            foreach t $columns {
+                set nodes {}
+                foreach r $index1 {
+                    if {[lsearch -real $rows $r] < 0} {
+                        set given [dict create]
+                        foreach {table search} $::selvo::sample::constrainttables {
+                            set known [lmap row $rows {list $row [Searched $found $table $row $t]}]
+                            dict set given $table [list [Cubic $known $r] $checkhalf]
+                        }
+                        lappend nodes [list $r $t $given]
+                    }
+                }
+                lappend jobs [list column $t $nodes given]
+            }
+            set found [Measure $description $jobs $found $facts $rule $width]
+            set rounds 2
+        }
     }
-    set misses1 [Misses $axis1 $columns column $found]
-    set misses2 [Misses $axis2 $rows row $found]
-    set checks [::selvo::cross::checks $axis1 $axis2 $rows $columns]
+    set checks [::selvo::cross::checks $index1 $index2 $rows $columns]
+    # checks that the refinement searched already
+    foreach node $checks {
+        set key [::selvo::cross::key {*}$node]
+        if {[dict exists $refined $key]} {
+            dict set found $key [dict get $refined $key]
+        }
+    }
     set found [Measure $description [CheckJobs $checks $rows $columns $found] $found $facts $rule $width]
     incr rounds
-    dict create index_1 $axis1 index_2 $axis2 rows $rows columns $columns checks $checks \
+    dict create index_1 $index1 index_2 $index2 rows $rows columns $columns checks $checks \
         rounds $rounds cpu [Total constraint] width $width step $::selvo::constraint::step \
-        misses [list [Largest $misses1] [Largest $misses2]] left [list $left1 $left2] \
-        points [dict values $found]
+        misses $misses axes $source centred $centred points [dict values $found]
+}
+
+# the cubic in log slew through the four values KNOWN of a line, at X
+proc ::selvo::sample::Cubic {known x} {
+    set u [expr {log($x)}]
+    set value 0.0
+    foreach entry $known {
+        lassign $entry xi yi
+        set term $yi
+        foreach other $known {
+            set xj [lindex $other 0]
+            if {$xj != $xi} {
+                set term [expr {$term * ($u - log($xj)) / (log($xi) - log($xj))}]
+            }
+        }
+        set value [expr {$value + $term}]
+    }
+    return $value
 }
 
 namespace eval ::selvo::sample {
-    # the rank of the core that guesses the check nodes, and their brackets' half width
+    # the rank of the core that guesses the check nodes, and the half width of every
+    # bracket centred on a prediction
     variable checkrank 2
-    variable checkhalf 2.0
+    variable checkhalf 1.0
+    # A value of the axes file was searched at the same node by the same bench and stop
+    # width, so its bracket is five stop widths either side, past the 0.06 ps by which
+    # repeated searches have moved.
+    variable committedhalf 0.1
 }
 
-# One job a check node, its brackets centred on the cross approximation of the skeleton
-# searched so far.
+# One job a check node not searched yet, its brackets centred on the cross approximation
+# of the skeleton lines.
 proc ::selvo::sample::CheckJobs {checks rows columns found} {
     variable constrainttables
     variable checkrank
@@ -834,16 +919,19 @@ proc ::selvo::sample::CheckJobs {checks rows columns found} {
     set jobs {}
     foreach node $checks {
         lassign $node related constrained
-        set guesses [dict create]
+        if {[dict exists $found [::selvo::cross::key $related $constrained]]} {
+            continue
+        }
+        set given [dict create]
         foreach {table search} $constrainttables {
             set crossings [lmap r $rows {lmap t $columns {Searched $found $table $r $t}}]
             set core [::selvo::cross::core $crossings $checkrank]
             set along [lmap t $columns {Searched $found $table $related $t}]
             set across [lmap r $rows {Searched $found $table $r $constrained}]
             lassign [::selvo::cross::estimate $along $core $across] guess
-            dict set guesses $table [list $guess $checkhalf]
+            dict set given $table [list $guess $checkhalf]
         }
-        lappend jobs [list check $guesses [list $node] given]
+        lappend jobs [list given {} [list [list $related $constrained $given]] given]
     }
     return $jobs
 }
@@ -875,7 +963,8 @@ proc ::selvo::sample::CrossFields {cross} {
         width [dict get $cross width] \
         step [dict get $cross step] \
         misses [::json::write array {*}[dict get $cross misses]] \
-        left [::json::write array {*}[dict get $cross left]]
+        axes [::json::write string [dict get $cross axes]] \
+        centred [dict get $cross centred]
 }
 
 # the ngspice CPU seconds of a family, or null where a cached result did not record it

@@ -84,14 +84,20 @@ proc ::selvo::readjson {path} {
     return $data
 }
 
-# the sources that make a cell's tables: entry, package, benches and its description
-proc ::selvo::source_hash {cell} {
+# The sources that make a cell's tables: entry, package, benches, its description and
+# its axes files. The method hash leaves the axes files out, so that an axes file can
+# name the sources that made it.
+proc ::selvo::source_hash {cell {method 0}} {
     variable root
     set short [::selvo::kit::cell $cell]
+    set axes {}
+    if {!$method} {
+        set axes [glob -nocomplain [file join $root cells $short.axes] [file join $root cells $short-*.axes]]
+    }
     set files [lsort [concat [list [file join $root bin selvo]] \
         [glob -nocomplain -directory [file join $root tcl selvo] *.tcl] \
         [glob -nocomplain -directory [file join $root benches] *.sp] \
-        [list [file join $root cells $short.tcl]]]]
+        [list [file join $root cells $short.tcl]] $axes]]
     set material {}
     foreach path $files {
         lappend material [string range $path [string length $root/] end] [readfile $path]
@@ -99,7 +105,7 @@ proc ::selvo::source_hash {cell} {
     return [::sha2::sha256 -hex [encoding convertto utf-8 [join $material \n]]]
 }
 
-foreach part {kit cell extract deck measure probe constraint cross sample fit liberty predict plain ring sta} {
+foreach part {kit cell extract deck measure probe constraint cross axes sample fit liberty predict plain ring sta} {
     set file [file join $::selvo::dir $part.tcl]
     if {[file exists $file]} {
         source $file

@@ -37,7 +37,7 @@ The delay grid is the 7×7 pair of index vectors (input slew, output load) of th
 
 The remaining points are placed one at a time. For each grid point not yet simulated, selvo fits every table with each training point left out in turn and takes the largest disagreement between those fits and the full fit, divided by the bound at that point. The point with the largest such spread over the four tables is simulated next. Each adaptive point is a pool of one deck, since it depends on the fit before it.
 
-The constraint family starts from the shipped 3×3 pair of index vectors (related and constrained pin slew) of the cell's `setup_rising` table with the log mid-point of each interval added, five values an axis. The budget does not apply to it. Its searches follow from the skeleton lines and the refinement of the written axes (see [Constraint tables](#constraint-tables)).
+The constraint family is written on the axes of the cell's committed axes file, refined from the shipped 3×3 pair of index vectors (related and constrained pin slew) of the cell's `setup_rising` table. The budget does not apply to it. Its searches follow from the skeleton lines and the written axes (see [Constraint tables](#constraint-tables)).
 
 Pin capacitance is measured at every input pin in each side state (see [Pin capacitance](#pin-capacitance)). `-direct` simulates all 49 points of the delay grid and all 25 of the constraint grid instead, and writes `build/samples/CELL.direct.json`, or `CELL.direct-passfail.json` under the pass-fail criterion, for the basis studies. `-criterion pushout|passfail` and `-pushout FRACTION` (default pushout and 0.10) set the failure criterion of the constraint searches. The criterion and fraction are written into the samples. The criterion decides which measurements a search probe asks for, and so enters its command and cache key, while the fraction is applied in Tcl when a probe is judged (see [Setup and hold](#setup-and-hold)).
 
@@ -50,16 +50,7 @@ The cost on dfxtp_1 of the clock-to-Q family alone was measured at commit 3bb6a1
 
 Each count of runs includes the four pin-capacitance decks. The same budget-12 sample took 107.9 s of CPU time in an earlier run at commit 5f14de5 with `SELVO_JOBS=4`, beside another build, so CPU time on this machine varies by half between runs of the same decks.
 
-`selvo sample` also prints the ngspice CPU time of each family and of the probes of each constraint table, the mean and largest number of probes a constraint search took, and the searches made beside those of a direct characterisation of the written grid (see [Output of selvo sample](#output-of-selvo-sample)). These figures of the constraint family were printed by the runs named. Those runs searched each chain of one edge of Q in one ngspice deck that ran the search rule in ngspice's control language, the pipeline that the probe processes replaced. The CPU time of their decks is the shell's `times` of each deck, and the two tables that share a reference shared a deck.
-
-| run | written grid | rounds | searches (direct on the same grid) | probes a search, mean and largest | ngspice CPU time of the constraint decks |
-|---|---|---|---|---|---|
-| sample step of `make lib` (pushout) | 15 × 16 | 6 | 1116 (960) | 5.9, 15 | 8679.3 s (4082.9 s setup_rise and hold_fall, 4596.4 s setup_fall and hold_rise) |
-| sample step of `make lib` in `.ci/run` at commit 905619c (pushout) | 15 × 16 | 6 | 1116 (960) | 5.9, 15 | 8612.9 s (4053.9 s and 4559.0 s) |
-| sample step of `make -j4 lib` in `.ci/run` at commit a89e85e (pushout), beside dlxtp_1 | 15 × 16 | 6 | 1116 (960) | 5.9, 15 | 8915.8 s |
-| the same run, dlxtp_1 | 17 × 13 | 6 | 1076 (884) | 8.0, 19 | 8418.4 s (4130.6 s setup_rise and hold_fall, 4287.9 s setup_fall and hold_rise) |
-
-The first pushout run was the sample step of `make lib` at the sources of commit 905619c, with the pass-fail sample of `make study-cross` running beside it on the same 8 cores. GNU time gave it 8574.2 s user and 157.9 s system CPU time in 2205 s of wall time. The second was the same step of `.ci/run` on a clean clone of commit 905619c, alone on the machine with an empty cache, and GNU time gave it 8774.6 s user and 140.0 s system CPU time, 149 CPU-minutes, in 1437.8 s of wall time. Both wrote the same tables. The plan allows the constraint family 45 CPU-minutes under one criterion, and the figure stands on `signoff/pending` as `own:constraint_cpu`. The mid-points that judge each interval are searched on all ten skeleton lines, so an axis of n values costs about 2n − 1 searched points a line, and at 15 and 16 values the skeleton holds more nodes than the written grid.
+`selvo sample` also prints the ngspice CPU time of each family and of the probes of each constraint table, the searches of the constraint family beside those of a direct characterisation of the written grid, their probes, reference runs and model loads (see [Output of selvo sample](#output-of-selvo-sample)). The figures of the constraint family are in [Results of the constraint family](#results-of-the-constraint-family).
 
 ### Fit
 
@@ -89,9 +80,9 @@ Every command takes short (`dfxtp_1`) or full (`sky130_fd_sc_hd__dfxtp_1`) cell 
 | `selvo fit CELL... ?-criterion C? ?-pushout F?` | the criterion and fraction the samples must have been taken under | `build/fit/CELL.json` |
 | `selvo predict CELL... ?-o FOLDER? ?-direct? ?-criterion C? ?-pushout F?` | `-o`: folder of the per-cell file, default `lib`; `-direct`: tables from the direct samples of that criterion, with no fit | `FOLDER/CELL.lib` |
 | `selvo merge ?-o FILE? ?-lib FOLDER? CELL...` | `-o`: merged file, default `build/lib/tt/selvo_sky130_fd_sc_hd__tt_025C_1v80.lib`; `-lib`: folder of per-cell files, default `lib` | the merged library |
-| `selvo study CELL ?-o FILE? ?-family F? ?-criterion C? ?-pushout F?` | `-o`: report file; without it the report is only printed; `-family`: `delay` (default), `constraint`, which reads the direct samples of both criteria, or `cross`, which searches `setup_rise` directly at every node of the written grid of the current fit, made under the criterion given | the report, printed and written |
+| `selvo study CELL ?-o FILE? ?-family F? ?-criterion C? ?-pushout F?` | `-o`: report file; without it the report is only printed; `-family`: `delay` (default), `constraint`, which reads the direct samples of both criteria, `cross`, which searches `setup_rise` directly at every node of the written grid of the current fit, made under the criterion given, or `axes`, which refines the written constraint axes under the criterion given | the report, printed and written; for `axes` the axes file, `build/axes/CELL.axes` (`CELL-passfail.axes` under pass-fail) unless `-o` names another |
 | `selvo ring -cell CELL ?-stages N? ?-lib FILE?` | `-cell`: the stage cell; `-stages`: the number of stages, default 11; `-lib`: the written library, default the merged one | `build/ring/CELL-N.json`; OpenSTA's netlist, script and log in `build/ring/CELL-N/` |
-| `selvo hash CELL...` | none | nothing; prints the source hash |
+| `selvo hash CELL... ?-method?` | `-method`: leave the cell's axes files out | nothing; prints the source hash, or the method hash |
 
 `selvo check` accepts a cell when the kit and its library are installed, the cell is one that selvo knows and has a description in `cells/`, and the kit's GDS, schematic, LEF, Liberty, models and magicrc are readable. Every command needs at least one cell, and one without prints the usage and exits with status 2. The budget must be a decimal whole number, of at least the delay basis's terms plus one and at most the 49 delay grid points. `-budget` is ignored with `-direct`. Neither applies to a plain cell, whose every written point is simulated, and `predict -direct` and `study` refuse one. A fraction must lie strictly between 0 and 1. `selvo ring` takes no cell name after its options and prints the usage without `-cell`.
 
@@ -99,8 +90,8 @@ Every command takes short (`dfxtp_1`) or full (`sky130_fd_sc_hd__dfxtp_1`) cell 
 
 | file | contents |
 |---|---|
-| `build/samples/CELL.json` | cell, budget, seed, source hash, the delay index vectors, every simulated delay point (slew, load, `tpcq_rise`, `tccq_rise`, `transition_rise`, `tpcq_fall`, `tccq_fall`, `transition_fall` in ns, and for a latch also `tpdq_rise`, `tcdq_rise`, `data_transition_rise` and the same for fall); the criterion, fraction and template of the constraint family, its written index vectors, skeleton rows and columns, check nodes, rounds, ngspice CPU time, stop width, time step and interpolation misses, and every searched node (related and constrained slew, `setup_rise`, `setup_fall`, `hold_rise`, `hold_fall`, the reference pair of each Q edge in ns, and the probes and widenings of each search); each pin's `capacitance`, `rise_capacitance` and `fall_capacitance` in pF |
-| `build/fit/CELL.json` | cell, source hash, budget, number of simulated points, seed, the delay index vectors and for each delay and slew table the basis, terms, coefficients, condition number, training points, residuals, leave-one-out errors, the worst of each with its share of the bound, and the refusal if any; the criterion, fraction, probe counts, written axes, skeleton and checks of the constraint family, and for each constraint table every rank tried with its check errors, spreading factor and resolution part, and the chosen rank with its written values or the refusal; the pin capacitances; the refusals of delay and slew tables (`refused`) and of constraint tables (`left_out`) |
+| `build/samples/CELL.json` | cell, budget, seed, source hash, the delay index vectors, every simulated delay point (slew, load, `tpcq_rise`, `tccq_rise`, `transition_rise`, `tpcq_fall`, `tccq_fall`, `transition_fall` in ns, and for a latch also `tpdq_rise`, `tcdq_rise`, `data_transition_rise` and the same for fall); the criterion, fraction and template of the constraint family, its written index vectors, skeleton rows and columns, check nodes, rounds, ngspice CPU time, stop width, time step, the interpolation misses of its axes study, the axes file it was written on and whether its skeleton brackets were centred on that file, and every searched node (related and constrained slew, `setup_rise`, `setup_fall`, `hold_rise`, `hold_fall`, the reference pair of each Q edge in ns, and the probes and widenings of each search); each pin's `capacitance`, `rise_capacitance` and `fall_capacitance` in pF |
+| `build/fit/CELL.json` | cell, source hash, budget, number of simulated points, seed, the delay index vectors and for each delay and slew table the basis, terms, coefficients, condition number, training points, residuals, leave-one-out errors, the worst of each with its share of the bound, and the refusal if any; the criterion, fraction, probe counts, written axes, skeleton and checks of the constraint family, and for each constraint table every rank tried with its check errors, skeleton residual, spreading factor and resolution part, and the chosen rank with its written values or the refusal; the pin capacitances; the refusals of delay and slew tables (`refused`) and of constraint tables (`left_out`) |
 | `lib/CELL.lib` | a complete one-cell library (see [The written Liberty](#the-written-liberty)) |
 | `build/samples/CELL.json` of a plain cell | cell, `kind plain`, seed, source hash, the arc, the template and written index vectors, the rounds and decks run, every simulated point (slew, load, `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` in ns), and the pin capacitance |
 | `build/fit/CELL.json` of a plain cell | the written index vectors and tables, the worst interpolation miss with its table and point, the pin capacitance, and the refusal if any |
@@ -113,7 +104,7 @@ Every command takes short (`dfxtp_1`) or full (`sky130_fd_sc_hd__dfxtp_1`) cell 
 | line | holds |
 |---|---|
 | summary | the clock-to-Q points and the constraint points with their criterion, the searches with the mean and largest number of probes a search, the ngspice decks run and those taken from the cache, the probes run and those taken from the cache, the model loads of the probes, that is the probe processes started, the probe processes replaced, and the ngspice CPU time of the clock-to-Q, capacitance and constraint families |
-| grid, without `-direct` | the written constraint grid, the rounds, and the searches made beside the 4·m·n of a direct characterisation of the same m×n grid |
+| family, without `-direct` | the written constraint grid, the axes file, the rounds, the searches made beside the 4·m·n of a direct characterisation of the same m×n grid, the searches that follow the secant and those that bisect, each with its mean and largest number of probes, the reference runs, the probes and model loads of the family, and its ngspice CPU time |
 | by table | the ngspice CPU time of the constraint probes of `reference_rise`, `reference_fall`, `setup_rise`, `setup_fall`, `hold_rise` and `hold_fall`, and of the model loads as `load` |
 
 The CPU time of the constraint family is the sum of its probes and model loads, each counted as it first ran where it came from the cache, and it is printed as unknown where one of them is. The counts of decks, probes, loads and replaced processes are those of the whole command, over every cell it samples.
@@ -127,12 +118,13 @@ The CPU time of the constraint family is the sum of its probes and model loads, 
 | `make ring` | `make lib`, then `selvo ring -cell inv_2 -stages 11` and `selvo ring -cell buf_2 -stages 11` |
 | `make test` | `make -j4 lib`, which builds the cells side by side, then `signoff run signoff/selvo.toml`, `make ring` and `tclsh tests/all.tcl`, ending on `N passed, N failed`; each runs even when one before it fails, and any failure fails the target |
 | `make study` | `selvo sample dfxtp_1 -direct` under both criteria and `selvo sample dlxtp_1 -direct` where out of date, then `selvo study dfxtp_1 -o doc/basis-delay.md`, `selvo study dfxtp_1 -family constraint -o doc/basis-constraint.md` and `selvo study dlxtp_1 -o doc/basis-latch.md` |
+| `make axes` | `selvo study dfxtp_1 -family axes`, the same under pass-fail, and `selvo study dlxtp_1 -family axes`, each written to `cells/` |
 | `make study-cross` | `make lib`, `selvo study dfxtp_1 -family cross -o doc/study-cross-pushout.md`, then extract, sample and fit of dfxtp_1 under pass-fail in `build/passfail` and `selvo study dfxtp_1 -family cross -criterion passfail -o doc/study-cross-passfail.md` |
 | `make test-crossing` | the crossing test alone, for the planted fault of that name |
 | `make test-sweep` | the second simulation of setup and hold alone, for the planted fault of the pushout reference |
 | `make clean` | removes `build/` and `lib/` |
 
-Each step of `make lib` and `make study` runs under GNU time and prints its user and system CPU time and its wall time. ngspice and Magic are counted, since selvo waits for them. A step is out of date when its output is missing or its input or any of `bin/selvo`, `tcl/selvo/*.tcl` and `benches/*.sp` is newer, and sample also when the cell's description is. Extraction is redone when the netlist is missing or `tcl/selvo/extract.tcl` or `tcl/selvo/kit.tcl` changes. Since the cache is keyed by the netlist's contents, a netlist extracted again reruns sample, fit, predict and merge, but no ngspice deck or probe.
+Each step of `make lib` and `make study` runs under GNU time and prints its user and system CPU time and its wall time. ngspice and Magic are counted, since selvo waits for them. A step is out of date when its output is missing or its input or any of `bin/selvo`, `tcl/selvo/*.tcl` and `benches/*.sp` is newer, and sample also when the cell's description or an axes file in `cells/` is. Extraction is redone when the netlist is missing or `tcl/selvo/extract.tcl` or `tcl/selvo/kit.tcl` changes. Since the cache is keyed by the netlist's contents, a netlist extracted again reruns sample, fit, predict and merge, but no ngspice deck or probe.
 
 | variable | meaning | default |
 |---|---|---|
@@ -225,9 +217,9 @@ A probe sends `destroy all`, which drops the vectors of the probes before it, an
 | `qstart` | Q where its old level is read, at the start of the sampling edge's ramp, or for the latch at the start of D's first ramp |
 | `qend` | Q at the end of the window |
 | `qkept` | for the latch's hold probe only, Q's farthest value towards its old level from the start of the closing edge to the end of the window |
-| `crossing` | the time of the last crossing of Q through 50% in the window, sent only where Q switched and the criterion needs a delay |
+| `crossing` | the time of the last crossing of Q through 50% in the window, sent only where Q switched and the search needs a delay |
 
-Each probe is judged first by Q's level, before any crossing is read. Q must start within 10% of the supply of its old rail, or the probe's outcome is that Q was not at its old level, which fails the point. A probe in which Q ends more than 10% of the supply from its new rail, or for the latch's hold strays that far from it, did not capture. Under pass-fail a probe passes when it captured. Under pushout, and for every reference probe, a probe in which Q switched is followed on the same process by one more exchange with the `crossing` measurement. Its delay runs from the clock's 50% time, or for the latch from D's, to that crossing, and the probe passes when the delay is at most the reference times one plus the fraction. A probe that did not capture is a failed capture and not a failed run, and ngspice is never asked for its crossing. These are the constant, variable and failure regions of the D-to-Q curve in "Lecture 6: Clocked Elements", slides 16 and 17.
+Each probe is judged first by Q's level, before any crossing is read. Q must start within 10% of the supply of its old rail, or the probe's outcome is that Q was not at its old level, which fails the point. A probe in which Q ends more than 10% of the supply from its new rail, or for the latch's hold strays that far from it, did not capture. Under pass-fail a probe passes when it captured. A probe in which Q switched is followed on the same process by one more exchange with the `crossing` measurement, under pushout, for every reference probe, and under pass-fail for every search but the latch's hold, whose passing probes keep Q at its stored level. Its delay runs from the clock's 50% time, or for the latch from D's, to that crossing, and the probe passes when the delay is at most the reference times one plus the fraction. A probe that did not capture is a failed capture and not a failed run, and ngspice is never asked for its crossing. These are the constant, variable and failure regions of the D-to-Q curve in "Lecture 6: Clocked Elements", slides 16 and 17.
 
 | outcome | meaning |
 |---|---|
@@ -236,15 +228,15 @@ Each probe is judged first by Q's level, before any crossing is read. Q must sta
 | −1 | not captured |
 | −2 | Q not at its old level |
 
-The criterion therefore enters a search probe's command only through the `crossing` line that it asks for, and the fraction not at all. A probe's cache entry holds what ngspice measured, and Tcl applies the limit when it judges the probe.
+The criterion therefore enters a search probe's command only through the `crossing` line that it asks for, where a latch's hold probe asks for it under pushout only, and the fraction not at all. A probe's cache entry holds what ngspice measured, and Tcl applies the limit when it judges the probe.
 
 At each point the reference pair is taken first, setup probes with D the large offset and then twice it before the clock. The large offset is 1 ns or five times the estimate of the delay, whichever is larger. The reference is accepted when both probes captured and their delays agree within 0.1% of the second. The reference probes run in a window of the ramp plus five estimated delays, and the searches in a window of the ramp plus six measured reference delays. selvo checks that both windows last at least the ramp plus five measured delays.
 
 The search rule is Tcl, `::selvo::constraint::search`, and ngspice only runs its probes. Each search brackets its threshold and closes the bracket.
 
-1. Each search is given a centre and a half width. A chained search is centred on the result of the node before it in its chain or, from the third node of the chain on, on the line through the two results before it in ln(slew) along the chain. The centres and half widths of the constraint family are set as in [Constraint tables](#constraint-tables). The direct mode of `selvo sample` and the direct searches of `selvo study -family cross` search each row of their grid in chains of at most five consecutive constrained slews, each chain's first bracket 200 ps either side of zero, its second 20 ps either side of the first result and every later one 10 ps either side of the line through the two results before it.
+1. Each search is given a centre and a half width. A chained search is centred on the result of the node before it in its chain or, from the third node of the chain on, on the line through the two results before it in ln(slew) along the chain. The centres and half widths of the constraint family are set as in [Constraint tables](#constraint-tables). The direct mode of `selvo sample` and the direct searches of `selvo study -family cross` search each row of their grid in chains of at most eight consecutive constrained slews, each chain's first bracket 200 ps either side of zero, its second 20 ps either side of the first result and every later one 10 ps either side of the line through the two results before it.
 2. Both ends are probed. Where both pass, the lower end becomes the upper one, a new lower end is placed twice the bracket's width below it, and only the new end is probed. Where both fail, the same is done upward. At most 8 such widenings are made. A hold bracket is not widened below its floor.
-3. Inside the bracket, pass-fail bisects. Pushout takes the secant of the Illinois method on the delay's excess over its limit wherever the failing end captured and was pushed out, halving the excess of the end that stays while the other end moves twice in a row, and bisects where the failing end did not capture. A failing hold probe of the latch has Q leave its stored level and is never pushed out, so its search bisects under either criterion. Each next probe is kept at least half the stop width inside each end and rounded to 0.001 ps, and the search closes when the ends lie within the stop width. Every search of `selvo sample`, in both modes, and of `selvo study -family cross` has the stop width of the constraint family, 0.02 ps.
+3. Inside the bracket, pass-fail bisects until three probes have passed. From then on it follows the growth of clock-to-Q toward the boundary x₀, d = a − τ·ln(x − x₀), fitted through the three passing probes nearest the boundary, and probes half the stop width above x₀. Where that probe passes, the next one lies one stop width below it less the 0.001 ps of rounding, so that the pair closes the bracket, and where it fails the next one bisects. A step that would leave the bracket, or delays that do not grow toward the boundary, give bisection instead. Pushout takes the secant of the Illinois method on the delay's excess over its limit wherever the failing end captured and was pushed out, halving the excess of the end that stays while the other end moves twice in a row, and bisects where the failing end did not capture. A failing hold probe of the latch has Q leave its stored level and is never pushed out, and a passing one has no output edge, so its search bisects under either criterion. Each next probe is kept at least half the stop width inside each end and rounded to 0.001 ps, and the search closes when the ends lie within the stop width. Every search of `selvo sample`, in both modes, and of `selvo study -family cross` has the stop width of the constraint family, 0.02 ps.
 4. A search stops after at most 30 probes, those of the widenings included. Its result is the passing end.
 
 A reference pair or a search ends in one of these statuses. Every status but closed fails the point with the message given, after the cell, the point and the table or Q's edge, as in `sky130_fd_sc_hd__dfxtp_1 at related slew 0.01 ns, constrained slew 0.01 ns, setup_rise`. Where a message names the ends, it gives each in ps with its outcome in words, passed, pushed out, not captured, or Q not at its old level. No value is put in the place of a failed search.
@@ -425,54 +417,91 @@ The basis kept is the one the study picks. It is named in `::selvo::fit::chosen`
 
 ### Constraint tables
 
-The constraint tables are not fitted. Each of `setup_rise`, `setup_fall`, `hold_rise` and `hold_fall` is a cross approximation on a written grid of its own refinement, over the related slew r (`index_1`) and the constrained slew t (`index_2`):
+The constraint tables are not fitted. Each of `setup_rise`, `setup_fall`, `hold_rise` and `hold_fall` is a cross approximation on the cell's written axes, over the related slew r (`index_1`) and the constrained slew t (`index_2`):
 
 T(r, t) = C(r) · W_k · R(t)
 
-C(r) holds the table's values at r on the five skeleton columns, the lines of fixed t, and R(t) its values at t on the five skeleton rows, the lines of fixed r. W_k is the inverse of the 5×5 matrix of their crossings, truncated to rank k by the singular value decomposition of `math::linearalgebra::determineSVD`, so that the noise of the searches is not amplified. The code is `tcl/selvo/cross.tcl`, and the sampler's part is `::selvo::sample::cross`.
+C(r) holds the table's values at r on the four skeleton columns, the lines of fixed t, and R(t) its values at t on the four skeleton rows, the lines of fixed r. W_k is the inverse of the 4×4 matrix of their crossings, truncated to rank k by the singular value decomposition of `math::linearalgebra::determineSVD`, so that the noise of the searches is not amplified. The code is `tcl/selvo/cross.tcl`, the axes study is `tcl/selvo/axes.tcl`, and the sampler's part is `::selvo::sample::cross`.
 
 The bound of a constraint is 2 ps, shared out as follows.
 
 | share | part of 2 ps | where it is enforced |
 |---|---|---|
-| cross approximation | 40% (0.8 ps) | every check node within it at the chosen rank |
-| interpolation | 40% (0.8 ps) | the written axes are split until linear interpolation misses no searched mid-point by more |
+| cross approximation | 40% (0.8 ps) | every check node, and every searched skeleton value, within it at the chosen rank |
+| interpolation | 40% (0.8 ps) | the axes study splits every interval whose linear interpolation misses by more than 85% of it on any written line |
 | resolution and time step | 20% (0.4 ps) | the stop width of every search, and the spreading factor of the chosen core |
 
-1. **Skeleton.** The rows and columns lie at the five candidate values of each axis, the template's 0.01, 0.5 and 1.5 ns and their log mid-points 0.0707107 and 0.866025 ns.
-2. **Crossings.** The first round searches the 25 crossings, each row as one chain along t at the five candidate values, for each edge of Q. The first bracket of a chain is centred on zero, 200 ps either side, the second on the first result, 20 ps either side, and every later one on the line through the two results before it in ln(slew), 10 ps either side.
-3. **Written axes.** The miss of an interval is the largest difference, over the skeleton lines that cross it and the four tables, between the value searched at its log mid-point and linear interpolation in slew between its ends, as OpenSTA reads a table. The second round searches the mid-points of the four intervals of each axis on every skeleton line that crosses them. Every interval that then misses by more than 0.8 ps is split at its mid-point, the worst first, while the axis holds fewer than 25 values, and the next round searches the mid-points of the two new intervals of each split on every crossing line. A search at a mid-point has its bracket centred on the quadratic through the three nearest searched values of its line in ln(slew), and half as wide as that quadratic lies from the straight line through the two nearest, 1 ps either side at the least. Each of these searches is a task of its own, and the searches of a round share the workers. Rounds go on until no interval misses or the axes are full. Both axes are refined for all four tables together, so the four tables share one written grid.
-4. **Checks.** Four check nodes are searched last, the written nodes off every skeleton line that lie nearest the log centres of the four quadrants. Their brackets are centred on the rank-2 approximation of the skeleton, 2 ps either side. They are kept out of W.
-5. **Rank.** For k from 1 to 4, the check nodes are predicted at rank k. k is the least rank at which every check error is within 0.8 ps and the resolution part, the largest spreading factor over the nodes taken from the core times the stop width plus the time step's part, stays within 0.4 ps. A table that no rank brings there is refused. Its setup or hold arc is left out of the written cell, and the comment and `left_out` name its worst check error at the last rank tried.
+1. **Written axes.** The values of each axis come from the cell's axes file in `cells/` (see [Axes files](#axes-files)). A build searches no mid-points.
+2. **Skeleton.** Four rows and four columns lie at the template's 0.01, 0.5 and 1.5 ns and the log mid-point 0.0707107 ns of its first interval, where the tables bend most. The mid-point 0.866025 ns of the last interval is a written value but no skeleton line.
+3. **Skeleton searches.** Every node of the skeleton rows and columns at the written values is searched. Where the axes file was searched under the build's criterion and fraction, each bracket is centred on the file's value at the same node, 0.1 ps either side, and all of them form one round. The file's value was searched by the same bench with the same stop width, so five stop widths reach past the 0.06 ps by which repeated searches of one node have moved, and a bracket that misses is widened. Under another criterion the rows are searched first, each as chains of up to eight nodes along t. The first bracket of a chain is centred on zero, 200 ps either side, the second on the first result, 20 ps either side, and every later one on the line through the two results before it in ln(slew), 10 ps either side. The columns follow in a second round, each node centred on the cubic in ln(r) through its column's four crossings, 1 ps either side.
+4. **Checks.** Eight check nodes are searched last, the written nodes off every skeleton line chosen by farthest-point selection in ln(slew). The first is the node farthest from every skeleton line, and each next one the node farthest from the lines and from the checks chosen before it. Ties go to the lower related and then the lower constrained slew. Each bracket is centred on the rank-2 approximation of the skeleton, 1 ps either side. The checks are kept out of W.
+5. **Rank.** For k from 1 to 3, and below the number of lines, the checks and the searched skeleton values are predicted at rank k. k is the least rank at which every check error and every skeleton residual is within 0.8 ps and the resolution part, the largest spreading factor over the nodes taken from the core times the stop width plus the time step's part, stays within 0.4 ps. The skeleton residual is bounded because the written table holds each skeleton value as searched next to nodes estimated by the core. A table that no rank brings there is refused. Its setup or hold arc is left out of the written cell, and the comment and `left_out` name its worst check error, skeleton residual and spreading at the last rank tried.
 6. **Written table.** A node that was searched is written as searched, and every other node from the cross approximation at the chosen rank.
+
+Centres of one round come from earlier rounds or the axes file only, so the probes of a build do not depend on the order in which probes finish. A table of m by n written values takes 4(m + n) − 16 skeleton nodes and 8 checks, against the m·n nodes of a direct characterisation of the same grid.
 
 The spreading factor at a node is the sum of the absolute first-order weights of the skeleton values in it, ‖W_k R(t)‖₁ + ‖C(r) W_k‖₁ + their product, which weigh the column values, the row values and the crossings. It is 3 for a node of a pure rank-1 table and grows with the rank and with skeleton lines that lie close. The stop width of every search is planned for a spreading factor of 10, (0.4 − 0.2) / 10 = 0.02 ps, where 0.2 ps is the part of the time step (see [Setup and hold](#setup-and-hold)). A core that spreads more is not accepted, since the resolution part would then exceed its share.
 
-The tables of dfxtp_1 came out as follows, in the sample and fit steps of `make lib` under pushout and of `make study-cross` under pass-fail in `build/passfail`, both at the sources of commit 905619c. The `.ci/run` of that commit wrote the same pushout tables. Check errors are the worst of the four at the chosen rank, in ps, and each grid is related by constrained values.
+### Axes files
 
-| criterion | grid | rounds | table | rank | worst check error | spreading factor | value at 10 ps, 10 ps |
+`selvo study CELL -family axes` refines the written axes of a cell and writes them, with each table's searched value at every skeleton node, to `build/axes/CELL.axes`, or to the file that `-o` names. The file is committed as `cells/CELL.axes`, or `cells/CELL-passfail.axes` for the pass-fail criterion, and `make axes` writes all three of the project's files there. Its first lines name the command and the method hash of the sources that made it, the source hash less the axes files, which `selvo hash CELL -method` prints.
+
+The study starts each axis from the five candidate values, the template's three and their log mid-points. The five candidate rows are searched as chains at the five candidate values of t, and then every candidate line at the log mid-point of every interval of the other axis. The rank of each table's cross approximation of the four-line skeleton is chosen as in a build, with every searched node off the skeleton, the candidate lines at 0.866025 ns among them, as its checks. Each interval is then judged on every written line of the other axis, not only on the skeleton lines. The miss is the largest difference, over those lines and the four tables, between the value at the interval's log mid-point and linear interpolation in slew between its ends, as OpenSTA reads a table, where a value on a skeleton line is its search and every other value comes from the cross approximation. Every interval whose miss passes 85% of the 0.8 ps share, 0.68 ps, is split at its mid-point, the worst first, and the next round searches the mid-points of the two new intervals on every candidate line. A search at a mid-point has its bracket centred on the quadratic through the three nearest searched values of its line in ln(slew), and half as wide as that quadratic lies from the straight line through the two nearest, 1 ps either side at the least. Rounds go on until no interval misses. An axis that holds 25 values with an interval still missing fails the study and its cell.
+
+A cell without an axes file is refined in its first `selvo sample`, which writes the axes it found to `build/axes/` for committing and takes its skeleton values from the refinement's own searches. Under another criterion than the file's, a build reads `cells/CELL-passfail.axes` where it exists and the cell's default file otherwise, and in that case searches the skeleton without centres. An axes file that cannot be read, lacks a key or a skeleton node, holds a value that is no number or an axis that does not rise, names another cell or was refined from another template stops the sample.
+
+### Results of the constraint family
+
+The runs below were made on this 8-core machine. Run S wrote the committed axes files with `selvo study dfxtp_1 -family axes` and `selvo study dlxtp_1 -family axes`, side by side with `SELVO_JOBS=4` each, and then `selvo study dfxtp_1 -family axes -criterion passfail` with `SELVO_JOBS=6`, in a copy of the work tree over the cache of run Q (see [Results of the probe processes](#results-of-the-probe-processes)). Run Q had searched the same first two rounds, so the pushout studies took 7414 and 9343 probes from that cache and ran 1150 and 1870, while the pass-fail study ran most of its own. Run T was `make -j2 lib` with `SELVO_JOBS=4` in another copy with those axes files, over the cache of run S, from which only the reference probes came. Run U was `selvo study dfxtp_1 -family cross` on run T's fit with `SELVO_JOBS=3`, and the pass-fail sample, fit and cross study of `make study-cross` in `build/passfail` with `SELVO_JOBS=5`, beside it. The ngspice CPU time of a family counts each probe at the time it took where it first ran, the cached ones included.
+
+| run | cell and criterion | written axes | rounds | searches | worst miss judged, related and constrained | ranks of the four tables | ngspice CPU |
 |---|---|---|---|---|---|---|---|
-| pushout 0.10 | 15 × 16 | 6 | setup_rise | 2 | -0.36 | 3.87 | 72.67 |
-| | | | setup_fall | 2 | 0.35 | 4.18 | 113.47 |
-| | | | hold_rise | 2 | 0.49 | 3.85 | -31.37 |
-| | | | hold_fall | 3 | 0.26 | 7.91 | -33.53 |
-| pass-fail | 13 × 15 | 6 | setup_rise | 2 | -0.63 | 3.86 | 40.93 |
-| | | | setup_fall | 2 | 0.56 | 4.18 | 98.11 |
-| | | | hold_rise | 2 | 0.59 | 3.85 | -34.28 |
-| | | | hold_fall | 3 | -0.62 | 6.25 | -75.24 |
+| S | dfxtp_1, pushout 0.10 | 18 × 17 | 5 | 1260 | 0.640 and 0.653 ps | 3, 2, 2, 3 | 5865.5 s |
+| S | dlxtp_1, pushout 0.10 | 19 × 16 | 6 | 1260 | 0.438 and 0.672 ps | 2, 2, 2, 2 | 5749.0 s |
+| S | dfxtp_1, pass-fail | 16 × 17 | 5 | 1180 | 0.673 and 0.652 ps | 2, 2, 2, 3 | 8159.4 s |
 
-hold_fall took rank 3 under both criteria, since its rank-2 core missed a check by 0.82 ps under pushout and 0.81 ps under pass-fail. Under pushout the searches took 5.9 probes on average and 15 at most, and under pass-fail, which bisects, 10.0 and 18. The pass-fail sample made 996 searches, where a direct characterisation of its grid makes 780, in 11216.3 s of ngspice CPU time, with the pushout sample running beside it. The values at 10 ps and 10 ps are searched crossings, written as searched.
+The families of a build against the same families before the axes were committed. The earlier figures are those of run P at commit 666ddef's searches for the ngspice CPU, of the clean-clone `.ci/run` of 666ddef for the pushout transients, and of `make study-cross` at commit 905619c for pass-fail, where 996 searches of 10.0 probes on average make about 9960 probes beside 996 reference runs. Transients are the probes of the searches and the reference runs.
 
-`selvo study dfxtp_1 -family cross` searches `setup_rise` directly at every node of the written grid, with the same bench, stop width and time step, and writes the comparison. `make study-cross` wrote `doc/study-cross-pushout.md` and `doc/study-cross-passfail.md`.
+| figure | dfxtp_1, pushout, run T | dlxtp_1, pushout, run T | dfxtp_1, pass-fail, run U |
+|---|---|---|---|
+| written grid | 18 × 17 | 19 × 16 | 16 × 17 |
+| searches, and those of a direct characterisation of the same grid | 528 of 1224 (43%) | 528 of 1216 (43%) | 496 of 1088 (46%) |
+| secant searches, probes mean and largest | 528, 4.2 and 8 | 264, 4.2 and 7 | none |
+| bisected searches, probes mean and largest | none | 264, 6.2 and 9 | 496, 6.2 and 11 |
+| reference runs | 528 | 528 | 496 |
+| transients, and those of the family before | 2728 of 7673 (36%) | 3261 of 9722 (34%) | 3565 of about 10956 (33%) |
+| model loads | 8 | 8 | 10 |
+| ngspice CPU of the family, and before | 1877.1 s of 6628.2 s | 1662.0 s of 6190.2 s | 2444.9 s of 11216.3 s |
 
-| criterion | nodes | worst error, all nodes | median of the absolute errors | worst error, nodes from the core | median, nodes from the core | ngspice CPU, cross approximation of 4 tables | ngspice CPU, direct searches of setup_rise |
-|---|---|---|---|---|---|---|---|
-| pushout 0.10 | 240 | +1.00 ps | 0.01 ps | +1.00 ps | 0.19 ps | 8679.3 s | 2263.4 s |
-| pass-fail | 195 | -0.71 ps | 0.01 ps | -0.71 ps | 0.06 ps | 11216.3 s | 2479.9 s |
+Each skeleton search of run T was centred on its axes file's value, 0.1 ps either side, and so were the pass-fail searches of run U on their own file. The latch's hold bisects under pushout too.
 
-Under pushout the worst node, at related slew 0.147 ns and constrained slew 0.392 ns, lies 1.00 ps from its direct search, past the 0.8 ps share of the cross approximation though within the 2 ps bound, and the four checks, whose worst was 0.36 ps, did not see it. That figure stands on `signoff/pending` as `own:cross_model_share`.
+| cell and criterion | table | rank | worst check error | skeleton residual | spreading factor |
+|---|---|---|---|---|---|
+| dfxtp_1, pushout 0.10 | setup_rise | 3 | −0.32 ps | −0.32 ps | 6.56 |
+| | setup_fall | 2 | 0.40 ps | 0.56 ps | 3.91 |
+| | hold_rise | 2 | 0.66 ps | −0.66 ps | 4.17 |
+| | hold_fall | refused | −0.96 ps at rank 3 | −0.67 ps | 9.21 |
+| dlxtp_1, pushout 0.10 | setup_rise | 2 | 0.62 ps | 0.59 ps | 3.99 |
+| | setup_fall | 2 | −0.44 ps | −0.54 ps | 3.81 |
+| | hold_rise | 2 | 0.75 ps | 0.73 ps | 3.99 |
+| | hold_fall | 2 | 0.42 ps | 0.42 ps | 3.80 |
+| dfxtp_1, pass-fail | setup_rise | 2 | −0.70 ps | 0.40 ps | 4.14 |
+| | setup_fall | 2 | 0.43 ps | 0.63 ps | 3.91 |
+| | hold_rise | 2 | 0.65 ps | −0.56 ps | 4.17 |
+| | hold_fall | 3 | −0.75 ps | 0.57 ps | 6.37 |
 
-`selvo sample` prints the written grid, the rounds and the searches made beside the 4·m·n searches of a direct characterisation of the same m×n grid. The samples record the written axes, the skeleton, the checks, the rounds, the stop width, the time step, the worst miss of each axis and the miss left unsplit at the cap, the ngspice CPU time of the family and every searched node.
+The hold of a falling D of dfxtp_1 under pushout missed its check at related and constrained slew 0.188 ns by −1.02 ps at rank 2 and −0.96 ps at rank 3, past the 0.8 ps share, so the table was refused and the hold arc of D is left out of the written cell. A search of that node from a bracket of ±200 ps gave −64.090 ps, against −64.088 ps for the check. The five-line table committed before this change wrote −65.065 ps there, and at the four neighbouring written nodes it lay 0.72 to 1.13 ps from searches made the same way, a region that its four checks did not reach. The arc stands on `signoff/pending` as `own:dfxtp_1_hold`.
+
+`selvo study dfxtp_1 -family cross` searches `setup_rise` directly at every node of the written grid, with the same bench, stop width and time step, and writes the comparison. Run U wrote `doc/study-cross-pushout.md` and `doc/study-cross-passfail.md`.
+
+| criterion | nodes | worst error, all nodes | median of the absolute errors | worst error, nodes from the core | median, nodes from the core | ngspice CPU, direct searches of setup_rise |
+|---|---|---|---|---|---|---|
+| pushout 0.10 | 306 | −0.54 ps | 0.02 ps | −0.54 ps | 0.06 ps | 1702.8 s |
+| pass-fail | 272 | −0.70 ps | 0.02 ps | −0.70 ps | 0.07 ps | 2664.9 s |
+
+Run V wrote the committed axes files, the models in `models/` and the two study reports with `make axes`, `make -j4 lib` and `make study-cross` at the committed sources, in a copy over the merged caches of runs S to U. It ran no probe and no deck, its axes files equal those of run S below their first lines, and its per-cell files equal those of run T below their comments. The CPU figures of its reports are those of the cached probes and leave out the model loads, which it did not make.
+
+Both worst nodes lie at related slew 0.240 ns, the pushout one at constrained slew 0.115 ns and the pass-fail one at 0.188 ns, within the 0.8 ps share of the cross approximation. Before the axes were committed, the same comparison found a node of the pushout table 1.00 ps from its direct search at related slew 0.147 ns and constrained slew 0.392 ns, on 15 by 16 values, and the pass-fail table within 0.71 ps on 13 by 15 (`make study-cross` at commit 905619c).
 
 ### Basis study of the constraint family
 
@@ -586,7 +615,7 @@ The fit of each delay and slew table, with the worst residual at a training poin
 
 The leave-one-out error of `data_cell_rise` is over its bound at the corner of 10 ps and 0.5 fF, where the fit without that point extrapolates. It is recorded and does not refuse the fit, and the unseen points show no such miss. Holdout, which would judge the written tables off the grid on every build, is not built yet.
 
-All four constraint tables were accepted at rank 2, with worst check errors of 0.45 ps (setup_rise), -0.42 ps (setup_fall), 0.22 ps (hold_rise) and 0.36 ps (hold_fall), and spreading factors of 3.84, 4.19, 3.95 and 4.19. Linear interpolation missed the searched mid-points by at most 0.72 ps along the related slew and 0.80 ps along the constrained slew.
+The constraint figures of this section are those of the refinement that each build made before the axes were committed. The latch's family on its committed axes is in [Results of the constraint family](#results-of-the-constraint-family). In the `.ci/run` of a89e85e all four constraint tables were accepted at rank 2, with worst check errors of 0.45 ps (setup_rise), -0.42 ps (setup_fall), 0.22 ps (hold_rise) and 0.36 ps (hold_fall), and spreading factors of 3.84, 4.19, 3.95 and 4.19. Linear interpolation missed the searched mid-points by at most 0.72 ps along the related slew and 0.80 ps along the constrained slew.
 
 Setup and hold at 10 ps GATE and D slews, in ps. The pushout row is the written table's first node, which is a searched skeleton crossing. The pass-fail row comes from a direct search at that point with the bench of commit a89e85e and the family's stop width, made by a script outside the repository, since only the default criterion is built. The kit's row is the shipped tt table at its first node.
 
