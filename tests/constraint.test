@@ -287,7 +287,7 @@ proc wanted {bench kind} {
         }]
 }
 
-test constraint-request-crossing {the crossing is measured under pushout when Q switched, and under pass-fail only for the reference} -body {
+test constraint-request-crossing {the crossing is measured where Q switched, under pass-fail too, but not for a latch's hold under pass-fail} -body {
     set facts [::selvo::measure::thresholds]
     set out {}
     foreach rule [list $pushout $passfail] {
@@ -296,8 +296,13 @@ test constraint-request-crossing {the crossing is measured under pushout when Q 
             lappend out [wanted $bench $kind]
         }
     }
+    foreach rule [list $pushout $passfail] {
+        set bench [::selvo::constraint::bench [cell dlxtp_1] rise $facts $rule]
+        set request [::selvo::constraint::request $bench [point 0.01 0.01] hold 70 1800 hold here]
+        lappend out [expr {[dict get $request crossing] ne ""}]
+    }
     set out
-} -result {{1 {1 0 0}} {1 {1 0 0}} {1 {1 0 0}} {1 {1 0 0}} {0 {0 0 0}} {0 {0 0 0}}}
+} -result {{1 {1 0 0}} {1 {1 0 0}} {1 {1 0 0}} {1 {1 0 0}} {1 {1 0 0}} {1 {1 0 0}} 1 0}
 
 # one probe's results, judged
 
@@ -325,11 +330,11 @@ test constraint-judge-levels {Q 0.17 V from its old level passes and 0.19 V does
         [judged setup {qstart 1.8 qend 0.19} {} fall]
 } -result {{1 280.000 -20.000} {-2 0.000 0.000} {1 280.000 -20.000} {-1 0.000 0.000} {1 280.000 -20.000} {-2 0.000 0.000} {-1 0.000 0.000}}
 
-test constraint-judge-pushout {a delay just past the limit is pushed out under pushout, never for the reference, and not read under pass-fail} -body {
+test constraint-judge-pushout {a delay just past the limit is pushed out under pushout, never for the reference, and read but never pushed out under pass-fail} -body {
     list [judged setup {qstart 0.0 qend 1.8 delay 299.99}] [judged setup {qstart 0.0 qend 1.8 delay 300.01}] \
         [judged hold {qstart 0.0 qend 1.8 delay 300.01}] [judged reference {qstart 0.0 qend 1.8 delay 300.01}] \
-        [judged setup {qstart 0.0 qend 1.8} $passfail]
-} -result {{1 299.990 -0.010} {0 300.010 0.010} {0 300.010 0.010} {1 300.010 0.010} {1 0.000 0.000}}
+        [judged setup {qstart 0.0 qend 1.8 delay 300.01} $passfail] [judged hold {qstart 0.0 qend 1.8 delay 300.01} $passfail]
+} -result {{1 299.990 -0.010} {0 300.010 0.010} {0 300.010 0.010} {1 300.010 0.010} {1 300.010 0.010} {1 300.010 0.010}}
 
 test constraint-judge-garbled {a missing or garbled result fails the probe} -body {
     list [failure {judged setup {qstart 0.0 delay 280}}] [failure {judged setup {qstart nan qend 1.8 delay 280}}] \

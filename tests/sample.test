@@ -190,11 +190,11 @@ test sample-cpu {CPU time adds up per family, and one unreadable record makes it
 
 # cross approximation helpers
 
-test sample-cross-jobs {a row of 9 values is searched in chains of 5 and 4, and guessed values of a line in one job} -body {
-    set values {0.01 0.0265915 0.0707107 0.18803 0.5 0.658037 0.866025 1.13975 1.5}
+test sample-cross-jobs {a row of 12 values is searched in chains of 8 and 4, and guessed values of a line in one job} -body {
+    set values {0.01 0.0265915 0.0433625 0.0707107 0.115307 0.18803 0.306619 0.5 0.658037 0.866025 1.13975 1.5}
     list [::selvo::sample::Jobs row {0.5} $values chain] \
         [::selvo::sample::Jobs column {0.01 1.5} {0.0265915 0.18803 0.658037 1.13975} guess]
-} -result {{{row 0.5 {{0.5 0.01} {0.5 0.0265915} {0.5 0.0707107} {0.5 0.18803} {0.5 0.5}} chain} {row 0.5 {{0.5 0.658037} {0.5 0.866025} {0.5 1.13975} {0.5 1.5}} chain}} {{column 0.01 {{0.0265915 0.01} {0.18803 0.01} {0.658037 0.01} {1.13975 0.01}} guess} {column 1.5 {{0.0265915 1.5} {0.18803 1.5} {0.658037 1.5} {1.13975 1.5}} guess}}}
+} -result {{{row 0.5 {{0.5 0.01} {0.5 0.0265915} {0.5 0.0433625} {0.5 0.0707107} {0.5 0.115307} {0.5 0.18803} {0.5 0.306619} {0.5 0.5}} chain} {row 0.5 {{0.5 0.658037} {0.5 0.866025} {0.5 1.13975} {0.5 1.5}} chain}} {{column 0.01 {{0.0265915 0.01} {0.18803 0.01} {0.658037 0.01} {1.13975 0.01}} guess} {column 1.5 {{0.0265915 1.5} {0.18803 1.5} {0.658037 1.5} {1.13975 1.5}} guess}}}
 
 # a made-up table along one line, quadratic in log slew, in ps
 proc alongline {slew} {

@@ -452,7 +452,7 @@ A cell without an axes file is refined in its first `selvo sample`, which writes
 
 ### Results of the constraint family
 
-The runs below were made on this 8-core machine. Run S wrote the committed axes files with `selvo study dfxtp_1 -family axes` and `selvo study dlxtp_1 -family axes`, side by side with `SELVO_JOBS=4` each, and then `selvo study dfxtp_1 -family axes -criterion passfail` with `SELVO_JOBS=6`, in a copy of the work tree over the cache of run Q (see [Results of the probe processes](#results-of-the-probe-processes)). Run Q had searched the same first two rounds, so the pushout studies took 7414 and 9343 probes from that cache and ran 1150 and 1870, while the pass-fail study ran most of its own. Run T was `make -j2 lib` with `SELVO_JOBS=4` in another copy with those axes files, over the cache of run S, from which only the reference probes came. Run U was `selvo study dfxtp_1 -family cross` on run T's fit with `SELVO_JOBS=3`, and the pass-fail sample, fit and cross study of `make study-cross` in `build/passfail` with `SELVO_JOBS=5`, beside it. The ngspice CPU time of a family counts each probe at the time it took where it first ran, the cached ones included.
+The runs below were made on this 8-core machine. Run S wrote the committed axes files with `selvo study dfxtp_1 -family axes` and `selvo study dlxtp_1 -family axes`, side by side with `SELVO_JOBS=4` each, and then `selvo study dfxtp_1 -family axes -criterion passfail` with `SELVO_JOBS=6`, in a copy of the work tree over the cache of run Q (see [Results of the probe processes](#results-of-the-probe-processes)). Run Q had searched the same first two rounds, so the pushout studies took 7414 and 9343 probes from that cache and ran 1150 and 1870, while the pass-fail study ran most of its own. Run T was `make -j2 lib` with `SELVO_JOBS=4` in another copy with those axes files, over the cache of run S. It took from that cache the 496 reference probes of the skeleton nodes of each cell, and 135 search probes of dfxtp_1 and 363 of dlxtp_1 whose offsets the studies had probed before. Run U was `selvo study dfxtp_1 -family cross` on run T's fit with `SELVO_JOBS=3`, and the pass-fail sample, fit and cross study of `make study-cross` in `build/passfail` with `SELVO_JOBS=5`, beside it. The ngspice CPU time of a family counts each probe at the time it took where it first ran, the cached ones included.
 
 | run | cell and criterion | written axes | rounds | searches | worst miss judged, related and constrained | ranks of the four tables | ngspice CPU |
 |---|---|---|---|---|---|---|---|
