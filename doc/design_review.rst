@@ -488,7 +488,7 @@ and U are those of "Results of the constraint family" in ``doc/selvo.md``.
        with three lines and requires hold_fall to be refused (rank 2 misses a
        check by 1.39 ps and rank 3 is not allowed). cross-r21-four-lines
        requires the four-line skeleton to accept it (rank 3, checks within
-       0.43 ps, spreading 9.27). cross-rank-lines, cross-residual,
+       0.43 ps, spreading 9.26). cross-rank-lines, cross-residual,
        cross-spreading and the cross-checks tests cover the rank limit, the
        residual, the spreading and the choice of checks with ties in both
        orders. ``signoff/pending`` lists the refused table as
@@ -524,6 +524,12 @@ and U are those of "Results of the constraint family" in ``doc/selvo.md``.
      - No cubic judge. The axes study searches every mid-point on the
        candidate lines, judges each interval on every written line through
        the cross approximation, and splits above 85% of the share (0.68 ps).
+       The study chooses each table's rank with the searched nodes off the
+       skeleton, which lie on the candidate lines at 0.866 ns, as its checks,
+       not with the eight checks of a build. For dfxtp_1 it judged the hold
+       of a falling D through a rank-3 core that run T then refused at the
+       check node of 0.188 ns, so the study's figures for that table rest on
+       a core that no build writes.
      - cross-split-between-lines in ``tests/cross.test`` puts the worst miss
        of a made-up table on a written row between skeleton rows, and splits
        at 0.685 ps but not at 0.675 ps. cross-misses-hand compares the judge

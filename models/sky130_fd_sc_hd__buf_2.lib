@@ -70,7 +70,7 @@ library ("selvo_sky130_fd_sc_hd__buf_2") {
        and one pin-capacitance run, on the netlist selvo extract made from the kit layout, C only.
        The grid is 10 by 9. Linear interpolation between written points misses the bench at
        the mid-point of every interval by at most 25% of the bound.
-       Source hash 5d5b7180ea05b1bed3d066cd1c1f125b336e6e85a39bbc34d0c3d5308c5e7a45. */
+       Source hash 1c33ca6f3dd9327706c842172b0748ea22a12c0d64dcf0352d1bbb7e59569ef7. */
     cell ("sky130_fd_sc_hd__buf_2") {
         area : 5.0048;
         cell_footprint : "sky130_fd_sc_hd__buf";

@@ -70,7 +70,7 @@ library ("selvo_sky130_fd_sc_hd__inv_2") {
        and one pin-capacitance run, on the netlist selvo extract made from the kit layout, C only.
        The grid is 14 by 16. Linear interpolation between written points misses the bench at
        the mid-point of every interval by at most 29% of the bound.
-       Source hash 797c7a89fb7463ce6f2e4d59e1e39442941a74ca0633121870bb956879ec2b2c. */
+       Source hash ac0ad3d46f140e672da691612faedd1b8001c95883d1c9226f7da747fd9e26d7. */
     cell ("sky130_fd_sc_hd__inv_2") {
         area : 3.7536;
         cell_footprint : "sky130_fd_sc_hd__inv";

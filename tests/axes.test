@@ -127,6 +127,18 @@ test axes-parse-off-skeleton {a node line off the skeleton, and a width, step or
         [failure {variant {^misses .*$} "misses 0.5 -0.1"}]
 } -result {{test.axes holds a node at 0.18803,0.18803 (related, constrained slew), which is no skeleton node of its axes} {test.axes line 7 (width) must be positive, not 0} {test.axes line 8 (step) must be positive, not -4.0} {test.axes line 15 (misses) holds a negative miss, -0.1}}
 
+test axes-parse-out-of-range {a number too large to be a slew or a value, a negative template and a nodes key fail} -body {
+    list [failure {variant {^(node 0.01 0.01 setup_rise) \S+} {\1 1e999}}] [failure {variant {^width .*$} "width 1e6"}] \
+        [failure {variant {^template_1 .*$} "template_1 -5"}] [failure {variant {^template_2 .*$} "template_2 0"}] \
+        [failure {variant {^(cell .*)$} "\\1\nnodes 1"}]
+} -match glob -result {{test.axes line * (node) holds 1e999, not a number} {test.axes line 7 (width) holds 1e6, not a number} {test.axes line 9 (template_1) is not a list of rising positive slews: -5} {test.axes line 10 (template_2) is not a list of rising positive slews: 0} {test.axes line 5 (nodes): unknown key}}
+
+test axes-method-hash {the method hash leaves the axes files out, and equals the source hash of a cell without one} -body {
+    list [expr {[::selvo::source_hash dfxtp_1 1] ne [::selvo::source_hash dfxtp_1]}] \
+        [expr {[::selvo::source_hash inv_2 1] eq [::selvo::source_hash inv_2]}] \
+        [regexp {at method hash [0-9a-f]{64}} [::selvo::readfile [file join $root cells dfxtp_1.axes]]]
+} -result {1 1 1}
+
 test axes-parse-empty {an empty file fails} -body {
     list [failure {::selvo::axes::parse "" $cell test.axes}] [failure {::selvo::axes::parse "# comment only\n\n" $cell test.axes}]
 } -result {{test.axes has no cell line} {test.axes has no cell line}}

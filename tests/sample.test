@@ -196,6 +196,16 @@ test sample-cross-jobs {a row of 12 values is searched in chains of 8 and 4, and
         [::selvo::sample::Jobs column {0.01 1.5} {0.0265915 0.18803 0.658037 1.13975} guess]
 } -result {{{row 0.5 {{0.5 0.01} {0.5 0.0265915} {0.5 0.0433625} {0.5 0.0707107} {0.5 0.115307} {0.5 0.18803} {0.5 0.306619} {0.5 0.5}} chain} {row 0.5 {{0.5 0.658037} {0.5 0.866025} {0.5 1.13975} {0.5 1.5}} chain}} {{column 0.01 {{0.0265915 0.01} {0.18803 0.01} {0.658037 0.01} {1.13975 0.01}} guess} {column 1.5 {{0.0265915 1.5} {0.18803 1.5} {0.658037 1.5} {1.13975 1.5}} guess}}}
 
+test sample-kinds {searches are counted as secant or bisected by rule and cell, and each reference pair as two runs} -body {
+    set points [list \
+        {related 0.01 constrained 0.01 reference_rise 0.1 reference_fall 0.1 probes_setup_rise 4 probes_setup_fall 5 probes_hold_rise 7 probes_hold_fall 9} \
+        {related 0.5 constrained 0.01 reference_rise 0.1 probes_setup_rise 3 probes_setup_fall 6 probes_hold_rise 8 probes_hold_fall 2}]
+    list [::selvo::sample::Kinds $points [::selvo::constraint::criterion pushout 0.1] 0] \
+        [::selvo::sample::Kinds $points [::selvo::constraint::criterion pushout 0.1] 1] \
+        [lindex [::selvo::sample::Kinds $points [::selvo::constraint::criterion passfail 0.1] 0] 3] \
+        [::selvo::sample::References $points]
+} -result {{secant {4 5 7 9 3 6 8 2} bisected {}} {secant {4 5 3 6} bisected {7 9 8 2}} {4 5 7 9 3 6 8 2} 6}
+
 # a made-up table along one line, quadratic in log slew, in ps
 proc alongline {slew} {
     set u [expr {log($slew)}]

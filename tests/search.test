@@ -390,6 +390,19 @@ test search-reference-no-switch {a reference whose Q does not switch is refused}
     reference
 } -cleanup synthetic_off -result {noreference 0 {here: Q did not capture with data 1790 or 3580 ps before the clock}}
 
+# the growth step alone
+
+test search-growth-step {the step lands half a stop width above the asymptote, in any order of the probes, and bisects otherwise} -body {
+    set delays [lmap x {31.0 31.5 32.5} {list $x [expr {90.0 - 12.0 * log($x - 30.0)}]}]
+    set inside [::selvo::constraint::Growth $delays 29.0 33.0 0.02]
+    set shuffled [::selvo::constraint::Growth [lreverse $delays] 29.0 33.0 0.02]
+    set flat [::selvo::constraint::Growth {{31.0 90.0} {31.5 90.0} {32.5 90.0}} 29.0 33.0 0.02]
+    set straight [::selvo::constraint::Growth {{31.0 93.0} {31.5 92.0} {32.5 90.0}} 29.0 33.0 0.02]
+    set above [::selvo::constraint::Growth $delays 30.02 33.0 0.02]
+    set below [::selvo::constraint::Growth $delays 29.0 30.0 0.02]
+    list [format %.6f $inside] [expr {$shuffled == $inside}] $flat $straight [format %.3f $above] $below
+} -result {30.010000 1 31.0 31.0 31.510 29.5}
+
 # the order of the pool
 
 test search-task-order {with one worker the probes of the earliest task go first, so tasks finish in turn} -setup {
@@ -489,6 +502,36 @@ test search-sample-order {two cross samples with random answer delays in pools o
     synthetic_off
     set env(SELVO_JOBS) 2
 } -result {1 1 1 0 0 3022 4 {0.01 0.0316228 0.1 0.177828 0.316228 0.562342 1} {0.01 0.0316228 0.1 0.177828 0.316228 0.562342 1} 48 {}}
+
+test search-sample-refine-cap {a refinement that fills an axis with a miss left fails the sample} -setup {
+    synthetic_on
+    model bend 60.0 wait 1
+    set most $::selvo::cross::mostvalues
+    set ::selvo::cross::mostvalues 6
+} -body {
+    failure {sample 1 3}
+} -cleanup {
+    set ::selvo::cross::mostvalues $most
+    synthetic_off
+    set env(SELVO_JOBS) 2
+} -match glob -result {sky130_fd_sc_hd__dfxtp_1: the * axis holds 6 values and an interval still misses linear interpolation by * ps, past 0.68 ps}
+
+test search-sample-template {an axes file refined from another template or skeleton stops the sample before any probe} -setup {
+    synthetic_on
+    set folder [file join $scratch template]
+    file delete -force $folder
+    file mkdir $folder
+} -body {
+    set text [::selvo::readfile [file join $root tests cases axes_dfxtp_1.axes]]
+    ::selvo::writefile [file join $folder dfxtp_1.axes] $text
+    set out [list [failure {sample 1 3 $pushout $folder}] [llength $::seen]]
+    ::selvo::writefile [file join $folder dfxtp_1.axes] [regsub -line {^template_1 .*$} $text {template_1 0.01 0.4 1.5}]
+    lappend out [failure {::selvo::sample::cross $::description {index_1 {0.01 0.5 1.5} index_2 {0.01 0.5 1.5}} $::facts $::pushout}] \
+        [llength $::seen]
+} -cleanup {
+    synthetic_off
+    set env(SELVO_JOBS) 2
+} -match glob -result {{sky130_fd_sc_hd__dfxtp_1: */template/dfxtp_1.axes was refined from the template 0.01, 0.5, 1.5, not the shipped 0.01, 0.1, 1.0} 0 {sky130_fd_sc_hd__dfxtp_1: */template/dfxtp_1.axes was refined from the template 0.01, 0.4, 1.5, not the shipped 0.01, 0.5, 1.5} 0}
 
 # A sample with the axes file of a refined one searches each skeleton node from a bracket
 # centred on the file's value, and a pass-fail sample with the same file searches the

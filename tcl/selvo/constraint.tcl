@@ -39,6 +39,12 @@ proc ::selvo::constraint::describe {rule} {
     format "pushout %g" [dict get $rule fraction]
 }
 
+# Whether two rules search alike: the same criterion, and under pushout the same fraction
+proc ::selvo::constraint::equal {rule made} {
+    expr {[dict get $made criterion] eq [dict get $rule criterion]
+        && ([dict get $rule criterion] ne "pushout" || [dict get $made fraction] == [dict get $rule fraction])}
+}
+
 # a record made under another rule than the one asked for stops the command
 proc ::selvo::constraint::same {rule record where} {
     foreach key {criterion fraction} {
@@ -47,8 +53,7 @@ proc ::selvo::constraint::same {rule record where} {
         }
     }
     set made [criterion [dict get $record criterion] [dict get $record fraction]]
-    if {[dict get $made criterion] ne [dict get $rule criterion]
-            || ([dict get $rule criterion] eq "pushout" && [dict get $made fraction] != [dict get $rule fraction])} {
+    if {![equal $rule $made]} {
         ::selvo::fail "$where was made under [describe $made], not [describe $rule];\
             run it again with -criterion [dict get $rule criterion] -pushout [dict get $rule fraction]"
     }
@@ -206,8 +211,7 @@ proc ::selvo::constraint::request {bench point kind x span account label} {
     set when {{results} {expr 0}}
     # Under pass-fail the delay of a passing probe guides the next one; a latch's
     # passing hold keeps Q and has none.
-    if {[dict get $bench rule criterion] eq "pushout" || $kind eq "reference"
-            || !([dict get $bench latch] && $kind eq "hold")} {
+    if {[dict get $bench rule criterion] eq "pushout" || !([dict get $bench latch] && $kind eq "hold")} {
         set crossing "meas tran crossing when v($output)=[dict get $bench vout] cross=last from=[Seconds $from] to=[Seconds $end]"
         set when [list {results} "::selvo::constraint::switched [dict get $bench old] [dict get $bench new]\
             [dict get $bench settle] [expr {"qkept" in $expected ? "qkept" : "qend"}] \$results"]
@@ -296,7 +300,8 @@ proc ::selvo::constraint::reference {bench point label} {
 # Inside a task: one search of KIND (setup or hold) from a bracket of HALF either side
 # of CENTRE, in ps. Both ends are probed, the bracket is widened by twice its width
 # while both ends agree, and then narrowed by the Illinois secant on the delay's excess
-# under pushout, or by bisection, until it is no wider than WIDTH.
+# under pushout, or by bisection and the growth of clock-to-Q under pass-fail, until
+# it is no wider than WIDTH.
 proc ::selvo::constraint::search {bench point kind centre half width reference account label} {
     variable mostprobes
     variable mostwidenings
@@ -467,30 +472,32 @@ proc ::selvo::constraint::search {bench point kind centre half width reference a
 proc ::selvo::constraint::Growth {passing low high width} {
     set bisection [expr {($low + $high) / 2.0}]
     lassign [lrange [lsort -real -index 0 $passing] 0 2] first second third
-    lassign $first x1 d1
-    lassign $second x2 d2
-    lassign $third x3 d3
-    if {!($x1 < $x2 && $x2 < $x3 && $d1 > $d2 && $d2 > $d3)} {
+    lassign $first nearest nearestdelay
+    lassign $second middle middledelay
+    lassign $third farthest farthestdelay
+    if {!($nearest < $middle && $middle < $farthest && $nearestdelay > $middledelay && $middledelay > $farthestdelay)} {
         return $bisection
     }
-    # the delays' ratio falls from infinity at x0 = x1 to the straight line's far below
-    set ratio [expr {($d1 - $d2) / ($d2 - $d3)}]
-    if {$ratio <= ($x2 - $x1) / ($x3 - $x2)} {
+    # the delays' ratio falls from infinity at x0 = nearest to the straight line's far below
+    set ratio [expr {($nearestdelay - $middledelay) / ($middledelay - $farthestdelay)}]
+    if {$ratio <= ($middle - $nearest) / ($farthest - $middle)} {
         return $bisection
     }
-    set near -12.0
-    set far 12.0
-    for {set i 0} {$i < 60} {incr i} {
-        set u [expr {($near + $far) / 2.0}]
-        set x0 [expr {$x1 - exp($u)}]
-        set shape [expr {log(($x2 - $x0) / ($x1 - $x0)) / log(($x3 - $x0) / ($x2 - $x0))}]
+    # bisection on the log of the asymptote's distance below the nearest probe
+    set close -12.0
+    set distant 12.0
+    for {set step 0} {$step < 60} {incr step} {
+        set gap [expr {($close + $distant) / 2.0}]
+        set asymptote [expr {$nearest - exp($gap)}]
+        set shape [expr {log(($middle - $asymptote) / ($nearest - $asymptote))
+            / log(($farthest - $asymptote) / ($middle - $asymptote))}]
         if {$shape > $ratio} {
-            set near $u
+            set close $gap
         } else {
-            set far $u
+            set distant $gap
         }
     }
-    set x [expr {$x1 - exp(($near + $far) / 2.0) + $width / 2.0}]
+    set x [expr {$nearest - exp(($close + $distant) / 2.0) + $width / 2.0}]
     if {$x <= $low || $x >= $high} {
         return $bisection
     }

@@ -366,14 +366,14 @@ proc ::selvo::cross::checks {index1 index2 rows columns {count {}} {among {}}} {
     set reach [dict create]
     foreach node $nodes {
         lassign $node r t
-        set d Inf
+        set distance Inf
         foreach line $rows {
-            set d [expr {min($d, abs(log($r / $line)))}]
+            set distance [expr {min($distance, abs(log($r / $line)))}]
         }
         foreach line $columns {
-            set d [expr {min($d, abs(log($t / $line)))}]
+            set distance [expr {min($distance, abs(log($t / $line)))}]
         }
-        dict set reach $node $d
+        dict set reach $node $distance
     }
     set out {}
     while {[llength $out] < $count} {
@@ -383,17 +383,16 @@ proc ::selvo::cross::checks {index1 index2 rows columns {count {}} {among {}}} {
             if {$node in $out} {
                 continue
             }
-            set d [dict get $reach $node]
-            if {$d > $distance + 1e-9} {
-                set distance $d
+            if {[dict get $reach $node] > $distance + 1e-9} {
+                set distance [dict get $reach $node]
                 set best $node
             }
         }
         lappend out $best
-        lassign $best r0 t0
+        lassign $best related constrained
         foreach node $nodes {
             lassign $node r t
-            dict set reach $node [expr {min([dict get $reach $node], hypot(log($r / $r0), log($t / $t0)))}]
+            dict set reach $node [expr {min([dict get $reach $node], hypot(log($r / $related), log($t / $constrained)))}]
         }
     }
     return $out

@@ -411,7 +411,9 @@ proc ::selvo::sample::run {name budget {mode sample} {rule {}}} {
     } else {
         budget $cell $budget $delayindices [tables $description]
         set measured [delays $description $budget $delayindices $facts]
+        set before $::selvo::probe::tally
         set cross [cross $description [dict get $indices constraint] $facts $rule]
+        set family [dict map {name count} $::selvo::probe::tally {expr {$count - [dict get $before $name]}}]
         ::selvo::probe::finish [dict get $description short]
         set grid [dict create index_1 [dict get $cross index_1] index_2 [dict get $cross index_2]]
         set constrained [dict get $cross points]
@@ -449,10 +451,10 @@ proc ::selvo::sample::run {name budget {mode sample} {rule {}}} {
         }
         puts stderr [format "selvo sample: %s, constraint tables written on %d by %d values (axes %s) after %d rounds;\
             %d searches, where a direct characterisation of the same grid makes %d (%.0f%%); %s; %d reference runs;\
-            %d probes and %d model loads in all; ngspice CPU of the family %s" \
+            %d probes and %d model loads in the family; its ngspice CPU %s" \
             $cell $m $n [dict get $cross axes] [dict get $cross rounds] $searches $direct \
             [expr {100.0 * $searches / $direct}] [join $parts {, }] [References $constrained] \
-            [expr {[dict get $probes ran] + [dict get $probes cached]}] [dict get $probes loads] [Seconds constraint]]
+            [expr {[dict get $family ran] + [dict get $family cached]}] [dict get $family loads] [Seconds constraint]]
     }
     # the probes of each table and of each edge's references, and the model loads
     set parts {}
@@ -798,8 +800,9 @@ proc ::selvo::sample::cross {description template facts rule} {
     if {![dict size $axes]} {
         set study [::selvo::axes::refine $description $template $facts $rule]
         set output [::selvo::axes::written $cell $rule]
-        ::selvo::writefile $output [::selvo::axes::Text $study $cell $rule "selvo sample $cell"]
-        puts stderr "selvo sample: $cell has no axes file [::selvo::axes::path $cell]; its refined axes are in $output for committing"
+        ::selvo::writefile $output [::selvo::axes::Text $study $cell $rule [::selvo::axes::command $cell $rule]]
+        puts stderr "selvo sample: $cell has no axes file [::selvo::axes::path $cell $rule] or\
+            [::selvo::axes::path $cell]; its refined axes are in $output for committing"
         set index1 [dict get $study index_1]
         set index2 [dict get $study index_2]
         set found [dict create]
@@ -833,7 +836,8 @@ proc ::selvo::sample::cross {description template facts rule} {
             set source [string range $source [string length $::selvo::root/] end]
         }
         set made [::selvo::constraint::criterion [dict get $axes criterion] [dict get $axes fraction]]
-        set centred [expr {$made eq $rule && [dict get $axes width] == $width}]
+        set centred [expr {[::selvo::constraint::equal $rule $made] && [dict get $axes width] == $width
+            && [dict get $axes step] == $::selvo::constraint::step}]
         if {$centred} {
             set jobs {}
             foreach node [::selvo::axes::nodes $index1 $index2 $rows $columns] {
@@ -883,15 +887,13 @@ proc ::selvo::sample::cross {description template facts rule} {
 
 # the cubic in log slew through the four values KNOWN of a line, at X
 proc ::selvo::sample::Cubic {known x} {
-    set u [expr {log($x)}]
     set value 0.0
     foreach entry $known {
-        lassign $entry xi yi
-        set term $yi
+        lassign $entry slew term
         foreach other $known {
-            set xj [lindex $other 0]
-            if {$xj != $xi} {
-                set term [expr {$term * ($u - log($xj)) / (log($xi) - log($xj))}]
+            set node [lindex $other 0]
+            if {$node != $slew} {
+                set term [expr {$term * log($x / $node) / log($slew / $node)}]
             }
         }
         set value [expr {$value + $term}]
@@ -904,9 +906,9 @@ namespace eval ::selvo::sample {
     # bracket centred on a prediction
     variable checkrank 2
     variable checkhalf 1.0
-    # A value of the axes file was searched at the same node by the same bench and stop
-    # width, so its bracket is five stop widths either side, past the 0.06 ps by which
-    # repeated searches have moved.
+    # A value of the axes file was searched at the same node under the same rule, stop
+    # width and time step, so its bracket is five stop widths either side, past the
+    # scatter of repeated searches of one node (own:search_repeatability).
     variable committedhalf 0.1
 }
 

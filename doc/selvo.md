@@ -219,7 +219,7 @@ A probe sends `destroy all`, which drops the vectors of the probes before it, an
 | `qkept` | for the latch's hold probe only, Q's farthest value towards its old level from the start of the closing edge to the end of the window |
 | `crossing` | the time of the last crossing of Q through 50% in the window, sent only where Q switched and the search needs a delay |
 
-Each probe is judged first by Q's level, before any crossing is read. Q must start within 10% of the supply of its old rail, or the probe's outcome is that Q was not at its old level, which fails the point. A probe in which Q ends more than 10% of the supply from its new rail, or for the latch's hold strays that far from it, did not capture. Under pass-fail a probe passes when it captured. A probe in which Q switched is followed on the same process by one more exchange with the `crossing` measurement, under pushout, for every reference probe, and under pass-fail for every search but the latch's hold, whose passing probes keep Q at its stored level. Its delay runs from the clock's 50% time, or for the latch from D's, to that crossing, and the probe passes when the delay is at most the reference times one plus the fraction. A probe that did not capture is a failed capture and not a failed run, and ngspice is never asked for its crossing. These are the constant, variable and failure regions of the D-to-Q curve in "Lecture 6: Clocked Elements", slides 16 and 17.
+Each probe is judged first by Q's level, before any crossing is read. Q must start within 10% of the supply of its old rail, or the probe's outcome is that Q was not at its old level, which fails the point. A probe in which Q ends more than 10% of the supply from its new rail, or for the latch's hold strays that far from it, did not capture. Under pass-fail a probe passes when it captured. A probe in which Q switched is followed on the same process by one more exchange with the `crossing` measurement, under pushout, for every reference probe, and under pass-fail for every search but the latch's hold, whose passing probes keep Q at its stored level. Its delay runs from the clock's 50% time, or for the latch from D's, to that crossing. Under pushout the probe passes when the delay is at most the reference times one plus the fraction, and under pass-fail the delay only guides the search. A probe that did not capture is a failed capture and not a failed run, and ngspice is never asked for its crossing. These are the constant, variable and failure regions of the D-to-Q curve in "Lecture 6: Clocked Elements", slides 16 and 17.
 
 | outcome | meaning |
 |---|---|
@@ -433,7 +433,7 @@ The bound of a constraint is 2 ps, shared out as follows.
 
 1. **Written axes.** The values of each axis come from the cell's axes file in `cells/` (see [Axes files](#axes-files)). A build searches no mid-points.
 2. **Skeleton.** Four rows and four columns lie at the template's 0.01, 0.5 and 1.5 ns and the log mid-point 0.0707107 ns of its first interval, where the tables bend most. The mid-point 0.866025 ns of the last interval is a written value but no skeleton line.
-3. **Skeleton searches.** Every node of the skeleton rows and columns at the written values is searched. Where the axes file was searched under the build's criterion and fraction, each bracket is centred on the file's value at the same node, 0.1 ps either side, and all of them form one round. The file's value was searched by the same bench with the same stop width, so five stop widths reach past the 0.06 ps by which repeated searches of one node have moved, and a bracket that misses is widened. Under another criterion the rows are searched first, each as chains of up to eight nodes along t. The first bracket of a chain is centred on zero, 200 ps either side, the second on the first result, 20 ps either side, and every later one on the line through the two results before it in ln(slew), 10 ps either side. The columns follow in a second round, each node centred on the cubic in ln(r) through its column's four crossings, 1 ps either side.
+3. **Skeleton searches.** Every node of the skeleton rows and columns at the written values is searched. Where the axes file was searched under the build's criterion and fraction, stop width and time step, each bracket is centred on the file's value at the same node, 0.1 ps either side, and all of them form one round. Five stop widths reach past the scatter of repeated searches of one node, and a bracket that misses is widened. Under another criterion the rows are searched first, each as chains of up to eight nodes along t. The first bracket of a chain is centred on zero, 200 ps either side, the second on the first result, 20 ps either side, and every later one on the line through the two results before it in ln(slew), 10 ps either side. The columns follow in a second round, each node centred on the cubic in ln(r) through its column's four crossings, 1 ps either side.
 4. **Checks.** Eight check nodes are searched last, the written nodes off every skeleton line chosen by farthest-point selection in ln(slew). The first is the node farthest from every skeleton line, and each next one the node farthest from the lines and from the checks chosen before it. Ties go to the lower related and then the lower constrained slew. Each bracket is centred on the rank-2 approximation of the skeleton, 1 ps either side. The checks are kept out of W.
 5. **Rank.** For k from 1 to 3, and below the number of lines, the checks and the searched skeleton values are predicted at rank k. k is the least rank at which every check error and every skeleton residual is within 0.8 ps and the resolution part, the largest spreading factor over the nodes taken from the core times the stop width plus the time step's part, stays within 0.4 ps. The skeleton residual is bounded because the written table holds each skeleton value as searched next to nodes estimated by the core. A table that no rank brings there is refused. Its setup or hold arc is left out of the written cell, and the comment and `left_out` name its worst check error, skeleton residual and spreading at the last rank tried.
 6. **Written table.** A node that was searched is written as searched, and every other node from the cross approximation at the chosen rank.
@@ -448,7 +448,7 @@ The spreading factor at a node is the sum of the absolute first-order weights of
 
 The study starts each axis from the five candidate values, the template's three and their log mid-points. The five candidate rows are searched as chains at the five candidate values of t, and then every candidate line at the log mid-point of every interval of the other axis. The rank of each table's cross approximation of the four-line skeleton is chosen as in a build, with every searched node off the skeleton, the candidate lines at 0.866025 ns among them, as its checks. Each interval is then judged on every written line of the other axis, not only on the skeleton lines. The miss is the largest difference, over those lines and the four tables, between the value at the interval's log mid-point and linear interpolation in slew between its ends, as OpenSTA reads a table, where a value on a skeleton line is its search and every other value comes from the cross approximation. Every interval whose miss passes 85% of the 0.8 ps share, 0.68 ps, is split at its mid-point, the worst first, and the next round searches the mid-points of the two new intervals on every candidate line. A search at a mid-point has its bracket centred on the quadratic through the three nearest searched values of its line in ln(slew), and half as wide as that quadratic lies from the straight line through the two nearest, 1 ps either side at the least. Rounds go on until no interval misses. An axis that holds 25 values with an interval still missing fails the study and its cell.
 
-A cell without an axes file is refined in its first `selvo sample`, which writes the axes it found to `build/axes/` for committing and takes its skeleton values from the refinement's own searches. Under another criterion than the file's, a build reads `cells/CELL-passfail.axes` where it exists and the cell's default file otherwise, and in that case searches the skeleton without centres. An axes file that cannot be read, lacks a key or a skeleton node, holds a value that is no number or an axis that does not rise, names another cell or was refined from another template stops the sample.
+A cell without an axes file is refined in its first `selvo sample`, which writes the axes it found to `build/axes/` for committing and takes its skeleton values from the refinement's own searches. Under another rule than the default, a build reads the file of that rule where it exists, `cells/CELL-passfail.axes` under pass-fail or `cells/CELL-pushoutF.axes` under another pushout fraction F, and the cell's default file otherwise. Where the file it reads was searched under another rule, stop width or time step, it searches the skeleton without centres. An axes file that cannot be read, lacks a key or a skeleton node, holds a value that is no number or an axis that does not rise, names another cell or was refined from another template stops the sample.
 
 ### Results of the constraint family
 
@@ -473,7 +473,7 @@ The families of a build against the same families before the axes were committed
 | model loads | 8 | 8 | 10 |
 | ngspice CPU of the family, and before | 1877.1 s of 6628.2 s | 1662.0 s of 6190.2 s | 2444.9 s of 11216.3 s |
 
-Each skeleton search of run T was centred on its axes file's value, 0.1 ps either side, and so were the pass-fail searches of run U on their own file. The latch's hold bisects under pushout too.
+Each skeleton search of run T was centred on its axes file's value, 0.1 ps either side, and so were the pass-fail searches of run U on their own file. The latch's hold bisects under pushout too. In the `.ci/run` of commit 99a16be on a clean clone, with dfxtp_1 and dlxtp_1 sampled side by side at 8 workers each from an empty cache, the two families made the same searches and probes as in run T, with 16 model loads each, in 1664.9 s and 1475.0 s of ngspice CPU. Their sample steps took 567 s and 543 s of wall time, and the whole run 1032 s, against 2433 s for the `.ci/run` of commit 539c298 before the axes were committed.
 
 | cell and criterion | table | rank | worst check error | skeleton residual | spreading factor |
 |---|---|---|---|---|---|
