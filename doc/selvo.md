@@ -460,7 +460,7 @@ The runs below were made on this 8-core machine. Run S wrote the committed axes 
 | S | dlxtp_1, pushout 0.10 | 19 × 16 | 6 | 1260 | 0.438 and 0.672 ps | 2, 2, 2, 2 | 5749.0 s |
 | S | dfxtp_1, pass-fail | 16 × 17 | 5 | 1180 | 0.673 and 0.652 ps | 2, 2, 2, 3 | 8159.4 s |
 
-The families of a build against the same families before the axes were committed. The earlier figures are those of run P at commit 666ddef's searches for the ngspice CPU, of the clean-clone `.ci/run` of 666ddef for the pushout transients, and of `make study-cross` at commit 905619c for pass-fail, where 996 searches of 10.0 probes on average make about 9960 probes beside 996 reference runs. Transients are the probes of the searches and the reference runs.
+The next table compares the families of a build with the same families before the axes were committed. The earlier figures are those of run P at commit 666ddef's searches for the ngspice CPU, of the clean-clone `.ci/run` of 666ddef for the pushout transients, and of `make study-cross` at commit 905619c for pass-fail, where 996 searches of 10.0 probes on average make about 9960 probes beside 996 reference runs. Transients are the probes of the searches and the reference runs.
 
 | figure | dfxtp_1, pushout, run T | dlxtp_1, pushout, run T | dfxtp_1, pass-fail, run U |
 |---|---|---|---|
@@ -473,7 +473,7 @@ The families of a build against the same families before the axes were committed
 | model loads | 8 | 8 | 10 |
 | ngspice CPU of the family, and before | 1877.1 s of 6628.2 s | 1662.0 s of 6190.2 s | 2444.9 s of 11216.3 s |
 
-Each skeleton search of run T was centred on its axes file's value, 0.1 ps either side, and so were the pass-fail searches of run U on their own file. The latch's hold bisects under pushout too. In the `.ci/run` of commit 99a16be on a clean clone, with dfxtp_1 and dlxtp_1 sampled side by side at 8 workers each from an empty cache, the two families made the same searches and probes as in run T, with 16 model loads each, in 1664.9 s and 1475.0 s of ngspice CPU. Their sample steps took 567 s and 543 s of wall time, and the whole run 1032 s, against 2433 s for the `.ci/run` of commit 539c298 before the axes were committed.
+Each skeleton search of run T was centred on its axes file's value, 0.1 ps either side, and so were the pass-fail searches of run U on their own file. The latch's hold bisects under pushout too. In the `.ci/run` of commit 99a16be on a clean clone, with dfxtp_1 and dlxtp_1 sampled side by side at 8 workers each from an empty cache, the two families made the same searches and probes as in run T, with 16 model loads each, in 1664.9 s and 1475.0 s of ngspice CPU. Their sample steps took 567 s and 543 s of wall time, and the whole run 1032 s, against 2433 s for the `.ci/run` of commit 539c298 before the axes were committed. The `.ci/run` of commit b8fdc79 made the same probes in 2044.2 s and 1806.8 s of ngspice CPU, sample steps of 659 s and 622 s, and 1255 s in all, so the CPU time of one set of probes varies by a fifth between runs on this machine.
 
 | cell and criterion | table | rank | worst check error | skeleton residual | spreading factor |
 |---|---|---|---|---|---|
