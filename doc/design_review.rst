@@ -452,8 +452,8 @@ Findings of the review of the constraint budget
 
 Issue 24 moves the refinement of the written axes into a study whose axes file
 is committed per cell, searches four skeleton rows and columns and eight
-checks, and centres each skeleton bracket on the axes file's value. Runs S, T
-and U are those of "Results of the constraint family" in ``doc/selvo.md``.
+checks, and centres each skeleton bracket on the axes file's value. Runs S, T,
+U and W are those of "Results of the constraint family" in ``doc/selvo.md``.
 
 .. list-table::
    :header-rows: 1
@@ -480,9 +480,10 @@ and U are those of "Results of the constraint family" in ``doc/selvo.md``.
        nodes from the core. In run T the eight checks found the hold of a
        falling D of dfxtp_1 0.96 ps from its search at rank 3 at related and
        constrained slew 0.188 ns, so the table is refused and its hold arc
-       left out. A search of that node from ±200 ps gave −64.090 ps, and the
-       five-line table committed before wrote −65.065 ps there, about 1 ps
-       off over its neighbours too, which its four checks did not see.
+       left out. A search of that node from ±200 ps in run W gave
+       −64.090 ps, and the five-line table committed before wrote −65.065 ps
+       there, about 1 ps off over its neighbours too, which its four checks
+       did not see.
      - ``tests/cross.test``. cross-r21-three-lines runs the rank step on the
        searched values of commit 905619c, ``tests/cases/cross_905619c.tcl``,
        with three lines and requires hold_fall to be refused (rank 2 misses a

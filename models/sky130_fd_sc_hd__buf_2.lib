@@ -70,7 +70,7 @@ library ("selvo_sky130_fd_sc_hd__buf_2") {
        and one pin-capacitance run, on the netlist selvo extract made from the kit layout, C only.
        The grid is 10 by 9. Linear interpolation between written points misses the bench at
        the mid-point of every interval by at most 25% of the bound.
-       Source hash 1c33ca6f3dd9327706c842172b0748ea22a12c0d64dcf0352d1bbb7e59569ef7. */
+       Source hash 5eb770745c7a4432260c62f52757af0e99a4f09013e92c99dcbcba27dac1d932. */
     cell ("sky130_fd_sc_hd__buf_2") {
         area : 5.0048;
         cell_footprint : "sky130_fd_sc_hd__buf";

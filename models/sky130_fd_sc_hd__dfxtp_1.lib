@@ -77,7 +77,7 @@ library ("selvo_sky130_fd_sc_hd__dfxtp_1") {
        (528 searches, 4.2 probes a search on average, stop width 0.0200 ps, time step 4 ps),
        and one pin-capacitance run per input pin and side state, on the netlist selvo extract made
        from the kit layout, C only.
-       Source hash fade5c7338e5dd96379b04921202e04a5a8e9e269b2e6cc20e5934b0cc0ea53b.
+       Source hash 515823dd76e5d88214c005db6fa4a8b7e2e205608ee62a7a741075fee8ceef7c.
        Linear interpolation between written delay and slew points is within 30% of the bound.
        Setup and hold are a cross approximation on 18 by 17 values, skeleton rows at related slews 0.01, 0.0707107, 0.5, 1.5 ns and columns at constrained slews 0.01, 0.0707107, 0.5, 1.5 ns, with 8 check nodes. The axes come from cells/dfxtp_1.axes. Their study found linear interpolation within 0.64 ps along the related slew and 0.65 ps along the constrained slew on every written line.
        setup_rise: rank 3, worst check error -0.32 ps, skeleton residual -0.32 ps, spreading factor 6.56.

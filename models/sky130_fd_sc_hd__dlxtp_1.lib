@@ -77,7 +77,7 @@ library ("selvo_sky130_fd_sc_hd__dlxtp_1") {
        (528 searches, 5.2 probes a search on average, stop width 0.0200 ps, time step 4 ps),
        and one pin-capacitance run per input pin and side state, on the netlist selvo extract made
        from the kit layout, C only.
-       Source hash a6a00d2d150221be47cf7afd940e6a14792d133f3c377a21f23a9fa5e8a7d644.
+       Source hash 10bbb4100c70a60d0445d8cf86b68e445246a15152870e7ee264dbcfa966d221.
        Linear interpolation between written delay and slew points is within 30% of the bound.
        Setup and hold are a cross approximation on 19 by 16 values, skeleton rows at related slews 0.01, 0.0707107, 0.5, 1.5 ns and columns at constrained slews 0.01, 0.0707107, 0.5, 1.5 ns, with 8 check nodes. The axes come from cells/dlxtp_1.axes. Their study found linear interpolation within 0.44 ps along the related slew and 0.67 ps along the constrained slew on every written line.
        setup_rise: rank 2, worst check error 0.62 ps, skeleton residual 0.59 ps, spreading factor 3.99.

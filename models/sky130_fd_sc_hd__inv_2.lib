@@ -70,7 +70,7 @@ library ("selvo_sky130_fd_sc_hd__inv_2") {
        and one pin-capacitance run, on the netlist selvo extract made from the kit layout, C only.
        The grid is 14 by 16. Linear interpolation between written points misses the bench at
        the mid-point of every interval by at most 29% of the bound.
-       Source hash ac0ad3d46f140e672da691612faedd1b8001c95883d1c9226f7da747fd9e26d7. */
+       Source hash 9069ab6b02a2fcaca786e38939d4dfc6a1788fae21cbdd86a636095d5bf29755. */
     cell ("sky130_fd_sc_hd__inv_2") {
         area : 3.7536;
         cell_footprint : "sky130_fd_sc_hd__inv";

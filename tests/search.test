@@ -392,7 +392,7 @@ test search-reference-no-switch {a reference whose Q does not switch is refused}
 
 # the growth step alone
 
-test search-growth-step {the step lands half a stop width above the asymptote, in any order of the probes, and bisects otherwise} -body {
+test search-growth-step {the step lands half a stop width above the asymptote, in any order of the probes, and there is none otherwise} -body {
     set delays [lmap x {31.0 31.5 32.5} {list $x [expr {90.0 - 12.0 * log($x - 30.0)}]}]
     set inside [::selvo::constraint::Growth $delays 29.0 33.0 0.02]
     set shuffled [::selvo::constraint::Growth [lreverse $delays] 29.0 33.0 0.02]
@@ -400,8 +400,8 @@ test search-growth-step {the step lands half a stop width above the asymptote, i
     set straight [::selvo::constraint::Growth {{31.0 93.0} {31.5 92.0} {32.5 90.0}} 29.0 33.0 0.02]
     set above [::selvo::constraint::Growth $delays 30.02 33.0 0.02]
     set below [::selvo::constraint::Growth $delays 29.0 30.0 0.02]
-    list [format %.6f $inside] [expr {$shuffled == $inside}] $flat $straight [format %.3f $above] $below
-} -result {30.010000 1 31.0 31.0 31.510 29.5}
+    list [format %.6f $inside] [expr {$shuffled == $inside}] $flat $straight $above $below
+} -result {30.010000 1 {} {} {} {}}
 
 # the order of the pool
 

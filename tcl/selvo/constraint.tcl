@@ -209,9 +209,8 @@ proc ::selvo::constraint::request {bench point kind x span account label} {
     }
     set crossing ""
     set when {{results} {expr 0}}
-    # Under pass-fail the delay of a passing probe guides the next one; a latch's
-    # passing hold keeps Q and has none.
-    if {[dict get $bench rule criterion] eq "pushout" || !([dict get $bench latch] && $kind eq "hold")} {
+    # under pass-fail the delay of a passing probe guides the next one
+    if {[dict get $bench rule criterion] eq "pushout" || ![keeps [dict get $bench latch] $kind]} {
         set crossing "meas tran crossing when v($output)=[dict get $bench vout] cross=last from=[Seconds $from] to=[Seconds $end]"
         set when [list {results} "::selvo::constraint::switched [dict get $bench old] [dict get $bench new]\
             [dict get $bench settle] [expr {"qkept" in $expected ? "qkept" : "qend"}] \$results"]
@@ -219,6 +218,12 @@ proc ::selvo::constraint::request {bench point kind x span account label} {
     dict create circuit [dict get $bench circuit] lines $lines crossing $crossing when $when \
         expected $expected stop $stop origin $origin account $account \
         label "$label, $kind probe at [format %.3f $x] ps"
+}
+
+# A latch's hold passes when Q keeps its stored level, so its passing probes have no
+# delay and its search bisects under either criterion.
+proc ::selvo::constraint::keeps {latch kind} {
+    expr {$latch && $kind eq "hold"}
 }
 
 # Q left its old level only after D moved, and reached the new one
@@ -333,7 +338,7 @@ proc ::selvo::constraint::search {bench point kind centre half width reference a
     set lowf 0.0
     set highf 0.0
     set passing {}
-    set growth [expr {!$pushout && !([dict get $bench latch] && $kind eq "hold")}]
+    set growth [expr {!$pushout && ![keeps [dict get $bench latch] $kind]}]
     set stepped 0
     set after none
     set status searching
@@ -445,8 +450,11 @@ proc ::selvo::constraint::search {bench point kind centre half width reference a
                 } elseif {$growth && $after eq "passed"} {
                     set x [expr {$high - $width + 0.001}]
                 } elseif {$growth && $after eq "none" && [llength $passing] >= 3} {
-                    set x [Growth $passing $low $high $width]
-                    set stepped [expr {$x != ($low + $high) / 2.0}]
+                    set proposed [Growth $passing $low $high $width]
+                    if {$proposed ne ""} {
+                        set x $proposed
+                        set stepped 1
+                    }
                 }
                 if {$x < $low + $width / 2.0} {
                     set x [expr {$low + $width / 2.0}]
@@ -467,21 +475,20 @@ proc ::selvo::constraint::search {bench point kind centre half width reference a
 
 # The next pass-fail probe from the growth of clock-to-Q near the boundary x0,
 # d = a - tau ln(x - x0), fitted through the three passing probes nearest it: half the
-# stop width above x0. It is the bisection instead wherever that step leaves the
-# bracket or the delays do not grow toward the boundary.
+# stop width above x0. There is no step, and the search bisects, wherever it would
+# leave the bracket or the delays do not grow toward the boundary.
 proc ::selvo::constraint::Growth {passing low high width} {
-    set bisection [expr {($low + $high) / 2.0}]
     lassign [lrange [lsort -real -index 0 $passing] 0 2] first second third
     lassign $first nearest nearestdelay
     lassign $second middle middledelay
     lassign $third farthest farthestdelay
     if {!($nearest < $middle && $middle < $farthest && $nearestdelay > $middledelay && $middledelay > $farthestdelay)} {
-        return $bisection
+        return ""
     }
     # the delays' ratio falls from infinity at x0 = nearest to the straight line's far below
     set ratio [expr {($nearestdelay - $middledelay) / ($middledelay - $farthestdelay)}]
     if {$ratio <= ($middle - $nearest) / ($farthest - $middle)} {
-        return $bisection
+        return ""
     }
     # bisection on the log of the asymptote's distance below the nearest probe
     set close -12.0
@@ -499,7 +506,7 @@ proc ::selvo::constraint::Growth {passing low high width} {
     }
     set x [expr {$nearest - exp(($close + $distant) / 2.0) + $width / 2.0}]
     if {$x <= $low || $x >= $high} {
-        return $bisection
+        return ""
     }
     return $x
 }

@@ -20,19 +20,6 @@ namespace eval ::selvo::cross {
     variable checkcount 8
 }
 
-# The skeleton lines of an axis: the template's values and the log mid-point of each
-# interval but the last, where the tables bend least.
-proc ::selvo::cross::skeleton {template} {
-    set out {}
-    foreach low [lrange $template 0 end-1] high [lrange $template 1 end] {
-        lappend out [format %.6g $low]
-        if {$high != [lindex $template end]} {
-            lappend out [midpoint $low $high]
-        }
-    }
-    lappend out [format %.6g [lindex $template end]]
-}
-
 # the template's values with the log mid-point of each interval
 proc ::selvo::cross::candidates {template} {
     set out {}
@@ -40,6 +27,12 @@ proc ::selvo::cross::candidates {template} {
         lappend out [format %.6g $low] [midpoint $low $high]
     }
     lappend out [format %.6g [lindex $template end]]
+}
+
+# The skeleton lines of an axis: the candidates less the mid-point of the last
+# interval, where the tables bend least.
+proc ::selvo::cross::skeleton {template} {
+    lreplace [candidates $template] end-1 end-1
 }
 
 # the stop width of every search of the family, in ps

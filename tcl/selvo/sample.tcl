@@ -340,7 +340,7 @@ proc ::selvo::sample::Kinds {measured rule latch} {
     set bisected {}
     foreach point $measured {
         foreach {table search} $constrainttables {
-            if {[dict get $rule criterion] eq "passfail" || ($latch && [lindex $search 0] eq "hold")} {
+            if {[dict get $rule criterion] eq "passfail" || [::selvo::constraint::keeps $latch [lindex $search 0]]} {
                 lappend bisected [dict get $point probes_$table]
             } else {
                 lappend secant [dict get $point probes_$table]
@@ -593,17 +593,9 @@ namespace eval ::selvo::sample {
     }
 }
 
-# the template's index with the log mid-point of each interval added
-proc ::selvo::sample::midpoints {axis} {
-    set out {}
-    foreach low [lrange $axis 0 end-1] high [lrange $axis 1 end] {
-        lappend out $low [format %.6g [expr {sqrt($low * $high)}]]
-    }
-    lappend out [lindex $axis end]
-}
-
 proc ::selvo::sample::constraint_grid {indices} {
-    dict create index_1 [midpoints [dict get $indices index_1]] index_2 [midpoints [dict get $indices index_2]]
+    dict create index_1 [::selvo::cross::candidates [dict get $indices index_1]] \
+        index_2 [::selvo::cross::candidates [dict get $indices index_2]]
 }
 
 proc ::selvo::sample::constraint_training {measured table} {

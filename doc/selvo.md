@@ -490,7 +490,7 @@ Each skeleton search of run T was centred on its axes file's value, 0.1 ps eithe
 | | hold_rise | 2 | 0.65 ps | −0.56 ps | 4.17 |
 | | hold_fall | 3 | −0.75 ps | 0.57 ps | 6.37 |
 
-The hold of a falling D of dfxtp_1 under pushout missed its check at related and constrained slew 0.188 ns by −1.02 ps at rank 2 and −0.96 ps at rank 3, past the 0.8 ps share, so the table was refused and the hold arc of D is left out of the written cell. A search of that node from a bracket of ±200 ps gave −64.090 ps, against −64.088 ps for the check. The five-line table committed before this change wrote −65.065 ps there, and at the four neighbouring written nodes it lay 0.72 to 1.13 ps from searches made the same way, a region that its four checks did not reach. The arc stands on `signoff/pending` as `own:dfxtp_1_hold`.
+The hold of a falling D of dfxtp_1 under pushout missed its check at related and constrained slew 0.188 ns by −1.02 ps at rank 2 and −0.96 ps at rank 3, past the 0.8 ps share, so the table was refused and the hold arc of D is left out of the written cell. A script outside the repository searched that node and its four neighbouring written nodes again through `::selvo::sample::Measure` in run T's copy, each alone from a bracket of ±200 ps (run W). It gave −64.090 ps at the node, against −64.088 ps for the check. The five-line table committed before this change wrote −65.065 ps there, and lay 0.72 to 1.13 ps from run W's searches at the four neighbours, a region that its four checks did not reach. The arc stands on `signoff/pending` as `own:dfxtp_1_hold`.
 
 `selvo study dfxtp_1 -family cross` searches `setup_rise` directly at every node of the written grid, with the same bench, stop width and time step, and writes the comparison. Run U wrote `doc/study-cross-pushout.md` and `doc/study-cross-passfail.md`.
 
