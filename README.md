@@ -1,6 +1,6 @@
 # selvo
 
-selvo is a Tcl 8.6 tool that predicts the Liberty tables of the flip-flops and latches of sky130_fd_sc_hd from a small number of ngspice runs. It re-extracts each cell from the kit's layout with Magic, capacitance only, simulates a chosen subset of the table grid on that netlist, fits a low-order surrogate to the results and writes every table from the surrogate. The first cell built is sky130_fd_sc_hd__dfxtp_1, with its CLK-to-Q delay and slew tables and its pin capacitance. Its setup and hold are searched in ngspice under a pushout or a pass-fail criterion along four skeleton rows and columns of written axes that a committed study refined, and each setup and hold table is written as a cross approximation of those searches. The latch sky130_fd_sc_hd__dlxtp_1 follows with its GATE-to-Q and D-to-Q arcs side by side and its setup and hold against the falling GATE edge. The inverter inv_2 and the buffer buf_2 get plain tables from direct runs at every written point, and `selvo ring` compares the period of a ring of extracted stages in ngspice with the period that the written tables predict.
+selvo is a Tcl 8.6 tool that predicts the Liberty tables of the flip-flops and latches of sky130_fd_sc_hd from a small number of ngspice runs. It re-extracts each cell from the kit's layout with Magic, capacitance only, simulates a chosen subset of the table grid on that netlist, fits a low-order surrogate to the results and writes every table from the surrogate. The first cell built is sky130_fd_sc_hd__dfxtp_1, with its CLK-to-Q delay and slew tables and its pin capacitance. Its setup and hold are searched in ngspice under a pushout or a pass-fail criterion along four skeleton rows and columns of written axes that a committed study refined, and each setup and hold table is written as a cross approximation of those searches where its checks accept it. The hold arc of dfxtp_1 is left out at present, so the written library gives no hold check on it (`signoff/pending`). The latch sky130_fd_sc_hd__dlxtp_1 follows with its GATE-to-Q and D-to-Q arcs side by side and its setup and hold against the falling GATE edge. The inverter inv_2 and the buffer buf_2 get plain tables from direct runs at every written point, and `selvo ring` compares the period of a ring of extracted stages in ngspice with the period that the written tables predict.
 
 ## Requirements
 

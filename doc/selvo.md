@@ -698,7 +698,7 @@ The following are not written yet: leakage power, internal power, minimum pulse 
 
 `signoff/selvo.limits.toml` is the locked part of the configuration, kept equal to the shared copy with `signoff lock`. `signoff/selvo.toml` includes it, sets `parasitics = "c"` so that signoff simulates the kit's layout extracted with capacitance only, and adds the `[[rebuilt]]` and `[[fault]]` entries. signoff re-simulates each delay and slew table at grid points, between them and at sharp bends, and measures the median error of delays and slews against the kit's tables. For dfxtp_1 it was 5.59% (kit_median_error_tt_extracted_pct = 5.5879, the median of 196 entries) in `signoff run signoff/selvo.toml` at commit 3bb6a11, where the arcs check passed all ten delay, slew and capacitance items of dfxtp_1.
 
-signoff judges setup and hold where the library holds them, and since the cross approximation the written dfxtp_1 holds all four tables. `signoff run signoff/selvo.toml` in the `.ci/run` of commit 905619c passed all 32 items of the arcs check, the four setup and hold items of dfxtp_1 among them. Its item setup/CLK-D/rise, for example, read 120.5 ps from the table at slews 306.6 ps and 573.6 ps, found that the cell works at 129.2 ps and is disturbed at 72.74 ps, and passed. signoff compares setup, hold and capacitance only roughly and leaves a tighter bound to the project, which `tests/sweep.test` and `doc/study-cross-pushout.md` give.
+signoff judges setup and hold where the library holds them, and the written dfxtp_1 holds its two setup tables, since its hold arc is left out (see [Results of the constraint family](#results-of-the-constraint-family)). `signoff run signoff/selvo.toml` in the `.ci/run` of commit 905619c passed all 32 items of the arcs check, the four setup and hold items of dfxtp_1 among them. Its item setup/CLK-D/rise, for example, read 120.5 ps from the table at slews 306.6 ps and 573.6 ps, found that the cell works at 129.2 ps and is disturbed at 72.74 ps, and passed. signoff compares setup, hold and capacitance only roughly and leaves a tighter bound to the project, which `tests/sweep.test` and `doc/study-cross-pushout.md` give.
 
 The median error of the constraints against the kit is recorded and not bounded, since the kit's constraint definition cannot be reproduced from its header.
 
